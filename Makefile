@@ -1,0 +1,75 @@
+# ============================================================================
+# Makefile                  builds and checks the tile clock synthesiser
+# ============================================================================
+
+PYTHON   ?= python3
+SIGNOFF  ?= signoff
+BUILD    := build
+
+LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(patsubst %,$(BUILD)/xschem/%.spice,$(LEAVES))
+
+.PHONY: all netlist loop plots test check clean
+
+all: netlist rtl loop
+
+-include mk/*.mk
+
+# ----------------------------------------------------------------------------
+# Leaf cells from xschem
+# ----------------------------------------------------------------------------
+# xschem exits without a netlist when HOME has no .xschem, so make it first.
+# Cells are netlisted one at a time because parallel starts can cut a netlist.
+
+netlist: $(NETLISTS)
+
+$(BUILD)/xschem/%.spice: xschem/%.sch xschem/xschemrc $(wildcard xschem/symbols/*.sym) | $(BUILD)/xschem
+	@mkdir -p $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1' \
+	    -o $(BUILD)/xschem -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+$(BUILD)/xschem:
+	mkdir -p $@
+
+.NOTPARALLEL: netlist
+
+# ----------------------------------------------------------------------------
+# Main job: the typical-corner locked loop
+# ----------------------------------------------------------------------------
+
+loop: netlist rtl
+	$(SIGNOFF) sim signoff/pll.toml loop --corner tt
+	cp $(BUILD)/signoff/pll.sim.loop/spec/loop/tt/lock_transient.png doc/plots/lock_transient.png
+
+# ----------------------------------------------------------------------------
+# Plots for the datasheet
+# ----------------------------------------------------------------------------
+# Each corner's ring run has its own output folder, because signoff refuses
+# two runs in one folder.
+
+PLOT_CORNERS := tt ss ff
+
+plots: doc/plots/tuning.png
+
+define ring_run
+$(BUILD)/plots/ring-$(1)/spec/ring/$(1)/ring_tuning.txt: $(NETLISTS) benches/ring.sp spice/vco.sp
+	$(SIGNOFF) sim signoff/pll.toml ring --corner $(1) --out $(BUILD)/plots/ring-$(1)
+endef
+$(foreach c,$(PLOT_CORNERS),$(eval $(call ring_run,$(c))))
+
+doc/plots/tuning.png: $(foreach c,$(PLOT_CORNERS),$(BUILD)/plots/ring-$(c)/spec/ring/$(c)/ring_tuning.txt)
+	$(PYTHON) doc/plots/plot_tuning.py
+
+# ----------------------------------------------------------------------------
+# Tests and sign-off
+# ----------------------------------------------------------------------------
+
+test: netlist test-rtl
+	$(PYTHON) -m pytest -q tests
+
+check: netlist rtl test
+	$(SIGNOFF) run signoff/pll.toml
+
+clean:
+	rm -rf $(BUILD)
