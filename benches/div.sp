@@ -37,7 +37,8 @@ Nbufn  bufin  in     0     0     nmos_lvt l=20n nfin=2   $ output buffer first s
 * Divider and its loads
 * ----------------------------------------------------------------------------
 
-Xmmd   in p4 p3 p2 p1 p0 ext ncml out cnt8 vdd 0 mmd
+Xmmd   in p4 p3 p2 p1 p0 ext rst ncml out cnt8 vdd 0 mmd
+rrst   rst    0      {1k*rfactor}                 $ reset held low, logic output resistance
 
 Npfdp  pfdin  out    vdd   vdd   pmos_lvt l=20n nfin=2   $ PFD flop input
 Npfdn  pfdin  out    0     0     nmos_lvt l=20n nfin=2   $ PFD flop input
@@ -80,10 +81,14 @@ rp2    a2     p2     {1k*rfactor}
 rp1    a1     p1     {1k*rfactor}
 rp0    a0     p0     {1k*rfactor}
 
+* rshunt gives every node a 1 TOhm path to ground, far too weak to matter.
 .options method=trap rshunt=1e12
 
 .control
 set noaskquit
+
+* Comparisons are written gt and lt, because < and > on a control line
+* redirect its output to a file.
 
 * ----------------------------------------------------------------------------
 * Sequence
@@ -276,10 +281,14 @@ foreach fnow $freqs
     let nedges = 120
   end
   let edges = vector(120)*0
+  let lost = 0
   let k = 1
   while k le nedges
     let tr = -1
     meas tran tr when v(out)=$half rise=$&k > /dev/null
+    if tr lt 0
+      let lost = lost + 1
+    end
     let edges[k-1] = tr
     let k = k + 1
   end
@@ -300,7 +309,7 @@ foreach fnow $freqs
       let pv = -1
       meas tran pv find v($pin) at=$&tread > /dev/null
       if pv lt 0
-        let wrong = wrong + 1
+        let lost = lost + 1
       end
       let bit_$pin = pv gt $half
     end
@@ -375,7 +384,7 @@ foreach fnow $freqs
       end
     end
   end
-  let runerrors = wrong + shortfall
+  let runerrors = wrong + shortfall + lost
   let expected_edges = $nst - $nstart
   if checked lt expected_edges - 3
     let runerrors = runerrors + expected_edges - 3 - checked

@@ -14,12 +14,14 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(1, str(ROOT))
+sys.path.insert(1, str(ROOT / "benches"))
 
 import loop_deck as deck                # noqa: E402
 from model import lock, spur            # noqa: E402
 
 LOCK_CYCLES  = 40
 LOCKED_REFS  = 10           # reference cycles of the lock run
+SETTLE_REFS  = 480          # reference cycles of the settling run
 NEAR_STEP    = 0.008        # V, second ring of the divider run
 SPUR_OFFSET  = 250e6        # Hz
 OSDI         = "/opt/pdk/asap7/models/osdi/bsimcmg.osdi"
@@ -57,8 +59,8 @@ def corner_setting():
     return setting
 
 
-def netlists_read(setting, behavioural):
-    """Every file that the decks include, with the subcircuits each defines."""
+def netlist_files(setting, behavioural, extra=()):
+    """Every file that the decks include."""
     files = [Path(setting["netlist"])]
     text = files[0].read_text()
     for name in re.findall(r'(?im)^\s*\.include\s+"?([^"\s]+)"?', text):
@@ -66,15 +68,25 @@ def netlists_read(setting, behavioural):
         files.append(path)
     files += [ROOT / parent for block, parent in deck.PARENTS.items() if block not in behavioural]
     files += [ROOT / "spice/behavioural" / f"{block}_behav.sp" for block in sorted(behavioural)]
+    files += [ROOT / path for path in extra]
     files.append(ROOT / "spice/pll.sp")
-
-    listing = []
     for path in files:
         if not path.is_file():
             raise BenchError(f"netlist {path} does not exist")
+    return files
+
+
+def print_netlists(files):
+    for path in files:
         cells = re.findall(r"(?im)^\s*\.subckt\s+(\S+)", path.read_text())
-        listing.append((path, cells))
-    return listing
+        print(f"netlist: {path} ({' '.join(cells) or 'no subcircuit'})")
+
+
+def cell_library(files):
+    try:
+        return deck.subcircuits("\n".join(path.read_text() for path in files))
+    except ValueError as error:
+        raise BenchError(str(error)) from None
 
 
 def simulate(setting, name, text):
@@ -125,12 +137,12 @@ def rising(waves, name, vdd):
 
 
 # ----------------------------------------------------------------------------
-# Preset band and tap
+# Preset band, tap and trim
 # ----------------------------------------------------------------------------
 
-def ring_frequencies(setting, behavioural, points, name, slowest):
+def ring_frequencies(setting, behavioural, points, name, slowest, modulus):
     text = deck.scan_deck(ROOT, setting["header"], setting["netlist"], behavioural,
-                          points, setting["vdd"], slowest)
+                          points, setting["vdd"], slowest, modulus)
     log_text = simulate(setting, name, text)
     values = {key: float(value) for key, value in VALUE.findall(log_text)}
     try:
@@ -139,14 +151,14 @@ def ring_frequencies(setting, behavioural, points, name, slowest):
         raise BenchError(str(error)) from None
 
 
-def preset_codes(setting, behavioural, target):
+def preset_codes(setting, behavioural, target, modulus):
     """Band by successive approximation at the middle tap, then the window."""
     middle = (deck.TAPS - 1) // 2
     band = 0
     for step, bit in enumerate((16, 8, 4, 2, 1)):
         trial = band | bit
         frequency, = ring_frequencies(setting, behavioural, [(trial, middle)],
-                                      f"scan_{step}", 0.4 * target)
+                                      f"scan_{step}", 0.4 * target, modulus)
         print(f"scan: band {trial:2d} at tap {middle}: {frequency / 1e9:.4f} GHz")
         if frequency >= target:
             band = trial
@@ -154,37 +166,42 @@ def preset_codes(setting, behavioural, target):
     bands = [code for code in (band, band + 1) if code < 32]
     taps = (0, middle, deck.TAPS - 1)
     points = [(code, tap) for code in bands for tap in taps]
-    frequencies = ring_frequencies(setting, behavioural, points, "scan_window", 0.8 * target)
+    frequencies = ring_frequencies(setting, behavioural, points, "scan_window",
+                                   0.8 * target, modulus)
     windows = {code: frequencies[3 * index:3 * index + 3] for index, code in enumerate(bands)}
     for code, window in windows.items():
         print(f"scan: band {code:2d} at taps {taps}: "
               + " ".join(f"{f / 1e9:.4f}" for f in window) + " GHz")
 
+    voltages = [deck.tap_voltage(t, setting["vdd"]) for t in taps]
     try:
         band, voltage = deck.choose_band(windows, setting["vdd"], target)
+        kvf = deck.secant_kvf(voltages, windows[band])
+        trim = deck.choose_trim(kvf)
     except ValueError as error:
         raise BenchError(str(error)) from None
     tap = deck.nearest_tap(voltage, setting["vdd"])
-    fit = deck.fit_ring([deck.tap_voltage(t, setting["vdd"]) for t in taps], windows[band])
-    fit["fit_band"] = band
-    return band, tap, voltage, fit
+    fit = deck.fit_ring(voltages, windows[band])
+    return {"band": band, "tap": tap, "voltage": voltage, "fit": fit,
+            "kvf": kvf, "trim": trim}
 
 
 # ----------------------------------------------------------------------------
 # Divider at the lock voltage
 # ----------------------------------------------------------------------------
 
-def divider_run(setting, behavioural, band, voltage, target):
-    """Count, delay, gain and first edge of the divider near the lock voltage."""
+def divider_run(setting, behavioural, band, voltage, target, cells, modulus):
+    """Count, delay, gain and start state of the divider near the lock voltage."""
     voltages = (voltage, voltage - NEAR_STEP)
     waves_path = setting["dir"] / "divider_waves.txt"
     waves_path.unlink(missing_ok=True)
+    state = deck.state_nodes(cells) if cells else ()
     text = deck.divider_deck(ROOT, setting["header"], setting["netlist"], behavioural,
-                             band, voltages, waves_path.name)
-    simulate(setting, "divider", text)
+                             band, voltages, waves_path.name, setting["vdd"], state, modulus)
+    log_text = simulate(setting, "divider", text)
     waves = read_waves(waves_path, (deck.DIV_PERIODS + 0.5) / deck.F_REF)
 
-    counts, frequencies, delays, firsts = [], [], [], []
+    counts, frequencies, delays = [], [], []
     for index in range(len(voltages)):
         ring_edges = rising(waves, f"v(ring_near{index})", setting["vdd"])
         div_edges = rising(waves, f"v(div_near{index})", setting["vdd"])
@@ -199,30 +216,34 @@ def divider_run(setting, behavioural, band, voltage, target):
         later = ring_edges[ring_edges > div_edges[0]]
         frequencies.append((later.size - 1) / (later[-1] - later[0]))
         delays += [edge - ring_edges[ring_edges < edge][-1] for edge in div_edges[1:]]
-        firsts.append(div_edges[0])
 
-    # lock voltage and first edge, interpolated between the two rings
+    # lock voltage, interpolated between the two rings
     gain = (frequencies[0] - frequencies[1]) / NEAR_STEP
     if not gain > 0:
         raise BenchError(f"ring frequency falls with vctrl near {voltage:.4f} V")
     share = (target - frequencies[0]) / (frequencies[1] - frequencies[0])
-    return {"counts": counts, "frequency": frequencies[0], "gain": gain,
-            "delay": float(np.mean(delays)),
-            "first_edge": firsts[0] + share * (firsts[1] - firsts[0]),
-            "voltage": voltage - share * NEAR_STEP}
+    result = {"counts": counts, "frequency": frequencies[0], "gain": gain,
+              "delay": float(np.mean(delays)), "voltage": voltage - share * NEAR_STEP}
+    if state:
+        values = {key: float(value) for key, value in VALUE.findall(log_text)}
+        try:
+            result["state"] = deck.start_state(values, state)
+        except ValueError as error:
+            raise BenchError(str(error)) from None
+    return result
 
 
 # ----------------------------------------------------------------------------
 # Loop runs
 # ----------------------------------------------------------------------------
 
-def loop_run(setting, name, behavioural, fits, band, tap, cycles, **options):
-    options.setdefault("trim", setting["trim"])
+def loop_run(setting, name, behavioural, band, tap, cycles, pll=None, **options):
     folder = setting["dir"]
-    pll = ROOT / "spice/pll.sp"
-    if behavioural:
-        pll = folder / f"{name}_pll.sp"
-        pll.write_text(deck.pll_netlist(ROOT, behavioural, fits))
+    if pll is None:
+        pll = ROOT / "spice/pll.sp"
+    else:
+        text, pll = pll, folder / f"{name}_pll.sp"
+        pll.write_text(text)
     waves_path = folder / f"{name}_waves.txt"
     waves_path.unlink(missing_ok=True)
     text = deck.loop_deck(ROOT, setting["header"], setting["netlist"], behavioural, pll,
@@ -240,26 +261,30 @@ def average(waves, name, start, stop):
     return np.trapezoid(waves[name][chosen], waves["time"][chosen]) / (stop - start)
 
 
-def settling_figures(setting, waves, cycles, title):
-    vdd = setting["vdd"]
-    stop = cycles / deck.F_REF
-    start = stop - LOCK_CYCLES / deck.F_REF
+def phase_ring(divider, fit, band, target):
+    """Stand-in law centred on the measured lock point, with the scan's curvature."""
+    return {"f0": target, "v0": divider["voltage"], "kvf": divider["gain"] / target,
+            "kq": fit["kq"] * fit["f0"] / target, "fit_band": band,
+            "delay": divider["delay"]}
 
-    ref_edges = rising(waves, "v(ref)", vdd)
-    div_edges = rising(waves, "v(div)", vdd)
-    chosen = window_of(waves, start, stop)
+
+def settling_run(setting, behavioural, codes, divider, cycles, target, **options):
+    """Loop from the preset with the ring and divider as one phase-domain stand-in."""
+    ring = phase_ring(divider, codes["fit"], codes["band"], target)
+    print("settling stand-in: " + ", ".join(f"{key} {value:.5g}" for key, value in ring.items()))
     try:
-        error_ppm = lock.lock_error_ppm(ref_edges, div_edges, LOCK_CYCLES)
-        spur_dbc = spur.spur_dbc(waves["time"][chosen], waves["v(clk_out)"][chosen], SPUR_OFFSET)
+        pll = deck.phase_netlist(ROOT, behavioural, ring)
     except ValueError as error:
         raise BenchError(str(error)) from None
-    power_mw = -average(waves, "i(vsup)", start, stop) * vdd * 1e3
+    return loop_run(setting, "settling", behavioural, codes["band"], codes["tap"], cycles,
+                    pll=pll, trim=codes["trim"], step=deck.SETTLE_STEP, phase=True, **options)
 
-    plot_lock(setting["dir"] / "loop_lock.png", waves, ref_edges, div_edges, title)
-    np.savetxt(setting["dir"] / "loop_phase.csv",
-               np.column_stack([div_edges, lock.phase_error_s(ref_edges, div_edges)]),
-               delimiter=",", header="div_edge_s,phase_error_s", comments="")
-    return error_ppm, power_mw, spur_dbc, ref_edges
+
+def chain_delay_of(waves, vdd):
+    """Delay from the reference source edge to ref, from a run with a preset."""
+    ref_edges = rising(waves, "v(ref)", vdd)
+    source_edges = deck.REF_DELAY + deck.EDGE / 2 + np.arange(ref_edges.size) / deck.F_REF
+    return float(np.mean(ref_edges - source_edges))
 
 
 def plot_lock(path, waves, ref_edges, div_edges, title):
@@ -283,20 +308,42 @@ def plot_lock(path, waves, ref_edges, div_edges, title):
     plt.close(figure)
 
 
-def lock_run(setting, behavioural, band, tap, divider, chain_delay):
-    """Transistor loop started at the lock voltage, reference 50 ps behind."""
+def settling_figures(setting, waves, cycles, title):
+    """Lock error over the last LOCK_CYCLES, and over the LOCK_CYCLES before."""
+    vdd = setting["vdd"]
+    ref_edges = rising(waves, "v(ref)", vdd)
+    div_edges = rising(waves, "v(div)", vdd)
+    try:
+        error_ppm = lock.lock_error_ppm(ref_edges, div_edges, LOCK_CYCLES)
+        earlier = div_edges[div_edges < div_edges[-1] - (LOCK_CYCLES - 0.5) / deck.F_REF]
+        earlier_ppm = lock.lock_error_ppm(ref_edges, earlier, LOCK_CYCLES)
+    except ValueError as error:
+        raise BenchError(str(error)) from None
+
+    plot_lock(setting["dir"] / "loop_lock.png", waves, ref_edges, div_edges, title)
+    np.savetxt(setting["dir"] / "loop_phase.csv",
+               np.column_stack([div_edges, lock.phase_error_s(ref_edges, div_edges)]),
+               delimiter=",", header="div_edge_s,phase_error_s", comments="")
+    return error_ppm, earlier_ppm
+
+
+def lock_run(setting, behavioural, codes, divider, chain_delay, name="locked",
+             modulus=deck.TARGET_N, **options):
+    """Transistor loop started in the copied state, reference 50 ps behind."""
     vdd = setting["vdd"]
     period = 1 / deck.F_REF
 
     # reference source edge placed so that ref lags the divider's first edge
-    source_edge = divider["first_edge"] + deck.REF_DELAY - chain_delay - deck.EDGE / 2
+    source_edge = deck.SNAP_LEAD + deck.REF_DELAY - chain_delay - deck.EDGE / 2
     if source_edge < 0:
         raise BenchError(f"the reference chain delay of {chain_delay * 1e12:.0f} ps is "
                          f"too long to place the reference behind the divider")
     cycles = int(np.ceil((source_edge + (LOCKED_REFS + 0.5) * period) / period))
-    waves = loop_run(setting, "locked", behavioural, None, band, tap, cycles,
-                     preset_cycles=0, ref_delay=source_edge,
-                     start_voltage=divider["voltage"])
+    waves = loop_run(setting, name, behavioural, codes["band"], codes["tap"], cycles,
+                     preset_cycles=0, ref_delay=source_edge, trim=codes["trim"],
+                     start_voltage=divider["voltage"], state=divider["state"],
+                     modulus=modulus, saved_extra=["v(xpll.ring)", *options.pop("saved", [])],
+                     **options)
 
     ref_edges = rising(waves, "v(ref)", vdd)
     div_edges = rising(waves, "v(div)", vdd)
@@ -313,7 +360,15 @@ def lock_run(setting, behavioural, band, tap, divider, chain_delay):
     early = average(waves, "v(vctrl)", first, first + period)
     late = average(waves, "v(vctrl)", last - period, last)
     power_mw = -average(waves, "i(vsup)", first, last) * vdd * 1e3
-    return counts, phase, (late - early) * 1e3, power_mw, cycles
+
+    chosen = window_of(waves, first, waves["time"][-1])
+    try:
+        spur_dbc = spur.spur_dbc(waves["time"][chosen], waves["v(clk_out)"][chosen], SPUR_OFFSET)
+    except ValueError as error:
+        raise BenchError(f"spur on clk_out: {error}") from None
+    return {"counts": counts, "phase": phase, "correction_mv": (late - early) * 1e3,
+            "power_mw": power_mw, "spur_dbc": spur_dbc, "cycles": cycles,
+            "waves": waves, "div_edges": div_edges}
 
 
 # ----------------------------------------------------------------------------
@@ -336,8 +391,9 @@ def arguments():
                         help="settle the whole loop in one run, in place of the two runs")
     parser.add_argument("--behavioural", default="",
                         help="blocks run as stand-ins, comma-separated, or 'all'")
-    parser.add_argument("--cycles", type=int, default=280, help="reference cycles of the settling run")
-    parser.add_argument("--trim", type=int, default=deck.TRIM, help="pump trim, 0 to 15")
+    parser.add_argument("--cycles", type=int, default=SETTLE_REFS,
+                        help="reference cycles of the settling run")
+    parser.add_argument("--trim", type=int, help="pump trim, 0 to 15, in place of the chosen one")
     parser.add_argument("--band", type=int, help="preset band, skipping the ring scan (with --whole)")
     parser.add_argument("--tap", type=int, help="preset ladder tap, with --band")
     return parser.parse_args()
@@ -350,102 +406,110 @@ def report_cpu(setting, cycles):
     print(f"ref_cycles = {cycles}")
 
 
+def whole_run(setting, behavioural, codes, cycles):
+    """One settling run of the loop with the blocks as chosen."""
+    waves = loop_run(setting, "loop", behavioural, codes["band"], codes["tap"], cycles,
+                     pll=deck.pll_netlist(ROOT, behavioural) if behavioural else None,
+                     trim=codes["trim"])
+    where = ("every block as transistors" if not behavioural else
+             "stand-ins for " + ", ".join(b for b in deck.BLOCKS if b in behavioural))
+    print(f"settling run: {where}, {cycles} reference cycles")
+    report_cpu(setting, cycles)
+    if cycles < deck.PRESET_REFS + 2 * LOCK_CYCLES:
+        print(f"short run of {cycles} cycles: lock figures not formed")
+        return 0
+    error_ppm, earlier_ppm = settling_figures(
+        setting, waves, cycles, f"loop at {setting['corner']}, N = {deck.TARGET_N}, {where}")
+    print(f"settling run: {earlier_ppm:+.3f} ppm over the {LOCK_CYCLES} cycles before")
+    print(f"lock_err_ppm = {abs(error_ppm):.3f}")
+    return 0
+
+
 def main():
     args = arguments()
     setting = corner_setting()
-    setting["trim"] = args.trim
     behavioural = block_list(args.behavioural)
-    if not 0 <= args.trim <= 15:
+    if args.trim is not None and not 0 <= args.trim < deck.TRIMS:
         raise BenchError("--trim takes 0 to 15")
-    if not args.whole and "vco" in behavioural:
-        raise BenchError("the two runs fit their own ring stand-in to the transistor "
-                         "ring, so --behavioural vco needs --whole")
+    if not args.whole and behavioural & {"vco", "mmd", "buf"}:
+        raise BenchError("the two runs fit their own ring and divider stand-in to the "
+                         "transistor blocks, so --behavioural vco, mmd or buf needs --whole")
     if args.band is not None and (args.tap is None or not args.whole):
         raise BenchError("--band needs --tap and --whole")
 
     print(f"corner: {setting['corner']}, {setting['vdd']:.3f} V, {setting['temp']} C")
     print(f"header: {setting['header']}")
-    for path, cells in netlists_read(setting, behavioural):
-        print(f"netlist: {path} ({' '.join(cells) or 'no subcircuit'})")
+    files = netlist_files(setting, behavioural, () if args.whole else (deck.PHASE_MODEL,))
+    print_netlists(files)
     print("transistor blocks: " + (" ".join(b for b in deck.BLOCKS if b not in behavioural) or "none"))
     print("behavioural blocks: " + (" ".join(b for b in deck.BLOCKS if b in behavioural) or "none"))
-    print(f"pump trim: {args.trim}")
 
-    # preset codes
+    # preset codes and pump trim
     target = deck.TARGET_N * deck.F_REF
     if args.band is not None:
-        band, tap, fit = args.band, args.tap, None
-        print(f"preset: band {band}, tap {tap} as given")
+        codes = {"band": args.band, "tap": args.tap, "trim": deck.TRIM}
+        print(f"preset: band {args.band}, tap {args.tap} as given")
     else:
-        band, tap, voltage, fit = preset_codes(setting, behavioural, target)
-        print(f"preset: band {band}, tap {tap} ({deck.tap_voltage(tap, setting['vdd']):.4f} V), "
-              f"lock voltage {voltage:.4f} V")
-        print("ring fit: " + ", ".join(f"{key} {value:.5g}" for key, value in fit.items()))
+        codes = preset_codes(setting, behavioural, target, deck.TARGET_N)
+        print(f"preset: band {codes['band']}, tap {codes['tap']} "
+              f"({deck.tap_voltage(codes['tap'], setting['vdd']):.4f} V), "
+              f"lock voltage {codes['voltage']:.4f} V")
+        print("ring fit: " + ", ".join(f"{key} {value:.5g}" for key, value in codes["fit"].items()))
+        print(f"pump trim: {codes['trim']} chosen from Kv/f of {codes['kvf']:.4f} /V "
+              f"(secant over taps 0 and {deck.TAPS - 1})")
+    if args.trim is not None:
+        codes["trim"] = args.trim
+        print(f"pump trim: {args.trim} as given")
 
-    # divider on transistors near the lock voltage, and the preset tap
-    if "vco" not in behavioural and args.band is None:
-        divider = divider_run(setting, behavioural, band, voltage, target)
-        print(f"divider: ring {divider['frequency'] / 1e9:.4f} GHz at {voltage:.4f} V, "
-              f"gain {divider['gain'] / 1e9:.3f} GHz/V, counts {divider['counts']}, "
-              f"delay {divider['delay'] * 1e12:.1f} ps")
-        if any(count != deck.TARGET_N for count in divider["counts"]):
-            raise BenchError(f"the divider counts {divider['counts']}, not {deck.TARGET_N}")
-        tap = deck.nearest_tap(divider["voltage"], setting["vdd"])
-        print(f"preset: band {band}, tap {tap} ({deck.tap_voltage(tap, setting['vdd']):.4f} V), "
-              f"measured lock voltage {divider['voltage']:.4f} V")
-
-    # one settling run of the loop as it stands
     if args.whole:
-        waves = loop_run(setting, "loop", behavioural, None, band, tap, args.cycles)
-        where = ("every block as transistors" if not behavioural else
-                 "stand-ins for " + ", ".join(b for b in deck.BLOCKS if b in behavioural))
-        print(f"settling run: {where}, {args.cycles} reference cycles")
-        report_cpu(setting, args.cycles)
-        if args.cycles < deck.PRESET_REFS + 2 * LOCK_CYCLES:
-            print(f"short run of {args.cycles} cycles: lock figures not formed")
-            return 0
-        error_ppm, power_mw, spur_dbc, _ = settling_figures(
-            setting, waves, args.cycles, f"loop at {setting['corner']}, N = {deck.TARGET_N}, {where}")
-        print(f"lock_err_ppm = {abs(error_ppm):.3f}")
-        print(f"power_mw = {power_mw:.3f}")
-        print(f"spur_dbc = {spur_dbc:.2f}")
-        return 0
+        return whole_run(setting, behavioural, codes, args.cycles)
 
-    # settling run, ring law centred on the measured lock point
-    ring = {"f0": target, "v0": divider["voltage"], "kvf": divider["gain"] / target,
-            "kq": fit["kq"] * fit["f0"] / target, "fit_band": band}
-    print("ring fit at lock: " + ", ".join(f"{key} {value:.5g}" for key, value in ring.items()))
-    fits = {"vco": ring, "mmd": {"delay": divider["delay"]}}
-    settling = behavioural | {"vco", "mmd"}
-    waves = loop_run(setting, "settling", settling, fits, band, tap, args.cycles)
-    rest = " ".join(b for b in deck.BLOCKS if b not in settling)
-    print(f"settling run: ring and divider stand-ins fitted at this corner, "
-          f"{rest} as transistors, {args.cycles} reference cycles")
-    error_ppm, _, spur_dbc, ref_edges = settling_figures(
+    # divider on transistors near the lock voltage, start state and preset tap
+    divider = divider_run(setting, behavioural, codes["band"], codes["voltage"], target,
+                          cell_library(files), deck.TARGET_N)
+    print(f"divider: ring {divider['frequency'] / 1e9:.4f} GHz at {codes['voltage']:.4f} V, "
+          f"gain {divider['gain'] / 1e9:.3f} GHz/V, counts {divider['counts']}, "
+          f"delay {divider['delay'] * 1e12:.1f} ps, {len(divider['state'])} nets copied")
+    if any(count != deck.TARGET_N for count in divider["counts"]):
+        raise BenchError(f"the divider counts {divider['counts']}, not {deck.TARGET_N}")
+    codes["tap"] = deck.nearest_tap(divider["voltage"], setting["vdd"])
+    print(f"preset: band {codes['band']}, tap {codes['tap']} "
+          f"({deck.tap_voltage(codes['tap'], setting['vdd']):.4f} V), "
+          f"measured lock voltage {divider['voltage']:.4f} V")
+
+    # settling run
+    waves = settling_run(setting, behavioural, codes, divider, args.cycles, target)
+    rest = " ".join(b for b in deck.BLOCKS if b not in behavioural | {"vco", "mmd", "buf"})
+    print(f"settling run: ring and divider as one phase-domain stand-in fitted at this "
+          f"corner, no buffer, {rest} as transistors, {args.cycles} reference cycles")
+    error_ppm, earlier_ppm = settling_figures(
         setting, waves, args.cycles,
-        f"settling at {setting['corner']}, N = {deck.TARGET_N}, fitted ring and divider")
-    source_edges = deck.REF_DELAY + deck.EDGE / 2 + np.arange(ref_edges.size) / deck.F_REF
-    chain_delay = float(np.mean(ref_edges - source_edges))
+        f"settling at {setting['corner']}, N = {deck.TARGET_N}, trim {codes['trim']}, "
+        f"phase-domain ring and divider")
+    print(f"settling run: {earlier_ppm:+.3f} ppm over the {LOCK_CYCLES} cycles before, "
+          f"{error_ppm:+.3f} ppm over the last {LOCK_CYCLES}")
+    chain_delay = chain_delay_of(waves, setting["vdd"])
 
     # lock run on transistors
-    counts, phase, correction_mv, power_mw, locked_cycles = lock_run(
-        setting, behavioural, band, tap, divider, chain_delay)
-    print(f"lock run: transistors from {divider['voltage']:.4f} V, reference "
+    locked = lock_run(setting, behavioural, codes, divider, chain_delay)
+    print(f"lock run: every block as transistors from {divider['voltage']:.4f} V, reference "
           f"{deck.REF_DELAY * 1e12:.0f} ps behind, {LOCKED_REFS} reference cycles")
-    print(f"lock run: counts {counts}")
-    print("lock run: phase error " + " ".join(f"{value * 1e12:.1f}" for value in phase) + " ps")
-    print(f"lock run: vctrl moved {correction_mv:+.3f} mV over {LOCKED_REFS} cycles")
+    print(f"lock run: counts {locked['counts']}")
+    print("lock run: phase error " + " ".join(f"{value * 1e12:.1f}" for value in locked["phase"])
+          + " ps")
+    print(f"lock run: vctrl moved {locked['correction_mv']:+.3f} mV over {LOCKED_REFS} cycles")
+    print("lock run: spur from the phase of clk_out")
 
-    report_cpu(setting, args.cycles + locked_cycles)
+    report_cpu(setting, args.cycles + locked["cycles"])
     print(f"lock_err_ppm = {abs(error_ppm):.3f}")
-    print(f"spur_dbc = {spur_dbc:.2f}")
-    print(f"power_mw = {power_mw:.3f}")
-    wrong = sum(count != deck.TARGET_N for count in counts)
+    print(f"spur_dbc = {locked['spur_dbc']:.2f}")
+    print(f"power_mw = {locked['power_mw']:.3f}")
+    wrong = sum(count != deck.TARGET_N for count in locked["counts"])
     print(f"count_errors = {wrong}")
-    print(f"correction_mv = {correction_mv:.4f}")
+    print(f"correction_mv = {locked['correction_mv']:.4f}")
 
     # the divider leads, so the pump must lower vctrl
-    if wrong or not correction_mv < 0:
+    if wrong or not locked["correction_mv"] < 0:
         raise BenchError("the transistor loop does not show the right count and a "
                          "correction of the right sign, so the settling run does not stand")
     return 0

@@ -43,7 +43,8 @@ ren      trim_hi  en       {1k*rfactor}
 * ----------------------------------------------------------------------------
 * Detector and pump into a held control voltage
 * ----------------------------------------------------------------------------
-Xpfd     ref      div      up       upb      dn       dnb      vdd_pfd  0        pfd
+Xpfd     ref      div      clear    up       upb      dn       dnb      vdd_pfd  0        pfd
+rclear   clear    0        {1k*rfactor}     $ reset held low, logic output resistance
 Xcp      up       upb      dn       dnb      vctrl    icp_ref  trim3    trim2    trim1    trim0    en       vdd_cp   0        cp
 vctrl    vctrl    0        {vdd/2}
 

@@ -45,13 +45,14 @@ ren      en_src   en       {1k*rfactor}
 * ----------------------------------------------------------------------------
 * Detectors and pumps into held control voltages
 * ----------------------------------------------------------------------------
-Xpfd_a   clk      quiet    up_a     upb_a    dn_a     dnb_a    vdd      0        pfd
+Xpfd_a   clk      quiet    clear    up_a     upb_a    dn_a     dnb_a    vdd      0        pfd
 Xcp_a    up_a     upb_a    dn_a     dnb_a    vctrl_a  icp_a    trim3    trim2    trim1    trim0    en       vdd      0        cp
 vctrl_a  vctrl_a  0        {share*vdd}
 
-Xpfd_b   quiet    clk      up_b     upb_b    dn_b     dnb_b    vdd      0        pfd
+Xpfd_b   quiet    clk      clear    up_b     upb_b    dn_b     dnb_b    vdd      0        pfd
 Xcp_b    up_b     upb_b    dn_b     dnb_b    vctrl_b  icp_b    trim3    trim2    trim1    trim0    en       vdd      0        cp
 vctrl_b  vctrl_b  0        {share*vdd}
+rclear   clear    0        {1k*rfactor}     $ detector reset held low
 
 * ----------------------------------------------------------------------------
 * Known current for the measurement

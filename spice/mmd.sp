@@ -2,7 +2,7 @@
 * mmd.sp                    multi-modulus divider, 16 to 63
 * ============================================================================
 
-.subckt mmd in p4 p3 p2 p1 p0 ext ncml out cnt8 vdd vss
+.subckt mmd in p4 p3 p2 p1 p0 ext rst ncml out cnt8 vdd vss
 
 * ----------------------------------------------------------------------------
 * First cell in CML and its converter

@@ -2,7 +2,7 @@
 * pll.sp                    closed loop of the seven analog blocks
 * ============================================================================
 
-.subckt pll ref en preset band4 band3 band2 band1 band0
+.subckt pll ref en preset rst band4 band3 band2 band1 band0
 + trim3 trim2 trim1 trim0 tap3 tap2 tap1 tap0 p4 p3 p2 p1 p0 ext
 + clk_out div cnt8 vctrl vdd vss
 
@@ -17,7 +17,7 @@ xlpf   vctrl preset vset vdd vss                                            lpf
 * Phase detector and pump
 * ----------------------------------------------------------------------------
 
-xpfd   ref div up upb dn dnb vdd vss                                        pfd
+xpfd   ref div rst up upb dn dnb vdd vss                                    pfd
 xcp    up upb dn dnb vctrl icp_ref trim3 trim2 trim1 trim0 en vdd vss       cp
 
 * ----------------------------------------------------------------------------
@@ -25,7 +25,7 @@ xcp    up upb dn dnb vctrl icp_ref trim3 trim2 trim1 trim0 en vdd vss       cp
 * ----------------------------------------------------------------------------
 
 xvco   vctrl band4 band3 band2 band1 band0 ring vdd vss                     vco
-xmmd   ring p4 p3 p2 p1 p0 ext ncml div cnt8 vdd vss                        mmd
+xmmd   ring p4 p3 p2 p1 p0 ext rst ncml div cnt8 vdd vss                    mmd
 xbuf   ring clk_out vdd vss                                                 buf
 
 * ----------------------------------------------------------------------------

@@ -11,6 +11,7 @@ T {Ports
 ---------} -380 -80 0 0 0.35 0.35 {}
 C {ipin.sym} -340 0 0 0 {name=p1 lab=ref}
 C {ipin.sym} -340 40 0 0 {name=p2 lab=div}
+C {ipin.sym} -340 20 0 0 {name=p9 lab=rst}
 C {opin.sym} -340 80 0 0 {name=p3 lab=up}
 C {opin.sym} -340 120 0 0 {name=p4 lab=upb}
 C {opin.sym} -340 160 0 0 {name=p5 lab=dn}
@@ -20,7 +21,7 @@ C {iopin.sym} -340 280 0 0 {name=p8 lab=vss}
 T {Reference flop
 ------------------} 60 -50 0 0 0.35 0.35 {}
 C {pfet.sym} 120 60 2 1 {name=Nref_rst_p model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 100 60 0 0 {name=l1 lab=rst}
+C {lab_pin.sym} 100 60 0 0 {name=l1 lab=clear}
 C {lab_pin.sym} 140 30 0 1 {name=l2 lab=vdd}
 C {lab_pin.sym} 140 90 0 1 {name=l3 lab=ref_p}
 N 140 60 260 60 {}
@@ -34,7 +35,7 @@ N 140 250 260 250 {}
 C {lab_pin.sym} 260 250 0 1 {name=l8 lab=vdd}
 T {minimum, arms the flop while the clock is low} 60 296 0 0 0.2 0.2 {}
 C {nfet.sym} 120 440 0 0 {name=Nref_rst_n model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 100 440 0 0 {name=l9 lab=rst}
+C {lab_pin.sym} 100 440 0 0 {name=l9 lab=clear}
 C {lab_pin.sym} 140 410 0 1 {name=l10 lab=ref_arm}
 C {lab_pin.sym} 140 470 0 1 {name=l11 lab=vss}
 N 140 440 260 440 {}
@@ -64,7 +65,7 @@ T {matches the clock device in the stack} 60 1056 0 0 0.2 0.2 {}
 T {Divider flop
 ----------------} 480 -50 0 0 0.35 0.35 {}
 C {pfet.sym} 540 60 2 1 {name=Ndiv_rst_p model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 520 60 0 0 {name=l25 lab=rst}
+C {lab_pin.sym} 520 60 0 0 {name=l25 lab=clear}
 C {lab_pin.sym} 560 30 0 1 {name=l26 lab=vdd}
 C {lab_pin.sym} 560 90 0 1 {name=l27 lab=div_p}
 N 560 60 680 60 {}
@@ -78,7 +79,7 @@ N 560 250 680 250 {}
 C {lab_pin.sym} 680 250 0 1 {name=l32 lab=vdd}
 T {minimum, arms the flop while the clock is low} 480 296 0 0 0.2 0.2 {}
 C {nfet.sym} 540 440 0 0 {name=Ndiv_rst_n model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 520 440 0 0 {name=l33 lab=rst}
+C {lab_pin.sym} 520 440 0 0 {name=l33 lab=clear}
 C {lab_pin.sym} 560 410 0 1 {name=l34 lab=div_arm}
 C {lab_pin.sym} 560 470 0 1 {name=l35 lab=vss}
 N 560 440 680 440 {}
@@ -179,16 +180,16 @@ C {lab_pin.sym} 1400 1040 0 1 {name=l87 lab=vss}
 N 1400 1010 1520 1010 {}
 C {lab_pin.sym} 1520 1010 0 1 {name=l88 lab=vss}
 T {l=30n, slow stage} 1320 1056 0 0 0.2 0.2 {}
-C {pfet.sym} 1380 1200 2 1 {name=Nrst_p model=pmos_lvt l=20n nfin=2}
+C {pfet.sym} 1380 1200 2 1 {name=Nclear_p model=pmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 1360 1200 0 0 {name=l89 lab=delay3}
 C {lab_pin.sym} 1400 1170 0 1 {name=l90 lab=vdd}
-C {lab_pin.sym} 1400 1230 0 1 {name=l91 lab=rst}
+C {lab_pin.sym} 1400 1230 0 1 {name=l91 lab=clear}
 N 1400 1200 1520 1200 {}
 C {lab_pin.sym} 1520 1200 0 1 {name=l92 lab=vdd}
 T {two fins, drives both flops} 1320 1246 0 0 0.2 0.2 {}
-C {nfet.sym} 1380 1390 0 0 {name=Nrst_n model=nmos_lvt l=20n nfin=2}
+C {nfet.sym} 1380 1390 0 0 {name=Nclear_n model=nmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 1360 1390 0 0 {name=l93 lab=delay3}
-C {lab_pin.sym} 1400 1360 0 1 {name=l94 lab=rst}
+C {lab_pin.sym} 1400 1360 0 1 {name=l94 lab=clear}
 C {lab_pin.sym} 1400 1420 0 1 {name=l95 lab=vss}
 N 1400 1390 1520 1390 {}
 C {lab_pin.sym} 1520 1390 0 1 {name=l96 lab=vss}
@@ -358,8 +359,8 @@ C {lab_pin.sym} 1120 2430 0 1 {name=l184 lab=vss}
 C {capacitor.sym} 120 2550 0 0 {name=Cw_delay3 value=\{cwire\}}
 C {lab_pin.sym} 120 2520 0 1 {name=l185 lab=delay3}
 C {lab_pin.sym} 120 2580 0 1 {name=l186 lab=vss}
-C {capacitor.sym} 320 2550 0 0 {name=Cw_rst value=\{cwire\}}
-C {lab_pin.sym} 320 2520 0 1 {name=l187 lab=rst}
+C {capacitor.sym} 320 2550 0 0 {name=Cw_clear value=\{cwire\}}
+C {lab_pin.sym} 320 2520 0 1 {name=l187 lab=clear}
 C {lab_pin.sym} 320 2580 0 1 {name=l188 lab=vss}
 C {capacitor.sym} 520 2550 0 0 {name=Cw_up_inv value=\{cwire\}}
 C {lab_pin.sym} 520 2520 0 1 {name=l189 lab=up_inv}

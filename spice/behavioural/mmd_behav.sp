@@ -6,7 +6,7 @@
 * (or bit 5 with ext) of the count and rises once a period, at the load,
 * delay after the input crossing. cnt8 is the input divided by 8, which is
 * the third cell's output in count mode only.
-.subckt mmd_behav in p4 p3 p2 p1 p0 ext ncml out cnt8 vdd vss
+.subckt mmd_behav in p4 p3 p2 p1 p0 ext rst ncml out cnt8 vdd vss
 + delay=30p
 
 * input sampling

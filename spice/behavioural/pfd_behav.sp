@@ -2,7 +2,7 @@
 * pfd_behav.sp              tristate PFD stand-in in XSPICE logic
 * ============================================================================
 
-.subckt pfd_behav ref div up upb dn dnb vdd vss
+.subckt pfd_behav ref div rst up upb dn dnb vdd vss
 
 * input sampling
 aref   [ref div]  [dref ddiv]  pfd_adc
