@@ -119,11 +119,17 @@ let duty_buf[1] = duty_hi
 let worst = vecmax(abs(duty_buf - 50))
 let power = ibuf*vsup*1e3
 
+* ngspice keeps no CPU time in a vector, so it is read from the kernel's count
+* for this process.
+let cpu_ns = `cut -d' ' -f1 /proc/$$/schedstat`
+let cpu_s = cpu_ns*1e-9
+
 if $ok = 1
   echo "duty_5g0_pct = $&duty_lo"
   echo "duty_7g5_pct = $&duty_hi"
   echo "duty_err_pct = $&worst"
   echo "power_mw = $&power"
+  echo "cpu_s = $&cpu_s"
 else
   echo "Error: buf bench failed, no figures"
 end

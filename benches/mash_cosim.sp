@@ -166,9 +166,15 @@ if abs(mean_n - target) ge 1 / cycles
   let errors = errors + 1
 end
 
+* ngspice keeps no CPU time in a vector, so it is read from the kernel's count
+* for this process.
+let cpu_ns = `cut -d' ' -f1 /proc/$$/schedstat`
+let cpu_s = cpu_ns*1e-9
+
 echo "cosim_mean_n = $&mean_n"
 echo "cosim_settle_ns = $&settle_ns"
 echo "cosim_errors = $&errors"
+echo "cpu_s = $&cpu_s"
 .endc
 
 .end

@@ -30,6 +30,15 @@ Ndiv2_p  div      div_n    vdd      vdd      pmos_lvt l=20n nfin=2
 Ndiv2_n  div      div_n    0        0        nmos_lvt l=20n nfin=2
 
 * ----------------------------------------------------------------------------
+* Detector reset from the logic
+* ----------------------------------------------------------------------------
+* rst is high from power-up over the first reference and divider edges, and
+* falls 100 ps after the first reference edge, while ref is still high.
+.param release = 1.1n
+vrst     rst_src  0        pwl(0 0 200p {vdd} {release} {vdd} {release + 20p} 0)
+rrst     rst_src  rst      {1k*rfactor}
+
+* ----------------------------------------------------------------------------
 * Static controls: trim 8, enabled
 * ----------------------------------------------------------------------------
 vtrim_hi trim_hi  0        {vdd}
@@ -43,8 +52,7 @@ ren      trim_hi  en       {1k*rfactor}
 * ----------------------------------------------------------------------------
 * Detector and pump into a held control voltage
 * ----------------------------------------------------------------------------
-Xpfd     ref      div      clear    up       upb      dn       dnb      vdd_pfd  0        pfd
-rclear   clear    0        {1k*rfactor}     $ reset held low, logic output resistance
+Xpfd     ref      div      rst      up       upb      dn       dnb      vdd_pfd  0        pfd
 Xcp      up       upb      dn       dnb      vctrl    icp_ref  trim3    trim2    trim1    trim0    en       vdd_cp   0        cp
 vctrl    vctrl    0        {vdd/2}
 
@@ -59,6 +67,10 @@ vknown   known    0        {vdd/2}
 * source into a high-impedance node.
 .options method=trap
 
+* The net charges near zero offset are a few aC, far below the default chgtol
+* of 10 fC, so chgtol is lowered until the truncation error sets the step.
+.options chgtol=1e-20 reltol=1e-4
+
 .control
 set ok = 1
 tran 1p 300p uic
@@ -67,41 +79,95 @@ setplot const
 let vsup = tran1.supply
 echo "corner vdd $&vsup V"
 let half = vsup/2
+let quarter = vsup/4
 
 compose offsets values (-50) (-10) (-2) (-1) (-0.5) 0 0.5 1 2 10 50
 let q_fc = vector(11)
 let q_known = vector(11)
+let q_first = vector(11)
+let idle_peak = vector(11)
+let faults = vector(11)
 let reset_pulse = 0
 let cp_power = 0
 let pfd_power = 0
+let release = 1.1e-9
+alterparam release = $&release
 
 * ----------------------------------------------------------------------------
-* Net charge into vctrl over the third reference period, which must agree
-* with the second to show that the circuit has settled after power-up
+* Net charge into vctrl over the fourth reference period, which must agree
+* with the third to show that the circuit has settled
 * ----------------------------------------------------------------------------
+* The second period holds the first comparison after the release, which is
+* checked apart. Its reset pulses are about 2.4 ps longer at tt, because the
+* node between the series PMOS of the reset gate starts discharged.
 let index = 0
 while index < 11
   let shift = offsets[index]*1e-12
   alterparam offset = $&shift
   reset
-  tran 0.5p 12n uic
+  tran 0.5p 16n 0 10p uic
   let charge = 1
   let charge_early = -1
+  let charge_first = 0
   let charge_known = -1
-  meas tran charge integ i(vctrl) from=8n to=12n
-  meas tran charge_early integ i(vctrl) from=4n to=8n
-  meas tran charge_known integ i(vknown) from=8n to=12n
+  meas tran charge integ i(vctrl) from=12n to=16n
+  meas tran charge_early integ i(vctrl) from=8n to=12n
+  meas tran charge_first integ i(vctrl) from=4n to=8n
+  meas tran charge_known integ i(vknown) from=12n to=16n
   if abs(charge - charge_early) > 3e-18
-    echo "Error: pump charge not settled after power-up"
+    echo "Error: pump charge not settled after the release"
     set ok = 0
   end
   let q_fc[index] = charge*1e15
   let q_known[index] = charge_known*1e15
+  let q_first[index] = charge_first*1e15
+
+  * rst held, then released with ref high
+  let held_up = vsup
+  let held_dn = vsup
+  let free_up = vsup
+  let free_dn = vsup
+  let first_up = 0
+  let first_dn = 0
+  meas tran held_up max v(up) from=0.3n to=$&release
+  meas tran held_dn max v(dn) from=0.3n to=$&release
+  meas tran free_up max v(up) from=$&release to=4.9n
+  meas tran free_dn max v(dn) from=$&release to=4.9n
+  meas tran first_up max v(up) from=4.9n to=5.3n
+  meas tran first_dn max v(dn) from=4.9n to=5.3n
+  let peaks = vector(4)
+  let peaks[0] = held_up
+  let peaks[1] = held_dn
+  let peaks[2] = free_up
+  let peaks[3] = free_dn
+  let idle_peak[index] = vecmax(peaks)
+  let count = 0
+  if held_up > quarter or held_dn > quarter
+    echo "reset fault: a pump switch turned on while rst was high"
+    let count = count + 1
+  end
+  if free_up > quarter or free_dn > quarter
+    echo "reset fault: a pump switch turned on at the release"
+    let count = count + 1
+  end
+  if first_up < half or first_dn < half
+    echo "reset fault: a flop missed its first edge after the release"
+    let count = count + 1
+  end
+  if abs(offsets[index]) >= 2 and charge_first*offsets[index] <= 0
+    echo "reset fault: first comparison of the wrong sign"
+    let count = count + 1
+  end
+  if abs(charge_first - charge) > 5e-18 + 0.1*abs(charge)
+    echo "reset fault: first comparison of the wrong size"
+    let count = count + 1
+  end
+  let faults[index] = count
   if offsets[index] = 0
     let up_width = -1
     let dn_width = -1
-    meas tran up_width trig v(up) val=$&half rise=1 td=8n targ v(up) val=$&half fall=1 td=8n
-    meas tran dn_width trig v(dn) val=$&half rise=1 td=8n targ v(dn) val=$&half fall=1 td=8n
+    meas tran up_width trig v(up) val=$&half rise=1 td=12n targ v(up) val=$&half fall=1 td=12n
+    meas tran dn_width trig v(dn) val=$&half rise=1 td=12n targ v(dn) val=$&half fall=1 td=12n
     if up_width < 0 or dn_width < 0
       echo "Error: no reset pulse at zero offset"
       set ok = 0
@@ -110,8 +176,8 @@ while index < 11
     let widths[0] = up_width
     let widths[1] = dn_width
     let reset_pulse = 1e12*vecmin(widths)
-    meas tran i_cp avg i(vdd_cp) from=8n to=12n
-    meas tran i_pfd avg i(vdd_pfd) from=8n to=12n
+    meas tran i_cp avg i(vdd_cp) from=12n to=16n
+    meas tran i_pfd avg i(vdd_pfd) from=12n to=16n
     let cp_power = i_cp*vsup*1e6
     let pfd_power = i_pfd*vsup*1e6
   end
@@ -185,8 +251,18 @@ if zone > 50
   set ok = 0
 end
 
+let reset_errors = mean(faults)*length(faults)
+
 echo "net charge per cycle in fC against offset in ps"
-print offsets q_fc
+print offsets q_fc q_first
+echo "peak of up and dn in V before the first comparison, and reset faults"
+print offsets idle_peak faults
+
+* ngspice keeps no CPU time in a vector, so it is read from the kernel's count
+* for this process.
+let cpu_ns = `cut -d' ' -f1 /proc/$$/schedstat`
+let cpu_s = cpu_ns*1e-9
+
 if $ok = 1
   let q = q_fc[0]
   echo "qnet_m50ps_fc = $&q"
@@ -209,6 +285,8 @@ if $ok = 1
   echo "pump_sign = $&sign"
   echo "cp_power_uw = $&cp_power"
   echo "pfd_power_uw = $&pfd_power"
+  echo "reset_errors = $&reset_errors"
+  echo "cpu_s = $&cpu_s"
 else
   echo "Error: pfd bench failed, no figures"
 end

@@ -45,14 +45,14 @@ ren      en_src   en       {1k*rfactor}
 * ----------------------------------------------------------------------------
 * Detectors and pumps into held control voltages
 * ----------------------------------------------------------------------------
-Xpfd_a   clk      quiet    clear    up_a     upb_a    dn_a     dnb_a    vdd      0        pfd
+Xpfd_a   clk      quiet    hold     up_a     upb_a    dn_a     dnb_a    vdd      0        pfd
 Xcp_a    up_a     upb_a    dn_a     dnb_a    vctrl_a  icp_a    trim3    trim2    trim1    trim0    en       vdd      0        cp
 vctrl_a  vctrl_a  0        {share*vdd}
 
-Xpfd_b   quiet    clk      clear    up_b     upb_b    dn_b     dnb_b    vdd      0        pfd
+Xpfd_b   quiet    clk      hold     up_b     upb_b    dn_b     dnb_b    vdd      0        pfd
 Xcp_b    up_b     upb_b    dn_b     dnb_b    vctrl_b  icp_b    trim3    trim2    trim1    trim0    en       vdd      0        cp
 vctrl_b  vctrl_b  0        {share*vdd}
-rclear   clear    0        {1k*rfactor}     $ detector reset held low
+rhold    hold     0        {1k*rfactor}     $ detector reset held low
 
 * ----------------------------------------------------------------------------
 * Known current for the measurement
@@ -220,6 +220,11 @@ if vecmin(up_ua) < 5 or vecmin(dn_ua) < 5
   set ok = 0
 end
 
+* ngspice keeps no CPU time in a vector, so it is read from the kernel's count
+* for this process.
+let cpu_ns = `cut -d' ' -f1 /proc/$$/schedstat`
+let cpu_s = cpu_ns*1e-9
+
 echo "currents in uA, trim 0 8 15 by 0.36 0.5 0.64 of vdd"
 print up_ua dn_ua
 if $ok = 1
@@ -229,6 +234,7 @@ if $ok = 1
   echo "updn_mismatch_pct = $&mismatch"
   echo "compliance_err_pct = $&compliance"
   echo "off_current_ua = $&off_ua"
+  echo "cpu_s = $&cpu_s"
 else
   echo "Error: pump bench failed, no figures"
 end

@@ -140,7 +140,7 @@ T {Reset delay
 ---------------} 1320 -50 0 0 0.35 0.35 {}
 C {pfet.sym} 1380 60 2 1 {name=Ndelay1_p model=pmos_lvt l=30n nfin=1}
 C {lab_pin.sym} 1360 60 0 0 {name=l65 lab=both}
-C {lab_pin.sym} 1400 30 0 1 {name=l66 lab=vdd}
+C {lab_pin.sym} 1400 30 0 1 {name=l66 lab=hold_p}
 C {lab_pin.sym} 1400 90 0 1 {name=l67 lab=delay1}
 N 1400 60 1520 60 {}
 C {lab_pin.sym} 1520 60 0 1 {name=l68 lab=vdd}
@@ -194,6 +194,20 @@ C {lab_pin.sym} 1400 1420 0 1 {name=l95 lab=vss}
 N 1400 1390 1520 1390 {}
 C {lab_pin.sym} 1520 1390 0 1 {name=l96 lab=vss}
 T {two fins, drives both flops} 1320 1436 0 0 0.2 0.2 {}
+C {pfet.sym} 1380 1580 2 1 {name=Nhold_p model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 1360 1580 0 0 {name=l197 lab=rst}
+C {lab_pin.sym} 1400 1550 0 1 {name=l198 lab=vdd}
+C {lab_pin.sym} 1400 1610 0 1 {name=l199 lab=hold_p}
+N 1400 1580 1520 1580 {}
+C {lab_pin.sym} 1520 1580 0 1 {name=l200 lab=vdd}
+T {two fins in series, adds little delay} 1320 1626 0 0 0.2 0.2 {}
+C {nfet.sym} 1380 1770 0 0 {name=Nhold_n model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 1360 1770 0 0 {name=l201 lab=rst}
+C {lab_pin.sym} 1400 1740 0 1 {name=l202 lab=delay1}
+C {lab_pin.sym} 1400 1800 0 1 {name=l203 lab=vss}
+N 1400 1770 1520 1770 {}
+C {lab_pin.sym} 1520 1770 0 1 {name=l204 lab=vss}
+T {minimum, rst holds clear high} 1320 1816 0 0 0.2 0.2 {}
 T {Up drivers
 --------------} 1740 -50 0 0 0.35 0.35 {}
 C {pfet.sym} 1800 60 2 1 {name=Nup_inv_p model=pmos_lvt l=20n nfin=2}
@@ -317,7 +331,14 @@ of the schematic at ss, and at ff with 0.665 V and 125 C.
 The up pair drives PMOS switches and the down pair NMOS switches, so the up
 drivers pull down harder and the down drivers pull up harder. Each switch
 pair in the pump then turns on before it turns off, which keeps the static
-phase offset (static_offset_ps of the pfd bench) small at every corner.} 120 1650 0 0 0.25 0.25 {}
+phase offset (static_offset_ps of the pfd bench) small at every corner.
+
+rst makes the first delay stage a NOR, so while it is high clear stays high
+and both flops stay cleared whatever edges arrive. Released with ref high, the
+reference flop arms only when ref falls, so the release gives no pulse. After
+power-up the node between the series PMOS of the reset gate starts discharged,
+so the first reset pulse is about 2.4 ps longer (scratch transient of the pfd
+bench deck at tt).} 120 1650 0 0 0.25 0.25 {}
 T {Wire loads
 --------------} 60 2140 0 0 0.35 0.35 {}
 C {capacitor.sym} 120 2250 0 0 {name=Cw_ref_p value=\{cwire\}}
@@ -374,4 +395,7 @@ C {lab_pin.sym} 920 2580 0 1 {name=l194 lab=vss}
 C {capacitor.sym} 1120 2550 0 0 {name=Cw_dn_pass value=\{cwire\}}
 C {lab_pin.sym} 1120 2520 0 1 {name=l195 lab=dn_pass}
 C {lab_pin.sym} 1120 2580 0 1 {name=l196 lab=vss}
+C {capacitor.sym} 1320 2550 0 0 {name=Cw_hold_p value=\{cwire\}}
+C {lab_pin.sym} 1320 2520 0 1 {name=l205 lab=hold_p}
+C {lab_pin.sym} 1320 2580 0 1 {name=l206 lab=vss}
 T {one \{cwire\} on every local net} 60 2610 0 0 0.2 0.2 {}

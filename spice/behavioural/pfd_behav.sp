@@ -5,13 +5,14 @@
 .subckt pfd_behav ref div rst up upb dn dnb vdd vss
 
 * input sampling
-aref   [ref div]  [dref ddiv]  pfd_adc
+aref   [ref div rst]  [dref ddiv drst]  pfd_adc
 
 * flops and reset
-ahigh  one                     pfd_one
-aup    one dref  null rst  qup  null  pfd_dff
-adn    one ddiv  null rst  qdn  null  pfd_dff
-arst   [qup qdn]  rst          pfd_and
+ahigh  one                          pfd_one
+aup    one dref  null clear  qup  null  pfd_dff
+adn    one ddiv  null clear  qdn  null  pfd_dff
+aboth  [qup qdn]  both              pfd_and
+aclear [both drst]  clear           pfd_or
 
 * outputs
 adac   [qup ~qup qdn ~qdn]  [upi upbi dni dnbi]  pfd_dac
@@ -33,7 +34,8 @@ cdnb   dnb   vss   {cwire}            $ wire load
 +                           ic=0 rise_delay=1e-12 fall_delay=1e-12
 +                           data_load=1e-15 clk_load=1e-15 set_load=1e-15
 +                           reset_load=1e-15)
-.model pfd_and  d_and      (rise_delay=25e-12 fall_delay=5e-12 input_load=1e-15)
+.model pfd_and  d_and      (rise_delay=24e-12 fall_delay=4e-12 input_load=1e-15)
+.model pfd_or   d_or       (rise_delay=1e-12 fall_delay=1e-12 input_load=1e-15)
 .model pfd_dac  dac_bridge (out_low=0 out_high={vdd} out_undef={0.5*vdd}
 +                           input_load=1e-15 t_rise=15e-12 t_fall=15e-12)
 
