@@ -9,7 +9,9 @@ ring oscillator band and control sweep
 * Device under test
 * ----------------------------------------------------------------------------
 xvco vctrl band4 band3 band2 band1 band0 out vdd 0 vco
+cout out 0 {cwire}
 
+* The loads have their own supply, so that i(vsup) is the ring's alone.
 vsup vdd  0 {vdd}
 vaux vaux 0 {vdd}
 
@@ -24,38 +26,102 @@ rset  vset  vctrl {6.4k*rfactor}
 cset  vctrl 0     {2.7p*cfactor}
 
 * ----------------------------------------------------------------------------
-* Band code
+* Output buffer into the tile clock load
 * ----------------------------------------------------------------------------
-.param bit4 = 0 bit3 = 0 bit2 = 0 bit1 = 0 bit0 = 0
-vbit4 drive4 0     {bit4*vdd}
-vbit3 drive3 0     {bit3*vdd}
-vbit2 drive2 0     {bit2*vdd}
-vbit1 drive1 0     {bit1*vdd}
-vbit0 drive0 0     {bit0*vdd}
+xbuf  out clk vaux 0 buf
+cclk  clk 0   {50f*cfactor}
+
+* ----------------------------------------------------------------------------
+* First divider cell and its converter
+* ----------------------------------------------------------------------------
+* The cell divides by 2, with swallow held low and reset released.
+xdiv  out swallow swallowb rst ncml divp divn vaux 0 div23_cml
+xconv divp divn divout vaux 0 cml2cmos
+
+rswallow  swallow  0        {1k*rfactor}
+rswallowb swallowb vaux     {1k*rfactor}
+rrst      rst      0        {1k*rfactor}
+cswallow  swallow  0        {cwire}
+cswallowb swallowb 0        {cwire}
+crst      rst      0        {cwire}
+cdivout   divout   0        {cwire}
+
+* ----------------------------------------------------------------------------
+* CML tail bias
+* ----------------------------------------------------------------------------
+xbias en tap3 tap2 tap1 tap0 icp_ref ncml vset_out vaux 0 bias
+rpump icp_ref  0 {10k*rfactor}     $ stands for the pump input
+cncml ncml     0 {cwire}
+cvset vset_out 0 {cwire}
+
+ren   en   vaux  {1k*rfactor}
+rtap3 tap3 0     {1k*rfactor}
+rtap2 tap2 0     {1k*rfactor}
+rtap1 tap1 0     {1k*rfactor}
+rtap0 tap0 0     {1k*rfactor}
+cen   en   0     {cwire}
+ctap3 tap3 0     {cwire}
+ctap2 tap2 0     {cwire}
+ctap1 tap1 0     {cwire}
+ctap0 tap0 0     {cwire}
+
+* ----------------------------------------------------------------------------
+* Band sequence
+* ----------------------------------------------------------------------------
+* A ripple counter of ring periods steps the band code every four rising
+* edges of out, so one transient sweeps all 32 bands at any corner. Its top
+* five bits start at the parameter first_band and wrap from 31 to 0. The band
+* lines are driven with 20 ps edges through 1 kohm.
+.param first_band = 0
+.param start4 = {floor(first_band/16)}
+.param start3 = {floor(first_band/8)  - 2*floor(first_band/16)}
+.param start2 = {floor(first_band/4)  - 2*floor(first_band/8)}
+.param start1 = {floor(first_band/2)  - 2*floor(first_band/4)}
+.param start0 = {first_band           - 2*floor(first_band/2)}
+
+acount [out] [edge] sense
+aone   one pullup
+acnt0  one edge   NULL NULL cnt0 cntb0 low_bit
+acnt1  one cntb0  NULL NULL cnt1 cntb1 low_bit
+acnt2  one cntb1  NULL NULL bit0 bitb0 band_bit0
+acnt3  one bitb0  NULL NULL bit1 bitb1 band_bit1
+acnt4  one bitb1  NULL NULL bit2 bitb2 band_bit2
+acnt5  one bitb2  NULL NULL bit3 bitb3 band_bit3
+acnt6  one bitb3  NULL NULL bit4 bitb4 band_bit4
+adrive [bit4 bit3 bit2 bit1 bit0] [drive4 drive3 drive2 drive1 drive0] drive
+
+.model sense     adc_bridge(in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=1p fall_delay=1p)
+.model pullup    d_pullup(load=1f)
+.model low_bit   d_tff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic=0)
+.model band_bit0 d_tff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic={start0})
+.model band_bit1 d_tff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic={start1})
+.model band_bit2 d_tff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic={start2})
+.model band_bit3 d_tff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic={start3})
+.model band_bit4 d_tff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic={start4})
+.model drive     dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=20p t_fall=20p)
+
 rbit4 drive4 band4 {1k*rfactor}
 rbit3 drive3 band3 {1k*rfactor}
 rbit2 drive2 band2 {1k*rfactor}
 rbit1 drive1 band1 {1k*rfactor}
 rbit0 drive0 band0 {1k*rfactor}
-
-* ----------------------------------------------------------------------------
-* Load on out
-* ----------------------------------------------------------------------------
-* Stand-in for the output buffer and the first divider cell until those
-* leaves exist: one inverter of four fins, on its own supply.
-Nloadp load out vaux vaux pmos_lvt l=20n nfin=4 $ four fins, stand-in load
-Nloadn load out 0    0    nmos_lvt l=20n nfin=4 $ four fins, stand-in load
-cload  load 0 {cwire}
+cbit4 band4  0     {cwire}
+cbit3 band3  0     {cwire}
+cbit2 band2  0     {cwire}
+cbit1 band1  0     {cwire}
+cbit0 band0  0     {cwire}
 
 * ----------------------------------------------------------------------------
 * Start-up
 * ----------------------------------------------------------------------------
-* The ring starts from a set state with uic. An operating point with one ring
-* node held failed to converge at the fast corner.
-.ic v(xvco.ring1)=0 v(xvco.ring2)={vdd} v(xvco.ring3)=0
+* Every run starts with uic from a set ring state, and the bias and divider
+* start from zero. An operating point with the held ring and the loads
+* failed at tt. out starts low, because the counter's input bridge takes its
+* first state from zero volts and would count a high start as an edge.
+.ic v(xvco.ring1)={vdd} v(xvco.ring2)=0 v(xvco.ring3)={vdd} v(out)=0
 .ic v(vctrl)={vfrac*vdd}
-.ic v(band4)={bit4*vdd} v(band3)={bit3*vdd} v(band2)={bit2*vdd}
-.ic v(band1)={bit1*vdd} v(band0)={bit0*vdd}
+.ic v(band4)={start4*vdd} v(band3)={start3*vdd} v(band2)={start2*vdd}
+.ic v(band1)={start1*vdd} v(band0)={start0*vdd}
 
 .csparam supply = {vdd}
 .csparam wire   = {cwire}
@@ -65,70 +131,126 @@ cload  load 0 {cwire}
 set wr_singlescale
 set wr_vecnames
 
+* The counter's XSPICE devices would cut trtol to 1. They act only between
+* the measured windows, so the analog default of 7 is restored.
+set xtrtol = 7
+
 * ----------------------------------------------------------------------------
 * Sweep settings
 * ----------------------------------------------------------------------------
 setplot const
-let bands   = 32
-let first   = 6
-let cycles  = 10
-let steps   = 50
-let ceiling = 2e-12
-let half    = supply / 2
-let middle  = first + cycles / 2
-let last    = first + cycles
-set half        = "$&half"
-set rise_first  = "$&first"
-set rise_middle = "$&middle"
-set rise_last   = "$&last"
-let fracs   = vector(2)
+let bands    = 32
+let per_band = 4
+let settle   = 4
+let half     = supply / 2
+let fracs    = vector(2)
 let fracs[0] = 0.36
 let fracs[1] = 0.64
-let guess   = vector(2)
-let guess[0] = 1/8e9
-let guess[1] = 1/8e9
 let band_col  = vector(64) * 0
 let vctrl_col = vector(64) * 0
 let freq_col  = vector(64) * 0
 let power_col = vector(64) * 0
 let failures  = 0
+let fastest   = 0
+let slowest   = 0
+set half = "$&half"
 echo "ring corner: supply $&supply V, cwire $&wire F"
 
 * ----------------------------------------------------------------------------
-* Bands and window ends
+* Fastest point sets the step
 * ----------------------------------------------------------------------------
-let band = 0
-while band < bands
-  let rest = band
-  let b4 = floor(rest / 16)
-  let rest = rest - 16 * b4
-  let b3 = floor(rest / 8)
-  let rest = rest - 8 * b3
-  let b2 = floor(rest / 4)
-  let rest = rest - 4 * b2
-  let b1 = floor(rest / 2)
-  let b0 = rest - 2 * b1
-  alterparam bit4 = $&b4
-  alterparam bit3 = $&b3
-  alterparam bit2 = $&b2
-  alterparam bit1 = $&b1
-  alterparam bit0 = $&b0
-
-  let side = 0
-  while side < 2
-    let frac = fracs[side]
-    alterparam vfrac = $&frac
-    reset
-
-    * The previous band's period, stretched, sets the step and the length.
-    * The step is held to 2 ps because a tap inverter that swings rail to rail
-    * inside one step stops Newton iteration on the kit's models.
-    let tmax  = guess[side] / steps
-    if tmax > ceiling
-      let tmax = ceiling
+* The tap inverter and converter outputs swing from 80% to 20% of the supply
+* in a 30th to a 37th of the band 0 period at the top of the window, from ss
+* to ff. The step is held to a 72nd of that period, half of the fastest edge,
+* because a step as long as the edge stopped runs at ff with "Timestep too
+* small".
+alterparam vfrac = 0.64
+alterparam first_band = 0
+reset
+let tstop = 0.8e-9
+let t_end = -1
+tran 0.8p $&tstop 0 0.8p uic
+let const.t_end = time[length(time) - 1]
+let t_a = -1
+let t_b = -1
+meas tran t_a when v(out)=$half rise=1
+meas tran t_b when v(out)=$half rise=4
+if const.t_end > 0.999 * const.tstop
+  if t_a > 0
+    if t_b > t_a
+      let const.fastest = (t_b - t_a) / 3
     end
-    let tstop = (last + 3) * guess[side] * 1.1
-    tran $&tmax $&tstop 0 $&tmax uic
+  end
+end
+if const.fastest = 0
+  echo "ring failure: band 0 at the top of the window does not oscillate"
+  quit 1
+end
+destroy $curplot
+setplot const
+let tmax = fastest / 72
+
+* ----------------------------------------------------------------------------
+* Slowest point sets the sweep length
+* ----------------------------------------------------------------------------
+alterparam vfrac = 0.36
+alterparam first_band = 31
+reset
+let tstop = 20 * fastest
+let t_end = -1
+tran $&tmax $&tstop 0 $&tmax uic
+let const.t_end = time[length(time) - 1]
+let t_a = -1
+let t_b = -1
+meas tran t_a when v(out)=$half rise=1
+meas tran t_b when v(out)=$half rise=3
+if const.t_end > 0.999 * const.tstop
+  if t_a > 0
+    if t_b > t_a
+      let const.slowest = (t_b - t_a) / 2
+    end
+  end
+end
+if const.slowest = 0
+  echo "ring failure: band 31 at the bottom of the window does not oscillate"
+  quit 1
+end
+destroy $curplot
+setplot const
+
+* The period grows almost linearly with the band code.
+let sweep = bands * (fastest + slowest) / 2 + settle * slowest
+let tstop = 1.1 * per_band * sweep + 4 * slowest
+echo "ring step $&tmax s, fastest period $&fastest s, slowest $&slowest s"
+
+* ----------------------------------------------------------------------------
+* Band sweeps at the two window ends
+* ----------------------------------------------------------------------------
+* The bias and the divider take up to 5 ns to settle from zero, so each sweep
+* starts with the four slowest bands and measures from band 0 on.
+let start = bands - settle
+alterparam first_band = $&start
+let side = 0
+while side < 2
+  let frac = fracs[side]
+  alterparam vfrac = $&frac
+  reset
+  let t_end = -1
+  tran $&tmax $&tstop 0 $&tmax uic
+  let const.t_end = time[length(time) - 1]
+  if const.t_end < 0.999 * const.tstop
+    echo "ring failure: sweep at vctrl share $&frac stopped at $&const.t_end s"
+    quit 1
+  end
+
+  let band = 0
+  while band < const.bands
+    let first  = (band + const.settle) * const.per_band + 2
+    let middle = first + 1
+    let last   = first + 2
+    set rise_first  = "$&first"
+    set rise_middle = "$&middle"
+    set rise_last   = "$&last"
 
     let t_first = -1
     let t_mid   = -1
@@ -147,7 +269,9 @@ while band < bands
       end
     end
 
-    * every measure must have succeeded, with a full swing and a settled period
+    * The plates take more than one period of the fast bands to settle after
+    * the band changes, so the first two periods are left out and the two
+    * after them must agree.
     let good = 0
     if t_first > 0
       if t_mid > t_first
@@ -167,25 +291,44 @@ while band < bands
       end
     end
 
-    let row = 2 * const.band + const.side
+    * The divider's period is checked at band 0 only, to within 10%, since
+    * its second period may run into band 1.
+    if band = 0
+      let t_c = -1
+      let t_d = -1
+      meas tran t_c when v(divout)=$half rise=1 td=$&t_first
+      meas tran t_d when v(divout)=$half rise=2 td=$&t_first
+      let divided = 0
+      if t_c > 0
+        if t_d > t_c
+          let divided = (t_d - t_c) / (t_last - t_first)
+        end
+      end
+      if abs(divided - 1) > 0.1
+        echo "ring failure: the divider cell does not divide by 2 at vctrl share $&frac"
+        let good = 0
+      end
+    end
+
+    let row = 2 * band + const.side
     if good = 1
-      let period = (t_last - t_first) / const.cycles
+      let period = (t_last - t_first) / 2
       let const.freq_col[row]  = 1e-9 / period
       let const.power_col[row] = -1e3 * i_sup * const.supply
-      let const.guess[const.side] = 1.1 * period
     else
       let const.failures = const.failures + 1
       let const.freq_col[row]  = 0
       let const.power_col[row] = 0
-      echo "ring failure: band $&const.band at vctrl share $&frac does not oscillate cleanly"
+      echo "ring failure: band $&band at vctrl share $&frac does not oscillate cleanly"
     end
-    let const.band_col[row]  = const.band
+    let const.band_col[row]  = band
     let const.vctrl_col[row] = frac * const.supply
-    destroy $curplot
-    setplot const
-    let side = side + 1
+    let band = band + 1
   end
-  let band = band + 1
+
+  destroy $curplot
+  setplot const
+  let side = side + 1
 end
 
 * ----------------------------------------------------------------------------
@@ -201,7 +344,7 @@ wrdata ring_tuning.txt band_code vctrl_volt freq_ghz supply_mw
 setplot const
 
 if failures > 0
-  echo "ring: $&failures runs failed, no figures"
+  echo "ring: $&failures bands failed, no figures"
   quit 1
 end
 
@@ -265,6 +408,11 @@ if monotonic = 0
   quit 1
 end
 
+* ngspice keeps no CPU time in a vector, so it is read from the kernel's count
+* for this process.
+let cpu_ns = `cut -d' ' -f1 /proc/$$/schedstat`
+let cpu_s  = cpu_ns * 1e-9
+
 echo "ring power taken at band $&power_band, $&power_freq GHz"
 echo "fmin_ghz = $&fmin"
 echo "fmax_ghz = $&fmax"
@@ -273,6 +421,7 @@ echo "kv_sign = $&kv_sign"
 echo "kvf_min = $&kvf_min"
 echo "kvf_max = $&kvf_max"
 echo "power_mw = $&power"
+echo "cpu_s = $&cpu_s"
 quit 0
 .endc
 
