@@ -7,9 +7,16 @@
 * ----------------------------------------------------------------------------
 * First cell in CML and its converter
 * ----------------------------------------------------------------------------
+* rst holds the state that follows an output edge: f1 high, x1 loaded from
+* p0reg, each TSPC cell's f loaded from its own bit (cell 5 only with ext),
+* x and mod low, and every TSPC clock high. The ring keeps running. The
+* modulus register is not reset, because out stays high while held, so the
+* register keeps the word of the last edges and sets the held state. The
+* cells take rst through the buffer in mmd_ctrl, whose delay makes sure that
+* an input edge just ahead of the rst crossing is never counted.
 
-X1   in     swallow  swallowb  ncml    f1     f1b   vdd vss  div23_cml
-X2   f1     f1b      clk2                           vdd vss  cml2cmos
+X1   in     swallow  swallowb  rstd  ncml  f1    f1b   vdd vss  div23_cml
+X2   f1     f1b      clk2                              vdd vss  cml2cmos
 
 * ----------------------------------------------------------------------------
 * TSPC cells 2 to 5
@@ -17,10 +24,10 @@ X2   f1     f1b      clk2                           vdd vss  cml2cmos
 * Cell 5 takes extreg as its enable and its mod input, so it waits at its
 * ready state while ext is low and starts in step when ext rises.
 
-X3   clk2   mod3     p1reg     vdd     clk3   mod2  vdd vss  div23_tspc
-X4   clk3   mod4     p2reg     vdd     clk4   mod3  vdd vss  div23_tspc
-X5   clk4   modin4   p3reg     vdd     clk5   mod4  vdd vss  div23_tspc
-X6   clk5   extreg   p4reg     extreg  fout5  mod5  vdd vss  div23_tspc
+X3   clk2   mod3     p1reg     vdd     rstd  clk3   mod2  vdd vss  div23_tspc
+X4   clk3   mod4     p2reg     vdd     rstd  clk4   mod3  vdd vss  div23_tspc
+X5   clk4   modin4   p3reg     vdd     rstd  clk5   mod4  vdd vss  div23_tspc
+X6   clk5   extreg   p4reg     extreg  rstd  fout5  mod5  vdd vss  div23_tspc
 
 * ----------------------------------------------------------------------------
 * Swallow gate, range extension and output drivers
@@ -28,7 +35,7 @@ X6   clk5   extreg   p4reg     extreg  fout5  mod5  vdd vss  div23_tspc
 * out is the inverted mod output of cell 2. It stays low for 2 or 3 input
 * periods before each rising edge and high for the rest of the period.
 
-X7   mod2 p0reg mod5 extreg clk4 swallow swallowb modin4 out cnt8 vdd vss mmd_ctrl
+X7   mod2 p0reg mod5 extreg clk4 rst rstd swallow swallowb modin4 out cnt8 vdd vss mmd_ctrl
 
 * ----------------------------------------------------------------------------
 * Modulus register, clocked by out

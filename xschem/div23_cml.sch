@@ -10,11 +10,12 @@ div23_cml.sch             CML 2/3 cell, input against vmid
 C {ipin.sym} -300 -200 0 0 {name=p1 lab=in}
 C {ipin.sym} -300 -170 0 0 {name=p2 lab=swallow}
 C {ipin.sym} -300 -140 0 0 {name=p3 lab=swallowb}
-C {ipin.sym} -300 -110 0 0 {name=p4 lab=ncml}
-C {opin.sym} -300 -80 0 0 {name=p5 lab=outp}
-C {opin.sym} -300 -50 0 0 {name=p6 lab=outn}
-C {iopin.sym} -300 -20 0 0 {name=p7 lab=vdd}
-C {iopin.sym} -300 10 0 0 {name=p8 lab=vss}
+C {ipin.sym} -300 -110 0 0 {name=p9 lab=rst}
+C {ipin.sym} -300 -80 0 0 {name=p4 lab=ncml}
+C {opin.sym} -300 -50 0 0 {name=p5 lab=outp}
+C {opin.sym} -300 -20 0 0 {name=p6 lab=outn}
+C {iopin.sym} -300 10 0 0 {name=p7 lab=vdd}
+C {iopin.sym} -300 40 0 0 {name=p8 lab=vss}
 T {bias, vmid and vref} 240 -90 0 0 0.3 0.3 {}
 L 4 240 -66 540 -66 {}
 C {resistor.sym} 300 0 0 0 {name=Rfilter value="\{20k*rfactor\}"}
@@ -377,7 +378,32 @@ C {lab_pin.sym} 5490 170 0 1 {name=l194 lab=vss}
 T {12 fins at 40 nm mirror 150 uA from ncml} 5300 214 0 0 0.2 0.2 {}
 T {Only the in side of the input pair goes on. Its vmid side starves while in is low,
 so a second pair compares inb with vref to make a full differential clock.
-The F master forms fb or x single-ended against vref, which sits half a swing below vdd.} 600 -330 0 0 0.2 0.2 {}
+The F master forms fb or x single-ended against vref, which sits half a swing below vdd.
+rst forces both masters, f high and x to swallow, which the control gate sets to p0 while held.
+f is forced through the track pair, because a pull-down to vss starves the hold pair and compresses the master.} 600 -330 0 0 0.2 0.2 {}
+T {reset} 5760 -90 0 0 0.3 0.3 {}
+L 4 5760 -66 6060 -66 {}
+C {nfet.sym} 5820 0 0 0 {name=Nfm_rst model=nmos_lvt l=20n nfin=24}
+C {lab_pin.sym} 5800 0 0 0 {name=lr1 lab=rst}
+C {lab_pin.sym} 5840 -30 0 1 {name=lr2 lab=fmasterb}
+C {lab_pin.sym} 5840 30 0 1 {name=lr3 lab=fm_track}
+N 5840 0 5950 0 {lab=vss}
+C {lab_pin.sym} 5950 0 0 1 {name=lr4 lab=vss}
+T {a third OR input, 24 fins like x: f high at full swing} 5760 44 0 0 0.2 0.2 {}
+C {nfet.sym} 5820 170 0 0 {name=Nxm_rst model=nmos_lvt l=20n nfin=8}
+C {lab_pin.sym} 5800 170 0 0 {name=lr5 lab=rst}
+C {lab_pin.sym} 5840 140 0 1 {name=lr6 lab=xmasterb}
+C {lab_pin.sym} 5840 200 0 1 {name=lr7 lab=xm_rst}
+N 5840 170 5950 170 {lab=vss}
+C {lab_pin.sym} 5950 170 0 1 {name=lr8 lab=vss}
+T {x takes swallow, which is p0 while held} 5760 214 0 0 0.2 0.2 {}
+C {nfet.sym} 5820 340 0 0 {name=Nxm_rstsw model=nmos_lvt l=20n nfin=8}
+C {lab_pin.sym} 5800 340 0 0 {name=lr9 lab=swallow}
+C {lab_pin.sym} 5840 310 0 1 {name=lr10 lab=xm_rst}
+C {lab_pin.sym} 5840 370 0 1 {name=lr11 lab=vss}
+N 5840 340 5950 340 {lab=vss}
+C {lab_pin.sym} 5950 340 0 1 {name=lr12 lab=vss}
+T {same size as the rst device above} 5760 384 0 0 0.2 0.2 {}
 T {wire loads} 240 1410 0 0 0.3 0.3 {}
 L 4 240 1434 540 1434 {}
 T {one cwire per local net stands in for the wiring} 560 1416 0 0 0.2 0.2 {}
@@ -471,3 +497,6 @@ C {lab_pin.sym} 1580 1790 0 1 {name=l252 lab=vss}
 C {capacitor.sym} 1740 1760 0 0 {name=Cw_xs_tail value=\{cwire\}}
 C {lab_pin.sym} 1740 1730 0 1 {name=l253 lab=xs_tail}
 C {lab_pin.sym} 1740 1790 0 1 {name=l254 lab=vss}
+C {capacitor.sym} 300 1890 0 0 {name=Cw_xm_rst value=\{cwire\}}
+C {lab_pin.sym} 300 1860 0 1 {name=lr13 lab=xm_rst}
+C {lab_pin.sym} 300 1920 0 1 {name=lr14 lab=vss}

@@ -11,10 +11,11 @@ C {ipin.sym} -300 -200 0 0 {name=p1 lab=clk}
 C {ipin.sym} -300 -170 0 0 {name=p2 lab=modin}
 C {ipin.sym} -300 -140 0 0 {name=p3 lab=p}
 C {ipin.sym} -300 -110 0 0 {name=p4 lab=enable}
-C {opin.sym} -300 -80 0 0 {name=p5 lab=fout}
-C {opin.sym} -300 -50 0 0 {name=p6 lab=modout}
-C {iopin.sym} -300 -20 0 0 {name=p7 lab=vdd}
-C {iopin.sym} -300 10 0 0 {name=p8 lab=vss}
+C {ipin.sym} -300 -80 0 0 {name=p9 lab=rst}
+C {opin.sym} -300 -50 0 0 {name=p5 lab=fout}
+C {opin.sym} -300 -20 0 0 {name=p6 lab=modout}
+C {iopin.sym} -300 10 0 0 {name=p7 lab=vdd}
+C {iopin.sym} -300 40 0 0 {name=p8 lab=vss}
 T {F flop: f = enable and (fb or x)} 240 -90 0 0 0.3 0.3 {}
 L 4 240 -66 540 -66 {}
 C {pfet.sym} 300 0 0 0 {name=Nf_up0 model=pmos_lvt l=20n nfin=2}
@@ -341,7 +342,7 @@ T {four fins drive the next cell clock} 3460 384 0 0 0.2 0.2 {}
 C {nfet.sym} 3520 510 0 0 {name=Nfoutn model=nmos_lvt l=20n nfin=4}
 C {lab_pin.sym} 3500 510 0 0 {name=l181 lab=fb}
 C {lab_pin.sym} 3540 480 0 1 {name=l182 lab=fout}
-C {lab_pin.sym} 3540 540 0 1 {name=l183 lab=vss}
+C {lab_pin.sym} 3540 540 0 1 {name=l183 lab=fout_low}
 N 3540 510 3650 510 {lab=vss}
 C {lab_pin.sym} 3650 510 0 1 {name=l184 lab=vss}
 T {four fins} 3460 554 0 0 0.2 0.2 {}
@@ -375,7 +376,101 @@ C {lab_pin.sym} 4110 0 0 1 {name=l200 lab=vss}
 T {two fins} 3920 44 0 0 0.2 0.2 {}
 T {A swallow stretches the high phase of fout, so its rising edge always comes at
 the decision. Enable low holds the cell at its ready state with f, x and mod low.
-Stage 3 of each flop carries a weak keeper for long clock phases and hot corners.} 600 -330 0 0 0.2 0.2 {}
+Stage 3 of each flop carries a weak keeper for long clock phases and hot corners.
+rst holds fout high, f at p and enable, and x and mod low: the state just after an output edge.} 600 -330 0 0 0.2 0.2 {}
+T {reset} 4380 -90 0 0 0.3 0.3 {}
+L 4 4380 -66 4680 -66 {}
+C {pfet.sym} 4440 0 0 0 {name=Nrstbp model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 4420 0 0 0 {name=lr1 lab=rst}
+C {lab_pin.sym} 4460 -30 0 1 {name=lr2 lab=rstb}
+C {lab_pin.sym} 4460 30 0 1 {name=lr3 lab=vdd}
+N 4460 0 4570 0 {lab=vdd}
+C {lab_pin.sym} 4570 0 0 1 {name=lr4 lab=vdd}
+T {one fin: rstb drives three gates} 4380 44 0 0 0.2 0.2 {}
+C {nfet.sym} 4440 170 0 0 {name=Nrstbn model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 4420 170 0 0 {name=lr5 lab=rst}
+C {lab_pin.sym} 4460 140 0 1 {name=lr6 lab=rstb}
+C {lab_pin.sym} 4460 200 0 1 {name=lr7 lab=vss}
+N 4460 170 4570 170 {lab=vss}
+C {lab_pin.sym} 4570 170 0 1 {name=lr8 lab=vss}
+T {one fin} 4380 214 0 0 0.2 0.2 {}
+C {nfet.sym} 4440 340 0 0 {name=Nf_rstpre model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 4420 340 0 0 {name=lr9 lab=rst}
+C {lab_pin.sym} 4460 310 0 1 {name=lr10 lab=f_pre}
+C {lab_pin.sym} 4460 370 0 1 {name=lr11 lab=vss}
+N 4460 340 4570 340 {lab=vss}
+C {lab_pin.sym} 4570 340 0 1 {name=lr12 lab=vss}
+T {stage 1 low, so stage 2 cannot discharge} 4380 384 0 0 0.2 0.2 {}
+C {nfet.sym} 4440 510 0 0 {name=Nf_rstlo0 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 4420 510 0 0 {name=lr13 lab=rst}
+C {lab_pin.sym} 4460 480 0 1 {name=lr14 lab=f_eval}
+C {lab_pin.sym} 4460 540 0 1 {name=lr15 lab=f_rl0}
+N 4460 510 4570 510 {lab=vss}
+C {lab_pin.sym} 4570 510 0 1 {name=lr16 lab=vss}
+T {next to the node: no load while rst is low} 4380 554 0 0 0.2 0.2 {}
+C {nfet.sym} 4440 680 0 0 {name=Nf_rstlo1 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 4420 680 0 0 {name=lr17 lab=p}
+C {lab_pin.sym} 4460 650 0 1 {name=lr18 lab=f_rl0}
+C {lab_pin.sym} 4460 710 0 1 {name=lr19 lab=f_rl1}
+N 4460 680 4570 680 {lab=vss}
+C {lab_pin.sym} 4570 680 0 1 {name=lr20 lab=vss}
+T {f_eval low sets f where p and enable are high} 4380 724 0 0 0.2 0.2 {}
+C {nfet.sym} 4440 850 0 0 {name=Nf_rstlo2 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 4420 850 0 0 {name=lr21 lab=enable}
+C {lab_pin.sym} 4460 820 0 1 {name=lr22 lab=f_rl1}
+C {lab_pin.sym} 4460 880 0 1 {name=lr23 lab=vss}
+N 4460 850 4570 850 {lab=vss}
+C {lab_pin.sym} 4570 850 0 1 {name=lr24 lab=vss}
+T {one fin: nothing fights it with the clock high} 4380 894 0 0 0.2 0.2 {}
+C {pfet.sym} 4440 1020 0 0 {name=Nf_rsthi0 model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 4420 1020 0 0 {name=lr25 lab=rstb}
+C {lab_pin.sym} 4460 990 0 1 {name=lr26 lab=f_eval}
+C {lab_pin.sym} 4460 1050 0 1 {name=lr27 lab=f_rh0}
+N 4460 1020 4570 1020 {lab=vdd}
+C {lab_pin.sym} 4570 1020 0 1 {name=lr28 lab=vdd}
+T {next to the node: no load while rst is low} 4380 1064 0 0 0.2 0.2 {}
+C {pfet.sym} 4900 0 0 0 {name=Nf_rsthi1 model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 4880 0 0 0 {name=lr29 lab=p}
+C {lab_pin.sym} 4920 -30 0 1 {name=lr30 lab=f_rh0}
+C {lab_pin.sym} 4920 30 0 1 {name=lr31 lab=vdd}
+N 4920 0 5030 0 {lab=vdd}
+C {lab_pin.sym} 5030 0 0 1 {name=lr32 lab=vdd}
+T {f_eval high clears f where p is low} 4840 44 0 0 0.2 0.2 {}
+C {pfet.sym} 4900 170 0 0 {name=Nf_rsthi2 model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 4880 170 0 0 {name=lr33 lab=enable}
+C {lab_pin.sym} 4920 140 0 1 {name=lr34 lab=f_rh0}
+C {lab_pin.sym} 4920 200 0 1 {name=lr35 lab=vdd}
+N 4920 170 5030 170 {lab=vdd}
+C {lab_pin.sym} 5030 170 0 1 {name=lr36 lab=vdd}
+T {or where enable is low} 4840 214 0 0 0.2 0.2 {}
+C {nfet.sym} 4900 340 0 0 {name=Nx_rst model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 4880 340 0 0 {name=lr37 lab=rst}
+C {lab_pin.sym} 4920 310 0 1 {name=lr38 lab=x_eval}
+C {lab_pin.sym} 4920 370 0 1 {name=lr39 lab=vss}
+N 4920 340 5030 340 {lab=vss}
+C {lab_pin.sym} 5030 340 0 1 {name=lr40 lab=vss}
+T {x_eval low holds x low} 4840 384 0 0 0.2 0.2 {}
+C {nfet.sym} 4900 510 0 0 {name=Nm_rst model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 4880 510 0 0 {name=lr41 lab=rst}
+C {lab_pin.sym} 4920 480 0 1 {name=lr42 lab=m_eval}
+C {lab_pin.sym} 4920 540 0 1 {name=lr43 lab=vss}
+N 4920 510 5030 510 {lab=vss}
+C {lab_pin.sym} 5030 510 0 1 {name=lr44 lab=vss}
+T {m_eval low holds modout low} 4840 554 0 0 0.2 0.2 {}
+C {nfet.sym} 4900 680 0 0 {name=Nfout_rstn model=nmos_lvt l=20n nfin=4}
+C {lab_pin.sym} 4880 680 0 0 {name=lr45 lab=rstb}
+C {lab_pin.sym} 4920 650 0 1 {name=lr46 lab=fout_low}
+C {lab_pin.sym} 4920 710 0 1 {name=lr47 lab=vss}
+N 4920 680 5030 680 {lab=vss}
+C {lab_pin.sym} 5030 680 0 1 {name=lr48 lab=vss}
+T {in series with Nfoutn and as wide} 4840 724 0 0 0.2 0.2 {}
+C {pfet.sym} 4900 850 0 0 {name=Nfout_rstp model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 4880 850 0 0 {name=lr49 lab=rstb}
+C {lab_pin.sym} 4920 820 0 1 {name=lr50 lab=fout}
+C {lab_pin.sym} 4920 880 0 1 {name=lr51 lab=vdd}
+N 4920 850 5030 850 {lab=vdd}
+C {lab_pin.sym} 5030 850 0 1 {name=lr52 lab=vdd}
+T {holds the next cell clock high while held} 4840 894 0 0 0.2 0.2 {}
 T {wire loads} 240 1410 0 0 0.3 0.3 {}
 L 4 240 1434 540 1434 {}
 T {one cwire per local net stands in for the wiring} 560 1416 0 0 0.2 0.2 {}
@@ -460,3 +555,18 @@ C {lab_pin.sym} 1100 1790 0 1 {name=l252 lab=vss}
 C {capacitor.sym} 1260 1760 0 0 {name=Cw_modout value=\{cwire\}}
 C {lab_pin.sym} 1260 1730 0 1 {name=l253 lab=modout}
 C {lab_pin.sym} 1260 1790 0 1 {name=l254 lab=vss}
+C {capacitor.sym} 1420 1760 0 0 {name=Cw_rstb value=\{cwire\}}
+C {lab_pin.sym} 1420 1730 0 1 {name=lr53 lab=rstb}
+C {lab_pin.sym} 1420 1790 0 1 {name=lr54 lab=vss}
+C {capacitor.sym} 1580 1760 0 0 {name=Cw_f_rl0 value=\{cwire\}}
+C {lab_pin.sym} 1580 1730 0 1 {name=lr55 lab=f_rl0}
+C {lab_pin.sym} 1580 1790 0 1 {name=lr56 lab=vss}
+C {capacitor.sym} 1740 1760 0 0 {name=Cw_f_rl1 value=\{cwire\}}
+C {lab_pin.sym} 1740 1730 0 1 {name=lr57 lab=f_rl1}
+C {lab_pin.sym} 1740 1790 0 1 {name=lr58 lab=vss}
+C {capacitor.sym} 300 1890 0 0 {name=Cw_f_rh0 value=\{cwire\}}
+C {lab_pin.sym} 300 1860 0 1 {name=lr59 lab=f_rh0}
+C {lab_pin.sym} 300 1920 0 1 {name=lr60 lab=vss}
+C {capacitor.sym} 460 1890 0 0 {name=Cw_fout_low value=\{cwire\}}
+C {lab_pin.sym} 460 1860 0 1 {name=lr61 lab=fout_low}
+C {lab_pin.sym} 460 1920 0 1 {name=lr62 lab=vss}

@@ -12,22 +12,24 @@ C {ipin.sym} -300 -170 0 0 {name=p2 lab=p0reg}
 C {ipin.sym} -300 -140 0 0 {name=p3 lab=modout5}
 C {ipin.sym} -300 -110 0 0 {name=p4 lab=extreg}
 C {ipin.sym} -300 -80 0 0 {name=p5 lab=fout3}
-C {opin.sym} -300 -50 0 0 {name=p6 lab=swallow}
-C {opin.sym} -300 -20 0 0 {name=p7 lab=swallowb}
-C {opin.sym} -300 10 0 0 {name=p8 lab=modin4}
-C {opin.sym} -300 40 0 0 {name=p9 lab=out}
-C {opin.sym} -300 70 0 0 {name=p10 lab=cnt8}
-C {iopin.sym} -300 100 0 0 {name=p11 lab=vdd}
-C {iopin.sym} -300 130 0 0 {name=p12 lab=vss}
+C {ipin.sym} -300 -50 0 0 {name=p13 lab=rst}
+C {opin.sym} -300 -20 0 0 {name=p14 lab=rstd}
+C {opin.sym} -300 10 0 0 {name=p6 lab=swallow}
+C {opin.sym} -300 40 0 0 {name=p7 lab=swallowb}
+C {opin.sym} -300 70 0 0 {name=p8 lab=modin4}
+C {opin.sym} -300 100 0 0 {name=p9 lab=out}
+C {opin.sym} -300 130 0 0 {name=p10 lab=cnt8}
+C {iopin.sym} -300 160 0 0 {name=p11 lab=vdd}
+C {iopin.sym} -300 190 0 0 {name=p12 lab=vss}
 T {swallow gate for the CML cell} 240 -90 0 0 0.3 0.3 {}
 L 4 240 -66 540 -66 {}
-C {pfet.sym} 300 0 0 0 {name=Nswbp0 model=pmos_lvt l=20n nfin=2}
+C {pfet.sym} 300 0 0 0 {name=Nswbp0 model=pmos_lvt l=20n nfin=4}
 C {lab_pin.sym} 280 0 0 0 {name=l1 lab=modout2}
 C {lab_pin.sym} 320 -30 0 1 {name=l2 lab=swallowb}
-C {lab_pin.sym} 320 30 0 1 {name=l3 lab=vdd}
+C {lab_pin.sym} 320 30 0 1 {name=l3 lab=sw_up}
 N 320 0 430 0 {lab=vdd}
 C {lab_pin.sym} 430 0 0 1 {name=l4 lab=vdd}
-T {two fins: the gate sits in the first-cell loop} 240 44 0 0 0.2 0.2 {}
+T {four fins: in series with rst, the gate sits in the first-cell loop} 240 44 0 0 0.2 0.2 {}
 C {pfet.sym} 300 170 0 0 {name=Nswbp1 model=pmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 280 170 0 0 {name=l5 lab=p0reg}
 C {lab_pin.sym} 320 140 0 1 {name=l6 lab=swallowb}
@@ -151,6 +153,52 @@ C {lab_pin.sym} 1240 880 0 1 {name=l71 lab=vss}
 N 1240 850 1350 850 {lab=vss}
 C {lab_pin.sym} 1350 850 0 1 {name=l72 lab=vss}
 T {four fins} 1160 894 0 0 0.2 0.2 {}
+T {reset} 1620 -90 0 0 0.3 0.3 {}
+L 4 1620 -66 1920 -66 {}
+C {pfet.sym} 1680 0 0 0 {name=Nswbp_rst model=pmos_lvt l=20n nfin=4}
+C {lab_pin.sym} 1660 0 0 0 {name=lr1 lab=rstd}
+C {lab_pin.sym} 1700 -30 0 1 {name=lr2 lab=sw_up}
+C {lab_pin.sym} 1700 30 0 1 {name=lr3 lab=vdd}
+N 1700 0 1810 0 {lab=vdd}
+C {lab_pin.sym} 1810 0 0 1 {name=lr4 lab=vdd}
+T {four fins keep the swallow fall fast} 1620 44 0 0 0.2 0.2 {}
+C {nfet.sym} 1680 170 0 0 {name=Nswbn_rst model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 1660 170 0 0 {name=lr5 lab=rstd}
+C {lab_pin.sym} 1700 140 0 1 {name=lr6 lab=swallowb}
+C {lab_pin.sym} 1700 200 0 1 {name=lr7 lab=sw_stack}
+N 1700 170 1810 170 {lab=vss}
+C {lab_pin.sym} 1810 170 0 1 {name=lr8 lab=vss}
+T {while held, swallow is p0reg} 1620 214 0 0 0.2 0.2 {}
+T {reset buffer} 2080 -90 0 0 0.3 0.3 {}
+L 4 2080 -66 2380 -66 {}
+C {pfet.sym} 2140 0 0 0 {name=Nrstd1p model=pmos_lvt l=150n nfin=1}
+C {lab_pin.sym} 2120 0 0 0 {name=lr101 lab=rst}
+C {lab_pin.sym} 2160 -30 0 1 {name=lr102 lab=rstn}
+C {lab_pin.sym} 2160 30 0 1 {name=lr103 lab=vdd}
+N 2160 0 2270 0 {lab=vdd}
+C {lab_pin.sym} 2270 0 0 1 {name=lr104 lab=vdd}
+T {150 nm delays the release past the rst crossing} 2080 44 0 0 0.2 0.2 {}
+C {nfet.sym} 2140 170 0 0 {name=Nrstd1n model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 2120 170 0 0 {name=lr105 lab=rst}
+C {lab_pin.sym} 2160 140 0 1 {name=lr106 lab=rstn}
+C {lab_pin.sym} 2160 200 0 1 {name=lr107 lab=vss}
+N 2160 170 2270 170 {lab=vss}
+C {lab_pin.sym} 2270 170 0 1 {name=lr108 lab=vss}
+T {one fin: the hold takes effect at once} 2080 214 0 0 0.2 0.2 {}
+C {pfet.sym} 2140 340 0 0 {name=Nrstd2p model=pmos_lvt l=20n nfin=4}
+C {lab_pin.sym} 2120 340 0 0 {name=lr109 lab=rstn}
+C {lab_pin.sym} 2160 310 0 1 {name=lr110 lab=rstd}
+C {lab_pin.sym} 2160 370 0 1 {name=lr111 lab=vdd}
+N 2160 340 2270 340 {lab=vdd}
+C {lab_pin.sym} 2270 340 0 1 {name=lr112 lab=vdd}
+T {four fins drive every reset gate of the divider} 2080 384 0 0 0.2 0.2 {}
+C {nfet.sym} 2140 510 0 0 {name=Nrstd2n model=nmos_lvt l=20n nfin=4}
+C {lab_pin.sym} 2120 510 0 0 {name=lr113 lab=rstn}
+C {lab_pin.sym} 2160 480 0 1 {name=lr114 lab=rstd}
+C {lab_pin.sym} 2160 540 0 1 {name=lr115 lab=vss}
+N 2160 510 2270 510 {lab=vss}
+C {lab_pin.sym} 2270 510 0 1 {name=lr116 lab=vss}
+T {four fins} 2080 554 0 0 0.2 0.2 {}
 T {wire loads} 240 1210 0 0 0.3 0.3 {}
 L 4 240 1234 540 1234 {}
 T {one cwire per local net stands in for the wiring} 560 1216 0 0 0.2 0.2 {}
@@ -181,3 +229,12 @@ C {lab_pin.sym} 1420 1330 0 1 {name=l88 lab=vss}
 C {capacitor.sym} 1580 1300 0 0 {name=Cw_cnt8 value=\{cwire\}}
 C {lab_pin.sym} 1580 1270 0 1 {name=l89 lab=cnt8}
 C {lab_pin.sym} 1580 1330 0 1 {name=l90 lab=vss}
+C {capacitor.sym} 1740 1300 0 0 {name=Cw_sw_up value=\{cwire\}}
+C {lab_pin.sym} 1740 1270 0 1 {name=lr9 lab=sw_up}
+C {lab_pin.sym} 1740 1330 0 1 {name=lr10 lab=vss}
+C {capacitor.sym} 300 1430 0 0 {name=Cw_rstn value=\{cwire\}}
+C {lab_pin.sym} 300 1400 0 1 {name=lr117 lab=rstn}
+C {lab_pin.sym} 300 1460 0 1 {name=lr118 lab=vss}
+C {capacitor.sym} 460 1430 0 0 {name=Cw_rstd value=\{cwire\}}
+C {lab_pin.sym} 460 1400 0 1 {name=lr119 lab=rstd}
+C {lab_pin.sym} 460 1460 0 1 {name=lr120 lab=vss}

@@ -5,13 +5,18 @@
 * The counter runs from N down to 1 and then loads N again, so out is bit 4
 * (or bit 5 with ext) of the count and rises once a period, at the load,
 * delay after the input crossing. cnt8 is the input divided by 8, which is
-* the third cell's output in count mode only.
+* the third cell's output in count mode only. While rst is high every input
+* edge loads N, which holds the state just after an output edge with out and
+* cnt8 high, so the first edge after release comes N input edges later. The
+* release takes effect 30 ps after the rst crossing, as in the transistor
+* divider, so an input edge just ahead of it is never counted.
 .subckt mmd_behav in p4 p3 p2 p1 p0 ext rst ncml out cnt8 vdd vss
-+ delay=30p
++ delay=30p release=30p
 
 * input sampling
 aclock  [in]                  [clock]                   mmd_adc
 amod    [p4 p3 p2 p1 p0 ext]  [m4 m3 m2 m1 m0 mext]     mmd_adc
+areset  [rst]                 [held]                    mmd_adc_rst
 
 * modulus N
 amod4   [m4 ~mext]  n4  mmd_or
@@ -27,22 +32,23 @@ ad3     [q3 b3]    d3   mmd_xor
 ad4     [q4 b4]    d4   mmd_xor
 ad5     [q5 b5]    d5   mmd_xor
 
-* terminal count
+* terminal count, or held
 aterm   [q0 ~q1 ~q2 ~q3 ~q4 ~q5]  term  mmd_and
+aload   [term held]               load  mmd_or
 
 * load or count
-al0     [term m0]      l0   mmd_and
-al1     [term m1]      l1   mmd_and
-al2     [term m2]      l2   mmd_and
-al3     [term m3]      l3   mmd_and
-al4     [term n4]      l4   mmd_and
-al5     [term mext]    l5   mmd_and
-ac0     [~term ~q0]    c0   mmd_and
-ac1     [~term d1]     c1   mmd_and
-ac2     [~term d2]     c2   mmd_and
-ac3     [~term d3]     c3   mmd_and
-ac4     [~term d4]     c4   mmd_and
-ac5     [~term d5]     c5   mmd_and
+al0     [load m0]      l0   mmd_and
+al1     [load m1]      l1   mmd_and
+al2     [load m2]      l2   mmd_and
+al3     [load m3]      l3   mmd_and
+al4     [load n4]      l4   mmd_and
+al5     [load mext]    l5   mmd_and
+ac0     [~load ~q0]    c0   mmd_and
+ac1     [~load d1]     c1   mmd_and
+ac2     [~load d2]     c2   mmd_and
+ac3     [~load d3]     c3   mmd_and
+ac4     [~load d4]     c4   mmd_and
+ac5     [~load d5]     c5   mmd_and
 ax0     [l0 c0]        x0   mmd_or
 ax1     [l1 c1]        x1   mmd_or
 ax2     [l2 c2]        x2   mmd_or
@@ -64,7 +70,8 @@ asello  [q4 ~mext]     sello  mmd_and
 aout    [selhi sello]  dout   mmd_or
 aarm    term  ~clock  null  null  armed  null  mmd_dff
 acnt8   clock          dcnt8  mmd_div8
-adac    [dout armed dcnt8]  [outd armd cnt8i]  mmd_dac
+acnthi  [dcnt8 held]   dcnt8h  mmd_or
+adac    [dout armed dcnt8h]  [outd armd cnt8i]  mmd_dac
 
 * The rising edge of out is taken from the input crossing itself, gated by
 * the count, because an XSPICE bridge lands up to a time step late and that
@@ -83,6 +90,8 @@ ccnt8   cnt8   vss   {cwire}            $ wire load
 
 .model mmd_adc     adc_bridge (in_low={0.5*vdd-0.01} in_high={0.5*vdd+0.01}
 +                              rise_delay=1e-12 fall_delay=1e-12)
+.model mmd_adc_rst adc_bridge (in_low={0.5*vdd-0.01} in_high={0.5*vdd+0.01}
++                              rise_delay=1e-12 fall_delay={release})
 .model mmd_and     d_and      (rise_delay=1e-12 fall_delay=1e-12 input_load=1e-15)
 .model mmd_or      d_or       (rise_delay=1e-12 fall_delay=1e-12 input_load=1e-15)
 .model mmd_xor     d_xor      (rise_delay=1e-12 fall_delay=1e-12 input_load=1e-15)
