@@ -39,8 +39,9 @@ $(BUILD)/xschem:
 # ----------------------------------------------------------------------------
 
 loop: netlist rtl
-	$(SIGNOFF) sim signoff/pll.toml loop --corner tt
-	cp $(BUILD)/signoff/pll.sim.loop/spec/loop/tt/lock_transient.png doc/plots/lock_transient.png
+	rm -rf $(BUILD)/loop-tt
+	$(SIGNOFF) sim signoff/pll.toml loop --corner tt --out $(BUILD)/loop-tt
+	cp $(BUILD)/loop-tt/spec/loop/tt/loop_lock.png doc/plots/lock_transient.png
 
 # ----------------------------------------------------------------------------
 # Plots for the datasheet

@@ -19,12 +19,13 @@ sys.path.insert(1, str(ROOT / "benches"))
 import loop_deck as deck                # noqa: E402
 from model import lock, spur            # noqa: E402
 
-LOCK_CYCLES  = 40
-LOCKED_REFS  = 10           # reference cycles of the lock run
-SETTLE_REFS  = 480          # reference cycles of the settling run
-NEAR_STEP    = 0.008        # V, second ring of the divider run
-SPUR_OFFSET  = 250e6        # Hz
-OSDI         = "/opt/pdk/asap7/models/osdi/bsimcmg.osdi"
+LOCK_CYCLES   = 40
+LOCKED_REFS   = 10          # comparisons timed in the lock run after release
+SPUR_OFFSET   = 250e6       # Hz
+SPREAD_LIMIT  = 0.1e-12     # s, stand-in period spread
+OFFSET_LIMIT  = 1.0         # ppm, stand-in offset read back
+CLEAR_PHASE   = 30e-12      # s, margin of the predicted first phase error beyond a ring period
+OSDI          = "/opt/pdk/asap7/models/osdi/bsimcmg.osdi"
 
 LOG_ERROR = re.compile(
     r"^\s*(error|fatal)\b(?!\s*=)|error:|simulation\(s\) aborted|interrupted due to error"
@@ -82,13 +83,6 @@ def print_netlists(files):
         print(f"netlist: {path} ({' '.join(cells) or 'no subcircuit'})")
 
 
-def cell_library(files):
-    try:
-        return deck.subcircuits("\n".join(path.read_text() for path in files))
-    except ValueError as error:
-        raise BenchError(str(error)) from None
-
-
 def simulate(setting, name, text):
     """Run one deck in batch mode and return its log, or raise."""
     folder = setting["dir"]
@@ -136,38 +130,52 @@ def rising(waves, name, vdd):
         raise BenchError(f"{name}: {error}") from None
 
 
+def falling(waves, name, vdd):
+    try:
+        return lock.rising_edges(waves["time"], -waves[name], -0.5 * vdd)
+    except ValueError as error:
+        raise BenchError(f"{name} never falls: {error}") from None
+
+
 # ----------------------------------------------------------------------------
 # Preset band, tap and trim
 # ----------------------------------------------------------------------------
 
-def ring_frequencies(setting, behavioural, points, name, slowest, modulus):
+def ring_frequencies(setting, behavioural, points, name, slowest, edges=deck.SCAN_EDGES):
+    """Ring frequency at each (band, tap) or (band, vctrl) point."""
+    voltages = [(band, deck.tap_voltage(level, setting["vdd"]) if isinstance(level, int) else level)
+                for band, level in points]
     text = deck.scan_deck(ROOT, setting["header"], setting["netlist"], behavioural,
-                          points, setting["vdd"], slowest, modulus)
+                          voltages, setting["vdd"], slowest, edges)
     log_text = simulate(setting, name, text)
     values = {key: float(value) for key, value in VALUE.findall(log_text)}
     try:
-        return deck.scan_frequencies(values, points)
+        return deck.scan_frequencies(values, points, edges)
     except ValueError as error:
         raise BenchError(str(error)) from None
 
 
-def preset_codes(setting, behavioural, target, modulus):
+def preset_codes(setting, behavioural, target):
     """Band by successive approximation at the middle tap, then the window."""
     middle = (deck.TAPS - 1) // 2
-    band = 0
+    band, first = 0, None
     for step, bit in enumerate((16, 8, 4, 2, 1)):
         trial = band | bit
+
+        # The first step has no estimate yet. Later ones run only as long as
+        # the band law of the first measurement, with a margin, requires.
+        slowest = 0.4 * target if first is None else 0.75 * deck.band_estimate(*first, trial)
         frequency, = ring_frequencies(setting, behavioural, [(trial, middle)],
-                                      f"scan_{step}", 0.4 * target, modulus)
+                                      f"scan_{step}", slowest)
         print(f"scan: band {trial:2d} at tap {middle}: {frequency / 1e9:.4f} GHz")
+        first = first or (trial, frequency)
         if frequency >= target:
             band = trial
 
     bands = [code for code in (band, band + 1) if code < 32]
     taps = (0, middle, deck.TAPS - 1)
     points = [(code, tap) for code in bands for tap in taps]
-    frequencies = ring_frequencies(setting, behavioural, points, "scan_window",
-                                   0.8 * target, modulus)
+    frequencies = ring_frequencies(setting, behavioural, points, "scan_window", 0.8 * target)
     windows = {code: frequencies[3 * index:3 * index + 3] for index, code in enumerate(bands)}
     for code, window in windows.items():
         print(f"scan: band {code:2d} at taps {taps}: "
@@ -180,64 +188,108 @@ def preset_codes(setting, behavioural, target, modulus):
         trim = deck.choose_trim(kvf)
     except ValueError as error:
         raise BenchError(str(error)) from None
-    tap = deck.nearest_tap(voltage, setting["vdd"])
-    fit = deck.fit_ring(voltages, windows[band])
-    return {"band": band, "tap": tap, "voltage": voltage, "fit": fit,
-            "kvf": kvf, "trim": trim}
+    return {"band": band, "tap": deck.nearest_tap(voltage, setting["vdd"]),
+            "voltage": voltage, "kvf": kvf, "trim": trim}
 
 
 # ----------------------------------------------------------------------------
-# Divider at the lock voltage
+# Ring law and divider about the lock voltage
 # ----------------------------------------------------------------------------
 
-def divider_run(setting, behavioural, band, voltage, target, cells, modulus):
-    """Count, delay, gain and start state of the divider near the lock voltage."""
-    voltages = (voltage, voltage - NEAR_STEP)
+def law_run(setting, behavioural, band, voltage, target):
+    """Ring frequency at three control voltages about the predicted lock voltage."""
+    voltages = deck.law_voltages(voltage, setting["vdd"])
+    frequencies = ring_frequencies(setting, behavioural, [(band, v) for v in voltages],
+                                   "law", 0.9 * target, deck.LAW_EDGES)
+    return voltages, frequencies
+
+
+def divider_run(setting, behavioural, band, voltage):
+    """Count, delay, first edge and ring frequency with the whole divider at one vctrl."""
+    vdd = setting["vdd"]
     waves_path = setting["dir"] / "divider_waves.txt"
     waves_path.unlink(missing_ok=True)
-    state = deck.state_nodes(cells) if cells else ()
     text = deck.divider_deck(ROOT, setting["header"], setting["netlist"], behavioural,
-                             band, voltages, waves_path.name, setting["vdd"], state, modulus)
-    log_text = simulate(setting, "divider", text)
-    waves = read_waves(waves_path, (deck.DIV_PERIODS + 0.5) / deck.F_REF)
+                             band, voltage, waves_path.name)
+    simulate(setting, "divider", text)
+    waves = read_waves(waves_path, deck.divider_stop())
 
-    counts, frequencies, delays = [], [], []
-    for index in range(len(voltages)):
-        ring_edges = rising(waves, f"v(ring_near{index})", setting["vdd"])
-        div_edges = rising(waves, f"v(div_near{index})", setting["vdd"])
+    ring_edges = rising(waves, "v(ring_lock)", vdd)
+    release = falling(waves, "v(rst_lock)", vdd)[-1]
+    div_edges = rising(waves, "v(div_lock)", vdd)
+    div_edges = div_edges[div_edges > release]
+    if div_edges.size < deck.DIV_EDGES:
+        raise BenchError(f"the divider gave {div_edges.size} edges after release, "
+                         f"{deck.DIV_EDGES} needed")
+    counts = [int(np.count_nonzero((ring_edges > first) & (ring_edges <= second)))
+              for first, second in zip(div_edges[:-1], div_edges[1:])]
+    later = ring_edges[ring_edges > release]
+    frequency = (later.size - 1) / (later[-1] - later[0])
+    delay = float(np.mean([edge - ring_edges[ring_edges < edge][-1] for edge in div_edges]))
 
-        # a divider started with uic needs a few periods to reach its states
-        div_edges = div_edges[div_edges > deck.DIV_SETTLE / deck.F_REF]
-        if div_edges.size < 3:
-            raise BenchError(f"the divider gave {div_edges.size} edges in "
-                             f"{deck.DIV_PERIODS} reference periods")
-        counts += [int(np.count_nonzero((ring_edges > first) & (ring_edges <= second)))
-                   for first, second in zip(div_edges[:-1], div_edges[1:])]
-        later = ring_edges[ring_edges > div_edges[0]]
-        frequencies.append((later.size - 1) / (later[-1] - later[0]))
-        delays += [edge - ring_edges[ring_edges < edge][-1] for edge in div_edges[1:]]
+    # first edge after release against N ring periods and the delay, in ring periods
+    lateness = (div_edges[0] - release - delay) * frequency - deck.TARGET_N
+    return {"counts": counts, "frequency": frequency, "delay": delay, "lateness": lateness}
 
-    # lock voltage, interpolated between the two rings
-    gain = (frequencies[0] - frequencies[1]) / NEAR_STEP
-    if not gain > 0:
-        raise BenchError(f"ring frequency falls with vctrl near {voltage:.4f} V")
-    share = (target - frequencies[0]) / (frequencies[1] - frequencies[0])
-    result = {"counts": counts, "frequency": frequencies[0], "gain": gain,
-              "delay": float(np.mean(delays)), "voltage": voltage - share * NEAR_STEP}
-    if state:
-        values = {key: float(value) for key, value in VALUE.findall(log_text)}
-        try:
-            result["state"] = deck.start_state(values, state)
-        except ValueError as error:
-            raise BenchError(str(error)) from None
-    return result
+
+def ring_law(setting, behavioural, codes, target):
+    """Stand-in law from the law run, scaled to the whole divider's load."""
+    voltages, frequencies = law_run(setting, behavioural, codes["band"], codes["voltage"], target)
+    try:
+        light = deck.ring_law(voltages, frequencies, target, codes["band"])
+    except ValueError as error:
+        raise BenchError(str(error)) from None
+    divider = divider_run(setting, behavioural, codes["band"], light["v0"])
+    try:
+        law = deck.ring_law(voltages, frequencies, target, codes["band"],
+                            load=divider["frequency"] / target)
+    except ValueError as error:
+        raise BenchError(str(error)) from None
+    law["delay"] = divider["delay"]
+    return law, divider, voltages, frequencies, light["v0"]
+
+
+# ----------------------------------------------------------------------------
+# Stand-in alone
+# ----------------------------------------------------------------------------
+
+def standin_figures(waves, vdd, release):
+    """Period spread of the first stand-in and the offset error of both."""
+    edges = [rising(waves, f"v(div{index})", vdd) for index in range(2)]
+    edges = [found[found > release] for found in edges]
+    try:
+        spread = lock.period_spread_s(edges[0])
+        errors = []
+        for found, expected in zip(edges, (0.0, deck.CHECK_PPM)):
+            reference = found[-1] - np.arange(found.size)[::-1] / deck.F_REF
+            errors.append(lock.lock_error_ppm(reference, found, LOCK_CYCLES) - expected)
+    except ValueError as error:
+        raise BenchError(f"stand-in check: {error}") from None
+    first = edges[0][0] - release
+    return spread, max(abs(value) for value in errors), first
+
+
+def standin_check(setting, law):
+    """Two stand-ins at the lock voltage, the second with its law moved by CHECK_PPM."""
+    moved = dict(law, f0=law["f0"] * (1 + deck.CHECK_PPM * 1e-6))
+    waves_path = setting["dir"] / "standin_waves.txt"
+    waves_path.unlink(missing_ok=True)
+    text = deck.standin_deck(ROOT, setting["header"], [law, moved], law["v0"],
+                             law["fit_band"], waves_path.name)
+    simulate(setting, "standin", text)
+    stop = deck.CHECK_FREE + (deck.CHECK_TIMED + 1.5) / deck.F_REF
+    waves = read_waves(waves_path, stop)
+    spread, offset_error, first = standin_figures(waves, setting["vdd"], deck.CHECK_FREE)
+    expected = deck.TARGET_N / law["f0"] + law["delay"]
+    return {"spread": spread, "offset_error": offset_error, "first": first,
+            "first_error": first - expected}
 
 
 # ----------------------------------------------------------------------------
 # Loop runs
 # ----------------------------------------------------------------------------
 
-def loop_run(setting, name, behavioural, band, tap, cycles, pll=None, **options):
+def loop_run(setting, name, behavioural, codes, stop, pll=None, **options):
     folder = setting["dir"]
     if pll is None:
         pll = ROOT / "spice/pll.sp"
@@ -247,9 +299,10 @@ def loop_run(setting, name, behavioural, band, tap, cycles, pll=None, **options)
     waves_path = folder / f"{name}_waves.txt"
     waves_path.unlink(missing_ok=True)
     text = deck.loop_deck(ROOT, setting["header"], setting["netlist"], behavioural, pll,
-                          band, tap, cycles, waves_path.name, **options)
+                          codes["band"], codes["tap"], stop, waves_path.name,
+                          trim=codes["trim"], **options)
     simulate(setting, name, text)
-    return read_waves(waves_path, cycles / deck.F_REF)
+    return read_waves(waves_path, stop)
 
 
 def window_of(waves, start, stop):
@@ -261,33 +314,18 @@ def average(waves, name, start, stop):
     return np.trapezoid(waves[name][chosen], waves["time"][chosen]) / (stop - start)
 
 
-def phase_ring(divider, fit, band, target):
-    """Stand-in law centred on the measured lock point, with the scan's curvature."""
-    return {"f0": target, "v0": divider["voltage"], "kvf": divider["gain"] / target,
-            "kq": fit["kq"] * fit["f0"] / target, "fit_band": band,
-            "delay": divider["delay"]}
-
-
-def settling_run(setting, behavioural, codes, divider, cycles, target, **options):
-    """Loop from the preset with the ring and divider as one phase-domain stand-in."""
-    ring = phase_ring(divider, codes["fit"], codes["band"], target)
-    print("settling stand-in: " + ", ".join(f"{key} {value:.5g}" for key, value in ring.items()))
-    try:
-        pll = deck.phase_netlist(ROOT, behavioural, ring)
-    except ValueError as error:
-        raise BenchError(str(error)) from None
-    return loop_run(setting, "settling", behavioural, codes["band"], codes["tap"], cycles,
-                    pll=pll, trim=codes["trim"], step=deck.SETTLE_STEP, phase=True, **options)
-
-
-def chain_delay_of(waves, vdd):
-    """Delay from the reference source edge to ref, from a run with a preset."""
+def release_lag(waves, vdd, release):
+    """Time from the reference edge before release to rst falling through VDD/2."""
     ref_edges = rising(waves, "v(ref)", vdd)
-    source_edges = deck.REF_DELAY + deck.EDGE / 2 + np.arange(ref_edges.size) / deck.F_REF
-    return float(np.mean(ref_edges - source_edges))
+    rst_edges = falling(waves, "v(rst)", vdd)
+    rst_edge = rst_edges[np.argmin(np.abs(rst_edges - release))]
+    before = ref_edges[ref_edges < rst_edge]
+    if before.size == 0:
+        raise BenchError("no reference edge comes before the release")
+    return rst_edge - before[-1], rst_edge
 
 
-def plot_lock(path, waves, ref_edges, div_edges, title):
+def plot_lock(path, waves, ref_edges, div_edges, release, title):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -301,18 +339,19 @@ def plot_lock(path, waves, ref_edges, div_edges, title):
     lower.set_xlabel("time (us)")
     upper.set_title(title, fontsize=9)
     for axis in (upper, lower):
-        axis.axvline(deck.PRESET_REFS / deck.F_REF * 1e6, color="grey", linewidth=0.5)
+        axis.axvline(release * 1e6, color="grey", linewidth=0.5)
         axis.grid(linewidth=0.3)
     figure.tight_layout()
     figure.savefig(path, dpi=100)
     plt.close(figure)
 
 
-def settling_figures(setting, waves, cycles, title):
-    """Lock error over the last LOCK_CYCLES, and over the LOCK_CYCLES before."""
+def settling_figures(setting, waves, release, kv, title):
+    """Lock error over the last LOCK_CYCLES and before, and the spur of vctrl there."""
     vdd = setting["vdd"]
     ref_edges = rising(waves, "v(ref)", vdd)
     div_edges = rising(waves, "v(div)", vdd)
+    div_edges = div_edges[div_edges > release]
     try:
         error_ppm = lock.lock_error_ppm(ref_edges, div_edges, LOCK_CYCLES)
         earlier = div_edges[div_edges < div_edges[-1] - (LOCK_CYCLES - 0.5) / deck.F_REF]
@@ -320,55 +359,93 @@ def settling_figures(setting, waves, cycles, title):
     except ValueError as error:
         raise BenchError(str(error)) from None
 
-    plot_lock(setting["dir"] / "loop_lock.png", waves, ref_edges, div_edges, title)
+    spur_dbc = None
+    if kv is not None:
+        chosen = window_of(waves, div_edges[-1 - LOCK_CYCLES], div_edges[-1])
+        try:
+            spur_dbc = spur.control_spur_dbc(waves["time"][chosen], waves["v(vctrl)"][chosen],
+                                             kv, SPUR_OFFSET)
+        except ValueError as error:
+            raise BenchError(f"spur on vctrl: {error}") from None
+
+    plot_lock(setting["dir"] / "loop_lock.png", waves, ref_edges, div_edges, release, title)
     np.savetxt(setting["dir"] / "loop_phase.csv",
                np.column_stack([div_edges, lock.phase_error_s(ref_edges, div_edges)]),
                delimiter=",", header="div_edge_s,phase_error_s", comments="")
-    return error_ppm, earlier_ppm
+    return {"error_ppm": error_ppm, "earlier_ppm": earlier_ppm, "spur_dbc": spur_dbc,
+            "first_phase": lock.phase_error_s(ref_edges, div_edges[:1])[0]}
 
 
-def lock_run(setting, behavioural, codes, divider, chain_delay, name="locked",
-             modulus=deck.TARGET_N, **options):
-    """Transistor loop started in the copied state, reference 50 ps behind."""
+def settling_run(setting, behavioural, codes, law, cycles):
+    """Loop from the preset with the ring and divider as one phase-domain stand-in."""
+    try:
+        pll = deck.phase_netlist(ROOT, behavioural, law)
+    except ValueError as error:
+        raise BenchError(str(error)) from None
+    release = deck.release_time(deck.PRESET_REFS)
+    stop = deck.REF_DELAY + (deck.PRESET_REFS + cycles + 0.5) / deck.F_REF
+    waves = loop_run(setting, "settling", behavioural, codes, stop, pll=pll, release=release,
+                     reset_start=release - deck.RESET_REFS / deck.F_REF,
+                     step=deck.SETTLE_STEP, phase=True)
+    lag, _ = release_lag(waves, setting["vdd"], release)
+    kv = law["kvf"] * law["f0"]
+    result = settling_figures(
+        setting, waves, release, kv,
+        f"settling at {setting['corner']}, N = {deck.TARGET_N}, trim {codes['trim']}, "
+        f"phase-domain ring and divider")
+    result["lag"] = lag
+    return result
+
+
+def lock_run(setting, behavioural, codes, voltage, delay):
+    """Every block as transistors, from vctrl at the lock voltage and out of reset.
+
+    The release lags a reference edge by more than a ring period, and the
+    divider's first edge follows it by N ring periods and the divider delay,
+    within one ring period. At the first comparison the divider therefore
+    lags the reference by the release lag and the delay, less at most a ring
+    period, and the pump must raise vctrl.
+    """
     vdd = setting["vdd"]
     period = 1 / deck.F_REF
 
-    # reference source edge placed so that ref lags the divider's first edge
-    source_edge = deck.SNAP_LEAD + deck.REF_DELAY - chain_delay - deck.EDGE / 2
-    if source_edge < 0:
-        raise BenchError(f"the reference chain delay of {chain_delay * 1e12:.0f} ps is "
-                         f"too long to place the reference behind the divider")
-    cycles = int(np.ceil((source_edge + (LOCKED_REFS + 0.5) * period) / period))
-    waves = loop_run(setting, name, behavioural, codes["band"], codes["tap"], cycles,
-                     preset_cycles=0, ref_delay=source_edge, trim=codes["trim"],
-                     start_voltage=divider["voltage"], state=divider["state"],
-                     modulus=modulus, saved_extra=["v(xpll.ring)", *options.pop("saved", [])],
-                     **options)
+    # No operating point is found at the fast corner with the whole loop held,
+    # so the run starts from the set nodes. A divider held from that start
+    # does not reach its held state, so it runs for half a reference period,
+    # between reference edges and too short for a count, and is then held.
+    release = deck.release_time(2)
+    stop = deck.REF_DELAY + (LOCKED_REFS + 3.5) * period
+    waves = loop_run(setting, "locked", behavioural, codes, stop,
+                     pll=deck.pll_netlist(ROOT, behavioural) if behavioural else None,
+                     release=release, reset_start=deck.release_time(0) + period / 2,
+                     preset=False,
+                     start_voltage=voltage, saved_extra=["v(xpll.ring)"], uic=True)
 
+    lag, rst_edge = release_lag(waves, vdd, release)
     ref_edges = rising(waves, "v(ref)", vdd)
     div_edges = rising(waves, "v(div)", vdd)
     ring_edges = rising(waves, "v(xpll.ring)", vdd)
-    if ref_edges.size < LOCKED_REFS + 1 or div_edges.size < LOCKED_REFS + 1:
+    ref_edges = ref_edges[ref_edges > rst_edge]
+    div_edges = div_edges[div_edges > rst_edge]
+    if ref_edges.size < LOCKED_REFS or div_edges.size < LOCKED_REFS + 1:
         raise BenchError(f"the lock run gave {ref_edges.size} reference and "
-                         f"{div_edges.size} divider edges, {LOCKED_REFS + 1} needed")
+                         f"{div_edges.size} divider edges after release, "
+                         f"{LOCKED_REFS} and {LOCKED_REFS + 1} needed")
 
     counts = [int(np.count_nonzero((ring_edges > first) & (ring_edges <= second)))
               for first, second in zip(div_edges[:LOCKED_REFS], div_edges[1:LOCKED_REFS + 1])]
     phase = lock.phase_error_s(ref_edges, div_edges)[:LOCKED_REFS + 1]
+    first_count = int(np.count_nonzero((ring_edges > rst_edge) & (ring_edges <= div_edges[0])))
 
-    first, last = ref_edges[0], ref_edges[LOCKED_REFS]
-    early = average(waves, "v(vctrl)", first, first + period)
-    late = average(waves, "v(vctrl)", last - period, last)
-    power_mw = -average(waves, "i(vsup)", first, last) * vdd * 1e3
-
-    chosen = window_of(waves, first, waves["time"][-1])
-    try:
-        spur_dbc = spur.spur_dbc(waves["time"][chosen], waves["v(clk_out)"][chosen], SPUR_OFFSET)
-    except ValueError as error:
-        raise BenchError(f"spur on clk_out: {error}") from None
-    return {"counts": counts, "phase": phase, "correction_mv": (late - early) * 1e3,
-            "power_mw": power_mw, "spur_dbc": spur_dbc, "cycles": cycles,
-            "waves": waves, "div_edges": div_edges}
+    at_release = np.interp(rst_edge, waves["time"], waves["v(vctrl)"])
+    first, last = ref_edges[0], ref_edges[LOCKED_REFS - 1]
+    early = average(waves, "v(vctrl)", first - period, first)
+    late = average(waves, "v(vctrl)", last, last + period)
+    power_mw = -average(waves, "i(vsup)", first, last + period) * vdd * 1e3
+    return {"counts": counts, "phase": phase, "lag": lag, "first_count": first_count,
+            "start_mv": (at_release - voltage) * 1e3,
+            "predicted": lag + delay, "correction_mv": (late - early) * 1e3,
+            "power_mw": power_mw, "cycles": stop * deck.F_REF}
 
 
 # ----------------------------------------------------------------------------
@@ -388,40 +465,43 @@ def block_list(text):
 def arguments():
     parser = argparse.ArgumentParser(description="Closed-loop lock bench at one corner.")
     parser.add_argument("--whole", action="store_true",
-                        help="settle the whole loop in one run, in place of the two runs")
+                        help="settle the loop in one run of the blocks as chosen")
     parser.add_argument("--behavioural", default="",
                         help="blocks run as stand-ins, comma-separated, or 'all'")
-    parser.add_argument("--cycles", type=int, default=SETTLE_REFS,
-                        help="reference cycles of the settling run")
+    parser.add_argument("--cycles", type=int, default=deck.SETTLE_REFS,
+                        help="reference cycles of settling after release")
     parser.add_argument("--trim", type=int, help="pump trim, 0 to 15, in place of the chosen one")
-    parser.add_argument("--band", type=int, help="preset band, skipping the ring scan (with --whole)")
+    parser.add_argument("--band", type=int, help="preset band, skipping the ring scan")
     parser.add_argument("--tap", type=int, help="preset ladder tap, with --band")
     return parser.parse_args()
 
 
-def report_cpu(setting, cycles):
+def report_cpu(setting):
     for name, seconds in setting["cpu"].items():
         print(f"cpu: {name} run {seconds:.1f} s")
     print(f"cpu_s = {sum(setting['cpu'].values()):.1f}")
-    print(f"ref_cycles = {cycles}")
 
 
 def whole_run(setting, behavioural, codes, cycles):
     """One settling run of the loop with the blocks as chosen."""
-    waves = loop_run(setting, "loop", behavioural, codes["band"], codes["tap"], cycles,
+    release = deck.release_time(deck.PRESET_REFS)
+    stop = deck.REF_DELAY + (deck.PRESET_REFS + cycles + 0.5) / deck.F_REF
+    waves = loop_run(setting, "loop", behavioural, codes, stop,
                      pll=deck.pll_netlist(ROOT, behavioural) if behavioural else None,
-                     trim=codes["trim"])
+                     release=release, reset_start=release - deck.RESET_REFS / deck.F_REF)
     where = ("every block as transistors" if not behavioural else
              "stand-ins for " + ", ".join(b for b in deck.BLOCKS if b in behavioural))
-    print(f"settling run: {where}, {cycles} reference cycles")
-    report_cpu(setting, cycles)
-    if cycles < deck.PRESET_REFS + 2 * LOCK_CYCLES:
+    print(f"settling run: {where}, {deck.PRESET_REFS} preset and {cycles} settling cycles")
+    seconds = setting["cpu"]["loop"]
+    print(f"settling run: {seconds / (stop * deck.F_REF):.2f} s of CPU per reference cycle")
+    report_cpu(setting)
+    if cycles < 2 * LOCK_CYCLES:
         print(f"short run of {cycles} cycles: lock figures not formed")
         return 0
-    error_ppm, earlier_ppm = settling_figures(
-        setting, waves, cycles, f"loop at {setting['corner']}, N = {deck.TARGET_N}, {where}")
-    print(f"settling run: {earlier_ppm:+.3f} ppm over the {LOCK_CYCLES} cycles before")
-    print(f"lock_err_ppm = {abs(error_ppm):.3f}")
+    figures = settling_figures(setting, waves, release, None,
+                               f"loop at {setting['corner']}, N = {deck.TARGET_N}, {where}")
+    print(f"settling run: {figures['earlier_ppm']:+.3f} ppm over the {LOCK_CYCLES} cycles before")
+    print(f"lock_err_ppm = {abs(figures['error_ppm']):.3f}")
     return 0
 
 
@@ -431,11 +511,13 @@ def main():
     behavioural = block_list(args.behavioural)
     if args.trim is not None and not 0 <= args.trim < deck.TRIMS:
         raise BenchError("--trim takes 0 to 15")
-    if not args.whole and behavioural & {"vco", "mmd", "buf"}:
-        raise BenchError("the two runs fit their own ring and divider stand-in to the "
-                         "transistor blocks, so --behavioural vco, mmd or buf needs --whole")
-    if args.band is not None and (args.tap is None or not args.whole):
-        raise BenchError("--band needs --tap and --whole")
+    if not args.whole and behavioural & {"vco", "buf"}:
+        raise BenchError("the two runs fit their own ring stand-in to the transistor ring, "
+                         "so --behavioural vco or buf needs --whole")
+    if (args.band is None) != (args.tap is None):
+        raise BenchError("--band and --tap go together")
+    if args.cycles < 2 * LOCK_CYCLES:
+        raise BenchError(f"--cycles takes at least {2 * LOCK_CYCLES}")
 
     print(f"corner: {setting['corner']}, {setting['vdd']:.3f} V, {setting['temp']} C")
     print(f"header: {setting['header']}")
@@ -447,14 +529,13 @@ def main():
     # preset codes and pump trim
     target = deck.TARGET_N * deck.F_REF
     if args.band is not None:
-        codes = {"band": args.band, "tap": args.tap, "trim": deck.TRIM}
+        codes = {"band": args.band, "tap": args.tap, "trim": deck.TRIM,
+                 "voltage": deck.tap_voltage(args.tap, setting["vdd"])}
         print(f"preset: band {args.band}, tap {args.tap} as given")
     else:
-        codes = preset_codes(setting, behavioural, target, deck.TARGET_N)
-        print(f"preset: band {codes['band']}, tap {codes['tap']} "
-              f"({deck.tap_voltage(codes['tap'], setting['vdd']):.4f} V), "
-              f"lock voltage {codes['voltage']:.4f} V")
-        print("ring fit: " + ", ".join(f"{key} {value:.5g}" for key, value in codes["fit"].items()))
+        codes = preset_codes(setting, behavioural, target)
+        print(f"preset: band {codes['band']}, lock voltage {codes['voltage']:.4f} V "
+              f"predicted by the window")
         print(f"pump trim: {codes['trim']} chosen from Kv/f of {codes['kvf']:.4f} /V "
               f"(secant over taps 0 and {deck.TAPS - 1})")
     if args.trim is not None:
@@ -464,52 +545,84 @@ def main():
     if args.whole:
         return whole_run(setting, behavioural, codes, args.cycles)
 
-    # divider on transistors near the lock voltage, start state and preset tap
-    divider = divider_run(setting, behavioural, codes["band"], codes["voltage"], target,
-                          cell_library(files), deck.TARGET_N)
-    print(f"divider: ring {divider['frequency'] / 1e9:.4f} GHz at {codes['voltage']:.4f} V, "
-          f"gain {divider['gain'] / 1e9:.3f} GHz/V, counts {divider['counts']}, "
-          f"delay {divider['delay'] * 1e12:.1f} ps, {len(divider['state'])} nets copied")
+    # ring law about the lock voltage, and the divider there
+    law, divider, voltages, frequencies, divider_voltage = ring_law(
+        setting, behavioural, codes, target)
+    for voltage, frequency in zip(voltages, frequencies):
+        print(f"law: ring {frequency / 1e9:.5f} GHz at {voltage:.4f} V")
+    print(f"divider: ring {divider['frequency'] / 1e9:.5f} GHz at {divider_voltage:.4f} V "
+          f"with the whole divider")
+    print(f"divider: counts {divider['counts']}, delay {law['delay'] * 1e12:.1f} ps, first edge "
+          f"after release {divider['lateness']:+.2f} ring periods from N periods and the delay")
     if any(count != deck.TARGET_N for count in divider["counts"]):
         raise BenchError(f"the divider counts {divider['counts']}, not {deck.TARGET_N}")
-    codes["tap"] = deck.nearest_tap(divider["voltage"], setting["vdd"])
+    codes["tap"] = deck.nearest_tap(law["v0"], setting["vdd"])
+    print("ring law: " + ", ".join(f"{key} {value:.6g}" for key, value in law.items()))
     print(f"preset: band {codes['band']}, tap {codes['tap']} "
           f"({deck.tap_voltage(codes['tap'], setting['vdd']):.4f} V), "
-          f"measured lock voltage {divider['voltage']:.4f} V")
+          f"measured lock voltage {law['v0']:.4f} V")
+
+    # stand-in alone at the lock voltage
+    check = standin_check(setting, law)
+    print(f"stand-in: {deck.CHECK_TIMED} periods at {law['v0']:.4f} V, "
+          f"law moved by {deck.CHECK_PPM:.0f} ppm in the second")
+    print(f"stand-in: first edge {check['first'] * 1e9:.5f} ns after release, "
+          f"{check['first_error'] * 1e12:+.3f} ps from N ring periods and the delay")
+    print(f"standin_spread_ps = {check['spread'] * 1e12:.4f}")
+    print(f"standin_offset_err_ppm = {check['offset_error']:.4f}")
+    if check["spread"] > SPREAD_LIMIT or check["offset_error"] > OFFSET_LIMIT:
+        raise BenchError("the phase-domain stand-in fails its own check, so the settling "
+                         "run would not stand")
 
     # settling run
-    waves = settling_run(setting, behavioural, codes, divider, args.cycles, target)
+    settled = settling_run(setting, behavioural, codes, law, args.cycles)
+    settle_cpu = setting["cpu"]["settling"]
+    settle_refs = deck.PRESET_REFS + args.cycles
     rest = " ".join(b for b in deck.BLOCKS if b not in behavioural | {"vco", "mmd", "buf"})
     print(f"settling run: ring and divider as one phase-domain stand-in fitted at this "
-          f"corner, no buffer, {rest} as transistors, {args.cycles} reference cycles")
-    error_ppm, earlier_ppm = settling_figures(
-        setting, waves, args.cycles,
-        f"settling at {setting['corner']}, N = {deck.TARGET_N}, trim {codes['trim']}, "
-        f"phase-domain ring and divider")
-    print(f"settling run: {earlier_ppm:+.3f} ppm over the {LOCK_CYCLES} cycles before, "
-          f"{error_ppm:+.3f} ppm over the last {LOCK_CYCLES}")
-    chain_delay = chain_delay_of(waves, setting["vdd"])
+          f"corner, no buffer, {rest} as transistors")
+    print(f"settling run: {deck.PRESET_REFS} preset cycles, rst for the last "
+          f"{deck.RESET_REFS}, released {settled['lag'] * 1e12:.1f} ps after a reference "
+          f"edge, then {args.cycles} cycles")
+    print(f"settling run: first phase error {settled['first_phase'] * 1e12:+.1f} ps, "
+          f"{settled['earlier_ppm']:+.3f} ppm over the {LOCK_CYCLES} cycles before, "
+          f"{settled['error_ppm']:+.3f} ppm over the last {LOCK_CYCLES}")
+    print("settling run: spur from the vctrl ripple over the last "
+          f"{LOCK_CYCLES} cycles and the measured gain")
+    print(f"settle_cpu_per_ref_s = {settle_cpu / settle_refs:.3f}")
 
     # lock run on transistors
-    locked = lock_run(setting, behavioural, codes, divider, chain_delay)
-    print(f"lock run: every block as transistors from {divider['voltage']:.4f} V, reference "
-          f"{deck.REF_DELAY * 1e12:.0f} ps behind, {LOCKED_REFS} reference cycles")
+    locked = lock_run(setting, behavioural, codes, law["v0"], law["delay"])
+    whole_cpu = setting["cpu"]["locked"] / locked["cycles"]
+    print("lock run: " + ("every block as transistors" if not behavioural else
+                         "stand-ins for " + ", ".join(sorted(behavioural)))
+          + f", vctrl from {law['v0']:.4f} V, rst released {locked['lag'] * 1e12:.1f} ps "
+          f"after a reference edge, {LOCKED_REFS} reference cycles")
+    print(f"lock run: vctrl {locked['start_mv']:+.2f} mV from the lock voltage at release, "
+          f"first divider edge after {locked['first_count']} ring periods")
     print(f"lock run: counts {locked['counts']}")
     print("lock run: phase error " + " ".join(f"{value * 1e12:.1f}" for value in locked["phase"])
           + " ps")
+    expected = np.sign(locked["predicted"])
+    print(f"lock run: first phase error {locked['phase'][0] * 1e12:+.1f} ps, predicted "
+          f"{locked['predicted'] * 1e12:+.1f} ps from the release lag and the divider delay, "
+          f"within a ring period, so vctrl must " + ("rise" if expected > 0 else "fall"))
     print(f"lock run: vctrl moved {locked['correction_mv']:+.3f} mV over {LOCKED_REFS} cycles")
-    print("lock run: spur from the phase of clk_out")
+    print(f"whole_cpu_per_ref_s = {whole_cpu:.3f}")
+    print(f"whole_settling_min = {whole_cpu * settle_refs / 60:.1f}")
 
-    report_cpu(setting, args.cycles + locked["cycles"])
-    print(f"lock_err_ppm = {abs(error_ppm):.3f}")
-    print(f"spur_dbc = {locked['spur_dbc']:.2f}")
+    report_cpu(setting)
+    print(f"lock_err_ppm = {abs(settled['error_ppm']):.3f}")
+    print(f"spur_dbc = {settled['spur_dbc']:.2f}")
     print(f"power_mw = {locked['power_mw']:.3f}")
     wrong = sum(count != deck.TARGET_N for count in locked["counts"])
     print(f"count_errors = {wrong}")
     print(f"correction_mv = {locked['correction_mv']:.4f}")
 
-    # the divider leads, so the pump must lower vctrl
-    if wrong or not locked["correction_mv"] < 0:
+    if abs(locked["predicted"]) < 1 / law["f0"] + CLEAR_PHASE:
+        raise BenchError("the release gives no clear phase error at the first comparison")
+    if (wrong or np.sign(locked["phase"][0]) != expected
+            or np.sign(locked["correction_mv"]) != expected):
         raise BenchError("the transistor loop does not show the right count and a "
                          "correction of the right sign, so the settling run does not stand")
     return 0

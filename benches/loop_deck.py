@@ -6,8 +6,6 @@ import math
 import re
 from pathlib import Path
 
-import numpy as np
-
 BLOCKS      = ("bias", "lpf", "pfd", "cp", "vco", "mmd", "buf")
 PARENTS     = {"vco": "spice/vco.sp", "mmd": "spice/mmd.sp"}
 F_REF       = 250e6         # Hz
@@ -15,22 +13,33 @@ TARGET_N    = 30
 TAP_LOW     = 0.36          # share of VDD at tap 0
 TAP_STEP    = 0.035         # share of VDD per tap
 TAPS        = 9
+BANK0       = 15            # fixed load of the bank, in unit steps
 TRIM        = 8
 TRIMS       = 16
 TRIM_BASE   = 24            # Icp = I(icp_ref) (TRIM_BASE + trim) / TRIM_SCALE
 TRIM_SCALE  = 32
 KVF_TARGET  = 0.45          # 1/V, Kv/f that trim 8 was sized for
 PRESET_REFS = 16            # reference cycles with preset high
-REF_DELAY   = 50e-12        # s, phase error of the first reference edge
-EDGE        = 20e-12        # s, reference source rise and fall
-MAX_STEP    = 2.5e-12       # s, 53 points a cycle at 7.5 GHz
-SETTLE_STEP = 10e-12        # s, settling run, where no ring waveform is simulated
+SETTLE_REFS = 500           # reference cycles of the settling run after release
+RESET_REFS  = 4             # last preset cycles with rst high
+REF_DELAY   = 0.5e-9        # s, first reference source edge, once the ring runs
+RELEASE_LAG = 200e-12       # s, reference source edge to release
+EDGE        = 20e-12        # s, reference and logic source rise and fall
+MAX_STEP    = 2e-12         # s, 67 points a cycle at 7.5 GHz, as 2.5 ps stopped at ff
+SETTLE_STEP = 20e-12        # s, settling run and stand-in check, where no ring is simulated
+SETTLE_TOL  = 1e-16         # C, charge tolerance there, so that edges set the step
 TILE_LOAD   = 50e-15        # F, tile clock load on clk_out
 SCAN_FIRST  = 6             # ring edges skipped while it starts
-SCAN_EDGES  = 12            # ring periods timed in the scan
-DIV_PERIODS = 6             # reference periods in the divider run
-DIV_SETTLE  = 2             # of them left out while the divider starts
-SNAP_LEAD   = 0.3e-9        # s, state taken this long before a divider edge
+SCAN_EDGES  = 8             # ring periods timed in the scan
+LAW_SPAN    = 0.5           # taps either side of the lock voltage in the law run
+LAW_EDGES   = 24            # ring periods timed in the law run
+DIV_RUN     = 0.3e-9        # s, divider run out of rst at power-on
+DIV_HOLD    = 4.5e-9        # s, and held again, once the bias has started
+DIV_RELEASE = 8.5e-9        # s, and released a reference period later, as in the lock run
+DIV_EDGES   = 3             # divider edges timed in the divider run
+CHECK_FREE  = 2e-9          # s, stand-in check held in rst
+CHECK_TIMED = 44            # divided periods timed in the stand-in check
+CHECK_PPM   = 40.0          # ppm, law offset of the second stand-in in the check
 PHASE_MODEL = "spice/behavioural/vco_mmd_behav.sp"
 
 # ----------------------------------------------------------------------------
@@ -60,21 +69,14 @@ def modulus_bits(n):
     raise ValueError(f"modulus {n} is outside 16 to 63")
 
 
-def modulus_of(p, ext):
-    """Modulus from (p4..p0, ext), the inverse of modulus_bits."""
-    if len(p) != 5 or any(bit not in (0, 1) for bit in [*p, ext]):
-        raise ValueError(f"modulus word {p}, {ext} is not five bits and ext")
-    value = sum(bit << (4 - index) for index, bit in enumerate(p))
-    if not ext:
-        if p[0]:
-            raise ValueError("p4 is set with ext low")
-        return 16 + value
-    return 32 + value
-
-
 # ----------------------------------------------------------------------------
 # Pump trim
 # ----------------------------------------------------------------------------
+
+def band_estimate(band, frequency, trial):
+    """Frequency of band trial from a measured band, by the law of the binary bank."""
+    return frequency * (BANK0 + band) / (BANK0 + trial)
+
 
 def secant_kvf(voltages, frequencies):
     """Kv/f (1/V) over the window, from taps 0 and 8 and the middle frequency."""
@@ -118,7 +120,7 @@ def includes(root, header, netlist, behavioural, pll=None, extra=()):
 
 
 def parameters(values):
-    return "".join(f" {key}={value:.6g}" for key, value in (values or {}).items())
+    return "".join(f" {key}={value:.10g}" for key, value in (values or {}).items())
 
 
 def block_name(block, behavioural, fits=None):
@@ -138,7 +140,7 @@ def pll_netlist(root, behavioural, fits=None):
     return text
 
 
-def phase_netlist(root, behavioural, ring):
+def phase_netlist(root, behavioural, law):
     """The pll subcircuit with ring, divider and buffer in one phase-domain stand-in."""
     text = pll_netlist(root, behavioural - {"vco", "mmd", "buf"})
     for block in ("vco", "mmd", "buf"):
@@ -149,70 +151,12 @@ def phase_netlist(root, behavioural, ring):
     if count != 1:
         raise ValueError(f"spice/pll.sp has {count} wire loads on ring, one expected")
 
-    stand_in = ("xvco_mmd vctrl band4 band3 band2 band1 band0 p4 p3 p2 p1 p0 ext div cnt8 "
-                "vdd vss vco_mmd_behav" + parameters(ring) + "\n")
+    stand_in = ("xvco_mmd vctrl band4 band3 band2 band1 band0 p4 p3 p2 p1 p0 ext rst\n"
+                "+ div cnt8 vdd vss vco_mmd_behav" + parameters(law) + "\n")
     text, count = re.subn(r"(?m)^\.ends", stand_in + ".ends", text)
     if count != 1:
         raise ValueError("spice/pll.sp has no single .ends")
     return text
-
-
-def subcircuits(text):
-    """Ports and element lines of every subcircuit in a netlist text."""
-    lines = []
-    for line in text.lower().splitlines():
-        line = line.split("$")[0].rstrip()
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        elif line.strip() and not line.lstrip().startswith("*"):
-            lines.append(line.strip())
-
-    cells, name = {}, None
-    for line in lines:
-        words = line.split()
-        if words[0] == ".subckt":
-            name = words[1]
-            ports = [word for word in words[2:] if "=" not in word]
-            cells[name] = {"ports": ports, "elements": []}
-        elif words[0] == ".ends":
-            name = None
-        elif name is not None and not words[0].startswith("."):
-            cells[name]["elements"].append(words)
-    return cells
-
-
-TERMINALS = {"r": 2, "c": 2, "l": 2, "d": 2, "v": 2, "i": 2, "b": 2,
-             "e": 4, "g": 4, "m": 4, "n": 4}
-
-
-def element_nodes(words, cells):
-    """Nets of one element line, and the cell of an instance (or None)."""
-    kind = words[0][0]
-    if kind == "x":
-        fields = [word for word in words[1:] if "=" not in word]
-        if not fields or fields[-1] not in cells:
-            raise ValueError(f"instance {words[0]} names no known subcircuit")
-        return fields[:-1], fields[-1]
-    if kind not in TERMINALS:
-        raise ValueError(f"element {words[0]} is of a kind that the state copy does not know")
-    return words[1:1 + TERMINALS[kind]], None
-
-
-def internal_nodes(cells, cell):
-    """Every net inside one instance of cell, as paths below the instance."""
-    if cell not in cells:
-        raise ValueError(f"subcircuit {cell} is not in the netlists")
-    ports = set(cells[cell]["ports"])
-    nets, below = [], []
-    for words in cells[cell]["elements"]:
-        nodes, child = element_nodes(words, cells)
-        nets += [node for node in nodes if node not in ports and node != "0" and node not in nets]
-        if child is not None:
-            if len(nodes) != len(cells[child]["ports"]):
-                raise ValueError(f"instance {words[0]} has {len(nodes)} nets, "
-                                 f"{child} has {len(cells[child]['ports'])} ports")
-            below += [f"{words[0]}.{node}" for node in internal_nodes(cells, child)]
-    return nets + below
 
 
 # ----------------------------------------------------------------------------
@@ -233,6 +177,17 @@ def driven_bits(names, values, rail_high="vddb", rail_low="0"):
         lines.append(f"rc_{name:<10} {rail:<5} {name:<10} {{1k*rfactor}}"
                      f"     $ logic output resistance")
     return lines
+
+
+def logic_source(name, levels):
+    """A logic output through its resistance, levels as (time, bit) from t = 0."""
+    points = [(0.0, levels[0][1])]
+    for (time, bit), (_, before) in zip(levels[1:], levels[:-1]):
+        if bit != before:
+            points += [(time - EDGE / 2, before), (time + EDGE / 2, bit)]
+    text = " ".join(f"{time:.6g} {{{bit}*vdd}}" for time, bit in points)
+    return [f"v_{name} src_{name} 0 pwl({text})",
+            f"rc_{name:<10} src_{name} {name} {{1k*rfactor}}     $ logic output resistance"]
 
 
 def inverter(name, node_in, node_out, fins, supply="vddb"):
@@ -264,6 +219,26 @@ def pfd_start(instance, behavioural):
     return lines
 
 
+def register_start(instance, behavioural, modulus=TARGET_N):
+    """Modulus register of the transistor divider holding the channel's word."""
+    if "mmd" in behavioural:
+        return []
+    p, ext = modulus_bits(modulus)
+    cells = [(f"xr{index}", f"p{index}reg", p[4 - index]) for index in range(5)]
+    cells += [("xr5", "extmid", ext), ("xr6", "extreg", ext)]
+
+    # The register starts with the word in it, as after the edges before a
+    # hold, so that the first periods after a start from set nodes count N.
+    lines = []
+    for cell, output, bit in cells:
+        high, low = ("{vdd}", "0") if bit else ("0", "{vdd}")
+        lines += [f".ic v({instance}.{output})={high} v({instance}.{cell}.sstore)={low} "
+                  f"v({instance}.{cell}.sfb)={low}",
+                  f".ic v({instance}.{cell}.mstore)={high} v({instance}.{cell}.mout)={low} "
+                  f"v({instance}.{cell}.mfb)={high}"]
+    return lines
+
+
 def shared_bias(behavioural):
     return ["* bias for the CML tail",
             *driven_bits(["en", "tap3", "tap2", "tap1", "tap0"], [1, 0, 0, 0, 0]),
@@ -272,28 +247,50 @@ def shared_bias(behavioural):
             "rpump icp_ref 0 {10k*rfactor}     $ stands in for the pump input", ""]
 
 
-def loaded_ring(suffix, band, control, behavioural, fits=None, modulus=TARGET_N):
-    """Ring from a control voltage, loaded by the divider and the buffer."""
+def loaded_ring(suffix, band, control, behavioural, modulus=TARGET_N, reset=None):
+    """Ring from a control voltage, loaded by the divider and the buffer.
+
+    With reset, as (time, level) steps of rst, the whole divider runs, its
+    register holding the word. Without, only its first cell and converter
+    load the ring, dividing by 2, which loads the ring as the divider does at
+    a fraction of the cost.
+    """
     band_names = [f"b{4 - bit}_{suffix}" for bit in range(5)]
-    p, ext = modulus_bits(modulus)
-    p_names = [f"p{4 - index}_{suffix}" for index in range(5)]
-    return [*driven_bits(band_names, bits(band, 5)),
-            f"vctl_{suffix} vctl_{suffix} 0 {control}",
-            f"rctl_{suffix} vctl_{suffix} vctrl_{suffix} {{100*rfactor}}"
-            f"     $ vset buffer output resistance",
-            f"xvco_{suffix} vctrl_{suffix} {' '.join(band_names)} ring_{suffix} vdd 0 "
-            f"{block_name('vco', behavioural, fits)}",
-            *ring_start(f"xvco_{suffix}", behavioural),
-            *driven_bits(p_names + [f"ext_{suffix}", f"rst_{suffix}"], p + [ext, 0]),
-            f"xmmd_{suffix} ring_{suffix} {' '.join(p_names)} ext_{suffix} rst_{suffix} ncml "
-            f"div_{suffix} cnt8_{suffix} vdd 0 {block_name('mmd', behavioural, fits)}",
-            f"cdiv_{suffix} div_{suffix} 0 {{cwire}}     $ wire load",
-            f"xbuf_{suffix} ring_{suffix} clk_{suffix} vdd 0 {block_name('buf', behavioural)}",
-            f"cload_{suffix} clk_{suffix} 0 {{{TILE_LOAD:.3g}*cfactor}}     $ tile clock load"]
+    lines = [*driven_bits(band_names, bits(band, 5)),
+             f"vctl_{suffix} vctl_{suffix} 0 {control}",
+             f"rctl_{suffix} vctl_{suffix} vctrl_{suffix} {{100*rfactor}}"
+             f"     $ vset buffer output resistance",
+             f"xvco_{suffix} vctrl_{suffix} {' '.join(band_names)} ring_{suffix} vdd 0 "
+             f"{block_name('vco', behavioural)}",
+             *ring_start(f"xvco_{suffix}", behavioural)]
+
+    if reset is None and "mmd" not in behavioural:
+        lines += [*driven_bits([f"swl_{suffix}", f"swlb_{suffix}", f"rst_{suffix}"], [0, 1, 0]),
+                  f"xcml_{suffix} ring_{suffix} swl_{suffix} swlb_{suffix} rst_{suffix} ncml "
+                  f"f1_{suffix} f1b_{suffix} vdd 0 div23_cml",
+                  f"xconv_{suffix} f1_{suffix} f1b_{suffix} clk2_{suffix} vdd 0 cml2cmos",
+                  f"cclk2_{suffix} clk2_{suffix} 0 {{1f*cfactor}}     $ clock input of the second cell"]
+    else:
+        p, ext = modulus_bits(modulus)
+        p_names = [f"p{4 - index}_{suffix}" for index in range(5)]
+        lines += [*driven_bits(p_names + [f"ext_{suffix}"], p + [ext]),
+                  *(logic_source(f"rst_{suffix}", reset) if reset
+                    else driven_bits([f"rst_{suffix}"], [0])),
+                  f"xmmd_{suffix} ring_{suffix} {' '.join(p_names)} ext_{suffix} rst_{suffix} "
+                  f"ncml div_{suffix} cnt8_{suffix} vdd 0 {block_name('mmd', behavioural)}",
+                  f"cdiv_{suffix} div_{suffix} 0 {{cwire}}     $ wire load",
+                  *register_start(f"xmmd_{suffix}", behavioural, modulus)]
+    return lines + [
+        f"xbuf_{suffix} ring_{suffix} clk_{suffix} vdd 0 {block_name('buf', behavioural)}",
+        f"cload_{suffix} clk_{suffix} 0 {{{TILE_LOAD:.3g}*cfactor}}     $ tile clock load"]
 
 
 def transient(stop, saved, waves=None, uic=False, step=MAX_STEP):
-    lines = [".options method=trap rshunt=1e12",
+    # With steps longer than the ring's, the step follows the truncation
+    # error at the edges, which the default charge tolerance would not see
+    # on these small nodes.
+    tolerance = f" chgtol={SETTLE_TOL:.3g}" if step > MAX_STEP else ""
+    lines = [f".options method=trap rshunt=1e12{tolerance}",
              ".control",
              "set norefvalue",
              *["save " + " ".join(saved[index:index + 8]) for index in range(0, len(saved), 8)],
@@ -309,29 +306,28 @@ def transient(stop, saved, waves=None, uic=False, step=MAX_STEP):
 # Ring scan
 # ----------------------------------------------------------------------------
 
-def scan_deck(root, header, netlist, behavioural, points, vdd, slowest, modulus=TARGET_N):
-    """One loaded ring for each (band, tap), timed over SCAN_EDGES periods."""
+def scan_deck(root, header, netlist, behavioural, points, vdd, slowest, edges=SCAN_EDGES):
+    """One loaded ring for each (band, vctrl), timed over edges periods."""
     lines = ["loop bench ring scan", *includes(root, header, netlist, behavioural), ""]
     lines += supplies() + shared_bias(behavioural)
-    for index, (band, tap) in enumerate(points):
-        lines += [f"* band {band}, tap {tap}",
-                  *loaded_ring(index, band, f"{{{tap_voltage(tap, 1):.4f}*vdd}}", behavioural,
-                               modulus=modulus), ""]
+    for index, (band, voltage) in enumerate(points):
+        lines += [f"* band {band} at {voltage:.5f} V",
+                  *loaded_ring(index, band, f"{voltage:.6f}", behavioural), ""]
 
-    # No operating point is found with the transistor divider, so the ring
-    # runs start from the set ring nodes with every other node at zero.
-    stop = (SCAN_FIRST + SCAN_EDGES + 2) / slowest + 0.3e-9
+    # No operating point is found with the transistor divider cell, so the
+    # ring runs start from the set ring nodes with every other node at zero.
+    stop = (SCAN_FIRST + edges + 2) / slowest + 0.3e-9
     lines += transient(stop, [f"v(ring_{index})" for index in range(len(points))],
                        uic="mmd" not in behavioural)
     for index in range(len(points)):
         lines += [f"meas tran start_{index} when v(ring_{index})={0.5 * vdd:.4f} rise={SCAN_FIRST}",
                   f"meas tran stop_{index} when v(ring_{index})={0.5 * vdd:.4f} "
-                  f"rise={SCAN_FIRST + SCAN_EDGES}"]
+                  f"rise={SCAN_FIRST + edges}"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def scan_frequencies(values, points):
+def scan_frequencies(values, points, edges=SCAN_EDGES):
     """Ring frequency (Hz) for each scanned point, from the measured edges."""
     frequencies = []
     for index in range(len(points)):
@@ -339,12 +335,12 @@ def scan_frequencies(values, points):
         stop = values.get(f"stop_{index}")
         if start is None or stop is None or not stop > start:
             raise ValueError(f"ring scan point {points[index]} has no period measure")
-        frequencies.append(SCAN_EDGES / (stop - start))
+        frequencies.append(edges / (stop - start))
     return frequencies
 
 
 # ----------------------------------------------------------------------------
-# Band, tap and ring fit
+# Band, tap and ring law
 # ----------------------------------------------------------------------------
 
 def quadratic(voltages, frequencies):
@@ -358,6 +354,18 @@ def quadratic(voltages, frequencies):
     return curve
 
 
+def solve_law(voltages, frequencies, target):
+    """vctrl where the quadratic through three points meets target, by Newton."""
+    curve = quadratic(voltages, frequencies)
+    v0, v2 = voltages[0], voltages[2]
+    f0, f2 = frequencies[0], frequencies[2]
+    v = v0 + (target - f0) * (v2 - v0) / (f2 - f0)
+    for _ in range(20):
+        slope = (curve(v + 1e-4) - curve(v - 1e-4)) / 2e-4
+        v -= (curve(v) - target) / slope
+    return v
+
+
 def lock_voltage(voltages, frequencies, target):
     """Control voltage where the quadratic through three points meets target."""
     if not all(math.isfinite(value) for value in [*voltages, *frequencies, target]):
@@ -367,14 +375,7 @@ def lock_voltage(voltages, frequencies, target):
         raise ValueError("ring frequency does not rise with vctrl across the window")
     if not f0 <= target <= f2:
         return None
-
-    curve = quadratic(voltages, frequencies)
-    v0, v2 = voltages[0], voltages[2]
-    v = v0 + (target - f0) * (v2 - v0) / (f2 - f0)
-    for _ in range(20):
-        slope = (curve(v + 1e-4) - curve(v - 1e-4)) / 2e-4
-        v -= (curve(v) - target) / slope
-    return min(max(v, v0), v2)
+    return min(max(solve_law(voltages, frequencies, target), voltages[0]), voltages[2])
 
 
 def choose_band(windows, vdd, target):
@@ -396,74 +397,116 @@ def choose_band(windows, vdd, target):
     return best
 
 
-def fit_ring(voltages, frequencies):
-    """vco_behav parameters through three measured points of one band."""
-    (v0, v1, v2), (f0, f1, f2) = voltages, frequencies
-    slope_low = (f1 - f0) / (v1 - v0)
-    slope_high = (f2 - f1) / (v2 - v1)
-    curvature = (slope_high - slope_low) / (v2 - v0)
-    slope = slope_low + curvature * (v1 - v0)
-    return {"f0": f1, "v0": v1, "kvf": slope / f1, "kq": curvature / f1}
+def law_voltages(voltage, vdd):
+    """Three control voltages of the law run, half a tap apart."""
+    step = LAW_SPAN * TAP_STEP * vdd
+    return (voltage - step, voltage, voltage + step)
+
+
+def ring_law(voltages, frequencies, target, band, load=1.0):
+    """Stand-in law centred where the measured ring meets target.
+
+    The quadratic through the three points of the law run, scaled by load,
+    the ratio that the whole divider's load gives the ring, is written as
+    f0 (1 + kvf (v - v0) + kq (v - v0)^2) with f0 the target.
+    """
+    if not all(math.isfinite(value) for value in [*voltages, *frequencies, target, load]):
+        raise ValueError("law run points must be finite")
+    if not (voltages[0] < voltages[1] < voltages[2]):
+        raise ValueError("law run voltages are not in order")
+    if not frequencies[0] < frequencies[1] < frequencies[2]:
+        raise ValueError("ring frequency does not rise with vctrl in the law run")
+    if not 0.9 < load < 1.1:
+        raise ValueError(f"the divider changes the ring frequency by a ratio of {load:.4f}")
+    scaled = [load * frequency for frequency in frequencies]
+    v0 = solve_law(voltages, scaled, target)
+    span = voltages[2] - voltages[0]
+    if not voltages[0] - span <= v0 <= voltages[2] + span:
+        raise ValueError(f"the law run puts the lock voltage at {v0:.4f} V, "
+                         f"far outside its points")
+    curve = quadratic(voltages, scaled)
+    h = 1e-3
+    slope = (curve(v0 + h) - curve(v0 - h)) / (2 * h)
+    curvature = (curve(v0 + h) - 2 * curve(v0) + curve(v0 - h)) / (2 * h * h)
+    return {"f0": target, "v0": v0, "kvf": slope / target, "kq": curvature / target,
+            "fit_band": band}
 
 
 # ----------------------------------------------------------------------------
 # Divider run
 # ----------------------------------------------------------------------------
 
-STATE_NETS = {"ring_near0": "xpll.ring", "div_near0": "div",
-              "cnt8_near0": "cnt8", "clk_near0": "clk_out"}
-STATE_CELLS = {"xvco_near0": ("vco", "xpll.xvco"), "xmmd_near0": ("mmd", "xpll.xmmd"),
-               "xbuf_near0": ("buf", "xpll.xbuf")}
+def divider_stop():
+    return DIV_RELEASE + (DIV_EDGES + 0.25) / F_REF
 
 
-def state_nodes(cells):
-    """Nets of the first ring, divider and buffer, with their names in the loop."""
-    pairs = list(STATE_NETS.items())
-    for instance, (cell, loop_name) in STATE_CELLS.items():
-        pairs += [(f"{instance}.{node}", f"{loop_name}.{node}")
-                  for node in internal_nodes(cells, cell)]
-    return pairs
-
-
-def divider_deck(root, header, netlist, behavioural, band, voltages, waves, vdd,
-                 state=(), modulus=TARGET_N):
-    """Loaded rings near the lock voltage, for count, delay, gain and the start state."""
-    lines = ["loop bench divider near lock", *includes(root, header, netlist, behavioural), ""]
+def divider_deck(root, header, netlist, behavioural, band, voltage, waves, modulus=TARGET_N):
+    """Loaded ring at the lock voltage, its divider held and then released."""
+    lines = ["loop bench divider at lock", *includes(root, header, netlist, behavioural), ""]
     lines += supplies() + shared_bias(behavioural)
-    for index, voltage in enumerate(voltages):
-        lines += [f"* band {band} at {voltage:.5f} V",
-                  *loaded_ring(f"near{index}", band, f"{voltage:.6f}", behavioural,
-                               modulus=modulus), ""]
-    saved = [f"v({kind}_near{index})" for index in range(len(voltages)) for kind in ("ring", "div")]
-    lines += transient((DIV_PERIODS + 0.5) / F_REF, saved + [f"v({node})" for node, _ in state],
-                       uic="mmd" not in behavioural)
-    lines += ["set wr_singlescale", "set wr_vecnames", "set numdgt=12",
-              f"wrdata {waves} " + " ".join(saved)]
-
-    # every net of the first ring, divider and buffer, shortly before a late edge
-    if state:
-        lines += [f"meas tran state_edge when v(div_near0)={0.5 * vdd:.4f} rise=1 "
-                  f"td={(DIV_PERIODS - 2) / F_REF:.6g}",
-                  f"let state_time = state_edge - {SNAP_LEAD:.4g}",
-                  "echo \"state_time = $&state_time\""]
-        lines += [f"meas tran state_{index} find v({node}) at=$&state_time"
-                  for index, (node, _) in enumerate(state)]
+    lines += [f"* band {band} at {voltage:.5f} V",
+              *loaded_ring("lock", band, f"{voltage:.6f}", behavioural, modulus=modulus,
+                           reset=[(0.0, 1), (DIV_RUN, 0), (DIV_HOLD, 1), (DIV_RELEASE, 0)]),
+              ""]
+    # No operating point is found at the fast corner with the whole divider
+    # held, so this run starts from the set nodes too. A divider held from
+    # that start does not reach its held state, so it runs first.
+    saved = ["v(ring_lock)", "v(div_lock)", "v(rst_lock)"]
+    lines += transient(divider_stop(), saved, waves, uic="mmd" not in behavioural)
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def start_state(values, state):
-    """.ic values for the loop from the measured state of the divider run."""
-    missing = [node for index, (node, _) in enumerate(state) if f"state_{index}" not in values]
-    if missing or "state_time" not in values:
-        raise ValueError(f"the divider run lacks the state of {len(missing)} nets, "
-                         f"for example {missing[:1]}")
-    return {loop_name: values[f"state_{index}"] for index, (_, loop_name) in enumerate(state)}
+# ----------------------------------------------------------------------------
+# Stand-in check
+# ----------------------------------------------------------------------------
+
+def standin_deck(root, header, laws, control, band, waves, modulus=TARGET_N,
+                 changes=(), release=CHECK_FREE, stop=None, reset=None):
+    """Phase-domain stand-ins at a held vctrl, each into a detector input.
+
+    changes lists (time, modulus) steps of the modulus pins after the start.
+    rst is high until release, or follows reset as (time, level) steps.
+    """
+    lines = ["loop bench stand-in check",
+             f'.include "{header}"', f'.include "{Path(root) / PHASE_MODEL}"', ""]
+    lines += supplies()
+    words = [(0.0, modulus), *changes]
+    pins = ["p4", "p3", "p2", "p1", "p0", "ext"]
+    levels = {pin: [] for pin in pins}
+    for time, value in words:
+        p, ext = modulus_bits(value)
+        for pin, bit in zip(pins, p + [ext]):
+            levels[pin].append((time, bit))
+    lines += ["* control bits and reset",
+              *driven_bits([f"band{4 - index}" for index in range(5)], bits(band, 5))]
+    for pin in pins:
+        lines += logic_source(pin, levels[pin])
+    lines += logic_source("rst", reset or [(0.0, 1), (release, 0)])
+    lines += [f"vctl vctl 0 {control:.9g}",
+              "rctl vctl vctrl {100*rfactor}     $ vset buffer output resistance", ""]
+
+    saved = []
+    for index, law in enumerate(laws):
+        lines += [f"xphase{index} vctrl band4 band3 band2 band1 band0 p4 p3 p2 p1 p0 ext rst",
+                  f"+ div{index} cnt8_{index} vdd 0 vco_mmd_behav" + parameters(law),
+                  f"cdet{index} div{index} 0 {{1f*cfactor}}     $ detector input and its wire"]
+        saved.append(f"v(div{index})")
+    if stop is None:
+        stop = release + (CHECK_TIMED + 1.5) / F_REF
+    lines += [""] + transient(stop, saved, waves, step=SETTLE_STEP)
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
 
 
 # ----------------------------------------------------------------------------
 # Loop run
 # ----------------------------------------------------------------------------
+
+def release_time(reference_edge):
+    """Release of preset and rst after a reference source edge, as a flop on ref would."""
+    return REF_DELAY + EDGE / 2 + reference_edge / F_REF + RELEASE_LAG
+
 
 def modulator_lines(n_int, fraction, release):
     """MASH 1-1 in d_cosim on clk div, driving the modulus pins."""
@@ -478,14 +521,18 @@ def modulator_lines(n_int, fraction, release):
             "+ p4 p3 p2 p1 p0 ext vdd 0 mash11_cosim"]
 
 
-def loop_deck(root, header, netlist, behavioural, pll, band, tap, cycles, waves,
-              preset_cycles=PRESET_REFS, ref_delay=REF_DELAY, start_voltage=None,
-              trim=TRIM, state=None, modulus=TARGET_N, modulator=None, step=MAX_STEP,
-              saved_extra=(), phase=False):
-    """Whole loop from preset codes and voltages, or from a copied start state.
+def loop_deck(root, header, netlist, behavioural, pll, band, tap, stop, waves, release,
+              preset=True, reset_start=None, start_voltage=None, trim=TRIM,
+              modulus=TARGET_N, modulator=None, step=MAX_STEP, saved_extra=(), phase=False,
+              uic=False):
+    """Whole loop from preset codes, out of reset at release.
 
-    With phase set, pll holds the phase-domain stand-in in place of the ring,
-    the divider and the buffer.
+    rst is high from the start, as after power-on. With reset_start, it is
+    released after the first reference edge and asserted again from
+    reset_start. preset is high from the start. Both fall at release. With
+    phase set, pll holds the phase-domain stand-in in place of the ring, the
+    divider and the buffer. With uic, the run starts from the set nodes and
+    every other node at zero.
     """
     period = 1 / F_REF
     extra = [PHASE_MODEL] if phase else []
@@ -496,25 +543,25 @@ def loop_deck(root, header, netlist, behavioural, pll, band, tap, cycles, waves,
     lines += supplies()
 
     lines += ["* reference through a source resistance and two inverters",
-              f"vref refsrc 0 pulse(0 {{vdd}} {ref_delay:.6g} {EDGE:.3g} {EDGE:.3g} "
+              f"vref refsrc 0 pulse(0 {{vdd}} {REF_DELAY:.6g} {EDGE:.3g} {EDGE:.3g} "
               f"{period / 2 - EDGE:.6g} {period:.6g})",
               "rref refsrc refin {200*rfactor}     $ pattern source impedance",
               "cref refin 0 {cwire}     $ wire load",
               *inverter("ref1", "refin", "refmid", 2),
               *inverter("ref2", "refmid", "ref", 4), ""]
 
-    if preset_cycles:
-        release = preset_cycles * period
-        lines += ["* preset, released after the preset cycles",
-                  f"vpre presetsrc 0 pwl(0 {{vdd}} {release:.6g} {{vdd}} "
-                  f"{release + EDGE:.6g} 0)",
-                  "rc_preset presetsrc preset {1k*rfactor}     $ logic output resistance", ""]
-    else:
-        lines += ["* no preset", *driven_bits(["preset"], [0]), ""]
+    reset = [(0.0, 1)]
+    if reset_start is not None:
+        reset += [(release_time(0), 0), (reset_start, 1)]
+    reset += [(release, 0)]
+    lines += ["* preset and reset from the logic",
+              *(logic_source("preset", [(0.0, 1), (release, 0)]) if preset
+                else driven_bits(["preset"], [0])),
+              *logic_source("rst", reset), ""]
 
-    names = ["en", "rst", "band4", "band3", "band2", "band1", "band0",
+    names = ["en", "band4", "band3", "band2", "band1", "band0",
              "trim3", "trim2", "trim1", "trim0", "tap3", "tap2", "tap1", "tap0"]
-    values = [1, 0, *bits(band, 5), *bits(trim, 4), *bits(tap, 4)]
+    values = [1, *bits(band, 5), *bits(trim, 4), *bits(tap, 4)]
     if modulator is None:
         p, ext = modulus_bits(modulus)
         names += ["p4", "p3", "p2", "p1", "p0", "ext"]
@@ -530,20 +577,21 @@ def loop_deck(root, header, netlist, behavioural, pll, band, tap, cycles, waves,
               f"cload clk_out 0 {{{TILE_LOAD:.3g}*cfactor}}     $ tile clock load",
               "ccnt8 cnt8 0 {1f*cfactor}     $ counter input of the logic",
               *pfd_start("xpll", behavioural)]
-    if state:
-        # Every net of the ring, divider and buffer is held at its copied
-        # value while the operating point is found, because the transistor
-        # divider has no operating point of its own.
-        lines += [f".ic v({node})={value:.6g}" for node, value in state.items()]
-    elif not phase:
+    if not phase:
         lines += ring_start("xpll.xvco", behavioural)
+        lines += register_start("xpll.xmmd", behavioural, modulus)
+        if uic and "mmd" not in behavioural:
+            # out starts high, as the hold leaves it, so that no rising edge
+            # reaches the detector before the release
+            lines.append(".ic v(div)={vdd}")
     if start_voltage is not None:
-        # Only vctrl is set. With preset low no current flows in R1 at the
-        # operating point, so C1 starts at the same voltage.
-        lines.append(f".ic v(vctrl)={start_voltage:.6f}")
+        # Both plates of the filter start at the lock voltage, and the preset
+        # switches start open.
+        lines.append(f".ic v(vctrl)={start_voltage:.6f} v(xpll.xlpf.plate)={start_voltage:.6f} "
+                     f"v(xpll.xlpf.presetb)={{vdd}}")
     lines.append("")
 
-    saved = ["v(ref)", "v(div)", "v(vctrl)", "v(clk_out)", "i(vsup)", *saved_extra]
-    lines += transient(cycles * period, saved, waves, step=step)
+    saved = ["v(ref)", "v(div)", "v(vctrl)", "v(rst)", "i(vsup)", *saved_extra]
+    lines += transient(stop, saved, waves, step=step, uic=uic)
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"

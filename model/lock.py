@@ -98,6 +98,12 @@ def lock_error_ppm(ref_edges, div_edges, cycles=40):
     return (ref_time / div_time - 1.0) * 1e6
 
 
+def period_spread_s(edges):
+    """Longest less shortest period of an edge list, in seconds."""
+    periods = np.diff(checked_edges(edges, "divider", 3))
+    return float(periods.max() - periods.min())
+
+
 def phase_error_s(ref_edges, div_edges):
     """Each divider edge less its nearest reference edge, in seconds."""
     ref = checked_edges(ref_edges, "reference")

@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from model.lock import lock_error_ppm, phase_error_s, rising_edges
+from model.lock import lock_error_ppm, period_spread_s, phase_error_s, rising_edges
 
 REF_PERIOD = 4e-9       # s, 250 MHz
 EDGES      = 200
@@ -100,6 +100,17 @@ def test_phase_error(skew):
     assert np.allclose(errors, skew, rtol=0.0, atol=1e-16)
 
 
+def test_period_spread():
+    # one period 0.3 ps long and another 0.1 ps short, in either order
+    edges = divider_edges(0.0, 50)
+    longer = edges.copy()
+    longer[20:] += 0.3e-12
+    longer[31:] -= 0.1e-12
+    assert abs(period_spread_s(longer) - 0.4e-12) < 1e-16
+    assert abs(period_spread_s(-longer[::-1]) - 0.4e-12) < 1e-16
+    assert period_spread_s(edges) < 1e-16
+
+
 # ----------------------------------------------------------------------------
 # Garbled input
 # ----------------------------------------------------------------------------
@@ -133,6 +144,15 @@ def garbled_edges():
 def test_garbled_edges(ref, div, message):
     with pytest.raises(ValueError, match=message):
         lock_error_ppm(ref, div)
+
+
+def test_garbled_spread_inputs():
+    with pytest.raises(ValueError, match="2 edges, 3 needed"):
+        period_spread_s(reference_edges(2))
+    with pytest.raises(ValueError, match="NaN or inf"):
+        period_spread_s([0.0, 4e-9, np.nan, 12e-9])
+    with pytest.raises(ValueError, match="missing"):
+        period_spread_s(None)
 
 
 def test_garbled_phase_inputs():

@@ -6,9 +6,11 @@ The closed loop `pll` in `spice/pll.sp` joins the seven blocks as in the block
 diagram of the architecture, section 1. The ring output (net `ring`) drives the
 divider and the output buffer. The bias supplies the pump reference
 (`icp_ref`), the CML tail bias (`ncml`) and the preset voltage (`vset`), and the
-filter ties vctrl and the plate of C1 to `vset` while `preset` is high. Every
-net between blocks carries `{cwire}`. The parents `spice/vco.sp` and
-`spice/mmd.sp` and the leaf cells are included by the deck, never by `pll.sp`.
+filter ties vctrl and the plate of C1 to `vset` while `preset` is high. The
+reset `rst` holds both PFD flops clear and holds the divider in the state that
+follows an output edge. Every net between blocks carries `{cwire}`. The
+parents `spice/vco.sp` and `spice/mmd.sp` and the leaf cells are included by
+the deck, never by `pll.sp`.
 
 The ports of `pll` are listed in the following table. Buses are separate
 ports, most significant bit first.
@@ -18,6 +20,7 @@ ports, most significant bit first.
 | ref | in | buffered 250 MHz reference, CMOS levels |
 | en | in | bias and pump enable |
 | preset | in | ties vctrl and C1 to vset while high |
+| rst | in | holds the PFD clear and the divider after an output edge while high |
 | band4 to band0 | in | ring band, band 0 fastest |
 | trim3 to trim0 | in | pump trim, Icp = I(icp_ref)(24 + trim)/32 |
 | tap3 to tap0 | in | ladder tap for vset, 0 to 8 |
@@ -31,92 +34,135 @@ ports, most significant bit first.
 ## 2 Loop testbench
 
 The command testbench `benches/loop.py` (decks written by
-`benches/loop_deck.py`) runs once per corner. It reads the corner header and
-the leaf netlist from signoff, prints the corner and every netlist that it
-includes, and writes its decks, logs, waveforms and the plot `loop_lock.png`
-into `SIGNOFF_DIR`. It exits non-zero when ngspice fails or logs an error, when
-a measure or a figure is missing, or when the lock run below does not show the
+`benches/loop_deck.py`) runs once per corner on the integer channel N = 30 at
+7.5 GHz. It reads the corner header and the leaf netlist from signoff, prints
+the corner and every netlist that it includes, and writes its decks, logs,
+waveforms and the plot `loop_lock.png` into `SIGNOFF_DIR`. It exits non-zero
+when ngspice fails or logs an error, when a measure or a figure is missing,
+when the stand-in fails its own check, or when the lock run does not show the
 right count and correction.
 
-The preset codes are measured at the corner by the testbench itself. A
-successive approximation over the band at tap 4 is followed by a run of the
-two bands around 7.5 GHz at taps 0, 4 and 8, and the band whose window holds
-7.5 GHz nearest its middle is kept. Two rings of that band are then run at the
-predicted lock voltage and 8 mV below it for four reference periods. This
-divider run gives the divider count, the divider delay, the local ring gain and
-the measured lock voltage, and the preset tap is the one nearest that voltage.
-In every ring run the ring is loaded by the divider and by the buffer with its
-tile clock load, as in the loop.
+The runs of one corner are listed in the following table, in the order in
+which they are made. Every ring is loaded by the buffer with its tile clock
+load and by the divider. In the scans and the law run only the divider's first
+cell and its converter are simulated, dividing by 2, which loads the ring as
+the whole divider does.
 
-The loop runs use the stimulus listed in the following table.
-
-| item | setting |
-| --- | --- |
-| channel | N = 30 (ext 0, p 01110), 7.5 GHz |
-| reference | 250 MHz pulse with 20 ps edges, 200 ohm, two inverters (2 and 4 fins) |
-| phase error | reference delayed by 50 ps |
-| control bits | tied to the rails through 1 kohm, trim 8, en high |
-| preset | high for 16 reference cycles, then released with a 20 ps edge |
-| loads | 50 fF on clk_out, 1 fF on cnt8 |
-| length | 280 reference cycles |
-| integration | trap, maximum step 2.5 ps, one thread |
-
-The three stage outputs of the transistor ring are set apart for the
-operating point, because the balanced point of a ring can hold for the whole
-run. The transistor PFD starts reset (internal nodes up_n and dn_n high),
-because its operating point otherwise fails to converge. With the transistor
-divider no operating point is found for the ring scan and the divider run, so
-those start with uic. Every deck sets rshunt to 1e12 ohm.
-
-The figures are listed in the following table. The lock error and the spur
-are read over the last 40 reference cycles by `model/lock.py` and
-`model/spur.py`.
-
-| figure | definition | unit |
+| run | blocks simulated | result |
 | --- | --- | --- |
-| lock_err_ppm | magnitude of the divider frequency error against the reference | ppm |
-| spur_dbc | sideband at 250 MHz offset on clk_out | dBc |
-| power_mw | average power drawn from the loop supply (the reference inverters have their own) | mW |
-| cpu_s | ngspice analysis CPU time, summed over every run of the testbench | s |
-| ref_cycles | reference cycles simulated in the loop runs | |
-| count_errors | divider periods of the lock run that are not 30 ring periods | |
-| correction_mv | change of vctrl over the lock run | mV |
+| scan_0 to scan_4 | ring, first divider cell, buffer | band by successive approximation at tap 4 |
+| scan_window | the same, two bands at taps 0, 4 and 8 | band whose window holds 7.5 GHz nearest its middle, pump trim from the secant Kv/f |
+| law | the same, three rings half a tap apart about the predicted lock voltage | ring frequency against vctrl |
+| divider | ring, whole divider, buffer, at the lock voltage of the law run | counts, delay, first edge after release, load of the whole divider |
+| standin | two phase-domain stand-ins at the measured lock voltage | period spread and offset read back |
+| settling | phase-domain stand-in, bias, filter, PFD and pump | lock error and spur |
+| locked | every block as transistors | count, correction, power, CPU time of the whole loop |
+
+The ring law is the quadratic through the three points of the law run, scaled
+by the ratio of the divider run's frequency to the law at the same voltage.
+It is written as f0 (1 + kvf (v − v0) + kq (v − v0)²) with f0 = 7.5 GHz, and
+v0 is the measured lock voltage. The preset tap is the one nearest v0.
+
+The loop runs use the stimulus listed in the following table. The logic is not
+simulated, so preset and rst come from sources that stand for its flops.
+
+| item | settling run | lock run |
+| --- | --- | --- |
+| reference | 250 MHz pulse with 20 ps edges from 0.5 ns, 200 ohm, two inverters (2 and 4 fins) | the same |
+| control bits | tied to the rails through 1 kohm, en high, trim chosen by the scan | the same |
+| preset | high for 16 reference cycles at the preset tap | low |
+| rst | high at power-on to the first reference edge, then high for the last 4 preset cycles | high at power-on to the first reference edge, low for half a reference period, then high to the release |
+| release | preset and rst fall together 200 ps after the 17th reference source edge, through 1 kohm with 20 ps edges | rst falls in the same way after the third |
+| start | operating point | vctrl and C1 at v0, ring nodes set apart, modulus register holding the word, div high, every other node at zero |
+| length | 16 + 500 reference cycles | 13.5 reference cycles, ten comparisons after release |
+| integration | trap, step ceiling 20 ps, charge tolerance 1e-16 C | trap, step ceiling 2.5 ps |
+| loads | none on clk_out (no buffer), 1 fF on cnt8 | 50 fF on clk_out, 1 fF on cnt8 |
+
+The release lag of 200 ps stands for the logic's clock tree, its flop and its
+output resistance. It is longer than a ring period on purpose, so that the
+divider's first edge after release lags the next reference edge whatever
+ring phase the release meets. The lock run starts from initial conditions,
+because no operating point is found for the whole loop at the fast corner.
+A divider held from that start does not reach its held state, so it runs for
+half a reference period first, between reference edges and too short to
+complete a count, so that the PFD sees no edge before the release. The
+testbench prints how far vctrl lies from v0 at the release.
+
+The figures are listed in the following table. The lock error is read by
+`model/lock.py` over the last 40 reference cycles, and the spur by
+`model/spur.py` from the 250 MHz ripple of vctrl over the same cycles and the
+local gain kvf f0 of the ring law.
+
+| figure | run | definition | unit |
+| --- | --- | --- | --- |
+| standin_spread_ps | standin | longest less shortest divided period at a held vctrl | ps |
+| standin_offset_err_ppm | standin | worst error of the frequency offsets read back, 0 and 40 ppm | ppm |
+| lock_err_ppm | settling | magnitude of the divider frequency error against the reference | ppm |
+| spur_dbc | settling | sideband at 250 MHz offset from the vctrl ripple | dBc |
+| settle_cpu_per_ref_s | settling | analysis CPU time per reference cycle | s |
+| power_mw | locked | average power from the loop supply over the ten cycles (the reference inverters have their own) | mW |
+| count_errors | locked | divider periods that are not 30 ring periods | |
+| correction_mv | locked | vctrl over the last cycle less vctrl before the first comparison | mV |
+| whole_cpu_per_ref_s | locked | analysis CPU time per reference cycle of the whole loop | s |
+| whole_settling_min | locked | that time for the 516 cycles of the settling run | min |
+| cpu_s | all | analysis CPU time summed over every run | s |
 
 ## 3 Two runs in place of one
 
-The whole loop on transistors is too slow for one run per corner. The early
-timing runs at the typical corner are listed in the following table. Each is
-a `--whole` run with stand-ins for the blocks not named, and the last column
-scales its analysis CPU time to 280 reference cycles.
+The whole loop on transistors costs about 30 s of CPU per reference cycle,
+so a settling run of 516 cycles would take over four hours at each corner, and
+the limit is 30 minutes. The testbench therefore uses the two runs that the
+specification, section 11, allows in place of the whole run. Their costs are
+recorded in the loop cost note (Loop testbench CPU time, sections 1 and 2).
 
-| transistor blocks | reference cycles | analysis CPU (s) | for 280 cycles (min) |
-| --- | --- | --- | --- |
-| vco (schematic with vco_stage and vco_bank only) | 20 | 146 | 34 |
-| vco (schematic with vco_drive added) | 280 | 959 | 16 |
-| pfd, cp | 280 | 905 | 15 |
+The settling run has the ring and the divider replaced by the phase-domain
+stand-in fitted at the corner (section 4), and the bias, filter, PFD and pump
+as transistors. It gives lock_err_ppm and spur_dbc. The lock run has every
+block as transistors for ten comparisons after release. It gives power_mw,
+count_errors and correction_mv. At its first comparison the divider lags the
+reference by the release lag plus the divider delay, less at most one ring
+period, so the pump must raise vctrl. The testbench prints that prediction
+and the measured phase error, and fails unless every divider period counts
+30, the measured phase error has the predicted sign, and vctrl moves with
+that sign. It also fails when the prediction lies within a ring period and
+30 ps of zero.
 
-The ring, PFD and pump together already come to about 31 minutes for 280
-cycles, before the divider, bias, filter and buffer are added, and the limit is
-30 minutes for one corner. The testbench therefore uses the two runs that the
-specification, section 11, allows in place of the whole run.
+## 4 Phase-domain stand-in
 
-The settling run has the ring and the divider replaced by stand-ins fitted at
-the corner. The ring law is centred on the lock point measured by the divider
-run, with the curvature of the scan, and the divider delay is the measured one.
-The bias, filter, PFD, pump and buffer stay as transistors. This run gives
-lock_err_ppm and spur_dbc. The lock run has every block as transistors. It
-starts with vctrl at the measured lock voltage, the PFD reset and the reference
-50 ps behind the first divider edge, and lasts ten reference cycles. It gives
-power_mw, count_errors and correction_mv. Because the divider leads, the pump
-must lower vctrl, so correction_mv must be negative and count_errors must be
-zero, and otherwise the testbench fails. The option `--whole` replaces both
-runs by one settling run of the blocks as chosen.
+`vco_mmd_behav` in `spice/behavioural/vco_mmd_behav.sp` replaces the ring
+and the divider in the settling run. It integrates the divided phase, the
+ring law divided by the modulus in use, with an XSPICE integrator, so no node
+runs at 7.5 GHz. A count edge falls where the phase passes a whole number,
+and the output rises the measured divider delay later. Both edges are smooth
+functions of the phase (a tanh of its sine), so no edge waits for a time
+point. A capacitor on a node driven by narrow bumps at the count edge and the
+rising output edge, and by wider bumps around both output edges, holds the
+time step near a picosecond across them, because no breakpoint marks them.
 
-## 4 Stand-ins
+The modulus bits pass the register pipeline of the divider, p through one
+register and ext through two, clocked by the count edge, so that the word
+presented after edge k sets the period from edge k+2 to edge k+3. A new
+modulus arrives about 3 ps after its count edge through the XSPICE delays,
+which moves the edge that follows by at most 0.25 ps at a change from 31 to
+33. While rst is high the output and the count are held high and the phase
+is pulled to zero behind them, just after a count edge, so the first output
+edge after release comes N ring periods plus the delay later. Unlike the divider's register, which keeps the
+word of its last edges, the stand-in's registers load the pins while rst is
+high. In the loop runs the word is already in the register at the hold, so
+the two agree. cnt8 is held low.
 
-The stand-ins in `spice/behavioural/` have the ports of the blocks that they
-replace. They serve bring-up and the settling run, never the IP. The XSPICE
-delays are all set explicitly. They are listed in the following table.
+The stand-in is checked alone at each corner, at the measured lock voltage,
+with a second stand-in whose law is moved by 40 ppm. The test
+`tests/test_standin.py` runs the same deck with a fixed law and no kit. It
+checks the period spread, offsets of 0 and ±40 ppm, the law in vctrl, the
+first edge after release, a hold asserted while running and the register
+pipeline.
+
+## 5 Other stand-ins
+
+The other stand-ins in `spice/behavioural/` have the ports of the blocks that
+they replace. They serve bring-up, never the IP. The XSPICE delays are all set
+explicitly. They are listed in the following table.
 
 | subcircuit | model |
 | --- | --- |
@@ -128,12 +174,14 @@ delays are all set explicitly. They are listed in the following table.
 | bias_behav | 23 uA scaled by VDD and 1/rfactor, ladder tap on vset through 50 ohm |
 | buf_behav | B-source stage through 100 ohm |
 
-## 5 Bring-up record
+## 6 Bring-up record
 
 Each transistor block was swapped in as its schematic appeared, with the rest
-as stand-ins, in the order in which the blocks appeared. The runs are listed
-in the following table. Every figure comes from the schematics of the blocks
-named, and cpu_s is the testbench total.
+as stand-ins, in the order in which the blocks appeared. The first runs are
+listed in the following table. Every figure comes from the schematics of the
+blocks named, and cpu_s is the testbench total. In these runs the settling
+run kept a 7.5 GHz ring stand-in and ran 280 reference cycles at a 2.5 ps
+step, the reference was delayed by 50 ps, and no run had rst.
 
 | step | corner | transistor blocks | options | lock_err_ppm | ref cycles | cpu_s |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -172,21 +220,30 @@ divider, which was a stand-in throughout. The settling run alone took 1346 s,
 -80.7 dBc.
 
 The divider schematic was not in the project when these runs were made, so no
-run has yet had every block as transistors, and none of them gives a figure
-for the lock, spur or power rows of the specification.
+run had every block as transistors, and none of them gives a figure for the
+lock, spur or power rows of the specification.
 
-## 6 Options
+The runs with the phase-domain stand-in and the resets, made with the
+testbench as described in sections 2 to 4 and without options, are listed in
+the following table. Each names its run folder under `build/runs/`. The lock
+error and the spur come from the settling run (stand-in for ring and divider,
+the rest as schematics), and the power, counts and correction from the lock
+run (every block as schematics).
+
+FINAL_TABLE
+
+## 7 Options
 
 The options of `benches/loop.py` are listed in the following table. Signoff
 runs it without options.
 
 | option | effect |
 | --- | --- |
-| `--behavioural LIST` | runs the blocks in LIST (comma-separated, or `all`) as stand-ins |
+| `--behavioural LIST` | runs the blocks in LIST (comma-separated, or `all`) as stand-ins; vco and buf need `--whole` |
 | `--whole` | one settling run of the blocks as chosen, in place of the two runs |
-| `--cycles N` | reference cycles of the settling run (280) |
-| `--trim T` | pump trim (8) |
-| `--band B --tap T` | preset codes as given, skipping the ring scan (with `--whole`) |
+| `--cycles N` | reference cycles of settling after release (500) |
+| `--trim T` | pump trim in place of the chosen one |
+| `--band B --tap T` | preset codes as given, skipping the ring scan |
 
-A `--whole` run of fewer than 96 cycles prints only cpu_s and ref_cycles,
-which serves the early timing runs.
+A `--whole` run of fewer than 80 settling cycles prints only its CPU time,
+which serves timing runs.
