@@ -12,7 +12,7 @@ The plan was reviewed before any design work by reviewers who had no part in
 it and were given only the requirements and the plan. They worked concrete
 cases by hand and reported only faults that they could show. The plan was then
 fixed, and no limit was eased. A second reading of the plan added the cases S1
-and S2.
+and S2, and a reading of the landed circuits added the cases C1 to C4.
 
 The findings are listed in the following table. The last column names the test
 or run that covers each finding as built, or says plainly that it is not built
@@ -61,9 +61,9 @@ yet. Every finding whose test is not built has a row in the pending list.
      - The frequency rises with vctrl through an NMOS fine footer, and the
        pump raises vctrl while up is asserted.
      - The ring testbench prints the sign of Kv (kv_sign), the PFD testbench
-       prints the pump's sign, and the transistor loop locks at typical. The
-       logic case with a reversed gain and the circuit fault with swapped
-       pump inputs are not built yet.
+       prints the pump's sign, and the transistor loop locks at tt, ss and ff
+       (runs loop-tt, loop-ss and loop-ff). The logic case with a reversed
+       gain and the circuit fault with swapped pump inputs are not built yet.
    * - R5
      - A stored table was trusted when empty or stale, so a channel change
        before the fill, or after a warm-up of 60 C, never locks.
@@ -99,7 +99,9 @@ yet. Every finding whose test is not built has a row in the pending list.
      - medium
      - About 280 reference cycles from a small phase step, with the first
        corner timed early and the two-run substitute above 30 minutes.
-     - The loop testbench prints its CPU seconds and reference cycles.
+     - The loop testbench prints its CPU seconds, its reference cycles and
+       the CPU seconds of a reference cycle of the whole loop on
+       transistors (see C3).
    * - S1
      - After a cold lock at 5.0 GHz only that band's entry is valid. A change
        to 5.4 GHz loads the nearest valid entry, whose predicted lock voltage
@@ -109,7 +111,8 @@ yet. Every finding whose test is not built has a row in the pending list.
      - A stored entry is used only when its predicted lock voltage lies
        within taps 0 to 8. Otherwise the search runs and its result is
        stored.
-     - Not built yet (the logic and its testbench).
+     - Not built yet (the logic and its testbench). The rule is held in the
+       pending list with the logic.
    * - S2
      - The relock budget leaves out the phase error at preset release. With
        up to 4 ns of phase error, the pump drives vctrl about 147 mV away,
@@ -118,4 +121,106 @@ yet. Every finding whose test is not built has a row in the pending list.
      - The PFD and the divider get resets, held during preset and released
        on a reference edge. The model's relock runs start from the worst
        remaining phase error.
-     - Not built yet (the resets, the logic and the model).
+     - The resets are built. Row pfd_reset (0 errors at tt, ss and ff, run
+       lead-pfd) and row divider_release (at most 0.80 input periods, run
+       div-div-all) hold them, and the lock run starts from them (run
+       loop-tt). The model's relock start is not built yet.
+   * - C1
+     - A divider hold to an all-low state erases the swallow decisions of
+       the first period, so the first edge after release comes 14 input
+       periods early at N = 30, by an amount that depends on N.
+     - high
+     - The hold leaves each cell in the state just after an output edge,
+       with its swallow decision loaded from its registered bit.
+     - Row divider_release, for N = 19 to 32 and with ext, at every corner
+       and with doubled wire loads (run div-div-all).
+   * - C2
+     - The modulator leaves reset after the aligned release, so the first
+       periods run at the count mode and the detector drops an edge.
+     - medium
+     - The modulator takes its word and leaves reset at least four divider
+       edges before the hold, and the moduli after release are checked.
+     - The fractional loop run (row lock_fractional). The logic case of a
+       channel change is not built yet.
+   * - C3
+     - The loop's CPU figures did not justify two runs in place of one, and
+       370 settling cycles are too few at the slow corner.
+     - medium
+     - A short whole-loop run is timed at each corner, and the settling run
+       lasts 500 reference cycles.
+     - The loop testbench prints whole_cpu_per_ref_s, 29.8 to 32.1 s at the
+       three corners, which projects a whole-loop run to 256 to 276 minutes
+       (runs loop-tt, loop-ss and loop-ff).
+   * - C4
+     - A stand-in edge raised at the first time point after a crossing
+       reads up to 15 ppm of frequency error over 40 cycles.
+     - medium
+     - The stand-in's edge is a smooth function of the integrated phase,
+       and a narrow pulse at each edge holds the time step near a
+       picosecond across it.
+     - Rows standin_spread and standin_offset from the stand-in alone at a
+       held vctrl, at every corner (runs loop-tt, loop-ss and loop-ff).
+
+2 Repairs of the first loop
+---------------------------
+
+Rerunning the landed testbenches before the first loop was finished showed
+seven faults in the benches and the divider. They are listed in the following
+table with their repair and the run that shows it. Runs named ``lead-*``,
+``div-*``, ``ring-*`` and ``loop-*`` are schematic runs of ``signoff sim``
+made while the repairs were built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 35 30
+
+   * - Id
+     - Fault
+     - Repair
+     - Run
+   * - L1
+     - The divider leaves ``mmd_ctrl`` and ``mmd_dff`` were missing from the
+       configuration, so the divider and loop testbenches stopped with an
+       unknown subcircuit.
+     - Both leaves are listed in the library and in the loop testbench's
+       cells.
+     - Row divider, 0 errors at tt, ss and ff at both wire loads (runs
+       div-div-all and lead-div-tt).
+   * - L2
+     - The divider started from an undefined state in the lock run, counted
+       7 and 14 ring periods, and moved vctrl the wrong way.
+     - The PFD and the divider have a reset held during the last preset
+       cycles and released after a reference edge (cases S2 and C1).
+     - Rows pfd_reset, divider_release and lock_count. The lock run counts
+       30 in every period and moves vctrl by +8.3 mV, the sign that its
+       first phase error predicts (run loop-tt).
+   * - L3
+     - The settling run kept a 7.5 GHz stand-in ring and the buffer, at
+       9.24 s of CPU per reference cycle.
+     - One phase-domain stand-in of ring and divider, fitted at the corner,
+       and 500 settling cycles (cases C3 and C4).
+     - 1.29 s per reference cycle, and lock_err_ppm of 0.059, 2.853 and
+       0.016 at tt, ss and ff (runs loop-tt, loop-ss and loop-ff).
+   * - L4
+     - Each divider run took about 25 minutes.
+     - The testbench keeps every modulus from 19 to 32 and the top input
+       frequency, and the long sequence moved to ``make div-long``.
+     - About 800 s of CPU per run at tt (run lead-div-tt).
+   * - L5
+     - The ring testbench stopped at ff with a time step too small, because
+       its 2 ps step spanned a whole tap edge there.
+     - The step is a 72nd of the fastest period, measured at the corner.
+     - Rows range_low, range_high and band_overlap at ff, 3.919 GHz,
+       14.385 GHz and 72.78% (run ring-ring-ff).
+   * - L6
+     - The ring was loaded by an inverter stand-in, and the divider's top
+       input frequency was a scaled guess.
+     - The ring drives the buffer, the first divider cell and the bias, and
+       the divider testbench's top case comes from the ring at band 0 and
+       tap 8 at the corner.
+     - Runs ring-ring-tt, ring-ring-ss and ring-ring-ff, and ftop_ghz of
+       11.62 at tt (run lead-div-tt).
+   * - L7
+     - Rows that passed at every corner were listed as open.
+     - The pending list holds only rows that are not built or not met.
+     - ``signoff run`` in CI.

@@ -1,0 +1,122 @@
+# inura-tile
+
+## 1 Description
+
+inura-tile is a fractional-N clock synthesiser for one tile of an AI
+accelerator. It produces 5.0 to 7.5 GHz from a 250 MHz reference in steps of
+3.8 kHz, and it relocks quickly whenever the power manager changes the tile's
+frequency. It is a pre-layout design on the ASAP7 low-threshold FinFET models,
+at 0.7 V with 5% either way, from -40 to 125 C.
+
+The oscillator is a three-stage current-starved inverter ring. Its range comes
+from a 5-bit switched MOS-capacitor bank, and the control voltage only trims
+within a band, so the gain seen by the loop stays low (Kv/f of 0.48 to 0.59 per
+volt over the corners). A small gain keeps control-line ripple and modulator
+noise out of the spectrum. The band code and the pump trim of each band are
+stored, so a change of frequency needs no search.
+
+## 2 Block diagram
+
+The analog loop is shown below. The logic sets band, trim, preset, ladder tap,
+reset and the divider's modulus, and counts the divider's third-cell output.
+
+```
+ ref 250 MHz    +-----+ up/dn +----+ icp   +-----+ vctrl +-----------------+ ring  +-----+
+ ---[buffer]--->| PFD |------>| CP |------>| LPF |------>| VCO ring + bank |--+--->| BUF |--> clk_out
+                +-----+       +----+       +-----+       +-----------------+  |    +-----+  5.0-7.5 GHz
+                   ^  ^ rst     ^ trim[3:0]  ^ preset, vset   ^ band[4:0]       |
+                   |  |         |            |                |                 v
+                   | div  +-----------+      |                |        +-------------------+
+                   +------| MMD 16-63 |<-----+----------------+--------| CML 2/3, TSPC 2/3 |
+                          +-----------+  p[4:0], ext from MASH, rst    +-------------------+
+                   bias: icp_ref (k VDD/R), CML tail, vset (buffered 9-tap ladder)
+```
+
+The blocks are listed in the following table. Leaf cells are xschem
+schematics in `xschem/`, and the levels above them are SPICE in `spice/`.
+
+| block | file | function |
+| --- | --- | --- |
+| pfd | `xschem/pfd.sch` | tristate detector of two dynamic flops with a delayed reset, held clear by rst |
+| cp | `xschem/cp.sch` | current-steering pump with a replica amplifier, Icp = I(icp_ref)(24 + trim)/32 |
+| lpf | `xschem/lpf.sch` | R1 in series with C1, C2 in shunt, preset switches on vctrl and on C1 |
+| vco | `spice/vco.sp` | three stages (`vco_stage`), bank (`vco_bank`) and plate drivers (`vco_drive`) |
+| mmd | `spice/mmd.sp` | CML 2/3 cell, converter, four TSPC 2/3 cells, range extension, modulus register, rst |
+| bias | `xschem/bias.sch` | beta-multiplier, pump reference, CML tail bias, nine-tap ladder and vset buffer |
+| buf | `xschem/buf.sch` | tapered inverter chain into the 50 fF tile clock load |
+| mash11 | `rtl/mash11.sv` | MASH 1-1 modulator of the divider modulus |
+
+## 3 Results
+
+The results of the schematic at the three corners are listed in the
+following table, with the worst value over the corners where the
+specification judges the row. Each figure comes from a run of `signoff sim`
+on the schematic, named in the last column, and the loop figures come from
+the two runs of the loop testbench described in `doc/bringup.md`. No layout
+has been drawn, so no figure comes from a layout.
+
+| row | limit | worst value | corners | source | run |
+| --- | --- | --- | --- | --- | --- |
+| range_low | at most 5 GHz | 3.919 GHz | tt, ss, ff | schematic | ring-ring-tt, -ss, -ff |
+| range_high | at least 7.5 GHz | 8.987 GHz | tt, ss, ff | schematic | ring-ring-tt, -ss, -ff |
+| band_overlap | at least 20% | 56.27% | tt, ss, ff | schematic | ring-ring-tt, -ss, -ff |
+| range rows with doubled wire loads | as above | 3.919 GHz, 8.983 GHz, 56.38% | tt, ss, ff | schematic | ring-ring-tt, -ss, -ff |
+| divider | 0 wrong periods | 0 | tt, ss, ff, both wire loads | schematic | div-div-all |
+| divider_release | at most 1 input period | 0.80 | tt, ss, ff, both wire loads | schematic | div-div-all |
+| output_duty | at most 5% | 0.84% | tt, ss, ff | schematic | lead-buf-tt, -ss, -ff |
+| pump_mismatch | at most 2% | 1.33% | tt, ss, ff | schematic | lead-pump-tt and a clean-clone run at ss and ff |
+| pump_compliance | at most 2% | 0.94% | tt, ss, ff | schematic | lead-pump-tt and a clean-clone run at ss and ff |
+| pfd_dead_zone | at most 1 ps | 1 ps | tt, ss, ff | schematic | lead-pfd |
+| pfd_reset | 0 errors | 0 | tt, ss, ff | schematic | lead-pfd |
+| modulator_cosim | 0 wrong moduli | 0 | tt | logic in ngspice | lead-mash-tt |
+| lock_typical | at most 10 ppm | 0.059 ppm | tt | stand-in ring and divider, transistor PFD, pump, filter and bias | loop-tt |
+| lock_corners | at most 10 ppm | 2.853 ppm | tt, ss, ff | as above | loop-tt, -ss, -ff |
+| lock_count | 0 wrong periods | 0 | tt, ss, ff | schematic, every block | loop-tt, -ss, -ff |
+| ref_spur | at most -35 dBc | -98.3 dBc | ss | settling run | loop-ss |
+| power | at most 20 mW | 8.50 mW | tt | schematic, every block, 7.5 GHz | loop-tt |
+| standin_spread | at most 0.1 ps | 0.018 ps | tt, ss, ff | stand-in | loop-tt, -ss, -ff |
+| standin_offset | at most 1 ppm | 0.028 ppm | tt, ss, ff | stand-in | loop-tt, -ss, -ff |
+
+The rows of the loop model, the noise estimate, the logic, its flow, the
+mismatch runs and the fractional channel are not built yet, or not met, and
+are listed in `signoff/pending` with the reason. `signoff run` in CI runs
+every row again on each change.
+
+The lock transient of the typical corner is shown in
+`doc/plots/lock_transient.png`, and the tuning curves in
+`doc/plots/tuning.png`.
+
+## 4 Use
+
+The project is built and checked with two commands.
+
+| command | effect |
+| --- | --- |
+| `make` | netlists the leaf cells, lints and compiles the logic, and runs the locked loop at the typical corner, which writes `doc/plots/lock_transient.png` |
+| `make check` | runs the tests and `signoff run signoff/pll.toml`, whole |
+
+Longer sweeps are make targets of their own, whose results are recorded in
+`doc/`. `make plots` redraws the tuning curves, and `make div-long` runs the
+long divider sequence at every corner.
+
+The project needs the sign-off command `signoff`, installed on the machine
+(`signoff help`), together with ngspice with OSDI, xschem, Icarus Verilog,
+Verilator, Yosys and Python 3 with the packages of `requirements.txt`. The
+ASAP7 kit is read from `$PDK_ROOT`. `.ci/run` checks that the tools are
+there, installs the Python packages and runs `make check`.
+
+The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed
+off. SIGNOFF OPEN means that every failing item is on the pending list
+`signoff/pending`, which `.ci/run` prints.
+
+## 5 Documents
+
+The documents of the design are listed in the following table.
+
+| document | content |
+| --- | --- |
+| `doc/bringup.md` | the closed loop, its testbench and the two runs that stand in for one |
+| `doc/loop_cost.md` | CPU time of the loop runs |
+| `doc/divider_long_run.md` | the long divider sequence at every corner |
+| `doc/design_review.rst` | the review findings and the test or run that covers each |
+| `doc/failures/` | one note for each design failure met, with its cause and fix |
