@@ -33,8 +33,9 @@ take at that rate.
 | ss | 29.8 | 256 | `loop-ss` |
 | ff | 30.1 | 259 | `loop-ff` |
 
-Every corner passes 30 minutes by a wide margin, so the testbench uses the
-two runs that the specification, section 11, allows in place of one.
+At every corner a whole-loop run would take more than eight times the 30
+minutes that a run may take, so the testbench uses the two runs that the
+specification, section 11, allows in place of one.
 
 ## 3 One corner of the testbench
 

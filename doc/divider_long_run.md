@@ -1,0 +1,48 @@
+# Divider long run
+
+## 1 Purpose
+
+The divider testbench in CI proves every modulus from 19 to 32, the release
+from rst and the ring's top frequency, in about 800 s of CPU a run. The long
+mode of the same testbench (`long = 1`) adds a sequence of 72 moduli at
+7.5 GHz with four periods of every modulus, a switching run on the ring, and
+switching runs at 1.15 and 1.3 times the ring's top frequency. `make
+div-long` runs it at ss, tt and ff with both wire loads, two runs at a time,
+and keeps the row table and the figures in `build/div-long`.
+
+## 2 Run of the schematic
+
+`make div-long` was started once, on the schematic of the divider as
+committed with its hold after an output edge. Each pair of runs ended 30
+minutes after it started. The target was stopped by hand after 60 minutes,
+just after the last pair had started, because it would have run into the
+time kept for CI. The runs at tt and ff with doubled wire loads were
+therefore not made.
+
+The long sequence (run 9) of each run that was made is listed in the
+following table.
+
+| corner | wire load | periods checked | wrong | coverage short by | CPU (s) |
+| --- | --- | --- | --- | --- | --- |
+| tt | 0.15 fF | 72 | 0 | 1 | 1008 |
+| ss | 0.15 fF | 72 | 0 | 1 | 975 |
+| ss | 0.30 fF | 72 | 0 | 1 | 1074 |
+| ff | 0.15 fF | 72 | 0 | 1 | 1150 |
+
+No period of the long sequence divided wrongly at any corner that was run.
+
+## 3 Open faults
+
+Each of the four runs ended at the sign-off command's limit of 30 minutes
+on one run, during run 10, so the switching runs on the ring and
+above its top frequency gave no figure. Runs 9 to 12 together take more
+than the limit, and the long mode needs either a longer limit for the
+divider testbench or its runs split over several decks.
+
+Each long sequence checked 72 periods where the testbench expects 73, so the
+coverage is short by one period and the run counts as failed. The cause was
+not found in this session. The stop time is computed from the sequence with
+no spare period after the closing period of 32, and that is the first thing
+to check.
+
+Both faults are listed in the pending list under `divider_long_run`.
