@@ -204,13 +204,13 @@ def law_run(setting, behavioural, band, voltage, target):
     return voltages, frequencies
 
 
-def divider_run(setting, behavioural, band, voltage):
+def divider_run(setting, behavioural, band, voltage, modulus=deck.TARGET_N):
     """Count, delay, first edge and ring frequency with the whole divider at one vctrl."""
     vdd = setting["vdd"]
     waves_path = setting["dir"] / "divider_waves.txt"
     waves_path.unlink(missing_ok=True)
     text = deck.divider_deck(ROOT, setting["header"], setting["netlist"], behavioural,
-                             band, voltage, waves_path.name)
+                             band, voltage, waves_path.name, modulus=modulus)
     simulate(setting, "divider", text)
     waves = read_waves(waves_path, deck.divider_stop())
 
@@ -228,7 +228,7 @@ def divider_run(setting, behavioural, band, voltage):
     delay = float(np.mean([edge - ring_edges[ring_edges < edge][-1] for edge in div_edges]))
 
     # first edge after release against N ring periods and the delay, in ring periods
-    lateness = (div_edges[0] - release - delay) * frequency - deck.TARGET_N
+    lateness = (div_edges[0] - release - delay) * frequency - modulus
     return {"counts": counts, "frequency": frequency, "delay": delay, "lateness": lateness}
 
 

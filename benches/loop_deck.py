@@ -512,8 +512,8 @@ def modulator_lines(n_int, fraction, release):
     """MASH 1-1 in d_cosim on clk div, driving the modulus pins."""
     return ["* modulator, out of reset after release",
             f"vrst rstsrc 0 pwl(0 0 {release:.6g} 0 {release + EDGE:.6g} {{vdd}})",
-            "rc_rst rstsrc rst_n {1k*rfactor}     $ logic output resistance",
-            "crst rst_n 0 {cwire}     $ wire load",
+            "rc_rst_n rstsrc rst_n {1k*rfactor}     $ logic output resistance",
+            "crst_n rst_n 0 {cwire}     $ wire load",
             *driven_bits([f"n{4 - index}" for index in range(5)], bits(n_int, 5)),
             *driven_bits([f"f{15 - index}" for index in range(16)], bits(fraction, 16)),
             "xmash div rst_n n4 n3 n2 n1 n0",

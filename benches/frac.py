@@ -1,0 +1,442 @@
+#!/usr/bin/env python3
+# ============================================================================
+# frac.py                   closed-loop lock on a fractional channel
+# ============================================================================
+
+import argparse
+import json
+import re
+import sys
+from collections import Counter
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(1, str(ROOT))
+sys.path.insert(1, str(ROOT / "benches"))
+
+import loop                             # noqa: E402
+import loop_deck as deck                # noqa: E402
+from loop import BenchError             # noqa: E402
+from model import lock                  # noqa: E402
+
+N_INT          = 26
+FRACTION       = 0x5A5A     # 23130, presents every modulus from 25 to 28 within 200 cycles
+FRACTION_STEPS = 65536
+MODULUS_LOW    = N_INT - 1
+MODULUS_HIGH   = N_INT + 2
+SETTLE_REFS    = 400        # reference cycles after release before the window
+WINDOW_REFS    = 100        # reference cycles of the lock window
+MODULATOR_REF  = 2          # reference edge whose flop releases the modulator
+SYNC_EDGES     = 2          # divider edges through the modulator's reset synchroniser
+LEAD_EDGES     = 4          # divider edges from the modulator's own release to the hold
+PIPELINE_HOLD  = 2          # periods after release that repeat the word held in rst
+PHASE_LIMIT    = 1.0        # ppm, ring phase from the moduli against the integrated law
+PINS           = ("p4", "p3", "p2", "p1", "p0", "ext")
+MODULATOR      = "spice/mash11_cosim.sp"
+IMAGE          = "build/rtl/mash11.vvp"
+FREQUENCY      = "v(xpll.xvco_mmd.freq)"
+MODULUS        = "v(xpll.xvco_mmd.modulus)"
+
+
+def channel_n():
+    return N_INT + FRACTION / FRACTION_STEPS
+
+
+# ----------------------------------------------------------------------------
+# Modulator
+# ----------------------------------------------------------------------------
+
+def mash_sequence(n_int, fraction, count):
+    """Moduli of the MASH 1-1 from reset, as the logic presents them."""
+    if not 0 <= fraction < FRACTION_STEPS:
+        raise ValueError(f"fraction {fraction} is outside 0 to {FRACTION_STEPS - 1}")
+    first, second, carry_last = 0, 0, 0
+    moduli = []
+    for _ in range(count):
+        first += fraction
+        carry_first, first = divmod(first, FRACTION_STEPS)
+        second += first
+        carry_second, second = divmod(second, FRACTION_STEPS)
+        moduli.append(n_int + carry_first + carry_second - carry_last)
+        carry_last = carry_second
+    return moduli
+
+
+def sequence_mismatches(moduli, reference):
+    """Least count of differences from any slice of reference, and its offset."""
+    moduli = list(moduli)
+    if not moduli or len(reference) < len(moduli):
+        raise ValueError("reference sequence is shorter than the moduli")
+    best = None
+    for offset in range(len(reference) - len(moduli) + 1):
+        wrong = sum(a != b for a, b in zip(moduli, reference[offset:]))
+        if best is None or wrong < best[0]:
+            best = (wrong, offset)
+    return best
+
+
+def modulator_netlist(setting):
+    """Copy of the modulator with the image path written out, as signoff would."""
+    image = ROOT / IMAGE
+    source = ROOT / MODULATOR
+    if not image.is_file():
+        raise BenchError(f"{image} does not exist (make rtl)")
+    if image.stat().st_mtime < (ROOT / "rtl/mash11.sv").stat().st_mtime:
+        raise BenchError(f"{image} is older than rtl/mash11.sv (make rtl)")
+
+    # ngspice hands the path to Icarus in lower case
+    if str(image) != str(image).lower():
+        raise BenchError(f"{image} has upper-case letters, which d_cosim loses")
+    text, count = re.subn(r'sim_args=\["\$ROOT/', f'sim_args=["{ROOT}/', source.read_text())
+    if count != 1:
+        raise BenchError(f"{source} has {count} image paths under $ROOT, one expected")
+    path = setting["dir"] / "mash11_cosim.sp"
+    path.write_text(text)
+    return path
+
+
+# ----------------------------------------------------------------------------
+# Measurements
+# ----------------------------------------------------------------------------
+
+def moduli_at(times, modulus, instants):
+    """Whole moduli read from the stand-in's modulus node at each instant."""
+    times, modulus = lock.checked_waveform(times, modulus)
+    instants = np.asarray(instants, dtype=float)
+    if instants.size == 0 or instants.min() < times[0] or instants.max() > times[-1]:
+        raise ValueError("modulus instants fall outside the waveform")
+    values = np.interp(instants, times, modulus)
+    whole = np.rint(values)
+    if (np.abs(values - whole) > 0.05).any():
+        raise ValueError("the modulus node lies between whole values at a divider edge")
+    return whole.astype(int)
+
+
+def mean_frequency(times, frequency, start, stop):
+    """Mean of a frequency waveform over start to stop, the phase gained over the time."""
+    times, frequency = lock.checked_waveform(times, frequency)
+    if not (times[0] <= start < stop <= times[-1]):
+        raise ValueError("frequency window falls outside the waveform")
+    inside = (times > start) & (times < stop)
+    points = np.concatenate(([start], times[inside], [stop]))
+    values = np.interp(points, times, frequency)
+    return float(np.trapezoid(values, points) / (stop - start))
+
+
+def error_ppm(measured, target):
+    """Frequency error, positive when fast."""
+    if not (np.isfinite(measured) and np.isfinite(target) and target > 0):
+        raise ValueError("frequencies must be finite and the target positive")
+    return (measured / target - 1.0) * 1e6
+
+
+# ----------------------------------------------------------------------------
+# Ring law and divider at the channel
+# ----------------------------------------------------------------------------
+
+def ring_law(setting, codes, target):
+    """Stand-in law about the channel's lock voltage, scaled to the divider's load."""
+    voltages, frequencies = loop.law_run(setting, set(), codes["band"], codes["voltage"], target)
+    try:
+        light = deck.ring_law(voltages, frequencies, target, codes["band"])
+        divider = loop.divider_run(setting, set(), codes["band"], light["v0"], modulus=N_INT)
+        law = deck.ring_law(voltages, frequencies, target, codes["band"],
+                            load=divider["frequency"] / target)
+    except ValueError as error:
+        raise BenchError(str(error)) from None
+    for voltage, frequency in zip(voltages, frequencies):
+        print(f"law: ring {frequency / 1e9:.5f} GHz at {voltage:.4f} V")
+    print(f"divider: ring {divider['frequency'] / 1e9:.5f} GHz at {light['v0']:.4f} V "
+          f"with the whole divider at N = {N_INT}")
+    print(f"divider: counts {divider['counts']}, delay {divider['delay'] * 1e12:.1f} ps")
+    if any(count != N_INT for count in divider["counts"]):
+        raise BenchError(f"the divider counts {divider['counts']}, not {N_INT}")
+    law["delay"] = divider["delay"]
+    return law
+
+
+def standin_check(setting, law):
+    """Two stand-ins at N_INT and the lock voltage, the second moved by CHECK_PPM."""
+    moved = dict(law, f0=law["f0"] * (1 + deck.CHECK_PPM * 1e-6))
+    waves_path = setting["dir"] / "standin_waves.txt"
+    waves_path.unlink(missing_ok=True)
+    text = deck.standin_deck(ROOT, setting["header"], [law, moved], law["v0"],
+                             law["fit_band"], waves_path.name, modulus=N_INT)
+    loop.simulate(setting, "standin", text)
+    stop = deck.CHECK_FREE + (deck.CHECK_TIMED + 1.5) / deck.F_REF
+    waves = loop.read_waves(waves_path, stop)
+
+    errors, spread = [], None
+    for index, stand_in in enumerate((law, moved)):
+        edges = loop.rising(waves, f"v(div{index})", setting["vdd"])
+        edges = edges[edges > deck.CHECK_FREE]
+        if edges.size < deck.CHECK_TIMED + 1:
+            raise BenchError(f"stand-in {index} gave {edges.size} edges, "
+                             f"{deck.CHECK_TIMED + 1} needed")
+        if spread is None:
+            spread = lock.period_spread_s(edges)
+            first = edges[0] - deck.CHECK_FREE
+        measured = deck.CHECK_TIMED / (edges[deck.CHECK_TIMED] - edges[0])
+        errors.append(error_ppm(measured, stand_in["f0"] / N_INT))
+    expected = N_INT / law["f0"] + law["delay"]
+    return {"spread": spread, "offset_error": max(abs(value) for value in errors),
+            "first": first, "first_error": first - expected}
+
+
+def fitted_codes(setting, target):
+    codes = loop.preset_codes(setting, set(), target)
+    print(f"preset: band {codes['band']}, lock voltage {codes['voltage']:.4f} V "
+          f"predicted by the window")
+    print(f"pump trim: {codes['trim']} chosen from Kv/f of {codes['kvf']:.4f} /V "
+          f"(secant over taps 0 and {deck.TAPS - 1})")
+
+    law = ring_law(setting, codes, target)
+    codes["tap"] = deck.nearest_tap(law["v0"], setting["vdd"])
+    print("ring law: " + ", ".join(f"{key} {value:.6g}" for key, value in law.items()))
+    print(f"preset: band {codes['band']}, tap {codes['tap']} "
+          f"({deck.tap_voltage(codes['tap'], setting['vdd']):.4f} V), "
+          f"measured lock voltage {law['v0']:.4f} V")
+
+    check = standin_check(setting, law)
+    print(f"stand-in: {deck.CHECK_TIMED} periods at N = {N_INT} and {law['v0']:.4f} V, "
+          f"law moved by {deck.CHECK_PPM:.0f} ppm in the second")
+    print(f"stand-in: first edge {check['first'] * 1e9:.5f} ns after release, "
+          f"{check['first_error'] * 1e12:+.3f} ps from N ring periods and the delay")
+    print(f"standin_spread_ps = {check['spread'] * 1e12:.4f}")
+    print(f"standin_offset_err_ppm = {check['offset_error']:.4f}")
+    if check["spread"] > loop.SPREAD_LIMIT or check["offset_error"] > loop.OFFSET_LIMIT:
+        raise BenchError("the phase-domain stand-in fails its own check, so the settling "
+                         "run would not stand")
+    return codes, law
+
+
+# ----------------------------------------------------------------------------
+# Settling run
+# ----------------------------------------------------------------------------
+
+def settling_deck(setting, codes, law, stop, release, modulator):
+    """Loop deck with the modulator, its reset source given a name of its own."""
+    try:
+        pll = deck.phase_netlist(ROOT, set(), law)
+    except ValueError as error:
+        raise BenchError(str(error)) from None
+    pll_path = setting["dir"] / "settling_pll.sp"
+    pll_path.write_text(pll)
+    text = deck.loop_deck(ROOT, setting["header"], setting["netlist"], set(), pll_path,
+                          codes["band"], codes["tap"], stop, "settling_waves.txt",
+                          release=release, reset_start=release - deck.RESET_REFS / deck.F_REF,
+                          trim=codes["trim"], step=deck.SETTLE_STEP, phase=True,
+                          modulator=modulator,
+                          saved_extra=[FREQUENCY, MODULUS, "v(rst_n)"])
+
+    text, count = re.subn(r"(?m)^\.options", "\n".join(output_limiter()) + "\n.options", text)
+    if count != 1:
+        raise BenchError(f"the loop deck has {count} options lines, one expected")
+    return text
+
+
+def output_limiter():
+    """Step limiter across every edge of the modulator's bridges and drivers.
+
+    Steps of 10 or 20 ps that cross a 25 ps bridge edge stop the drivers'
+    transistors with a time step too small. The charge on climit_mod is of no
+    use to the circuit, and its truncation error holds the step to a few
+    picoseconds while any of these nodes passes mid-rail.
+    """
+    nodes = [f"xmash.{bit}_logic" for bit in PINS] + list(PINS)
+    terms = [f"exp(-80 * (V({node}) / {{vdd}} - 0.5)^2)" for node in nodes]
+    lines = ["* step limiter on the modulator outputs",
+             f"blimit_mod limit_mod 0 V = {terms[0]}"]
+    lines += [f"+                            + {term}" for term in terms[1:]]
+    return lines + ["climit_mod limit_mod 0 {1p*cfactor}", ""]
+
+
+def settling_run(setting, codes, law, cycles):
+    """Loop from the preset with the modulator on the phase-domain stand-in."""
+    release = deck.release_time(deck.PRESET_REFS)
+    stop = deck.REF_DELAY + (deck.PRESET_REFS + cycles + 0.5) / deck.F_REF
+    modulator = {"netlist": str(modulator_netlist(setting)), "n_int": N_INT,
+                 "fraction": FRACTION, "release": deck.release_time(MODULATOR_REF)}
+    waves_path = setting["dir"] / "settling_waves.txt"
+    waves_path.unlink(missing_ok=True)
+    loop.simulate(setting, "settling", settling_deck(setting, codes, law, stop, release,
+                                                     modulator))
+    return loop.read_waves(waves_path, stop), release
+
+
+def modulator_timing(waves, vdd, release):
+    """Divider edges before the modulator's release, and from it to the hold."""
+    div_edges = loop.rising(waves, "v(div)", vdd)
+    modulator_up = loop.rising(waves, "v(rst_n)", vdd)
+    hold = loop.rising(waves, "v(rst)", vdd)
+    hold = hold[hold < release]
+    if modulator_up.size != 1 or hold.size != 1:
+        raise BenchError(f"rst_n rises {modulator_up.size} times and rst {hold.size} times "
+                         f"before release, once each expected")
+    return {"in_reset": int(np.count_nonzero(div_edges < modulator_up[0])),
+            "before_hold": int(np.count_nonzero((div_edges > modulator_up[0])
+                                                & (div_edges < hold[0])))}
+
+
+def modulus_figures(waves, vdd, release):
+    """Moduli in use after release, their slice of the MASH, and the window mean."""
+    times = waves["time"]
+    div_edges = loop.rising(waves, "v(div)", vdd)
+    div_edges = div_edges[div_edges > release]
+    if div_edges.size < 2 * PIPELINE_HOLD + 2:
+        raise BenchError(f"the settling run gave {div_edges.size} divider edges after release")
+    try:
+        # The modulus in use for the period that starts at an output edge is
+        # set at the count edge a divider delay before it.
+        moduli = moduli_at(times, waves[MODULUS], np.concatenate(([release], div_edges[:-1])))
+    except ValueError as error:
+        raise BenchError(str(error)) from None
+    outside = int(np.count_nonzero((moduli < MODULUS_LOW) | (moduli > MODULUS_HIGH)))
+
+    # The stand-in's registers load the pins during the hold, so the word at
+    # the hold serves the first periods after release as well.
+    reference = mash_sequence(N_INT, FRACTION, moduli.size + 64)
+    mismatches, offset = sequence_mismatches(moduli[PIPELINE_HOLD:], reference)
+    return {"moduli": moduli, "div_edges": div_edges, "outside": outside,
+            "mismatches": mismatches, "offset": offset}
+
+
+def lock_figures(waves, vdd, moduli, div_edges, cycles):
+    """Mean ring frequency over the last WINDOW_REFS reference cycles and before."""
+    times = waves["time"]
+    ref_edges = loop.rising(waves, "v(ref)", vdd)
+    if ref_edges.size < 2 * WINDOW_REFS + 1 or div_edges.size < WINDOW_REFS + 1:
+        raise BenchError("the settling run is too short for the lock window")
+    frequency = waves[FREQUENCY] * 1e9
+
+    # The output frequency is the stand-in's ring law integrated over whole
+    # reference periods. The divided edges move by up to a ring period with
+    # the modulator's phase, which over 100 cycles of 4 ns reads as several
+    # hundred ppm, and no whole number of modulator periods fits the window.
+    figures = {}
+    try:
+        for name, last in (("error_ppm", -1), ("earlier_ppm", -1 - WINDOW_REFS)):
+            start, stop = ref_edges[last - WINDOW_REFS], ref_edges[last]
+            target = channel_n() * WINDOW_REFS / (stop - start)
+            figures[name] = error_ppm(mean_frequency(times, frequency, start, stop), target)
+
+        # ring cycles between divider edges are the moduli, as a check of the
+        # integration and of the moduli read back
+        start, stop = div_edges[-1 - WINDOW_REFS], div_edges[-1]
+        window = moduli[-WINDOW_REFS:]
+        from_moduli = window.sum() / (stop - start)
+        figures["phase_check_ppm"] = error_ppm(from_moduli,
+                                               mean_frequency(times, frequency, start, stop))
+        figures["divided_ppm"] = lock.lock_error_ppm(ref_edges, div_edges, WINDOW_REFS)
+    except ValueError as error:
+        raise BenchError(str(error)) from None
+    figures["window_mean"] = float(window.mean())
+    return figures
+
+
+# ----------------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------------
+
+def arguments():
+    parser = argparse.ArgumentParser(description="Closed-loop lock on a fractional channel.")
+    parser.add_argument("--cycles", type=int, default=SETTLE_REFS + WINDOW_REFS,
+                        help="reference cycles of settling after release")
+    parser.add_argument("--law", type=Path,
+                        help="codes and law of an earlier run (frac_law.json), skipping "
+                             "its scan, law, divider and stand-in runs")
+    return parser.parse_args()
+
+
+def main():
+    args = arguments()
+    if args.cycles < 1:
+        raise BenchError("--cycles takes a positive count")
+
+    setting = loop.corner_setting()
+    print(f"corner: {setting['corner']}, {setting['vdd']:.3f} V, {setting['temp']} C")
+    print(f"header: {setting['header']}")
+    loop.print_netlists(loop.netlist_files(setting, set(), (deck.PHASE_MODEL, MODULATOR)))
+    target = channel_n() * deck.F_REF
+    print(f"channel: N = {N_INT} + {FRACTION}/{FRACTION_STEPS} = {channel_n():.6f}, "
+          f"{target / 1e9:.6f} GHz")
+
+    # preset codes, ring law and stand-in
+    if args.law is not None:
+        saved = json.loads(args.law.read_text())
+        codes, law = saved["codes"], saved["law"]
+        print(f"preset and law: read from {args.law}")
+        print("ring law: " + ", ".join(f"{key} {value:.6g}" for key, value in law.items()))
+    else:
+        codes, law = fitted_codes(setting, target)
+        (setting["dir"] / "frac_law.json").write_text(
+            json.dumps({"codes": codes, "law": law}, indent=1))
+    print(f"preset: band {codes['band']}, tap {codes['tap']}, trim {codes['trim']}")
+
+    # settling run
+    waves, release = settling_run(setting, codes, law, args.cycles)
+    vdd = setting["vdd"]
+    timing = modulator_timing(waves, vdd, release)
+    lag, _ = loop.release_lag(waves, vdd, release)
+    found = modulus_figures(waves, vdd, release)
+    moduli = found["moduli"]
+    settle_refs = deck.PRESET_REFS + args.cycles
+    print("settling run: ring and divider as one phase-domain stand-in, bias lpf pfd cp as "
+          "transistors, MASH 1-1 in d_cosim on div")
+    print(f"settling run: modulator released after {timing['in_reset']} divider edges in "
+          f"reset, {timing['before_hold']} divider edges before the hold")
+    print(f"settling run: {deck.PRESET_REFS} preset cycles, rst for the last "
+          f"{deck.RESET_REFS}, released {lag * 1e12:.1f} ps after a reference edge, "
+          f"then {args.cycles} cycles")
+    print(f"settling run: moduli after release " + ", ".join(
+        f"{value} x{count}" for value, count in sorted(Counter(moduli.tolist()).items())))
+    print(f"settling run: first moduli after release {moduli[:8].tolist()}")
+    print(f"settling run: moduli from the third period match the MASH from its cycle "
+          f"{found['offset'] + 1} with {found['mismatches']} differences")
+    print(f"settle_cpu_per_ref_s = {setting['cpu']['settling'] / settle_refs:.3f}")
+    loop.report_cpu(setting)
+    errors = found["outside"] + found["mismatches"]
+    print(f"modulus_errors = {errors}")
+
+    failures = []
+    if timing["in_reset"] < 1:
+        failures.append("the modulator saw no divider edge in reset")
+    if timing["before_hold"] < SYNC_EDGES + LEAD_EDGES:
+        failures.append(f"the modulator saw {timing['before_hold']} divider edges between "
+                        f"its release and the hold, {SYNC_EDGES + LEAD_EDGES} needed")
+    if errors:
+        failures.append(f"{found['outside']} moduli lie outside {MODULUS_LOW} to "
+                        f"{MODULUS_HIGH} and {found['mismatches']} differ from the MASH")
+
+    if args.cycles < 2 * WINDOW_REFS:
+        print(f"short run of {args.cycles} cycles: lock figures not formed")
+    else:
+        figures = lock_figures(waves, vdd, moduli, found["div_edges"], args.cycles)
+        quantum = 2 / WINDOW_REFS
+        print(f"settling run: mean modulus {figures['window_mean']:.4f} over the last "
+              f"{WINDOW_REFS} divider periods, {figures['window_mean'] - channel_n():+.4f} "
+              f"from N, within {quantum:.2f} expected")
+        print(f"settling run: ring phase from the moduli {figures['phase_check_ppm']:+.3f} ppm "
+              f"from the integrated law over the same divider edges")
+        print(f"settling run: divided edges alone read {figures['divided_ppm']:+.1f} ppm")
+        print(f"settling run: {figures['earlier_ppm']:+.3f} ppm over the {WINDOW_REFS} "
+              f"cycles before, {figures['error_ppm']:+.3f} ppm over the last {WINDOW_REFS}")
+        print(f"lock_err_ppm = {abs(figures['error_ppm']):.3f}")
+        if abs(figures["window_mean"] - channel_n()) >= quantum:
+            failures.append("the mean modulus over the window is not the channel's")
+        if abs(figures["phase_check_ppm"]) > PHASE_LIMIT:
+            failures.append("the ring phase from the moduli disagrees with the integrated law")
+
+    if failures:
+        raise BenchError("; ".join(failures))
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, ValueError) as error:
+        print(f"frac bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

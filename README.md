@@ -77,9 +77,11 @@ has been drawn, so no figure comes from a layout.
 | standin_spread | at most 0.1 ps | 0.018 ps | tt, ss, ff | stand-in | loop-tt, -ss, -ff |
 | standin_offset | at most 1 ppm | 0.028 ppm | tt, ss, ff | stand-in | loop-tt, -ss, -ff |
 
-The rows of the loop model, the noise estimate, the logic, its flow, the
-mismatch runs and the fractional channel are not built yet, or not met, and
-are listed in `signoff/pending` with the reason. `signoff run` in CI runs
+The rows of the loop model, the noise estimate, the logic, its flow and the
+mismatch runs are not built yet, and are listed in `signoff/pending` with the
+reason. The fractional channel read 2.311 ppm at tt (run lead-frac-tt), but
+its testbench fails its own check of the ring phase against the moduli, so
+its row is listed there too. `signoff run` in CI runs
 every row again on each change.
 
 The lock transient of the typical corner is shown in

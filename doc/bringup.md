@@ -230,7 +230,14 @@ error and the spur come from the settling run (stand-in for ring and divider,
 the rest as schematics), and the power, counts and correction from the lock
 run (every block as schematics).
 
-FINAL_TABLE
+| corner | lock error (ppm) | spur (dBc) | power (mW) | counts of 30 | correction (mV) | stand-in spread (ps) | stand-in offset error (ppm) | CPU (s) | run |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 0.059 | -104.5 | 8.50 | 10 of 10 | +8.30 | 0.016 | 0.013 | 1344 | `loop-tt` |
+| ss | 2.853 | -98.3 | 5.53 | 10 of 10 | +7.36 | 0.014 | 0.022 | 1313 | `loop-ss` |
+| ff | 0.016 | -102.1 | 13.61 | 10 of 10 | +9.07 | 0.018 | 0.028 | 1322 | `loop-ff` |
+
+The run `lead-loop-tt`, made later with the committed testbench, gave the
+same lock error, spur, power, counts and correction at tt, in 1321 s.
 
 ## 7 Options
 
@@ -247,3 +254,28 @@ runs it without options.
 
 A `--whole` run of fewer than 80 settling cycles prints only its CPU time,
 which serves timing runs.
+
+## 8 Fractional channel
+
+The testbench `benches/frac.py` runs the settling run of section 4 on a
+fractional channel, N = 26 + 23130/65536 (6.588 GHz), with the MASH 1-1
+modulator in the loop through d_cosim. The fraction presents every modulus
+from 25 to 28 within 200 cycles, which 21845/65536 does not. The band scan,
+the law, the divider and the stand-in check run as in the integer testbench.
+
+The modulator takes its word and leaves reset during the preset, at least
+six divider edges before rst holds the divider, so the moduli after release
+are the channel's. The testbench fails unless every modulus after release
+lies in 25 to 28 and matches the modulator's own sequence from its third
+period, and unless the mean modulus over the window lies within 2/100 of N.
+
+The loop settles for 400 reference cycles after release, about 4.6 time
+constants of the integer loop at tt, and the lock error is taken over the
+next 100. It is the stand-in's frequency integrated over the window against
+N times the reference frequency, because single divided periods move by up
+to a ring period with the modulator's phase. The testbench prints the error
+over the 100 cycles before the window as well.
+
+Each modulator output carries a step limiter, as the stand-in's edge does,
+because a 20 ps step across a modulator edge into its drivers stopped the
+run with a time step too small.
