@@ -1,7 +1,8 @@
 # Ring phase from the moduli disagrees with the integrated law
 
 The first whole run of the fractional testbench at tt (run lead-frac-tt,
-400 settling cycles and a 100-cycle window) read a lock error of 2.311 ppm,
+400 settling cycles and a 100-cycle window, with the phase-domain stand-in
+for ring and divider) read a lock error of 2.311 ppm,
 with the mean modulus 26.3500 against N = 26.3529 and every modulus the
 modulator's. Its own cross-check then failed. The ring phase summed from the
 moduli between the window's divided edges read 1.816 ppm away from the
