@@ -33,28 +33,39 @@ Multi-modulus divider periods and reset release over moduli 19 to 32
 * because the TSPC cells have no unique DC state.
 
 vdd    vdd    0      pwl(0 0 200p {vdd})
-vring  vring  0      {pick*vdd}
 ibias  vdd    ncml   25u
 Nbias  ncml   ncml   0     0     nmos_lvt l=40n nfin=2   $ bias block output diode
 
 * ----------------------------------------------------------------------------
 * Pulse input
 * ----------------------------------------------------------------------------
+* Each run builds only the input it uses, because the idle ring took a
+* fifth of the solver time of every step. The input in use reaches the
+* divider through 10 Ohm of wire.
+*
+* The pulse is the trapezoid of a pulse source (20 ps edges, half an input
+* period high), written as an expression of time. A pulse source would set
+* a breakpoint at each corner, and ngspice cuts the step to a tenth after
+* every breakpoint, which added a fifth to the steps of a run.
 
-vsrc   src0   0      pulse(0 {(1-pick)*vdd} 0 20p 20p {0.5/fin - 20p} {1/fin})
+.if (pick < 0.5)
+bsrc   src0   0      v = {vdd}*max(0, min(1, min((time*fin - floor(time*fin))/fin/20p, (0.5/fin + 20p - (time*fin - floor(time*fin))/fin)/20p)))
 rsrc   src0   src    {100*rfactor}
 Ntapp  tap    src    vdd   vdd   pmos_lvt l=20n nfin=4   $ sized as the ring tap
 Ntapn  tap    src    0     0     nmos_lvt l=20n nfin=4   $ sized as the ring tap
 Nbufp  bufin  tap    vdd   vdd   pmos_lvt l=20n nfin=2   $ output buffer first stage
 Nbufn  bufin  tap    0     0     nmos_lvt l=20n nfin=2   $ output buffer first stage
+rtap   tap    in     {10*rfactor}
+Csrc   src    0      {cwire}
+Ctap   tap    0      {cwire}
+Cbuf   bufin  0      {cwire}
 
+.else
 * ----------------------------------------------------------------------------
 * Ring at its fastest band and tap
 * ----------------------------------------------------------------------------
-* One netlist holds both inputs. The input not in use is unpowered or
-* stopped and hangs on 1 TOhm, while the one in use reaches the divider
-* through 10 Ohm of wire.
 
+vring  vring  0      {vdd}
 xvco   vctrl  band4  band3  band2  band1  band0  ring  vring  0  vco
 vtap8  vtap8  0      {0.64*vdd}
 rctrl  vtap8  vctrl  {6.4k*rfactor}                  $ filter series resistor
@@ -66,11 +77,16 @@ rband1 band1  0      {1k*rfactor}                    $ band 0 from the logic
 rband0 band0  0      {1k*rfactor}                    $ band 0 from the logic
 Xbuf   ring   clk    vdd    0      buf
 Cclk   clk    0      {50f*cfactor}                   $ tile clock load
+rring  ring   in     {10*rfactor}
+Cring  ring   0      {cwire}
+Cb4    band4  0      {cwire}
+Cb3    band3  0      {cwire}
+Cb2    band2  0      {cwire}
+Cb1    band1  0      {cwire}
+Cb0    band0  0      {cwire}
 
-rtap   tap    in     {(pick > 0.5 ? 1e12 : 10)*rfactor}
-rring  ring   in     {(pick > 0.5 ? 10 : 1e12)*rfactor}
-
-.ic v(xvco.ring1)=0 v(xvco.ring2)={pick*vdd} v(xvco.ring3)=0 v(vctrl)={0.64*vdd}
+.ic v(xvco.ring1)=0 v(xvco.ring2)={vdd} v(xvco.ring3)=0 v(vctrl)={0.64*vdd}
+.endif
 
 * ----------------------------------------------------------------------------
 * Divider and its loads
@@ -109,11 +125,7 @@ Ncntn  cntin  cnt8   0     0     nmos_lvt l=20n nfin=1   $ counter input
 * capacitance stalls the solver on these models.
 
 Cin    in     0  {cwire}
-Csrc   src    0  {cwire}
-Ctap   tap    0  {cwire}
-Cring  ring   0  {cwire}
 Cncml  ncml   0  {2f*cfactor}
-Cbuf   bufin  0  {cwire}
 Cpfd   pfdin  0  {cwire}
 Ccnt   cntin  0  {cwire}
 Crst   rst    0  {cwire}
@@ -123,11 +135,6 @@ Cp3    p3     0  {cwire}
 Cp2    p2     0  {cwire}
 Cp1    p1     0  {cwire}
 Cp0    p0     0  {cwire}
-Cb4    band4  0  {cwire}
-Cb3    band3  0  {cwire}
-Cb2    band2  0  {cwire}
-Cb1    band1  0  {cwire}
-Cb0    band0  0  {cwire}
 
 * ----------------------------------------------------------------------------
 * Modulus word and reset
@@ -627,7 +634,11 @@ foreach run $runs
   * ------------------------------------------------------------------------
   * The ring runs first for 1.2 ns with the divider held, to size the main
   * run. Its steps are held to 2 ps, and the pulse runs take 50 steps an
-  * input period.
+  * input period. Larger steps stopped the pulse runs at ff.
+  *
+  * The ring runs set xtrtol to ngspice's usual trtol of 7. The XSPICE
+  * sources otherwise force 1, which rejected a quarter of the ring run's
+  * steps while the 2 ps ceiling already sets the accuracy.
 
   if kind gt 2.5
     let modulus = $s_first
@@ -647,6 +658,7 @@ foreach run $runs
     alterparam fin = $s_freq
     alterparam pick = $ring_s
     if $ring_s gt 0.5
+      set xtrtol = 7
       reset
       tran 2p 1.2n 0 2p uic
       let npre = length(time)
@@ -683,6 +695,7 @@ foreach run $runs
     set s_dt = "$&dt"
     reset
     tran $s_dt $s_tstop 0 $s_dt uic
+    unset xtrtol
   end
 
   * ------------------------------------------------------------------------

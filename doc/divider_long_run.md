@@ -3,7 +3,7 @@
 ## 1 Purpose
 
 The divider testbench in CI proves every modulus from 19 to 32, the release
-from rst and the ring's top frequency, in about 800 s of CPU a run. The long
+from rst and the ring's top frequency, in 440 to 500 s of CPU a run. The long
 mode of the same testbench (`long = 1`) adds a sequence of 72 moduli at
 7.5 GHz with four periods of every modulus, a switching run on the ring, and
 switching runs at 1.15 and 1.3 times the ring's top frequency. `make
@@ -17,7 +17,9 @@ committed with its hold after an output edge. Each pair of runs ended 30
 minutes after it started. The target was stopped by hand after 60 minutes,
 just after the last pair had started, because it would have run into the
 time kept for CI. The runs at tt and ff with doubled wire loads were
-therefore not made.
+therefore not made. The run was made with the earlier netlist of the
+testbench, which held both inputs in every run, so its CPU times are higher
+than those of the present testbench.
 
 The long sequence (run 9) of each run that was made is listed in the
 following table.
