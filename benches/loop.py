@@ -20,7 +20,8 @@ import loop_deck as deck                # noqa: E402
 from model import lock, spur            # noqa: E402
 
 LOCK_CYCLES   = 40
-LOCKED_REFS   = 10          # comparisons timed in the lock run after release
+LOCKED_REFS   = 5           # comparisons timed in the lock run after release
+RELEASE_EDGE  = 1           # reference edge that the lock run's release follows
 SPUR_OFFSET   = 250e6       # Hz
 SPREAD_LIMIT  = 0.1e-12     # s, stand-in period spread
 OFFSET_LIMIT  = 1.0         # ppm, stand-in offset read back
@@ -271,11 +272,12 @@ def standin_figures(waves, vdd, release):
 
 def standin_check(setting, law):
     """Two stand-ins at the lock voltage, the second with its law moved by CHECK_PPM."""
+    law = dict(law, **deck.FIXED_LIMIT)
     moved = dict(law, f0=law["f0"] * (1 + deck.CHECK_PPM * 1e-6))
     waves_path = setting["dir"] / "standin_waves.txt"
     waves_path.unlink(missing_ok=True)
     text = deck.standin_deck(ROOT, setting["header"], [law, moved], law["v0"],
-                             law["fit_band"], waves_path.name)
+                             law["fit_band"], waves_path.name, step=deck.FIXED_STEP)
     simulate(setting, "standin", text)
     stop = deck.CHECK_FREE + (deck.CHECK_TIMED + 1.5) / deck.F_REF
     waves = read_waves(waves_path, stop)
@@ -379,14 +381,14 @@ def settling_figures(setting, waves, release, kv, title):
 def settling_run(setting, behavioural, codes, law, cycles):
     """Loop from the preset with the ring and divider as one phase-domain stand-in."""
     try:
-        pll = deck.phase_netlist(ROOT, behavioural, law)
+        pll = deck.phase_netlist(ROOT, behavioural, dict(law, **deck.FIXED_LIMIT))
     except ValueError as error:
         raise BenchError(str(error)) from None
     release = deck.release_time(deck.PRESET_REFS)
     stop = deck.REF_DELAY + (deck.PRESET_REFS + cycles + 0.5) / deck.F_REF
     waves = loop_run(setting, "settling", behavioural, codes, stop, pll=pll, release=release,
                      reset_start=release - deck.RESET_REFS / deck.F_REF,
-                     step=deck.SETTLE_STEP, phase=True)
+                     step=deck.FIXED_STEP, phase=True)
     lag, _ = release_lag(waves, setting["vdd"], release)
     kv = law["kvf"] * law["f0"]
     result = settling_figures(
@@ -412,9 +414,10 @@ def lock_run(setting, behavioural, codes, voltage, delay):
     # No operating point is found at the fast corner with the whole loop held,
     # so the run starts from the set nodes. A divider held from that start
     # does not reach its held state, so it runs for half a reference period,
-    # between reference edges and too short for a count, and is then held.
-    release = deck.release_time(2)
-    stop = deck.REF_DELAY + (LOCKED_REFS + 3.5) * period
+    # between reference edges and too short for a count, and is then held
+    # for half a period more, up to the release.
+    release = deck.release_time(RELEASE_EDGE)
+    stop = deck.REF_DELAY + (RELEASE_EDGE + LOCKED_REFS + 1.25) * period
     waves = loop_run(setting, "locked", behavioural, codes, stop,
                      pll=deck.pll_netlist(ROOT, behavioural) if behavioural else None,
                      release=release, reset_start=deck.release_time(0) + period / 2,
@@ -495,7 +498,7 @@ def whole_run(setting, behavioural, codes, cycles):
     seconds = setting["cpu"]["loop"]
     print(f"settling run: {seconds / (stop * deck.F_REF):.2f} s of CPU per reference cycle")
     report_cpu(setting)
-    if cycles < 2 * LOCK_CYCLES:
+    if cycles <= 2 * LOCK_CYCLES:
         print(f"short run of {cycles} cycles: lock figures not formed")
         return 0
     figures = settling_figures(setting, waves, release, None,
@@ -516,8 +519,8 @@ def main():
                          "so --behavioural vco or buf needs --whole")
     if (args.band is None) != (args.tap is None):
         raise BenchError("--band and --tap go together")
-    if args.cycles < 2 * LOCK_CYCLES:
-        raise BenchError(f"--cycles takes at least {2 * LOCK_CYCLES}")
+    if args.cycles <= 2 * LOCK_CYCLES:
+        raise BenchError(f"--cycles takes at least {2 * LOCK_CYCLES + 1}")
 
     print(f"corner: {setting['corner']}, {setting['vdd']:.3f} V, {setting['temp']} C")
     print(f"header: {setting['header']}")

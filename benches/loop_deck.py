@@ -26,16 +26,18 @@ REF_DELAY   = 0.5e-9        # s, first reference source edge, once the ring runs
 RELEASE_LAG = 200e-12       # s, reference source edge to release
 EDGE        = 20e-12        # s, reference and logic source rise and fall
 MAX_STEP    = 2e-12         # s, 67 points a cycle at 7.5 GHz, as 2.5 ps stopped at ff
-SETTLE_STEP = 20e-12        # s, settling run and stand-in check, where no ring is simulated
-SETTLE_TOL  = 1e-16         # C, charge tolerance there, so that edges set the step
+SETTLE_STEP = 20e-12        # s, stand-in runs whose modulus changes, where no ring is simulated
+FIXED_STEP  = 50e-12        # s, stand-in runs on a fixed modulus, as 80 ps stopped at tt
+FIXED_LIMIT = {"count_limit": 0}    # stand-in step limiter on a fixed modulus
+SETTLE_TOL  = 1e-16         # C, charge tolerance of the stand-in runs, so that edges set the step
 TILE_LOAD   = 50e-15        # F, tile clock load on clk_out
 SCAN_FIRST  = 6             # ring edges skipped while it starts
 SCAN_EDGES  = 8             # ring periods timed in the scan
 LAW_SPAN    = 0.5           # taps either side of the lock voltage in the law run
 LAW_EDGES   = 24            # ring periods timed in the law run
 DIV_RUN     = 0.3e-9        # s, divider run out of rst at power-on
-DIV_HOLD    = 4.5e-9        # s, and held again, once the bias has started
-DIV_RELEASE = 8.5e-9        # s, and released a reference period later, as in the lock run
+DIV_HOLD    = 2.5e-9        # s, and held again, once the bias has started
+DIV_RELEASE = 4.5e-9        # s, and released, after a hold as long as the lock run's
 DIV_EDGES   = 3             # divider edges timed in the divider run
 CHECK_FREE  = 2e-9          # s, stand-in check held in rst
 CHECK_TIMED = 44            # divided periods timed in the stand-in check
@@ -290,7 +292,12 @@ def transient(stop, saved, waves=None, uic=False, step=MAX_STEP):
     # error at the edges, which the default charge tolerance would not see
     # on these small nodes.
     tolerance = f" chgtol={SETTLE_TOL:.3g}" if step > MAX_STEP else ""
-    lines = [f".options method=trap rshunt=1e12{tolerance}",
+
+    # KLU takes about a sixth less CPU time than the default solver on the
+    # transistor ring, with the same time points. The phase-domain runs gain
+    # nothing from it and keep the default.
+    solver = " klu" if step <= MAX_STEP else ""
+    lines = [f".options method=trap rshunt=1e12{tolerance}{solver}",
              ".control",
              "set norefvalue",
              *["save " + " ".join(saved[index:index + 8]) for index in range(0, len(saved), 8)],
@@ -462,7 +469,7 @@ def divider_deck(root, header, netlist, behavioural, band, voltage, waves, modul
 # ----------------------------------------------------------------------------
 
 def standin_deck(root, header, laws, control, band, waves, modulus=TARGET_N,
-                 changes=(), release=CHECK_FREE, stop=None, reset=None):
+                 changes=(), release=CHECK_FREE, stop=None, reset=None, step=SETTLE_STEP):
     """Phase-domain stand-ins at a held vctrl, each into a detector input.
 
     changes lists (time, modulus) steps of the modulus pins after the start.
@@ -494,7 +501,7 @@ def standin_deck(root, header, laws, control, band, waves, modulus=TARGET_N,
         saved.append(f"v(div{index})")
     if stop is None:
         stop = release + (CHECK_TIMED + 1.5) / F_REF
-    lines += [""] + transient(stop, saved, waves, step=SETTLE_STEP)
+    lines += [""] + transient(stop, saved, waves, step=step)
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 

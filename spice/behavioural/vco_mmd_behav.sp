@@ -11,7 +11,7 @@
 .subckt vco_mmd_behav vctrl band4 band3 band2 band1 band0 p4 p3 p2 p1 p0 ext rst
 + out cnt8 vdd vss
 + f0=7.5g v0=0.35 kvf=0.45 kq=0 fit_band=7 bank0=15 delay=70p
-+ sharpness=70 focus=2e4 hold_rate=20
++ sharpness=70 focus=2e4 hold_rate=20 count_limit=1
 
 * band code
 bband   band   vss  V = (V(band4, vss) > 0.5*V(vdd, vss) ? 16 : 0)
@@ -101,11 +101,13 @@ cctrl   vctrl  vss  {cwire}              $ wire load
 * modulus changes, and each rising edge of out, where the detector reads it,
 * and near 10 ps across a wider span around them and the falling edge of
 * out, since no breakpoint marks them. Larger steps into an edge of out stop
-* the detector's transistors with a time step too small.
+* the detector's transistors with a time step too small. With a fixed
+* modulus a late count edge changes nothing, so count_limit=0 drops the
+* count edge terms and their time points.
 blimit  limit  vss  V = (1 - V(hold)) * (exp({focus} * (cos(2*pi*V(psi)) - 1))
-+                     + exp({focus} * (cos(2*pi*V(cycle)) - 1))
++                     + {count_limit} * exp({focus} * (cos(2*pi*V(cycle)) - 1))
 +                     + exp({focus/64} * (cos(4*pi*V(psi)) - 1))
-+                     + exp({focus/64} * (cos(2*pi*V(cycle)) - 1)))
++                     + {count_limit} * exp({focus/64} * (cos(2*pi*V(cycle)) - 1)))
 climit  limit  vss  {1p*cfactor}
 
 .model vco_mmd_integrator int (in_offset=0 gain=1e9 out_lower_limit=-1e12
