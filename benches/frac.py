@@ -26,7 +26,7 @@ FRACTION       = 0x5A5A     # 23130, presents every modulus from 25 to 28 within
 FRACTION_STEPS = 65536
 MODULUS_LOW    = N_INT - 1
 MODULUS_HIGH   = N_INT + 2
-SETTLE_REFS    = 400        # reference cycles after release before the window
+SETTLE_REFS    = 250        # reference cycles after release, 5 ppm reached by 200 at tt
 WINDOW_REFS    = 100        # reference cycles of the lock window
 MODULATOR_REF  = 2          # reference edge whose flop releases the modulator
 SYNC_EDGES     = 2          # divider edges through the modulator's reset synchroniser
@@ -38,6 +38,7 @@ MODULATOR      = "spice/mash11_cosim.sp"
 IMAGE          = "build/rtl/mash11.vvp"
 FREQUENCY      = "v(xpll.xvco_mmd.freq)"
 MODULUS        = "v(xpll.xvco_mmd.modulus)"
+PHASE          = "v(xpll.xvco_mmd.phase)"
 
 
 def channel_n():
@@ -123,6 +124,31 @@ def mean_frequency(times, frequency, start, stop):
     points = np.concatenate(([start], times[inside], [stop]))
     values = np.interp(points, times, frequency)
     return float(np.trapezoid(values, points) / (stop - start))
+
+
+def count_edges(times, phase, release):
+    """Times after release where the stand-in's divided phase passes a whole cycle."""
+    times, phase = lock.checked_waveform(times, phase)
+    after = times > release
+    times, phase = times[after], phase[after]
+    whole = np.floor(phase)
+    index = np.flatnonzero(whole[1:] > whole[:-1])
+    if index.size == 0:
+        raise ValueError("the divided phase passes no whole cycle after release")
+    fraction = (whole[index + 1] - phase[index]) / (phase[index + 1] - phase[index])
+    return times[index] + fraction * (times[index + 1] - times[index])
+
+
+def count_edges_before(count_edges, out_edges):
+    """The stand-in's count edge that launched each output edge."""
+    index = np.searchsorted(count_edges, out_edges) - 1
+    if (index < 0).any():
+        raise ValueError("an output edge has no count edge before it")
+    found = count_edges[index]
+    lag = out_edges - found
+    if (lag > 0.5 / deck.F_REF).any():
+        raise ValueError(f"an output edge lags its count edge by {lag.max() * 1e12:.0f} ps")
+    return found
 
 
 def error_ppm(measured, target):
@@ -229,7 +255,7 @@ def settling_deck(setting, codes, law, stop, release, modulator):
                           release=release, reset_start=release - deck.RESET_REFS / deck.F_REF,
                           trim=codes["trim"], step=deck.SETTLE_STEP, phase=True,
                           modulator=modulator,
-                          saved_extra=[FREQUENCY, MODULUS, "v(rst_n)"])
+                          saved_extra=[FREQUENCY, MODULUS, PHASE, "v(rst_n)"])
 
     text, count = re.subn(r"(?m)^\.options", "\n".join(output_limiter()) + "\n.options", text)
     if count != 1:
@@ -322,9 +348,16 @@ def lock_figures(waves, vdd, moduli, div_edges, cycles):
             target = channel_n() * WINDOW_REFS / (stop - start)
             figures[name] = error_ppm(mean_frequency(times, frequency, start, stop), target)
 
-        # ring cycles between divider edges are the moduli, as a check of the
-        # integration and of the moduli read back
-        start, stop = div_edges[-1 - WINDOW_REFS], div_edges[-1]
+        # ring phase against the moduli
+        # The window runs between count edges, where the divided phase is
+        # whole, and not between the output edges a divider delay later. The
+        # pump's ripple on vctrl gives the ring a different frequency at the
+        # two output edges, and that difference times the delay reads as
+        # about 2 ppm over the window. The count edges are read from the
+        # phase itself, because the count waveform switches within a fraction
+        # of one time step.
+        start, stop = count_edges_before(count_edges(times, waves[PHASE], div_edges[0] - 1e-9),
+                                         div_edges[[-1 - WINDOW_REFS, -1]])
         window = moduli[-WINDOW_REFS:]
         from_moduli = window.sum() / (stop - start)
         figures["phase_check_ppm"] = error_ppm(from_moduli,
@@ -419,7 +452,7 @@ def main():
               f"{WINDOW_REFS} divider periods, {figures['window_mean'] - channel_n():+.4f} "
               f"from N, within {quantum:.2f} expected")
         print(f"settling run: ring phase from the moduli {figures['phase_check_ppm']:+.3f} ppm "
-              f"from the integrated law over the same divider edges")
+              f"from the integrated law between the same count edges")
         print(f"settling run: divided edges alone read {figures['divided_ppm']:+.1f} ppm")
         print(f"settling run: {figures['earlier_ppm']:+.3f} ppm over the {WINDOW_REFS} "
               f"cycles before, {figures['error_ppm']:+.3f} ppm over the last {WINDOW_REFS}")

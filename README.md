@@ -61,27 +61,28 @@ has been drawn, so no figure comes from a layout.
 | range_high | at least 7.5 GHz | 8.987 GHz | tt, ss, ff | schematic | ring-ring-tt, -ss, -ff |
 | band_overlap | at least 20% | 56.27% | tt, ss, ff | schematic | ring-ring-tt, -ss, -ff |
 | range rows with doubled wire loads | as above | 3.919 GHz, 8.983 GHz, 56.38% | tt, ss, ff | schematic | ring-ring-tt, -ss, -ff |
-| divider | 0 wrong periods | 0 | tt, ss, ff, both wire loads | schematic | div-div-all |
-| divider_release | at most 1 input period | 0.80 | tt, ss, ff, both wire loads | schematic | div-div-all |
+| divider | 0 wrong periods | 0 | tt, ss, ff, both wire loads | schematic | div-cut-all |
+| divider_release | at most 1 input period | 0.80 | tt, ss, ff, both wire loads | schematic | div-cut-all |
 | output_duty | at most 5% | 0.84% | tt, ss, ff | schematic | lead-buf-tt, -ss, -ff |
 | pump_mismatch | at most 2% | 1.33% | tt, ss, ff | schematic | lead-pump-tt and a clean-clone run at ss and ff |
 | pump_compliance | at most 2% | 0.94% | tt, ss, ff | schematic | lead-pump-tt and a clean-clone run at ss and ff |
 | pfd_dead_zone | at most 1 ps | 1 ps | tt, ss, ff | schematic | lead-pfd |
 | pfd_reset | 0 errors | 0 | tt, ss, ff | schematic | lead-pfd |
-| modulator_cosim | 0 wrong moduli | 0 | tt | logic in ngspice | lead-mash-tt |
-| lock_typical | at most 10 ppm | 0.059 ppm | tt | stand-in ring and divider, transistor PFD, pump, filter and bias | loop-tt |
-| lock_corners | at most 10 ppm | 2.853 ppm | tt, ss, ff | as above | loop-tt, -ss, -ff |
-| lock_count | 0 wrong periods | 0 | tt, ss, ff | schematic, every block | loop-tt, -ss, -ff |
-| ref_spur | at most -35 dBc | -98.3 dBc | ss | settling run | loop-ss |
-| power | at most 20 mW | 8.50 mW | tt | schematic, every block, 7.5 GHz | loop-tt |
-| standin_spread | at most 0.1 ps | 0.018 ps | tt, ss, ff | stand-in | loop-tt, -ss, -ff |
-| standin_offset | at most 1 ppm | 0.028 ppm | tt, ss, ff | stand-in | loop-tt, -ss, -ff |
+| modulator_cosim | 0 wrong moduli | 0 | tt, ss, ff | logic in ngspice | lead-mash-tt and a clean-clone run at ss and ff |
+| lock_typical | at most 10 ppm | 0.280 ppm | tt | stand-in ring and divider, transistor PFD, pump, filter and bias | loopfast-final-tt |
+| lock_corners | at most 10 ppm | 2.851 ppm | tt, ss, ff | as above | loopfast-final-tt, -ss, -ff |
+| lock_count | 0 wrong periods | 0 | tt, ss, ff | schematic, every block | loopfast-final-tt, -ss, -ff |
+| ref_spur | at most -35 dBc | -98.3 dBc | ss | settling run | loopfast-final-ss |
+| power | at most 20 mW | 8.49 mW | tt | schematic, every block, 7.5 GHz | loopfast-final-tt |
+| standin_spread | at most 0.1 ps | 0.017 ps | tt, ss, ff | stand-in | loopfast-final-tt, -ss, -ff |
+| standin_offset | at most 1 ppm | 0.043 ppm | tt, ss, ff | stand-in | loopfast-final-tt, -ss, -ff |
 
 The rows of the loop model, the noise estimate, the logic, its flow and the
 mismatch runs are not built yet, and are listed in `signoff/pending` with the
-reason. The fractional channel read 2.311 ppm at tt (run lead-frac-tt), but
-its testbench fails its own check of the ring phase against the moduli, so
-its row is listed there too. `signoff run` in CI runs
+reason. The fractional channel reads 3.362 ppm at tt (run lead-frac7-tt),
+but its testbench fails its own check of the ring phase against the moduli,
+because the phase-domain stand-in of ring and divider loses a fraction of a
+ring cycle at each change of modulus, so its row is listed there too. `signoff run` in CI runs
 every row again on each change.
 
 The lock transient of the typical corner is shown in

@@ -72,10 +72,10 @@ simulated, so preset and rst come from sources that stand for its flops.
 | control bits | tied to the rails through 1 kohm, en high, trim chosen by the scan | the same |
 | preset | high for 16 reference cycles at the preset tap | low |
 | rst | high at power-on to the first reference edge, then high for the last 4 preset cycles | high at power-on to the first reference edge, low for half a reference period, then high to the release |
-| release | preset and rst fall together 200 ps after the 17th reference source edge, through 1 kohm with 20 ps edges | rst falls in the same way after the third |
+| release | preset and rst fall together 200 ps after the 17th reference source edge, through 1 kohm with 20 ps edges | rst falls in the same way after the second |
 | start | operating point | vctrl and C1 at v0, ring nodes set apart, modulus register holding the word, div high, every other node at zero |
-| length | 16 + 500 reference cycles | 13.5 reference cycles, ten comparisons after release |
-| integration | trap, step ceiling 20 ps, charge tolerance 1e-16 C | trap, step ceiling 2.5 ps |
+| length | 16 + 500 reference cycles | 7.25 reference cycles, five comparisons after release |
+| integration | trap, step ceiling 50 ps, charge tolerance 1e-16 C | trap with the KLU solver, step ceiling 2 ps |
 | loads | none on clk_out (no buffer), 1 fF on cnt8 | 50 fF on clk_out, 1 fF on cnt8 |
 
 The release lag of 200 ps stands for the logic's clock tree, its flop and its
@@ -100,7 +100,7 @@ local gain kvf f0 of the ring law.
 | lock_err_ppm | settling | magnitude of the divider frequency error against the reference | ppm |
 | spur_dbc | settling | sideband at 250 MHz offset from the vctrl ripple | dBc |
 | settle_cpu_per_ref_s | settling | analysis CPU time per reference cycle | s |
-| power_mw | locked | average power from the loop supply over the ten cycles (the reference inverters have their own) | mW |
+| power_mw | locked | average power from the loop supply over the five cycles (the reference inverters have their own) | mW |
 | count_errors | locked | divider periods that are not 30 ring periods | |
 | correction_mv | locked | vctrl over the last cycle less vctrl before the first comparison | mV |
 | whole_cpu_per_ref_s | locked | analysis CPU time per reference cycle of the whole loop | s |
@@ -118,7 +118,7 @@ recorded in the loop cost note (Loop testbench CPU time, sections 1 and 2).
 The settling run has the ring and the divider replaced by the phase-domain
 stand-in fitted at the corner (section 4), and the bias, filter, PFD and pump
 as transistors. It gives lock_err_ppm and spur_dbc. The lock run has every
-block as transistors for ten comparisons after release. It gives power_mw,
+block as transistors for five comparisons after release. It gives power_mw,
 count_errors and correction_mv. At its first comparison the divider lags the
 reference by the release lag plus the divider delay, less at most one ring
 period, so the pump must raise vctrl. The testbench prints that prediction
@@ -269,13 +269,20 @@ are the channel's. The testbench fails unless every modulus after release
 lies in 25 to 28 and matches the modulator's own sequence from its third
 period, and unless the mean modulus over the window lies within 2/100 of N.
 
-The loop settles for 400 reference cycles after release, about 4.6 time
-constants of the integer loop at tt, and the lock error is taken over the
-next 100. It is the stand-in's frequency integrated over the window against
+The loop settles for 250 reference cycles after release and the lock error
+is taken over the next 100. At tt a 100-cycle window that starts 200 cycles
+after release already reads 5.4 ppm (run lead-frac2-tt, which settled for
+400). It is the stand-in's frequency integrated over the window against
 N times the reference frequency, because single divided periods move by up
 to a ring period with the modulator's phase. The testbench prints the error
-over the 100 cycles before the window as well.
+over the 100 cycles before the window as well. It fails unless the law
+integrated between the count edges at the ends of the window gives the sum
+of the window's moduli within 1 ppm, which the stand-in misses by 1 to 4 ppm
+(failure note, Ring phase from the moduli disagrees with the integrated law).
 
 Each modulator output carries a step limiter, as the stand-in's edge does,
 because a 20 ps step across a modulator edge into its drivers stopped the
 run with a time step too small.
+The fractional settling run keeps the 20 ps step ceiling and the stand-in's
+step limiter at its count edges, which the integer settling run drops,
+because the modulus changes at every count edge here.

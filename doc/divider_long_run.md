@@ -14,7 +14,7 @@ and keeps the row table and the figures in `build/div-long`.
 
 `make div-long` was started once, on the schematic of the divider as
 committed with its hold after an output edge. Each pair of runs ended 30
-minutes after it started. The target was stopped by hand after 60 minutes,
+minutes after it started. The target was stopped after 60 minutes,
 just after the last pair had started, because it would have run into the
 time kept for CI. The runs at tt and ff with doubled wire loads were
 therefore not made. The run was made with the earlier netlist of the
@@ -42,9 +42,17 @@ than the limit, and the long mode needs either a longer limit for the
 divider testbench or its runs split over several decks.
 
 Each long sequence checked 72 periods where the testbench expects 73, so the
-coverage is short by one period and the run counts as failed. The cause was
-not found in this session. The stop time is computed from the sequence with
-no spare period after the closing period of 32, and that is the first thing
-to check.
+coverage is short by one period and the run counts as failed. The cause is
+not found yet.
+
+Runs 10 to 12 of the long mode were then run once at tt on a scratch copy of
+the cut testbench, outside `make div-long`. The ring's long sequence (run 10)
+checked 74 periods with none wrong in 856 s of CPU, so it now ends within
+the limit. The switching runs from the pulse source at 13.36 and 15.10 GHz
+(runs 11 and 12) divided right, in 168 and 156 s, but each checked 14
+periods where 15 are expected. One spare period added to the stop time did
+not change the count, so the stop time is not the whole cause. The runs from
+the ring check their full count, and the runs from the pulse source are one
+period short with both the old and the new pulse source.
 
 Both faults are listed in the pending list under `divider_long_run`.

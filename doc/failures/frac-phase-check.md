@@ -9,7 +9,48 @@ moduli between the window's divided edges read 1.816 ppm away from the
 stand-in's frequency integrated between the same edges, against a tolerance
 of 1 ppm, so the testbench exited with an error and the row has no value.
 
-The cause is not found yet. The stand-in alone at a held vctrl reads a known
-offset within 0.03 ppm, so the disagreement appears only with vctrl moving
-and the modulus changing. The tolerance stays at 1 ppm until the cause is
-known.
+The stand-in alone at a held vctrl reads a known offset within 0.03 ppm, so
+the disagreement appears only with vctrl moving and the modulus changing.
+Two causes were found in the waveforms of the settling run.
+
+The check integrated the law between output edges, which come a divider
+delay after the count edges where the divided phase is whole. The pump's
+ripple on vctrl gives the ring a different frequency at the two ends of the
+window, and that difference times the delay adds ring cycles that no
+modulus holds. The check now runs between the count edges that launched
+the two output edges. Run lead-frac2-tt read 0.960 ppm with this change and
+the same lock error of 2.311 ppm.
+
+The rest comes from the stand-in's modulus registers, and it is not fixed.
+They are clocked by the count edge through an analog-to-digital bridge, a
+flip-flop and a digital-to-analog bridge of 1 ps each, and the bridge fires
+only at the first time point after the crossing. For a median 4.3 ps after
+each count edge (12 ps at most) the phase is integrated at the old modulus.
+The following table gives the mean of ring cycles less modulus over the
+periods of each modulus step in run lead-frac2-tt.
+
+| step | periods | ring cycles less modulus |
+| --- | --- | --- |
+| 26 to 27 | 115 | -1.10e-3 |
+| 27 to 26 | 116 | +0.97e-3 |
+| 25 to 27 | 39 | -2.39e-3 |
+| 27 to 25 | 39 | +2.19e-3 |
+| 25 to 28 | 15 | -3.69e-3 |
+| 28 to 25 | 15 | +2.90e-3 |
+| 26 to 26 | 113 | -0.01e-3 |
+
+The losses on a rising step are larger than the gains on a falling one, so
+the stand-in's divided output runs about 2 ppm fast of its ring law on
+average, besides a bounded phase offset that moves with the modulus. Over
+a 100-cycle window this reads between 1 and 4 ppm, depending on the window.
+
+Clocking the registers 2.5 ps ahead of the count edge cut the median lag to
+1.95 ps (runs lead-frac4-tt and lead-frac5-tt, in a scratch copy), but the
+check then read 4.06 ppm, so the change was not kept. The testbench as it
+stands (count edges read from the divided phase, 250 settling cycles) read
+3.673 ppm in run lead-frac7-tt, with a lock error of 3.362 ppm. The error of
+about 2 ppm is far below the row's limit of 100 ppm, but the check stays at
+1 ppm and the row stays open until the stand-in counts whole ring cycles.
+The fix is a stand-in that integrates the ring phase in ring cycles and sets
+each count edge where it reaches the sum of the moduli, so that no register
+delay enters the count.
