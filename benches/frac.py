@@ -38,7 +38,7 @@ MODULATOR      = "spice/mash11_cosim.sp"
 IMAGE          = "build/rtl/mash11.vvp"
 FREQUENCY      = "v(xpll.xvco_mmd.freq)"
 MODULUS        = "v(xpll.xvco_mmd.modulus)"
-PHASE          = "v(xpll.xvco_mmd.phase)"
+EXCESS         = "v(xpll.xvco_mmd.excess)"
 
 
 def channel_n():
@@ -126,17 +126,11 @@ def mean_frequency(times, frequency, start, stop):
     return float(np.trapezoid(values, points) / (stop - start))
 
 
-def count_edges(times, phase, release):
-    """Times after release where the stand-in's divided phase passes a whole cycle."""
-    times, phase = lock.checked_waveform(times, phase)
-    after = times > release
-    times, phase = times[after], phase[after]
-    whole = np.floor(phase)
-    index = np.flatnonzero(whole[1:] > whole[:-1])
-    if index.size == 0:
-        raise ValueError("the divided phase passes no whole cycle after release")
-    fraction = (whole[index + 1] - phase[index]) / (phase[index + 1] - phase[index])
-    return times[index] + fraction * (times[index + 1] - times[index])
+def count_edges(times, excess, after):
+    """Times after an instant where the stand-in's ring phase reaches the sum of its moduli."""
+    times, excess = lock.checked_waveform(times, excess)
+    keep = times > after
+    return lock.rising_edges(times[keep], excess[keep], 0.0)
 
 
 def count_edges_before(count_edges, out_edges):
@@ -255,7 +249,7 @@ def settling_deck(setting, codes, law, stop, release, modulator):
                           release=release, reset_start=release - deck.RESET_REFS / deck.F_REF,
                           trim=codes["trim"], step=deck.SETTLE_STEP, phase=True,
                           modulator=modulator,
-                          saved_extra=[FREQUENCY, MODULUS, PHASE, "v(rst_n)"])
+                          saved_extra=[FREQUENCY, MODULUS, EXCESS, "v(rst_n)"])
 
     text, count = re.subn(r"(?m)^\.options", "\n".join(output_limiter()) + "\n.options", text)
     if count != 1:
@@ -353,10 +347,10 @@ def lock_figures(waves, vdd, moduli, div_edges, cycles):
         # whole, and not between the output edges a divider delay later. The
         # pump's ripple on vctrl gives the ring a different frequency at the
         # two output edges, and that difference times the delay reads as
-        # about 2 ppm over the window. The count edges are read from the
-        # phase itself, because the count waveform switches within a fraction
-        # of one time step.
-        start, stop = count_edges_before(count_edges(times, waves[PHASE], div_edges[0] - 1e-9),
+        # about 2 ppm over the window. The count edges are read where the ring
+        # phase reaches the sum of the moduli, because the count waveform
+        # switches within a fraction of one time step.
+        start, stop = count_edges_before(count_edges(times, waves[EXCESS], div_edges[0] - 1e-9),
                                          div_edges[[-1 - WINDOW_REFS, -1]])
         window = moduli[-WINDOW_REFS:]
         from_moduli = window.sum() / (stop - start)

@@ -69,21 +69,18 @@ has been drawn, so no figure comes from a layout.
 | pfd_dead_zone | at most 1 ps | 1 ps | tt, ss, ff | schematic | lead-pfd |
 | pfd_reset | 0 errors | 0 | tt, ss, ff | schematic | lead-pfd |
 | modulator_cosim | 0 wrong moduli | 0 | tt, ss, ff | logic in ngspice | lead-mash-tt and a clean-clone run at ss and ff |
-| lock_typical | at most 10 ppm | 0.280 ppm | tt | stand-in ring and divider, transistor PFD, pump, filter and bias | loopfast-final-tt |
-| lock_corners | at most 10 ppm | 2.851 ppm | tt, ss, ff | as above | loopfast-final-tt, -ss, -ff |
-| lock_count | 0 wrong periods | 0 | tt, ss, ff | schematic, every block | loopfast-final-tt, -ss, -ff |
-| ref_spur | at most -35 dBc | -98.3 dBc | ss | settling run | loopfast-final-ss |
-| power | at most 20 mW | 8.49 mW | tt | schematic, every block, 7.5 GHz | loopfast-final-tt |
-| standin_spread | at most 0.1 ps | 0.017 ps | tt, ss, ff | stand-in | loopfast-final-tt, -ss, -ff |
-| standin_offset | at most 1 ppm | 0.043 ppm | tt, ss, ff | stand-in | loopfast-final-tt, -ss, -ff |
+| lock_typical | at most 10 ppm | 0.097 ppm | tt | stand-in ring and divider, transistor PFD, pump, filter and bias | exact-loop-tt |
+| lock_corners | at most 10 ppm | 2.879 ppm | tt, ss, ff | as above | exact-loop-tt, -ss, -ff |
+| lock_fractional | at most 100 ppm | 1.715 ppm | tt | as above, with the modulator in the loop | exact-frac-tt |
+| lock_count | 0 wrong periods | 0 | tt, ss, ff | schematic, every block | exact-loop-tt, -ss, -ff |
+| ref_spur | at most -35 dBc | -98.3 dBc | ss | settling run | exact-loop-ss |
+| power | at most 20 mW | 8.49 mW | tt | schematic, every block, 7.5 GHz | exact-loop-tt |
+| standin_spread | at most 0.1 ps | 0.017 ps | tt, ss, ff | stand-in | exact-loop-tt, -ss, -ff |
+| standin_offset | at most 1 ppm | 0.016 ppm | tt, ss, ff | stand-in | exact-loop-tt, -ss, -ff |
 
 The rows of the loop model, the noise estimate, the logic, its flow and the
 mismatch runs are not built yet, and are listed in `signoff/pending` with the
-reason. The fractional channel reads 3.362 ppm at tt (run lead-frac7-tt),
-but its testbench fails its own check of the ring phase against the moduli,
-because the phase-domain stand-in of ring and divider loses a fraction of a
-ring cycle at each change of modulus, so its row is listed there too. `signoff run` in CI runs
-every row again on each change.
+reason. `signoff run` in CI runs every row again on each change.
 
 The lock transient of the typical corner is shown in
 `doc/plots/lock_transient.png`, and the tuning curves in

@@ -130,26 +130,33 @@ that sign. It also fails when the prediction lies within a ring period and
 ## 4 Phase-domain stand-in
 
 `vco_mmd_behav` in `spice/behavioural/vco_mmd_behav.sp` replaces the ring
-and the divider in the settling run. It integrates the divided phase, the
-ring law divided by the modulus in use, with an XSPICE integrator, so no node
-runs at 7.5 GHz. A count edge falls where the phase passes a whole number,
-and the output rises the measured divider delay later. Both edges are smooth
-functions of the phase (a tanh of its sine), so no edge waits for a time
-point. A capacitor on a node driven by narrow bumps at the count edge and the
-rising output edge, and by wider bumps around both output edges, holds the
-time step near a picosecond across them, because no breakpoint marks them.
+and the divider in the settling run. It integrates the ring phase in ring
+cycles from the ring law with an XSPICE integrator, so no node runs at
+7.5 GHz. A count edge falls where the ring phase reaches the sum of the
+moduli so far, and the output rises the measured divider delay later. Both
+edges are smooth functions of the phase within the period (a tanh of its
+sine), so no edge waits for a time point. A capacitor on a node driven by
+narrow bumps at the count edge and the rising output edge, and by wider
+bumps around both output edges, holds the time step near a picosecond
+across them, because no breakpoint marks them.
+
+Each count edge opens a gate of about 10 ps. Inside it a pulse pulls the sum
+to the held sum plus the new modulus, and while the gate is closed the held
+sum follows the sum. Both are read rounded to whole numbers, so every period
+holds exactly its modulus in ring cycles, whatever the delays of the
+registers and the shape of the pulse. During the gate the count is held
+high, the output low and the step limiter off, because each whole number
+that the rounded sum passes moves them abruptly.
 
 The modulus bits pass the register pipeline of the divider, p through one
 register and ext through two, clocked by the count edge, so that the word
-presented after edge k sets the period from edge k+2 to edge k+3. A new
-modulus arrives about 3 ps after its count edge through the XSPICE delays,
-which moves the edge that follows by at most 0.25 ps at a change from 31 to
-33. While rst is high the output and the count are held high and the phase
-is pulled to zero behind them, just after a count edge, so the first output
-edge after release comes N ring periods plus the delay later. Unlike the divider's register, which keeps the
-word of its last edges, the stand-in's registers load the pins while rst is
-high. In the loop runs the word is already in the register at the hold, so
-the two agree. cnt8 is held low.
+presented after edge k sets the period from edge k+2 to edge k+3. While rst
+is high the output and the count are held high, the ring phase is pulled to
+zero and the sum to the modulus in the register, so the first output edge
+after release comes N ring periods plus the delay later. Unlike the
+divider's register, which keeps the word of its last edges, the stand-in's
+registers load the pins while rst is high. In the loop runs the word is
+already in the register at the hold, so the two agree. cnt8 is held low.
 
 The stand-in is checked alone at each corner, at the measured lock voltage,
 with a second stand-in whose law is moved by 40 ppm. The test
@@ -277,8 +284,8 @@ N times the reference frequency, because single divided periods move by up
 to a ring period with the modulator's phase. The testbench prints the error
 over the 100 cycles before the window as well. It fails unless the law
 integrated between the count edges at the ends of the window gives the sum
-of the window's moduli within 1 ppm, which the stand-in misses by 1 to 4 ppm
-(failure note, Ring phase from the moduli disagrees with the integrated law).
+of the window's moduli within 1 ppm (failure note, Ring phase from the
+moduli disagrees with the integrated law).
 
 Each modulator output carries a step limiter, as the stand-in's edge does,
 because a 20 ps step across a modulator edge into its drivers stopped the

@@ -70,6 +70,13 @@ run before the cut took 436.8 s in an earlier run (`loop-tt`) and 478.3 s in
 (`loopfast-pre-div-tt`) against 113.2 s here. A corner thus takes about
 15 minutes of CPU, and the fast corner comes closest to 950 s.
 
+The stand-in was then changed to count whole ring cycles (failure note, Ring
+phase from the moduli disagrees with the integrated law). Its gate and
+pulse at each count edge add time points, and the settling run took 567.3,
+552.3 and 579.4 s at tt, ss and ff, with 915.6, 886.4 and 942.7 s for the
+whole corner (runs `exact-loop-tt`, `-ss` and `-ff`, made side by side with
+the fractional testbench).
+
 ## 4 Steps of the cut
 
 Each step was measured on its own at the typical corner, in scratch runs from

@@ -21,11 +21,11 @@ modulus holds. The check now runs between the count edges that launched
 the two output edges. Run lead-frac2-tt read 0.960 ppm with this change and
 the same lock error of 2.311 ppm.
 
-The rest comes from the stand-in's modulus registers, and it is not fixed.
-They are clocked by the count edge through an analog-to-digital bridge, a
-flip-flop and a digital-to-analog bridge of 1 ps each, and the bridge fires
+The rest came from the stand-in's modulus registers.
+They were clocked by the count edge through an analog-to-digital bridge, a
+flip-flop and a digital-to-analog bridge of 1 ps each, and the bridge fired
 only at the first time point after the crossing. For a median 4.3 ps after
-each count edge (12 ps at most) the phase is integrated at the old modulus.
+each count edge (12 ps at most) the phase was integrated at the old modulus.
 The following table gives the mean of ring cycles less modulus over the
 periods of each modulus step in run lead-frac2-tt.
 
@@ -39,18 +39,37 @@ periods of each modulus step in run lead-frac2-tt.
 | 28 to 25 | 15 | +2.90e-3 |
 | 26 to 26 | 113 | -0.01e-3 |
 
-The losses on a rising step are larger than the gains on a falling one, so
-the stand-in's divided output runs about 2 ppm fast of its ring law on
-average, besides a bounded phase offset that moves with the modulus. Over
-a 100-cycle window this reads between 1 and 4 ppm, depending on the window.
+The losses on a rising step were larger than the gains on a falling one, so
+the stand-in's divided output ran about 2 ppm fast of its ring law on
+average, besides a bounded phase offset that moved with the modulus. Over
+a 100-cycle window this read between 1 and 4 ppm, depending on the window.
 
 Clocking the registers 2.5 ps ahead of the count edge cut the median lag to
 1.95 ps (runs lead-frac4-tt and lead-frac5-tt, in a scratch copy), but the
-check then read 4.06 ppm, so the change was not kept. The testbench as it
-stands (count edges read from the divided phase, 250 settling cycles) read
-3.673 ppm in run lead-frac7-tt, with a lock error of 3.362 ppm. The error of
-about 2 ppm is far below the row's limit of 100 ppm, but the check stays at
-1 ppm and the row stays open until the stand-in counts whole ring cycles.
-The fix is a stand-in that integrates the ring phase in ring cycles and sets
-each count edge where it reaches the sum of the moduli, so that no register
-delay enters the count.
+check then read 4.06 ppm, so the change was not kept. The testbench with
+the count edges read from the divided phase and 250 settling cycles read
+3.673 ppm in run lead-frac7-tt, with a lock error of 3.362 ppm.
+
+The stand-in now counts whole ring cycles. It integrates the ring phase in
+ring cycles and sets each count edge where that phase reaches the sum of the
+moduli, and each count edge adds the new modulus to the sum once the
+registers hold it, so no register delay enters a period. Four faults were
+met on the way, each in a scratch deck of one stand-in with 19 modulus
+changes. A sum integrated from a pulse of the modulus came out 1 to 3 % short,
+because the bridge's ramps set no breakpoints and the steps cut their
+corners, so the sum is now pulled to the held sum plus the modulus instead.
+The rounded sum moved the count, the output and the step limiter abruptly
+while it stepped through the modulus, and the limiter's capacitor stopped
+the run with a time step too small, so a gate now holds all three during the
+step. The count's converter has an undefined band around half rail, where an
+undefined count held the gate at half rail and the gate held the count
+there, so the count is now read with no undefined band. A B-source in the
+subcircuit that divided by a braced expression of a subcircuit parameter
+gave a result 1e18 times too large in a deck of its own, where a product
+with the braced reciprocal was right, so the stand-in divides by no braced
+expression. The scratch deck then held every period to its modulus within
+6e-11 ring cycles at step ceilings of 20 and 50 ps.
+
+With this stand-in the fractional testbench read 1.715 ppm with its check at
+-0.003 ppm (run exact-frac-tt), and the integer loop testbench passed at
+every corner (runs exact-loop-tt, -ss and -ff).
