@@ -239,7 +239,7 @@ def fitted_codes(setting, target):
 def settling_deck(setting, codes, law, stop, release, modulator):
     """Loop deck with the modulator, its reset source given a name of its own."""
     try:
-        pll = deck.phase_netlist(ROOT, set(), law)
+        pll = deck.phase_netlist(ROOT, set(), dict(law, **deck.FIXED_LIMIT))
     except ValueError as error:
         raise BenchError(str(error)) from None
     pll_path = setting["dir"] / "settling_pll.sp"

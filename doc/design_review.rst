@@ -165,7 +165,8 @@ yet. Every finding whose test is not built has a row in the pending list.
 ---------------------------
 
 Rerunning the landed testbenches before the first loop was finished showed
-seven faults in the benches and the divider. They are listed in the following
+seven faults in the benches and the divider, and finishing it showed two
+more in the testbenches. They are listed in the following
 table with their repair and the run that shows it. Runs named ``lead-*``,
 ``div-*``, ``ring-*`` and ``loop-*`` are schematic runs of ``signoff sim``
 made while the repairs were built.
@@ -224,3 +225,22 @@ made while the repairs were built.
      - Rows that passed at every corner were listed as open.
      - The pending list holds only rows that are not built or not met.
      - ``signoff run`` in CI.
+   * - L8
+     - CI took 34 minutes on 8 cores, with about 800 s of CPU for each divider
+       run and 1330 s for each corner of the loop testbench.
+     - The divider testbench builds only the input that a run uses and runs
+       the ring at trtol 7. The loop testbench settles at a 50 ps step on a
+       fixed modulus, uses KLU on the transistor ring and stops its lock run
+       after five comparisons.
+     - 444 to 500 s a divider run (run div-cut-all), 866 to 935 s a loop
+       corner (runs loopfast-final-tt, -ss and -ff), and a clean-clone CI
+       of 24 minutes.
+   * - L9
+     - The fractional testbench's check of ring phase against the moduli
+       read 1 to 4 ppm, because the stand-in's modulus registers switched a
+       few picoseconds after each count edge and each period lost part of a
+       ring cycle.
+     - The stand-in counts whole ring cycles. Each count edge falls where the
+       ring phase reaches the sum of the moduli, so no register delay enters
+       a period.
+     - Check at -0.014 ppm and lock_err_ppm of 1.649 (run exact-frac-c0-tt).

@@ -139,7 +139,7 @@ cctrl   vctrl  vss  {cwire}              $ wire load
 * out, since no breakpoint marks them. Larger steps into an edge of out stop
 * the detector's transistors with a time step too small. A late count edge
 * changes no period, which the sum sets, so count_limit=0 drops the count
-* edge terms and their time points where the modulus is fixed.
+* edge terms and their time points.
 blimit  limit  vss  V = (1 - V(hold)) * (1 - V(gatev) / V(vdd, vss)) * (exp({focus} * (cos(2*pi*V(psi)) - 1))
 +                     + {count_limit} * exp({focus} * (cos(2*pi*V(cycle)) - 1))
 +                     + exp({focus/64} * (cos(4*pi*V(psi)) - 1))

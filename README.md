@@ -71,7 +71,7 @@ has been drawn, so no figure comes from a layout.
 | modulator_cosim | 0 wrong moduli | 0 | tt, ss, ff | logic in ngspice | lead-mash-tt and a clean-clone run at ss and ff |
 | lock_typical | at most 10 ppm | 0.097 ppm | tt | stand-in ring and divider, transistor PFD, pump, filter and bias | exact-loop-tt |
 | lock_corners | at most 10 ppm | 2.879 ppm | tt, ss, ff | as above | exact-loop-tt, -ss, -ff |
-| lock_fractional | at most 100 ppm | 1.715 ppm | tt | as above, with the modulator in the loop | exact-frac-tt |
+| lock_fractional | at most 100 ppm | 1.649 ppm | tt | as above, with the modulator in the loop | exact-frac-c0-tt |
 | lock_count | 0 wrong periods | 0 | tt, ss, ff | schematic, every block | exact-loop-tt, -ss, -ff |
 | ref_spur | at most -35 dBc | -98.3 dBc | ss | settling run | exact-loop-ss |
 | power | at most 20 mW | 8.49 mW | tt | schematic, every block, 7.5 GHz | exact-loop-tt |

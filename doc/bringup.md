@@ -290,6 +290,6 @@ moduli disagrees with the integrated law).
 Each modulator output carries a step limiter, as the stand-in's edge does,
 because a 20 ps step across a modulator edge into its drivers stopped the
 run with a time step too small.
-The fractional settling run keeps the 20 ps step ceiling and the stand-in's
-step limiter at its count edges, which the integer settling run drops,
-because the modulus changes at every count edge here.
+The fractional settling run keeps the 20 ps step ceiling because of the
+modulator's drivers, and drops the stand-in's step limiter at its count
+edges, as the integer settling run does.

@@ -72,4 +72,7 @@ expression. The scratch deck then held every period to its modulus within
 
 With this stand-in the fractional testbench read 1.715 ppm with its check at
 -0.003 ppm (run exact-frac-tt), and the integer loop testbench passed at
-every corner (runs exact-loop-tt, -ss and -ff).
+every corner (runs exact-loop-tt, -ss and -ff). With the count edge terms
+of the step limiter dropped in the fractional run too, it read 1.649 ppm
+with its check at -0.014 ppm in 802 s of CPU against 875 s (run
+exact-frac-c0-tt).
