@@ -55,10 +55,10 @@ Ntapp  tap    src    vdd   vdd   pmos_lvt l=20n nfin=4   $ sized as the ring tap
 Ntapn  tap    src    0     0     nmos_lvt l=20n nfin=4   $ sized as the ring tap
 Nbufp  bufin  tap    vdd   vdd   pmos_lvt l=20n nfin=2   $ output buffer first stage
 Nbufn  bufin  tap    0     0     nmos_lvt l=20n nfin=2   $ output buffer first stage
-rtap   tap    in     {10*rfactor}
-Csrc   src    0      {cwire}
-Ctap   tap    0      {cwire}
-Cbuf   bufin  0      {cwire}
+rtap   tap    in     {10*rfactor}                    $ wire to the divider
+Csrc   src    0      {cwire}                         $ wire load
+Ctap   tap    0      {cwire}                         $ wire load
+Cbuf   bufin  0      {cwire}                         $ wire load
 
 .else
 * ----------------------------------------------------------------------------
@@ -77,13 +77,13 @@ rband1 band1  0      {1k*rfactor}                    $ band 0 from the logic
 rband0 band0  0      {1k*rfactor}                    $ band 0 from the logic
 Xbuf   ring   clk    vdd    0      buf
 Cclk   clk    0      {50f*cfactor}                   $ tile clock load
-rring  ring   in     {10*rfactor}
-Cring  ring   0      {cwire}
-Cb4    band4  0      {cwire}
-Cb3    band3  0      {cwire}
-Cb2    band2  0      {cwire}
-Cb1    band1  0      {cwire}
-Cb0    band0  0      {cwire}
+rring  ring   in     {10*rfactor}                    $ wire to the divider
+Cring  ring   0      {cwire}                         $ wire load
+Cb4    band4  0      {cwire}                         $ wire load
+Cb3    band3  0      {cwire}                         $ wire load
+Cb2    band2  0      {cwire}                         $ wire load
+Cb1    band1  0      {cwire}                         $ wire load
+Cb0    band0  0      {cwire}                         $ wire load
 
 .ic v(xvco.ring1)=0 v(xvco.ring2)={vdd} v(xvco.ring3)=0 v(vctrl)={0.64*vdd}
 .endif

@@ -239,7 +239,7 @@ def fitted_codes(setting, target):
 def settling_deck(setting, codes, law, stop, release, modulator):
     """Loop deck with the modulator, its reset source given a name of its own."""
     try:
-        pll = deck.phase_netlist(ROOT, set(), dict(law, **deck.FIXED_LIMIT))
+        pll = deck.phase_netlist(ROOT, set(), dict(law, **deck.EDGE_LIMIT))
     except ValueError as error:
         raise BenchError(str(error)) from None
     pll_path = setting["dir"] / "settling_pll.sp"
@@ -343,13 +343,11 @@ def lock_figures(waves, vdd, moduli, div_edges, cycles):
             figures[name] = error_ppm(mean_frequency(times, frequency, start, stop), target)
 
         # ring phase against the moduli
-        # The window runs between count edges, where the divided phase is
-        # whole, and not between the output edges a divider delay later. The
-        # pump's ripple on vctrl gives the ring a different frequency at the
-        # two output edges, and that difference times the delay reads as
-        # about 2 ppm over the window. The count edges are read where the ring
-        # phase reaches the sum of the moduli, because the count waveform
-        # switches within a fraction of one time step.
+        # The window runs between count edges, where the ring phase reaches
+        # the sum of the moduli, and not between the output edges a divider
+        # delay later. The pump's ripple on vctrl gives the ring a different
+        # frequency at the two output edges, and that difference times the
+        # delay reads as about 2 ppm over the window.
         start, stop = count_edges_before(count_edges(times, waves[EXCESS], div_edges[0] - 1e-9),
                                          div_edges[[-1 - WINDOW_REFS, -1]])
         window = moduli[-WINDOW_REFS:]

@@ -272,7 +272,7 @@ def standin_figures(waves, vdd, release):
 
 def standin_check(setting, law):
     """Two stand-ins at the lock voltage, the second with its law moved by CHECK_PPM."""
-    law = dict(law, **deck.FIXED_LIMIT)
+    law = dict(law, **deck.EDGE_LIMIT)
     moved = dict(law, f0=law["f0"] * (1 + deck.CHECK_PPM * 1e-6))
     waves_path = setting["dir"] / "standin_waves.txt"
     waves_path.unlink(missing_ok=True)
@@ -381,7 +381,7 @@ def settling_figures(setting, waves, release, kv, title):
 def settling_run(setting, behavioural, codes, law, cycles):
     """Loop from the preset with the ring and divider as one phase-domain stand-in."""
     try:
-        pll = deck.phase_netlist(ROOT, behavioural, dict(law, **deck.FIXED_LIMIT))
+        pll = deck.phase_netlist(ROOT, behavioural, dict(law, **deck.EDGE_LIMIT))
     except ValueError as error:
         raise BenchError(str(error)) from None
     release = deck.release_time(deck.PRESET_REFS)

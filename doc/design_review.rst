@@ -233,8 +233,8 @@ made while the repairs were built.
        fixed modulus, uses KLU on the transistor ring and stops its lock run
        after five comparisons.
      - 444 to 500 s a divider run (run div-cut-all), 866 to 935 s a loop
-       corner (runs loopfast-final-tt, -ss and -ff), and a clean-clone CI
-       of 24 minutes.
+       corner (runs loopfast-final-tt, -ss and -ff), and clean-clone CI runs
+       of 24 to 27 minutes.
    * - L9
      - The fractional testbench's check of ring phase against the moduli
        read 1 to 4 ppm, because the stand-in's modulus registers switched a
