@@ -1,13 +1,19 @@
 # ============================================================================
-# rtl.mk                    lint, co-simulation image and test of the logic
+# rtl.mk                    lint, synthesis, images and tests of the logic
 # ============================================================================
 
 BUILD     ?= build
+PYTHON    ?= python3
 RTL_BUILD := $(BUILD)/rtl
 
-.PHONY: rtl test-rtl
+RTL_SOURCES := rtl/pll_pkg.sv rtl/mash11.sv rtl/freq_counter.sv rtl/lock_detect.sv \
+               rtl/band_search.sv rtl/kv_cal.sv rtl/code_table.sv rtl/pll_seq.sv \
+               rtl/pll_ctrl.sv
 
-rtl: $(RTL_BUILD)/mash11.lint $(RTL_BUILD)/mash11.vvp
+.PHONY: rtl test-rtl logic-cases
+
+rtl: $(RTL_BUILD)/mash11.lint $(RTL_BUILD)/mash11.vvp \
+     $(RTL_BUILD)/pll_ctrl.lint $(RTL_BUILD)/pll_ctrl.synth.v
 
 # ----------------------------------------------------------------------------
 # Lint
@@ -18,6 +24,18 @@ $(RTL_BUILD)/mash11.lint: rtl/mash11.sv | $(RTL_BUILD)
 	yosys -q -l $(RTL_BUILD)/mash11.yosys.log \
 	    -p 'read_slang $<; hierarchy -check -top mash11; proc; check -assert; synth -top mash11; check -assert'
 	touch $@
+
+$(RTL_BUILD)/pll_ctrl.lint: $(RTL_SOURCES) | $(RTL_BUILD)
+	verilator --lint-only -Wall --top-module pll_ctrl $(RTL_SOURCES)
+	touch $@
+
+# ----------------------------------------------------------------------------
+# Synthesis
+# ----------------------------------------------------------------------------
+
+$(RTL_BUILD)/pll_ctrl.synth.v: $(RTL_SOURCES) | $(RTL_BUILD)
+	yosys -q -l $(RTL_BUILD)/pll_ctrl.yosys.log \
+	    -p 'read_slang $(RTL_SOURCES); hierarchy -check -top pll_ctrl; proc; check -assert; synth -top pll_ctrl; check -assert; write_verilog -noattr $@'
 
 # ----------------------------------------------------------------------------
 # Co-simulation image
@@ -40,6 +58,19 @@ test-rtl: $(RTL_BUILD)/mash11_tb.vvp
 	vvp -n $< > $(RTL_BUILD)/mash11_tb.log 2>&1; status=$$?; \
 	    cat $(RTL_BUILD)/mash11_tb.log; \
 	    test $$status -eq 0 && grep -q '^mash11_tb PASS' $(RTL_BUILD)/mash11_tb.log
+
+# ----------------------------------------------------------------------------
+# Parameter sets of the logic bench
+# ----------------------------------------------------------------------------
+# Sets come from the model bench's runs when they exist, else from the ring
+# bench's tables of `make plots`. LOGIC_RING_TABLES may name other tables,
+# as corner=path pairs.
+
+LOGIC_RING_TABLES ?= $(foreach c,tt ss ff,$(c)=$(BUILD)/plots/ring-$(c)/spec/ring/$(c)/ring_tuning.txt)
+
+logic-cases:
+	$(PYTHON) tests/cases/make_logic_cases.py --runs $(BUILD)/runs \
+	    $(foreach t,$(LOGIC_RING_TABLES),--ring-table $(t))
 
 $(RTL_BUILD):
 	mkdir -p $@

@@ -1,0 +1,287 @@
+# ============================================================================
+# figures.py                loop figures over channels from a parameter set
+# ============================================================================
+
+import math
+import time
+
+import numpy as np
+from scipy.signal import welch
+
+from . import logic_rules
+from .blocks import Pump, Ring
+from .linear import loop_at
+from .noise import F_HIGH, F_LOW, integrate, jitter_s, offsets, output_noise
+from .params import load
+from .sampled import Loop, mash11, split_channel
+from .timing import cycle_counts
+
+SETTLE_PPM      = 100.0
+SETTLED_PERIODS = 150       # periods in tolerance that end a settling run
+MIN_PERIODS     = 400
+MAX_PERIODS     = 2500
+FINE_TAPS       = 17        # finer ladder over the same span
+NOISE_PERIODS   = 100000    # time-domain run, 10 kHz bins need 25000
+NOISE_SEGMENT   = 25000
+NOISE_SKIP      = 3000      # periods dropped while the start settles
+NOISE_SEED      = 1
+FRACTIONAL      = (20.371, 29.613)
+COLD_CHANNELS   = (20.0, 22.5, 25.0, 27.5, 30.0)
+
+# ----------------------------------------------------------------------------
+# Channels
+# ----------------------------------------------------------------------------
+
+def channel_list():
+    """Every integer from 20 to 30, every half, and 240 fractions between."""
+    fractions = 20.0 + 10.0 * (np.arange(240) + 0.37) / 240.0
+    halves = 20.0 + 0.5 * np.arange(21)
+    return sorted(set(float(n) for n in halves) | set(float(n) for n in fractions))
+
+
+def lock_point(params, counts, ring, pump, n):
+    """Band, trim and tap from the logic's rules, and the gain at the lock voltage."""
+    cal = logic_rules.calibrate(ring, n, counts, params["f_ref"])
+    target = n * params["f_ref"]
+    voltage = ring.lock_voltage(cal["band"], target)
+    cal.update(n=n, vctrl=voltage, kv=ring.gain(cal["band"], voltage),
+               icp=pump.current(cal["trim"], voltage))
+    return cal
+
+
+# ----------------------------------------------------------------------------
+# Bandwidth and margin
+# ----------------------------------------------------------------------------
+
+def small_signal(params, counts):
+    ring = Ring(params)
+    pump = Pump(params)
+    rows = []
+    for n in channel_list():
+        try:
+            point = lock_point(params, counts, ring, pump, n)
+        except ValueError as error:
+            rows.append({"n": n, "error": str(error), "bw_mhz": 0.0, "pm_deg": 0.0})
+            continue
+        loop = loop_at(params, point["icp"], point["kv"], n)
+        point.update(bw_mhz=loop.bandwidth() / 1e6, pm_deg=loop.phase_margin())
+        rows.append(point)
+    return rows
+
+
+# ----------------------------------------------------------------------------
+# Relock and acquisition
+# ----------------------------------------------------------------------------
+
+def settle(params, counts, n, band, trim, v_start, vset):
+    """Reference periods from the preset command until the ring stays within 100 ppm.
+
+    The error in each reference period is the ring's cycle count in that
+    period less that of a locked run on the same channel with the same
+    modulus sequence, over N. Settling ends at the end of the first period
+    from which every error stays within SETTLE_PPM.
+    """
+    preset_cycles = counts["PRESET_CYCLES"]
+    reset_cycles = counts["RESET_CYCLES"]
+    n_int, fraction = split_channel(n)
+
+    loop = Loop(params)
+    loop.v1 = loop.v2 = v_start
+    for k in range(preset_cycles):
+        held = k >= preset_cycles - reset_cycles
+        loop.period(band, trim, vset, preset=True, pump_en=False,
+                    pfd_rst=held, div_rst=held, modulus=n_int)
+    loop.modulator = mash11(n_int, fraction) if fraction else None
+
+    # worst release: a ring edge just before the divider starts
+    loop.ring_fraction = (-loop.ring.frequency(band, loop.v2) * loop.release_lag) % 1.0
+
+    locked = Loop(params)
+    locked.start_locked(band, n)
+
+    tolerance = SETTLE_PPM * 1e-6
+    last_bad = -1
+    for k in range(MAX_PERIODS):
+        cycles = loop.period(band, trim, vset, modulus=n_int).cycles
+        reference = locked.period(band, trim, vset, modulus=n_int).cycles
+        if abs(cycles - reference) > tolerance * n:
+            last_bad = k
+        if k >= MIN_PERIODS and k - last_bad >= SETTLED_PERIODS:
+            return preset_cycles + last_bad + 1, loop.v2
+    return math.inf, loop.v2
+
+
+def ladder_step(params, taps):
+    span = params["taps"][-1] - params["taps"][0]
+    return span / (taps - 1)
+
+
+def relock_steps(rows):
+    """Channel pairs: both ends, neighbours and every band edge, both ways."""
+    good = [r for r in rows if "error" not in r]
+    pairs = {(20.0, 30.0), (30.0, 20.0), (30.0, 20.5), (25.0, 26.0), (26.0, 25.0),
+             (20.0, 21.0), (29.0, 30.0)}
+    for a, b in zip(good, good[1:]):
+        if a["band"] != b["band"]:
+            pairs |= {(a["n"], b["n"]), (b["n"], a["n"])}
+    return sorted(pairs)
+
+
+def relock(params, counts, rows, taps):
+    """Worst relock time (s) over the steps, a voltage error of half a tap either way."""
+    by_channel = {r["n"]: r for r in rows if "error" not in r}
+    half = 0.5 * ladder_step(params, taps)
+    period = 1.0 / params["f_ref"]
+    worst = (0.0, None)
+    for old, new in relock_steps(rows):
+        if old not in by_channel or new not in by_channel:
+            return math.inf, (old, new, "unreachable")
+        start = by_channel[old]["vctrl"]
+        point = by_channel[new]
+        for sign in (-1.0, 1.0):
+            vset = point["vctrl"] + sign * half
+            cycles, _ = settle(params, counts, new, point["band"], point["trim"], start, vset)
+            if cycles * period > worst[0]:
+                worst = (cycles * period, (old, new, sign))
+    return worst
+
+
+def cold_lock(params, counts, rows):
+    """Worst cold lock (s): the sequence's counts, then preset and acquisition from the top tap."""
+    c = counts
+    count_overhead = c.get("COUNT_CLEAR_CYCLES", 0) + c.get("COUNT_DRAIN_CYCLES", 0)
+    sequence = (c["BIAS_WAIT_CYCLES"] + c["PRESET_CYCLES"]
+                + c["SEARCH_STEPS"] * (c["SEARCH_SETTLE_CYCLES"] + c["SEARCH_COUNT_CYCLES"] + count_overhead)
+                + 2 * (c["KV_SETTLE_CYCLES"] + c["KV_COUNT_CYCLES"] + count_overhead)
+                + c.get("TRIM_SEARCH_CYCLES", 0))
+    half = 0.5 * ladder_step(params, c["TAPS"])
+    period = 1.0 / params["f_ref"]
+    worst = (0.0, None)
+    for row in rows:
+        if row["n"] not in COLD_CHANNELS:
+            continue
+        if "error" in row:
+            return math.inf, row["n"]
+        for sign in (-1.0, 1.0):
+            cycles, _ = settle(params, counts, row["n"], row["band"], row["trim"],
+                               params["taps"][-1], row["vctrl"] + sign * half)
+            if (sequence + cycles) * period > worst[0]:
+                worst = ((sequence + cycles) * period, (row["n"], sign))
+    return worst
+
+
+# ----------------------------------------------------------------------------
+# Jitter
+# ----------------------------------------------------------------------------
+
+def random_jitter(params, point, fraction_share=0.0):
+    """Output phase noise by source at a lock point, and its rms jitter (s)."""
+    loop = loop_at(params, point["icp"], point["kv"], point["n"])
+    share = params["delays"]["pfd_reset"] * params["f_ref"] + fraction_share
+    f = offsets()
+    breakdown = output_noise(params, loop, f, share)
+    carrier = point["n"] * params["f_ref"]
+    return f, breakdown, jitter_s(f, sum(breakdown.values()), carrier)
+
+
+def modulator_jitter(params, point, periods=NOISE_PERIODS, seed=NOISE_SEED):
+    """Jitter (s) of a noiseless sampled run on a fractional channel, and the pump's conduction share.
+
+    The modulator starts from a seeded accumulator state, and the ring phase
+    at each reference edge is taken through Welch's estimate with 10 kHz bins.
+    """
+    n = point["n"]
+    loop = Loop(params)
+    n_int = loop.start_locked(point["band"], n)
+    rng = np.random.default_rng(seed)
+    _, fraction = split_channel(n)
+    loop.modulator = mash11(n_int, fraction, int(rng.integers(0, 1 << 16)))
+
+    excess = np.empty(periods)
+    phase = 0.0
+    conduction = 0.0
+    for k in range(NOISE_SKIP + periods):
+        result = loop.period(point["band"], point["trim"], 0.0, modulus=n_int)
+        if k >= NOISE_SKIP:
+            phase += result.cycles - n
+            excess[k - NOISE_SKIP] = phase
+            for edge in result.div:
+                conduction += abs(edge - round(edge * params["f_ref"]) / params["f_ref"])
+
+    radians = 2.0 * math.pi * (excess - excess.mean())
+    f, psd = welch(radians, fs=params["f_ref"], nperseg=NOISE_SEGMENT, detrend="linear")
+    band = (f >= F_LOW) & (f <= F_HIGH)
+    carrier = n * params["f_ref"]
+    share = conduction / (periods / params["f_ref"])
+    return math.sqrt(integrate(f[band], psd[band])) / (2.0 * math.pi * carrier), share
+
+
+# ----------------------------------------------------------------------------
+# All figures
+# ----------------------------------------------------------------------------
+
+def evaluate(params, counts=None, noise_periods=NOISE_PERIODS, fine_taps=FINE_TAPS):
+    """Model figures of the loop at one corner, from a parameter set and the logic's counts."""
+    started = time.process_time()
+    params = load(params)
+    counts = cycle_counts() if counts is None else counts
+    if not params["noise"]["sources"]:
+        raise ValueError("parameter set has no noise sources")
+
+    rows = small_signal(params, counts)
+    good = [r for r in rows if "error" not in r]
+    bw = [r["bw_mhz"] for r in rows]
+    pm = [r["pm_deg"] for r in rows]
+
+    relock_s, relock_case = relock(params, counts, rows, counts["TAPS"])
+    fine_s, fine_case = relock(params, counts, rows, fine_taps)
+    cold_s, cold_case = cold_lock(params, counts, rows)
+
+    # random jitter, worst integer channel
+    integers = [r for r in good if r["n"] == int(r["n"])]
+    noise = [(random_jitter(params, r), r) for r in integers]
+    (f, breakdown, rj), worst_integer = max(noise, key=lambda item: item[0][2])
+
+    # fractional channels: modulator run plus random noise with the wider conduction
+    frac = []
+    for n in FRACTIONAL:
+        point = next(r for r in good if abs(r["n"] - n) < 0.03)
+        point = dict(point, n=n, vctrl=Ring(params).lock_voltage(point["band"], n * params["f_ref"]))
+        deterministic, share = modulator_jitter(params, point, noise_periods)
+        random_part = random_jitter(params, point, share)[2]
+        frac.append((math.hypot(deterministic, random_part), n, deterministic, random_part))
+    jitter_frac = max(frac)
+
+    return {
+        "bw_min_mhz":     min(bw),
+        "bw_max_mhz":     max(bw),
+        "pm_min_deg":     min(pm),
+        "relock_us":      relock_s * 1e6,
+        "cold_lock_us":   cold_s * 1e6,
+        "rj_int_ps":      rj * 1e12,
+        "jitter_frac_ps": jitter_frac[0] * 1e12,
+        "details": {
+            "channels":          rows,
+            "unreachable":       [r["n"] for r in rows if "error" in r],
+            "bw_min_channel":    rows[int(np.argmin(bw))]["n"],
+            "bw_max_channel":    rows[int(np.argmax(bw))]["n"],
+            "pm_min_channel":    rows[int(np.argmin(pm))]["n"],
+            "trims":             sorted({r["trim"] for r in good}),
+            "relock_case":       relock_case,
+            "relock_us_by_taps": {counts["TAPS"]: relock_s * 1e6, fine_taps: fine_s * 1e6},
+            "relock_fine_case":  fine_case,
+            "cold_lock_case":    cold_case,
+            "rj_channel":        worst_integer["n"],
+            "rj_carrier_hz":     worst_integer["n"] * params["f_ref"],
+            "noise_offsets":     f,
+            "noise_by_source":   breakdown,
+            "noise_jitter_ps":   {k: jitter_s(f, v, worst_integer["n"] * params["f_ref"]) * 1e12
+                                  for k, v in breakdown.items()},
+            "fractional":        [{"n": n, "total_ps": t * 1e12, "modulator_ps": d * 1e12,
+                                   "random_ps": r * 1e12} for t, n, d, r in frac],
+            "sampling":          "continuous loop with a delay of half a reference period",
+            "settling":          "ring cycles per reference period less those of a locked run "
+                                 "with the same moduli, within 100 ppm of N from then on",
+            "cpu_s":             time.process_time() - started,
+        },
+    }
