@@ -119,14 +119,16 @@ class Filter:
         self.c1 = float(lpf["c1"])
         self.c2 = float(lpf["c2"])
         self.r_on = float(params["preset"]["r_on"])
+        self.r_plate = float(params["preset"].get("r_plate", self.r_on))
 
         self.total = self.c1 + self.c2
         self.tau = self.r1 * self.c1 * self.c2 / self.total
 
-        # preset: both plates tied to vset through r_on
+        # preset: vctrl tied to vset through r_on, C1's plate through r_plate
         g1 = 1.0 / self.r1
         g_on = 1.0 / self.r_on
-        a = np.array([[-(g1 + g_on) / self.c1, g1 / self.c1],
+        g_plate = 1.0 / self.r_plate
+        a = np.array([[-(g1 + g_plate) / self.c1, g1 / self.c1],
                       [g1 / self.c2, -(g1 + g_on) / self.c2]])
         rates, vectors = np.linalg.eig(a)
         self.preset_matrix = a
@@ -169,12 +171,14 @@ class Filter:
         """Steady (v1, v2) with the switches closed."""
         g1 = 1.0 / self.r1
         g_on = 1.0 / self.r_on
+        g_plate = 1.0 / self.r_plate
+
         # node equations: C1 plate and vctrl
-        det = (g1 + g_on) ** 2 - g1 * g1
-        b1 = g_on * vset
+        det = (g1 + g_plate) * (g1 + g_on) - g1 * g1
+        b1 = g_plate * vset
         b2 = g_on * vset + current
         v1 = ((g1 + g_on) * b1 + g1 * b2) / det
-        v2 = (g1 * b1 + (g1 + g_on) * b2) / det
+        v2 = (g1 * b1 + (g1 + g_plate) * b2) / det
         return v1, v2
 
     def preset(self, v1, v2, vset, current, t):
