@@ -26,7 +26,7 @@ FRACTION       = 0x5A5A     # 23130, presents every modulus from 25 to 28 within
 FRACTION_STEPS = 65536
 MODULUS_LOW    = N_INT - 1
 MODULUS_HIGH   = N_INT + 2
-SETTLE_REFS    = 250        # reference cycles after release, 5 ppm reached by 200 at tt
+SETTLE_REFS    = 300        # reference cycles after release, before the lock window
 WINDOW_REFS    = 100        # reference cycles of the lock window
 MODULATOR_REF  = 2          # reference edge whose flop releases the modulator
 SYNC_EDGES     = 2          # divider edges through the modulator's reset synchroniser
@@ -39,6 +39,13 @@ IMAGE          = "build/rtl/mash11.vvp"
 FREQUENCY      = "v(xpll.xvco_mmd.freq)"
 MODULUS        = "v(xpll.xvco_mmd.modulus)"
 EXCESS         = "v(xpll.xvco_mmd.excess)"
+
+# The sampled model of the centred loop at the typical corner, started half a
+# tap from the lock voltage, holds the mean over the last 100 cycles within
+# the fractional row's 100 ppm from cycle 277, and within 10 ppm from cycle
+# 688, where the modulator's own wander is counted in full. SETTLE_REFS and
+# WINDOW_REFS add up to 400 cycles, 123 past the first point, because the
+# fractional run is on CI's critical path.
 
 
 def channel_n():
@@ -209,8 +216,7 @@ def fitted_codes(setting, target):
     codes = loop.preset_codes(setting, set(), target)
     print(f"preset: band {codes['band']}, lock voltage {codes['voltage']:.4f} V "
           f"predicted by the window")
-    print(f"pump trim: {codes['trim']} chosen from Kv/f of {codes['kvf']:.4f} /V "
-          f"(secant over taps 0 and {deck.TAPS - 1})")
+    print(loop.trim_line(codes))
 
     law = ring_law(setting, codes, target)
     codes["tap"] = deck.nearest_tap(law["v0"], setting["vdd"])

@@ -17,7 +17,7 @@ sys.path.insert(1, str(ROOT))
 sys.path.insert(1, str(ROOT / "benches"))
 
 import loop_deck as deck                # noqa: E402
-from model import lock, spur            # noqa: E402
+from model import lock, logic_rules, params, sampled, spur   # noqa: E402
 
 LOCK_CYCLES   = 40
 LOCKED_REFS   = 5           # comparisons timed in the lock run after release
@@ -26,6 +26,8 @@ SPUR_OFFSET   = 250e6       # Hz
 SPREAD_LIMIT  = 0.1e-12     # s, stand-in period spread
 OFFSET_LIMIT  = 1.0         # ppm, stand-in offset read back
 CLEAR_PHASE   = 30e-12      # s, margin of the predicted first phase error beyond a ring period
+PFD_RESET     = 25e-12      # s, detector reset delay in the model, of no weight in the step
+RESPONSE_SHOW = (0, 1, 2, 5, 10, 20, 50, 100)   # cycles printed of the phase-step comparison
 OSDI          = "/opt/pdk/asap7/models/osdi/bsimcmg.osdi"
 
 LOG_ERROR = re.compile(
@@ -157,40 +159,57 @@ def ring_frequencies(setting, behavioural, points, name, slowest, edges=deck.SCA
 
 
 def preset_codes(setting, behavioural, target):
-    """Band by successive approximation at the middle tap, then the window."""
-    middle = (deck.TAPS - 1) // 2
-    band, first = 0, None
-    for step, bit in enumerate((16, 8, 4, 2, 1)):
-        trial = band | bit
+    """Band and trim by the logic's rules, from ring counts at the taps it counts."""
+    middle, top = deck.LOGIC["MIDDLE_TAP"], deck.LOGIC["TAPS"] - 1
+    if deck.LOGIC["TAPS"] != deck.TAPS:
+        raise BenchError(f"the logic has {deck.LOGIC['TAPS']} taps, the ladder {deck.TAPS}")
+    measured = {}
 
-        # The first step has no estimate yet. Later ones run only as long as
-        # the band law of the first measurement, with a margin, requires.
-        slowest = 0.4 * target if first is None else 0.75 * deck.band_estimate(*first, trial)
-        frequency, = ring_frequencies(setting, behavioural, [(trial, middle)],
-                                      f"scan_{step}", slowest)
-        print(f"scan: band {trial:2d} at tap {middle}: {frequency / 1e9:.4f} GHz")
-        first = first or (trial, frequency)
-        if frequency >= target:
-            band = trial
+    def count_of(band):
+        if band not in measured:
+            # The first step has no estimate yet. Later ones run only as long
+            # as the band law of the first measurement, with a margin, requires.
+            first = next(iter(measured.items()), None)
+            slowest = 0.4 * target if first is None else 0.75 * deck.band_estimate(*first, band)
+            frequency, = ring_frequencies(setting, behavioural, [(band, middle)],
+                                          f"scan_{len(measured)}", slowest)
+            measured[band] = frequency
+            print(f"scan: band {band:2d} at tap {middle}: {frequency / 1e9:.4f} GHz, "
+                  f"count {deck.search_count(frequency)}")
+        return deck.search_count(measured[band])
 
-    bands = [code for code in (band, band + 1) if code < 32]
-    taps = (0, middle, deck.TAPS - 1)
-    points = [(code, tap) for code in bands for tap in taps]
-    frequencies = ring_frequencies(setting, behavioural, points, "scan_window", 0.8 * target)
-    windows = {code: frequencies[3 * index:3 * index + 3] for index, code in enumerate(bands)}
-    for code, window in windows.items():
-        print(f"scan: band {code:2d} at taps {taps}: "
-              + " ".join(f"{f / 1e9:.4f}" for f in window) + " GHz")
+    n = target / deck.F_REF
+    band = logic_rules.choose_band(count_of, n, deck.LOGIC)
+    count_of(band)
+    print(f"scan: band {band} chosen for a count of "
+          f"{logic_rules.target_count(n, deck.LOGIC):.2f}")
+
+    low, high = ring_frequencies(setting, behavioural, [(band, 0), (band, top)],
+                                 "scan_window", 0.8 * target)
+    window = [low, measured[band], high]
+    taps = (0, middle, top)
+    print(f"scan: band {band:2d} at taps {taps}: "
+          + " ".join(f"{f / 1e9:.4f}" for f in window) + " GHz")
 
     voltages = [deck.tap_voltage(t, setting["vdd"]) for t in taps]
     try:
-        band, voltage = deck.choose_band(windows, setting["vdd"], target)
-        kvf = deck.secant_kvf(voltages, windows[band])
-        trim = deck.choose_trim(kvf)
+        trim, counts = deck.choose_trim(window)
+        predicted = logic_rules.predicted_tap(counts["low"], counts["high"], n, deck.LOGIC)
+        voltage = deck.lock_voltage(voltages, window, target)
     except ValueError as error:
         raise BenchError(str(error)) from None
+    if voltage is None or not 0 <= predicted <= top:
+        raise BenchError(f"band {band} does not hold {target / 1e9:.4f} GHz between taps 0 "
+                         f"and {top} (predicted tap {predicted:.2f})")
     return {"band": band, "tap": deck.nearest_tap(voltage, setting["vdd"]),
-            "voltage": voltage, "kvf": kvf, "trim": trim}
+            "voltage": voltage, "trim": trim, "counts": counts, "predicted_tap": predicted}
+
+
+def trim_line(codes):
+    counts = codes["counts"]
+    return (f"pump trim: {codes['trim']} by the logic's rule from Kv counts {counts['low']} "
+            f"and {counts['high']} and centre count {counts['centre']}, trim target "
+            f"{deck.LOGIC['TRIM_TARGET_DEFAULT']}, predicted lock tap {codes['predicted_tap']:.2f}")
 
 
 # ----------------------------------------------------------------------------
@@ -389,17 +408,24 @@ def settling_run(setting, behavioural, codes, law, cycles):
     waves = loop_run(setting, "settling", behavioural, codes, stop, pll=pll, release=release,
                      reset_start=release - deck.RESET_REFS / deck.F_REF,
                      step=deck.FIXED_STEP, phase=True)
-    lag, _ = release_lag(waves, setting["vdd"], release)
+    lag, rst_edge = release_lag(waves, setting["vdd"], release)
     kv = law["kvf"] * law["f0"]
     result = settling_figures(
         setting, waves, release, kv,
         f"settling at {setting['corner']}, N = {deck.TARGET_N}, trim {codes['trim']}, "
         f"phase-domain ring and divider")
     result["lag"] = lag
+
+    # The stand-in counts from the release at the law's frequency.
+    ref_edges, phase = compared_edges(waves, setting["vdd"], rst_edge)
+    average_v = average(waves, "v(vctrl)", rst_edge, ref_edges[0])
+    remaining = deck.TARGET_N - law_frequency(law, average_v) * (ref_edges[0] - rst_edge)
+    result["start"] = response_start(waves, ref_edges[0], law, remaining)
+    result["phase_sequence"] = phase
     return result
 
 
-def lock_run(setting, behavioural, codes, voltage, delay):
+def lock_run(setting, behavioural, codes, law):
     """Every block as transistors, from vctrl at the lock voltage and out of reset.
 
     The release lags a reference edge by more than a ring period, and the
@@ -410,6 +436,7 @@ def lock_run(setting, behavioural, codes, voltage, delay):
     """
     vdd = setting["vdd"]
     period = 1 / deck.F_REF
+    voltage, delay = law["v0"], law["delay"]
 
     # No operating point is found at the fast corner with the whole loop held,
     # so the run starts from the set nodes. A divider held from that start
@@ -440,6 +467,17 @@ def lock_run(setting, behavioural, codes, voltage, delay):
     phase = lock.phase_error_s(ref_edges, div_edges)[:LOCKED_REFS + 1]
     first_count = int(np.count_nonzero((ring_edges > rst_edge) & (ring_edges <= div_edges[0])))
 
+    # ring cycles left at the first compared reference edge, to the count
+    # edge that the first divider edge follows by the divider delay
+    count_edge = ring_edges[ring_edges < div_edges[0]][-1]
+    index = np.searchsorted(ring_edges, ref_edges[0]) - 1
+    if index < 1:
+        raise BenchError("the ring gave no two edges before the first compared reference edge")
+    before = ring_edges[index - 1:index + 1]
+    remaining = (np.count_nonzero((ring_edges > before[-1]) & (ring_edges <= count_edge))
+                 - (ref_edges[0] - before[-1]) / (before[-1] - before[0]))
+    start = response_start(waves, ref_edges[0], law, remaining)
+
     at_release = np.interp(rst_edge, waves["time"], waves["v(vctrl)"])
     first, last = ref_edges[0], ref_edges[LOCKED_REFS - 1]
     early = average(waves, "v(vctrl)", first - period, first)
@@ -448,7 +486,120 @@ def lock_run(setting, behavioural, codes, voltage, delay):
     return {"counts": counts, "phase": phase, "lag": lag, "first_count": first_count,
             "start_mv": (at_release - voltage) * 1e3,
             "predicted": lag + delay, "correction_mv": (late - early) * 1e3,
-            "power_mw": power_mw, "cycles": stop * deck.F_REF}
+            "power_mw": power_mw, "cycles": stop * deck.F_REF, "start": start}
+
+
+# ----------------------------------------------------------------------------
+# Model agreement
+# ----------------------------------------------------------------------------
+
+def law_frequency(law, voltage):
+    offset = voltage - law["v0"]
+    return law["f0"] * (1 + law["kvf"] * offset + law["kq"] * offset ** 2)
+
+
+def compared_edges(waves, vdd, rst_edge):
+    """Reference edges after release, and the phase error of each divider edge."""
+    ref_edges = rising(waves, "v(ref)", vdd)
+    div_edges = rising(waves, "v(div)", vdd)
+    ref_edges = ref_edges[ref_edges > rst_edge]
+    div_edges = div_edges[div_edges > rst_edge]
+    if ref_edges.size < 2 or div_edges.size < 2:
+        raise BenchError("too few edges after release for the phase-step comparison")
+    return ref_edges, lock.phase_error_s(ref_edges, div_edges)
+
+
+def response_start(waves, ref_edge, law, remaining):
+    """Phase step and vctrl at the first compared reference edge.
+
+    The model holds the ring at the start voltage until that edge, so the
+    step is the divider delay and the time that the remaining ring cycles
+    take at that voltage.
+    """
+    voltage = float(np.interp(ref_edge, waves["time"], waves["v(vctrl)"]))
+    return {"step": law["delay"] + remaining / law_frequency(law, voltage),
+            "vctrl": voltage, "remaining": remaining}
+
+
+def pump_run(setting, behavioural, trim, voltage):
+    """Pump currents at trim into vctrl held at the lock voltage, and the filter."""
+    text = deck.pump_deck(ROOT, setting["header"], setting["netlist"], behavioural,
+                          trim, voltage)
+    log_text = simulate(setting, "pump", text)
+    values = {key: float(value) for key, value in VALUE.findall(log_text)}
+    names = ["pump_up", "pump_dn", "filter_r1", "filter_c1", "filter_c2"]
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise BenchError(f"the pump run gave no {', '.join(missing)}")
+    if not values["pump_up"] > 0 or not values["pump_dn"] > 0:
+        raise BenchError(f"pump currents {values['pump_up']:.4g} and "
+                         f"{values['pump_dn']:.4g} A have the wrong sign")
+    return values
+
+
+def model_set(setting, law, pump, trim):
+    """Parameter set of the loop model from this bench's own runs at the corner."""
+    vdd = setting["vdd"]
+    taps = [deck.tap_voltage(tap, vdd) for tap in range(deck.TAPS)]
+    row = [law_frequency(law, voltage) for voltage in taps]
+    mean = 0.5 * (pump["pump_up"] + pump["pump_dn"])
+    per_trim = mean / (deck.TRIM_BASE + trim)
+    try:
+        return params.load({
+            "corner": setting["corner"], "vdd": vdd, "temp": float(setting["temp"]),
+            "run": str(setting["dir"]), "source": "schematic", "f_ref": deck.F_REF,
+            "taps": taps,
+            "ring": {"freq": [row] * 32, "measured": [],
+                     "note": "the law run's quadratic in every band"},
+            "pump": {"icp": [per_trim * (deck.TRIM_BASE + code) for code in range(deck.TRIMS)],
+                     "vctrl": [taps[0], taps[-1]], "factor": [1.0, 1.0],
+                     "mismatch": (pump["pump_up"] - pump["pump_dn"]) / mean},
+            "filter": {"r1": pump["filter_r1"], "c1": pump["filter_c1"],
+                       "c2": pump["filter_c2"]},
+            # The step response runs with the preset switches open, so r_on
+            # only has to be valid.
+            "preset": {"r_on": 1e3},
+            "delays": {"divider": law["delay"], "pfd_reset": PFD_RESET},
+            "noise": {"sources": []},
+        })
+    except ValueError as error:
+        raise BenchError(str(error)) from None
+
+
+def step_error(model, band, trim, measured, start):
+    """Largest difference of the model's phase-step response, share of the step."""
+    cycles = measured.size
+    loop_model = sampled.Loop(model)
+    offset = start["vctrl"] - loop_model.ring.lock_voltage(band, deck.TARGET_N * deck.F_REF)
+    try:
+        predicted = sampled.phase_step_response(model, band, trim, deck.TARGET_N,
+                                                start["step"], cycles, vctrl_offset=offset)
+    except ValueError as error:
+        raise BenchError(f"model: {error}") from None
+    difference = measured - predicted
+    worst = int(np.argmax(np.abs(difference)))
+    return {"pct": 100 * abs(difference[worst]) / abs(start["step"]), "worst": worst,
+            "predicted": predicted, "difference": difference}
+
+
+def plot_step(path, measured, compared, title):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axis = plt.subplots(figsize=(6, 3.2))
+    cycles = np.arange(measured.size)
+    axis.plot(cycles, measured * 1e12, linewidth=0.8, label="settling run")
+    axis.plot(cycles, compared["predicted"] * 1e12, linewidth=0.8, linestyle="--",
+              label="sampled model")
+    axis.set_xlabel("reference cycle after release")
+    axis.set_ylabel("phase error (ps)")
+    axis.set_title(title, fontsize=9)
+    axis.legend(fontsize=8)
+    axis.grid(linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(path, dpi=100)
+    plt.close(figure)
 
 
 # ----------------------------------------------------------------------------
@@ -471,8 +622,8 @@ def arguments():
                         help="settle the loop in one run of the blocks as chosen")
     parser.add_argument("--behavioural", default="",
                         help="blocks run as stand-ins, comma-separated, or 'all'")
-    parser.add_argument("--cycles", type=int, default=deck.SETTLE_REFS,
-                        help="reference cycles of settling after release")
+    parser.add_argument("--cycles", type=int,
+                        help="reference cycles of settling after release, in place of the corner's")
     parser.add_argument("--trim", type=int, help="pump trim, 0 to 15, in place of the chosen one")
     parser.add_argument("--band", type=int, help="preset band, skipping the ring scan")
     parser.add_argument("--tap", type=int, help="preset ladder tap, with --band")
@@ -511,6 +662,8 @@ def whole_run(setting, behavioural, codes, cycles):
 def main():
     args = arguments()
     setting = corner_setting()
+    if args.cycles is None:
+        args.cycles = deck.SETTLE_REFS[setting["corner"]]
     behavioural = block_list(args.behavioural)
     if args.trim is not None and not 0 <= args.trim < deck.TRIMS:
         raise BenchError("--trim takes 0 to 15")
@@ -539,8 +692,7 @@ def main():
         codes = preset_codes(setting, behavioural, target)
         print(f"preset: band {codes['band']}, lock voltage {codes['voltage']:.4f} V "
               f"predicted by the window")
-        print(f"pump trim: {codes['trim']} chosen from Kv/f of {codes['kvf']:.4f} /V "
-              f"(secant over taps 0 and {deck.TAPS - 1})")
+        print(trim_line(codes))
     if args.trim is not None:
         codes["trim"] = args.trim
         print(f"pump trim: {args.trim} as given")
@@ -577,6 +729,15 @@ def main():
         raise BenchError("the phase-domain stand-in fails its own check, so the settling "
                          "run would not stand")
 
+    # pump and filter for the model
+    pump = pump_run(setting, behavioural, codes["trim"], law["v0"])
+    model = model_set(setting, law, pump, codes["trim"])
+    print(f"pump run: up {pump['pump_up'] * 1e6:.3f} uA, down {pump['pump_dn'] * 1e6:.3f} uA "
+          f"at trim {codes['trim']} into {law['v0']:.4f} V")
+    print(f"pump run: filter R1 {pump['filter_r1'] / 1e3:.3f} kohm, C1 "
+          f"{pump['filter_c1'] * 1e12:.2f} pF, C2 {pump['filter_c2'] * 1e12:.3f} pF "
+          f"with the corner's factors")
+
     # settling run
     settled = settling_run(setting, behavioural, codes, law, args.cycles)
     settle_cpu = setting["cpu"]["settling"]
@@ -594,8 +755,26 @@ def main():
           f"{LOCK_CYCLES} cycles and the measured gain")
     print(f"settle_cpu_per_ref_s = {settle_cpu / settle_refs:.3f}")
 
+    # settling run against the sampled model
+    measured = settled["phase_sequence"]
+    start = settled["start"]
+    compared = step_error(model, codes["band"], codes["trim"], measured, start)
+    plot_step(setting["dir"] / "model_step.png", measured, compared,
+              f"phase step at {setting['corner']}, settling run and sampled model")
+    np.savetxt(setting["dir"] / "model_step.csv",
+               np.column_stack([measured, compared["predicted"]]), delimiter=",",
+               header="settling_phase_error_s,model_phase_error_s", comments="")
+    print(f"model: phase step {start['step'] * 1e12:+.1f} ps from vctrl "
+          f"{start['vctrl']:.4f} V at the first compared edge, {start['remaining']:.3f} ring "
+          f"cycles to the first count edge, {measured.size} cycles compared")
+    print("model: cycle, settling run and model phase error (ps): " + ", ".join(
+        f"{k} {measured[k] * 1e12:+.1f} {compared['predicted'][k] * 1e12:+.1f}"
+        for k in RESPONSE_SHOW if k < measured.size))
+    print(f"model: largest difference {compared['difference'][compared['worst']] * 1e12:+.2f} ps "
+          f"at cycle {compared['worst']}")
+
     # lock run on transistors
-    locked = lock_run(setting, behavioural, codes, law["v0"], law["delay"])
+    locked = lock_run(setting, behavioural, codes, law)
     whole_cpu = setting["cpu"]["locked"] / locked["cycles"]
     print("lock run: " + ("every block as transistors" if not behavioural else
                          "stand-ins for " + ", ".join(sorted(behavioural)))
@@ -614,6 +793,14 @@ def main():
     print(f"whole_cpu_per_ref_s = {whole_cpu:.3f}")
     print(f"whole_settling_min = {whole_cpu * settle_refs / 60:.1f}")
 
+    # lock run against the sampled model
+    cross = step_error(model, codes["band"], codes["trim"], locked["phase"], locked["start"])
+    print(f"model: lock run phase step {locked['start']['step'] * 1e12:+.1f} ps from vctrl "
+          f"{locked['start']['vctrl']:.4f} V, {locked['start']['remaining']:.3f} ring cycles "
+          f"to the first count edge")
+    print("model: lock run and model phase error (ps): " + ", ".join(
+        f"{a * 1e12:+.1f} {b * 1e12:+.1f}" for a, b in zip(locked["phase"], cross["predicted"])))
+
     report_cpu(setting)
     print(f"lock_err_ppm = {abs(settled['error_ppm']):.3f}")
     print(f"spur_dbc = {settled['spur_dbc']:.2f}")
@@ -621,6 +808,8 @@ def main():
     wrong = sum(count != deck.TARGET_N for count in locked["counts"])
     print(f"count_errors = {wrong}")
     print(f"correction_mv = {locked['correction_mv']:.4f}")
+    print(f"step_err_pct = {compared['pct']:.2f}")
+    print(f"lock_step_err_pct = {cross['pct']:.2f}")
 
     if abs(locked["predicted"]) < 1 / law["f0"] + CLEAR_PHASE:
         raise BenchError("the release gives no clear phase error at the first comparison")

@@ -6,6 +6,10 @@ import math
 import re
 from pathlib import Path
 
+from model import logic_rules
+from model.timing import cycle_counts
+
+LOGIC       = cycle_counts()    # counts and trim constants of the logic package
 BLOCKS      = ("bias", "lpf", "pfd", "cp", "vco", "mmd", "buf")
 PARENTS     = {"vco": "spice/vco.sp", "mmd": "spice/mmd.sp"}
 F_REF       = 250e6         # Hz
@@ -16,11 +20,10 @@ TAPS        = 9
 BANK0       = 15            # fixed load of the bank, in unit steps
 TRIM        = 8
 TRIMS       = 16
-TRIM_BASE   = 24            # Icp = I(icp_ref) (TRIM_BASE + trim) / TRIM_SCALE
-TRIM_SCALE  = 32
-KVF_TARGET  = 0.45          # 1/V, Kv/f that trim 8 was sized for
+TRIM_BASE   = LOGIC["TRIM_BASE"]    # Icp = I(icp_ref) (TRIM_BASE + trim) / TRIM_SCALE
+TRIM_SCALE  = LOGIC["TRIM_SCALE"]
 PRESET_REFS = 16            # reference cycles with preset high
-SETTLE_REFS = 500           # reference cycles of the settling run after release
+SETTLE_REFS = {"tt": 500, "ss": 600, "ff": 350}    # reference cycles of the settling run after release
 RESET_REFS  = 4             # last preset cycles with rst high
 REF_DELAY   = 0.5e-9        # s, first reference source edge, once the ring runs
 RELEASE_LAG = 200e-12       # s, reference source edge to release
@@ -43,6 +46,13 @@ CHECK_FREE  = 2e-9          # s, stand-in check held in rst
 CHECK_TIMED = 44            # divided periods timed in the stand-in check
 CHECK_PPM   = 40.0          # ppm, law offset of the second stand-in in the check
 PHASE_MODEL = "spice/behavioural/vco_mmd_behav.sp"
+
+# The sampled model of the centred loop, started half a tap from the lock
+# voltage with the release lag, holds the last 40 cycles within 10 ppm from
+# cycle 382 at tt, 505 at ss and 257 at ff. Each corner's SETTLE_REFS adds
+# about 100 cycles to that point, which is half a decade or more of the slow
+# tail, so the lock rows are met with a margin of about 2 or more. The settling
+# run is on CI's critical path, so the corners are not given one count.
 
 # ----------------------------------------------------------------------------
 # Codes and voltages
@@ -72,7 +82,7 @@ def modulus_bits(n):
 
 
 # ----------------------------------------------------------------------------
-# Pump trim
+# Logic counts and pump trim
 # ----------------------------------------------------------------------------
 
 def band_estimate(band, frequency, trial):
@@ -80,26 +90,24 @@ def band_estimate(band, frequency, trial):
     return frequency * (BANK0 + band) / (BANK0 + trial)
 
 
-def secant_kvf(voltages, frequencies):
-    """Kv/f (1/V) over the window, from taps 0 and 8 and the middle frequency."""
-    (v_low, _, v_high), (f_low, f_middle, f_high) = voltages, frequencies
-    values = [v_low, v_high, f_low, f_middle, f_high]
-    if not all(math.isfinite(value) for value in values):
-        raise ValueError("window points must be finite")
-    if not v_high > v_low or not f_middle > 0:
-        raise ValueError("window voltages or frequencies are garbled")
-    kvf = (f_high - f_low) / (v_high - v_low) / f_middle
-    if not kvf > 0:
-        raise ValueError(f"ring frequency falls across the window (Kv/f {kvf:.3g} /V)")
-    return kvf
+def search_count(frequency):
+    """Both-edge count of cnt8 over the band search's count window."""
+    return logic_rules.both_edge_count(frequency, LOGIC["SEARCH_COUNT_CYCLES"], F_REF)
 
 
-def choose_trim(kvf):
-    """Trim whose (24 + trim) Kv/f is nearest 32 x 0.45 /V, within 0 to 15."""
-    if not (math.isfinite(kvf) and kvf > 0):
-        raise ValueError(f"Kv/f of {kvf} /V cannot set a trim")
-    goal = TRIM_SCALE * KVF_TARGET
-    return min(range(TRIMS), key=lambda trim: abs((TRIM_BASE + trim) * kvf - goal))
+def kv_count(frequency):
+    """Both-edge count of cnt8 over one Kv count window."""
+    return logic_rules.both_edge_count(frequency, LOGIC["KV_COUNT_CYCLES"], F_REF)
+
+
+def choose_trim(frequencies):
+    """Trim by the logic's rule from the ring at taps 0, middle and top of one band."""
+    low, middle, high = frequencies
+    if not all(math.isfinite(value) and value > 0 for value in frequencies):
+        raise ValueError("window frequencies must be finite and positive")
+    counts = {"low": kv_count(low), "high": kv_count(high), "centre": search_count(middle)}
+    trim = logic_rules.choose_trim(counts["low"], counts["high"], counts["centre"], LOGIC)
+    return trim, counts
 
 
 # ----------------------------------------------------------------------------
@@ -217,7 +225,10 @@ def pfd_start(instance, behavioural):
         # fails or picks a state with a pump switch held on.
         lines.append(f".ic v({instance}.xpfd.up_n)={{vdd}} v({instance}.xpfd.dn_n)={{vdd}}")
     if "cp" not in behavioural:
-        lines.append(f".nodeset v({instance}.icp_ref)=0.27")
+        # The settling run's operating point is found from 0.21 to 0.23 V at
+        # every corner, while 0.24 V fails at tt and 0.25 V at ff. The
+        # nodeset sits near the pump reference's 0.19 to 0.25 V at 7.7 uA.
+        lines.append(f".nodeset v({instance}.icp_ref)=0.22")
     return lines
 
 
@@ -385,25 +396,6 @@ def lock_voltage(voltages, frequencies, target):
     return min(max(solve_law(voltages, frequencies, target), voltages[0]), voltages[2])
 
 
-def choose_band(windows, vdd, target):
-    """Band whose window holds target nearest its middle, with lock voltage.
-
-    windows maps band to the frequencies at taps 0, middle and top.
-    """
-    voltages = [tap_voltage(0, vdd), tap_voltage((TAPS - 1) / 2, vdd), tap_voltage(TAPS - 1, vdd)]
-    middle = voltages[1]
-    best = None
-    for band, frequencies in sorted(windows.items()):
-        voltage = lock_voltage(voltages, frequencies, target)
-        if voltage is None:
-            continue
-        if best is None or abs(voltage - middle) < abs(best[1] - middle):
-            best = (band, voltage)
-    if best is None:
-        raise ValueError(f"no scanned band holds {target / 1e9:.3f} GHz in its window")
-    return best
-
-
 def law_voltages(voltage, vdd):
     """Three control voltages of the law run, half a tap apart."""
     step = LAW_SPAN * TAP_STEP * vdd
@@ -461,6 +453,53 @@ def divider_deck(root, header, netlist, behavioural, band, voltage, waves, modul
     saved = ["v(ring_lock)", "v(div_lock)", "v(rst_lock)"]
     lines += transient(divider_stop(), saved, waves, uic="mmd" not in behavioural)
     lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# ----------------------------------------------------------------------------
+# Pump run
+# ----------------------------------------------------------------------------
+
+def pump_deck(root, header, netlist, behavioural, trim, voltage, tap=(TAPS - 1) // 2):
+    """Pump at trim into a held vctrl at DC, up and down each with its own bias.
+
+    The filter stands beside them so that ngspice reports its resistor and
+    capacitors with the corner's factors.
+    """
+    lines = ["loop bench pump at DC", *includes(root, header, netlist, behavioural), ""]
+    lines += supplies()
+    lines += ["* control bits",
+              *driven_bits(["en", "trim3", "trim2", "trim1", "trim0", "tap3", "tap2", "tap1",
+                            "tap0", "preset", "on", "off"],
+                           [1, *bits(trim, 4), *bits(tap, 4), 0, 1, 0]), ""]
+    for state, (up, dn) in (("up", ("on", "off")), ("dn", ("off", "on"))):
+        upb, dnb = ("off", "on")[up == "off"], ("off", "on")[dn == "off"]
+        lines += [f"* pump with {state} on",
+                  f"xbias_{state} en tap3 tap2 tap1 tap0 icp_{state} ncml_{state} vset_{state} "
+                  f"vdd 0 {block_name('bias', behavioural)}",
+                  f"cicp_{state} icp_{state} 0 {{cwire}}     $ wire load",
+                  f"xcp_{state} {up} {upb} {dn} {dnb} vpump_{state} icp_{state} trim3 trim2 "
+                  f"trim1 trim0 en vdd 0 {block_name('cp', behavioural)}",
+                  f"vpump_{state} vpump_{state} 0 {voltage:.6f}",
+                  f".nodeset v(icp_{state})=0.27", ""]
+    lines += ["* filter values",
+              f"xlpf vfilter preset vset_up vdd 0 {block_name('lpf', behavioural)}",
+              f"vfilter vfilter 0 {voltage:.6f}", ""]
+
+    lines += [".options rshunt=1e12",
+              ".control",
+              "set norefvalue",
+              "op",
+              "let pump_up = i(vpump_up)",
+              "let pump_dn = -i(vpump_dn)",
+              'echo "pump_up = $&pump_up"',
+              'echo "pump_dn = $&pump_dn"']
+    if "lpf" not in behavioural:
+        for name, kind, field in (("r1", "r", "resistance"), ("c1", "c", "capacitance"),
+                                  ("c2", "c", "capacitance")):
+            lines += [f"let filter_{name} = @{kind}.xlpf.{name}[{field}]",
+                      f'echo "filter_{name} = $&filter_{name}"']
+    lines += ["rusage time", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 

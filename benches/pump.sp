@@ -6,10 +6,12 @@ pump bench, pump currents against trim and control voltage
 * ----------------------------------------------------------------------------
 * Supplies and bias
 * ----------------------------------------------------------------------------
-* The 23 uA sources stand in for the bias block's icp_ref output.
+* The sources stand in for the bias block's icp_ref output, 7.7 uA at tt for
+* the centred loop.
+.param iref = 7.7u
 vdd      vdd      0        pwl(0 0 200p {vdd})
-iref_a   vdd      icp_a    23u
-iref_b   vdd      icp_b    23u
+iref_a   vdd      icp_a    {iref}
+iref_b   vdd      icp_b    {iref}
 
 * ----------------------------------------------------------------------------
 * Detector inputs
@@ -61,7 +63,7 @@ iknown   vdd      known    10u
 vknown   known    0        0.35
 
 * Every run powers up from zero with the supply ramp and skips the operating
-* point, which can diverge with the dynamic detector nodes and the ideal 23 uA
+* point, which can diverge with the dynamic detector nodes and the ideal reference
 * sources into high-impedance nodes.
 .options method=trap
 
@@ -215,7 +217,8 @@ if vecmax(abs(known_ua - 10)) > 0.01
   echo "Error: current measurement misreads the 10 uA reference"
   set ok = 0
 end
-if vecmin(up_ua) < 5 or vecmin(dn_ua) < 5
+let least_ua = 0.5 * 24 / 32 * 7.7
+if vecmin(up_ua) < least_ua or vecmin(dn_ua) < least_ua
   echo "Error: a pump current is missing or has the wrong sign"
   set ok = 0
 end

@@ -35,16 +35,20 @@ yet. Every finding whose test is not built has a row in the pending list.
      - The loop is re-centred on 23 uA, 6.4 kohm, 40 pF and 2.7 pF (3.9 MHz
        closed-loop bandwidth), and the model reports the -3 dB point of the
        closed loop.
-     - Rows bandwidth_min, bandwidth_max and phase_margin over every channel
-       and corner. Not built yet (the loop model).
+     - Rows bandwidth_min, bandwidth_max and phase_margin from the loop
+       model over 20.0 to 30.0 at every corner, 3.23 to 4.82 MHz and at
+       least 60.0 degrees (runs cases-model-tt, -ss and -ff), and the model
+       test of the -3 dB point of a loop computed by hand.
    * - R2
      - The pump trim held Kv rather than Kv/f, so the bandwidth moved 1.5:1
        between N = 20 and N = 30.
      - high
      - The calibration target is scaled by the band's centre count, both
        edges of cnt8 are counted, and Icp follows (24+trim)/32.
-     - The pump's trim law is measured by the pump testbench. The logic
-       cases at N = 20 and N = 30 are not built yet.
+     - The pump's trim law is measured by the pump testbench and by the
+       model testbench. The logic testbench's case gain_per_channel checks
+       equal Kv Icp/N within one trim step at N = 20 and N = 30 (run
+       lead-logic-cases).
    * - R3
      - A typical span of 2.8:1 leaves the range short at the slow and fast
        corners, and a 6% fine range overlaps a 5.8% band step by only 3%.
@@ -62,15 +66,19 @@ yet. Every finding whose test is not built has a row in the pending list.
        pump raises vctrl while up is asserted.
      - The ring testbench prints the sign of Kv (kv_sign), the PFD testbench
        prints the pump's sign, and the transistor loop locks at tt, ss and ff
-       (runs loop-tt, loop-ss and loop-ff). The logic case with a reversed
-       gain and the circuit fault with swapped pump inputs are not built yet.
+       (runs loop-tt, loop-ss and loop-ff). The logic testbench's cases
+       calibration_reversed and calibration_weak end in a calibration
+       failure and no lock (run lead-logic-cases).
    * - R5
      - A stored table was trusted when empty or stale, so a channel change
        before the fill, or after a warm-up of 60 C, never locks.
      - high
      - Each entry has a valid bit, and an invalid entry or a failed relock
        runs the search and rewrites the entry.
-     - Not built yet (the logic and its testbench).
+     - The logic testbench's cases change_before_fill and drift_fallback.
+       A change before the fill searches and stores its entry, and after a
+       drift of the plant's ring by -20% the failed relock falls back to the
+       search and rewrites the entry (run lead-logic-cases).
    * - R6
      - The preset could not move C1 within 32 ns, and the ladder's taps
        loaded the Kv count.
@@ -79,20 +87,30 @@ yet. Every finding whose test is not built has a row in the pending list.
        within 16 reference cycles at the slow corner. The ladder has nine
        taps.
      - The preset testbench prints the settling time and the switch
-       resistance. The model's use of them is not built yet.
+       resistance. The model testbench measures both switch resistances at
+       the corner, and the model's relock and cold-lock rows use them
+       (runs cases-model-tt, -ss and -ff).
    * - R7
      - The band search ends on one side of the target, so a target just past
        a band's centre gets a neighbour 5.6% away and vctrl rails.
      - high
      - A sixth step counts the neighbouring band and keeps the nearer centre.
-     - Not built yet (the logic and its testbench, the cold-lock row).
+     - The logic testbench's case neighbour_step at ss keeps the band whose
+       centre is nearer a target 0.3% above a centre in the top band (run
+       lead-logic-cases), and row cold_lock, 5.09 us at most (runs
+       cases-model-tt, -ss and -ff).
    * - R8
      - The ring's share of integer jitter was underestimated, so the total
        reaches 4.1 to 4.9 ps at the slow corner.
      - medium
      - The ring is held to -82 dBc/Hz at 1 MHz at the slow corner, 125 C and
        7.5 GHz.
-     - Row rj_integer at every corner. Not built yet (the noise estimate).
+     - Row rj_integer at every corner, 1.71 ps at most, an estimate from
+       the ring's impulse sensitivity and .noise (runs cases-model-tt, -ss
+       and -ff). The ring itself reads -96.6 dBc/Hz at 1 MHz at tt and
+       -93.8 at ss (runs noise-tt and noise-ss), so it meets its budget
+       with room. The phase noise of each source is plotted by each model
+       run.
    * - R9
      - The locked transistor runs were too short, and their CPU time had no
        budget.
@@ -111,8 +129,10 @@ yet. Every finding whose test is not built has a row in the pending list.
      - A stored entry is used only when its predicted lock voltage lies
        within taps 0 to 8. Otherwise the search runs and its result is
        stored.
-     - Not built yet (the logic and its testbench). The rule is held in the
-       pending list with the logic.
+     - The logic uses an entry only when its predicted lock voltage lies
+       within the window. The logic testbench's case change_before_fill
+       changes from 21.0 to 29.0 with one valid entry and checks that the
+       search runs (run lead-logic-cases).
    * - S2
      - The relock budget leaves out the phase error at preset release. With
        up to 4 ns of phase error, the pump drives vctrl about 147 mV away,
@@ -124,7 +144,10 @@ yet. Every finding whose test is not built has a row in the pending list.
      - The resets are built. Row pfd_reset (0 errors at tt, ss and ff, run
        lead-pfd) and row divider_release (at most 0.80 input periods, run
        div-div-all) hold them, and the lock run starts from them (run
-       loop-tt). The model's relock start is not built yet.
+       loop-tt). The model's relock and cold-lock runs start from the worst
+       remaining phase error (the release lag and the divider delay, with a
+       ring edge just before release) and half a tap of voltage error (row
+       relock, 1.11 us at most, runs cases-model-tt, -ss and -ff).
    * - C1
      - A divider hold to an all-low state erases the swallow decisions of
        the first period, so the first edge after release comes 14 input
@@ -140,8 +163,10 @@ yet. Every finding whose test is not built has a row in the pending list.
      - medium
      - The modulator takes its word and leaves reset at least four divider
        edges before the hold, and the moduli after release are checked.
-     - The fractional loop run (row lock_fractional). The logic case of a
-       channel change is not built yet.
+     - The fractional loop run (row lock_fractional) and the logic
+       testbench's case modulator_lead, a change from 30.0 to 20.5 at ss
+       whose moduli after release are the channel's (run
+       lead-logic-cases).
    * - C3
      - The loop's CPU figures did not justify two runs in place of one, and
        370 settling cycles are too few at the slow corner.

@@ -19,15 +19,16 @@ from .figures import small_signal as channel_rows
 from .params import load
 from .timing import cycle_counts
 
-# A set's corner spread is read as its filter over these present values.
-PRESENT    = {"scale": 1.0, "r1": 6.4e3, "c1": 40e-12, "c2": 2.7e-12}
+# A set's corner spread is read as its filter over the values of the circuit
+# that the set was measured on, the centred loop.
+PRESENT    = {"scale": 1.0, "r1": 16e3, "c1": 20e-12, "c2": 1e-12}
 BW_LOW     = 3.0        # MHz, the specification's bandwidth window
 BW_HIGH    = 5.0
 PM_LEAST   = 56.0       # degrees, 6 degrees over the specification's 50
 R1_GRID    = np.arange(6.4e3, 16.01e3, 1.6e3)
 C1_GRID    = np.arange(15e-12, 45.1e-12, 5e-12)
 C2_GRID    = np.arange(1.0e-12, 3.01e-12, 0.25e-12)
-BW_ROOM    = 1.08       # least ratio of the bandwidth extremes to the window's ends
+BW_ROOM    = 1.05       # least ratio of the bandwidth extremes to the window's ends
 PROBES     = 4          # band-edge steps with the widest voltage swing
 PROBE_LIST = 24         # candidates probed for relock
 FREQUENCY  = np.logspace(5, 8, 300)

@@ -127,6 +127,19 @@ def relock_steps(rows):
     return sorted(pairs)
 
 
+def preset_voltages(params, point, half):
+    """Preset starts: half a tap either side of the lock voltage, and the logic's own tap.
+
+    The logic predicts the lock voltage from the two Kv counts by linear
+    interpolation, which can miss the curved ring law by more than half a tap,
+    so its own tap is tried as well.
+    """
+    starts = [(-1.0, point["vctrl"] - half), (1.0, point["vctrl"] + half)]
+    if half == ladder_step(params, len(params["taps"])) / 2 and "tap" in point:
+        starts.append(("logic tap", params["taps"][point["tap"]]))
+    return starts
+
+
 def relock(params, counts, rows, taps):
     """Worst relock time (s) over the steps, a voltage error of half a tap either way."""
     by_channel = {r["n"]: r for r in rows if "error" not in r}
@@ -138,11 +151,10 @@ def relock(params, counts, rows, taps):
             return math.inf, (old, new, "unreachable")
         start = by_channel[old]["vctrl"]
         point = by_channel[new]
-        for sign in (-1.0, 1.0):
-            vset = point["vctrl"] + sign * half
+        for label, vset in preset_voltages(params, point, half):
             cycles, _ = settle(params, counts, new, point["band"], point["trim"], start, vset)
             if cycles * period > worst[0]:
-                worst = (cycles * period, (old, new, sign))
+                worst = (cycles * period, (old, new, label))
     return worst
 
 
@@ -162,11 +174,11 @@ def cold_lock(params, counts, rows):
             continue
         if "error" in row:
             return math.inf, row["n"]
-        for sign in (-1.0, 1.0):
+        for label, vset in preset_voltages(params, row, half):
             cycles, _ = settle(params, counts, row["n"], row["band"], row["trim"],
-                               params["taps"][-1], row["vctrl"] + sign * half)
+                               params["taps"][-1], vset)
             if (sequence + cycles) * period > worst[0]:
-                worst = ((sequence + cycles) * period, (row["n"], sign))
+                worst = ((sequence + cycles) * period, (row["n"], label))
     return worst
 
 

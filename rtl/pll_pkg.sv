@@ -27,7 +27,7 @@ package pll_pkg;
     localparam int MODULATOR_LEAD_EDGES = 4;    // divider edges from modulator release to divider hold
     localparam int TRIM_BASE            = 24;   // Icp = I(icp_ref) (TRIM_BASE + trim) / TRIM_SCALE
     localparam int TRIM_SCALE           = 32;
-    localparam int TRIM_TARGET_DEFAULT  = 2550; // 9.96, trim 8 at the typical corner
+    localparam int TRIM_TARGET_DEFAULT  = 2507; // 9.79, equal trim room at both ends over the corners
     localparam int TRIM_TARGET_FRAC_BITS = 8;   // fixed-point fraction bits of the trim target
     localparam int TAPS                 = 9;
     localparam int MIDDLE_TAP           = 4;

@@ -1,10 +1,15 @@
 # ============================================================================
-# test_lock.py              edge times and lock error on known offsets
+# test_lock.py              lock error, trim counts and phase-step comparison
 # ============================================================================
+
+import math
 
 import numpy as np
 import pytest
 
+from benches import loop
+from benches import loop_deck as deck
+from model import logic_rules, sampled
 from model.lock import lock_error_ppm, period_spread_s, phase_error_s, rising_edges
 
 REF_PERIOD = 4e-9       # s, 250 MHz
@@ -109,6 +114,81 @@ def test_period_spread():
     assert abs(period_spread_s(longer) - 0.4e-12) < 1e-16
     assert abs(period_spread_s(-longer[::-1]) - 0.4e-12) < 1e-16
     assert period_spread_s(edges) < 1e-16
+
+
+# ----------------------------------------------------------------------------
+# Trim counts of the loop bench
+# ----------------------------------------------------------------------------
+
+def test_counts_by_hand():
+    # f/8 counted on both edges: 192 cycles at 7.2156 GHz give 1385.4 edges
+    trim, counts = deck.choose_trim([7.2156e9, 7.5403e9, 8.0113e9])
+    assert counts == {"low": 1385, "high": 1538, "centre": 482}
+    assert trim == logic_rules.choose_trim(1385, 1538, 482, deck.LOGIC)
+
+
+def test_trim_follows_the_gain():
+    # a steeper ring takes less pump current
+    shallow, _ = deck.choose_trim([7.30e9, 7.5e9, 7.80e9])
+    steep, _ = deck.choose_trim([7.15e9, 7.5e9, 7.95e9])
+    assert steep < shallow
+
+
+def test_trim_fails_on_a_falling_ring():
+    with pytest.raises(logic_rules.CalibrationError):
+        deck.choose_trim([8.0e9, 7.5e9, 7.2e9])
+    with pytest.raises(ValueError, match="finite"):
+        deck.choose_trim([7.2e9, math.nan, 8.0e9])
+
+
+# ----------------------------------------------------------------------------
+# Phase-step comparison of the loop bench
+# ----------------------------------------------------------------------------
+
+LAW  = {"f0": 7.5e9, "v0": 0.35, "kvf": 0.6, "kq": 1.0, "fit_band": 7, "delay": 74e-12}
+PUMP = {"pump_up": 14.1e-6, "pump_dn": 13.9e-6,
+        "filter_r1": 9.6e3, "filter_c1": 20e-12, "filter_c2": 1e-12}
+
+
+@pytest.fixture(scope="module")
+def model_set(tmp_path_factory):
+    setting = {"corner": "tt", "vdd": 0.7, "temp": "25", "dir": tmp_path_factory.mktemp("step")}
+    return loop.model_set(setting, LAW, PUMP, 7)
+
+
+def test_model_set_holds_the_bench_figures(model_set):
+    assert model_set["pump"]["icp"][7] == pytest.approx(14.0e-6)
+    assert model_set["pump"]["mismatch"] == pytest.approx(0.2 / 14.0)
+    ring = sampled.Loop(model_set).ring
+    assert ring.lock_voltage(7, 7.5e9) == pytest.approx(LAW["v0"], abs=1e-9)
+    assert ring.gain(7, LAW["v0"]) == pytest.approx(LAW["kvf"] * LAW["f0"], rel=1e-6)
+
+
+def test_model_against_itself(model_set):
+    start = {"step": 250e-12, "vctrl": 0.345, "remaining": 1.0}
+    offset = start["vctrl"] - LAW["v0"]
+    response = sampled.phase_step_response(model_set, 7, 7, deck.TARGET_N, start["step"], 60,
+                                           vctrl_offset=offset)
+    assert response[0] == pytest.approx(start["step"], abs=30e-12)
+    assert loop.step_error(model_set, 7, 7, response, start)["pct"] < 1e-6
+
+
+def test_known_difference(model_set):
+    start = {"step": 250e-12, "vctrl": 0.35, "remaining": 1.0}
+    response = sampled.phase_step_response(model_set, 7, 7, deck.TARGET_N, start["step"], 60)
+    moved = response.copy()
+    moved[12] += 25e-12
+    compared = loop.step_error(model_set, 7, 7, moved, start)
+    assert compared["worst"] == 12
+    assert compared["pct"] == pytest.approx(10.0, rel=1e-6)
+
+
+def test_step_from_the_remaining_cycles():
+    times = np.array([0.0, 10e-9])
+    waves = {"time": times, "v(vctrl)": np.array([0.35, 0.35])}
+    start = loop.response_start(waves, 4e-9, LAW, 2.0)
+    assert start["step"] == pytest.approx(LAW["delay"] + 2.0 / LAW["f0"])
+    assert loop.law_frequency(LAW, 0.36) == pytest.approx(7.5e9 * (1 + 0.006 + 1e-4))
 
 
 # ----------------------------------------------------------------------------

@@ -19,7 +19,7 @@ package pll_pkg;
     localparam int MODULATOR_LEAD_EDGES  = 4;
     localparam int TRIM_BASE             = 24;
     localparam int TRIM_SCALE            = 32;
-    localparam int TRIM_TARGET_DEFAULT   = 2475;
+    localparam int TRIM_TARGET_DEFAULT   = 2507;
     localparam int TRIM_TARGET_FRAC_BITS = 8;
     localparam int TAPS                  = 9;
     localparam int MIDDLE_TAP            = 4;

@@ -2,16 +2,17 @@
 
 ## 1 Settling run
 
-The settling run of the loop testbench simulates 516 reference cycles (16 with
-preset high, then 500). Its cost per reference cycle in three forms is listed
-in the following table. Each figure is ngspice analysis CPU time at the
-typical corner, divided by the reference cycles simulated.
+The settling run of the loop testbench simulates 766 reference cycles (16 with
+preset high, then 750). Section 6 gives the reason for its length. Its cost
+per reference cycle in three forms is listed in the following table. Each
+figure is ngspice analysis CPU time at the typical corner, divided by the
+reference cycles simulated.
 
 | settling run | ring and divider | step ceiling | CPU per reference cycle (s) | run |
 | --- | --- | --- | --- | --- |
 | first | 7.5 GHz ring stand-in (`vco_behav`), counter divider stand-in (`mmd_behav`) and the transistor buffer | 2.5 ps | 9.24 | `loop-before-tt`, 20 cycles |
 | second | phase-domain stand-in (`vco_mmd_behav`) with every step limiter term, no buffer | 20 ps | 1.33 | `loopfast-base-tt`, 516 cycles |
-| present | phase-domain stand-in without the count edge terms, no buffer | 50 ps | 0.95 | `loopfast-final-tt`, 516 cycles |
+| present | phase-domain stand-in without the count edge terms, no buffer | 50 ps | 1.19 | `lc-loop2-tt`, 766 cycles |
 
 The first run was repeated with `--whole --behavioural vco,mmd --band 7
 --tap 4 --cycles 20`, with the testbench as it then stood. It took 184.9 s
@@ -33,49 +34,47 @@ ceiling and limiter.
 
 The lock run has every block as transistors, and its CPU time per reference
 cycle is that of the whole loop. The following table gives it at each corner,
-with the time that a whole-loop settling run of the same 516 cycles would
+with the time that a whole-loop settling run of the same 766 cycles would
 take at that rate.
 
-| corner | CPU per reference cycle (s) | 516 cycles (min) | run |
+| corner | CPU per reference cycle (s) | 766 cycles (min) | run |
 | --- | --- | --- | --- |
-| tt | 30.0 | 258 | `loopfast-final-tt` |
-| ss | 26.2 | 226 | `loopfast-final-ss` |
-| ff | 30.4 | 262 | `loopfast-final-ff` |
+| tt | 31.3 | 400 | `lc-loop2-tt` |
+| ss | 31.0 | 395 | `lc-loop2-ss` |
+| ff | 31.8 | 406 | `lc-loop-ff` |
 
-At every corner a whole-loop run would take more than seven times the 30
+At every corner a whole-loop run would take more than ten times the 30
 minutes that a run may take, so the testbench uses the two runs that the
 specification, section 11, allows in place of one.
 
 ## 3 One corner of the testbench
 
 The CPU time of each run of the testbench, in seconds, is listed in the
-following table. The figures come from the runs `loopfast-final-tt`,
-`loopfast-final-ss` and `loopfast-final-ff`, and the last column from the
-testbench before the cut (run `loopfast-base-tt`).
+following table. The figures come from the runs `lc-loop2-tt`, `lc-loop2-ss`
+and `lc-loop-ff`, and the last column from the testbench with 500 settling
+cycles before the loop was centred (run `lc-pre-loop-tt`).
 
-| run | tt | ss | ff | tt before |
+| run | tt | ss | ff | tt, 500 cycles |
 | --- | --- | --- | --- | --- |
-| scans (scan_0 to scan_4, scan_window) | 67.1 | 68.7 | 72.3 | 71.9 |
-| law | 23.6 | 20.5 | 25.3 | 29.5 |
-| divider | 113.2 | 103.8 | 121.0 | 127.7 |
-| standin | 0.7 | 0.7 | 0.9 | 1.3 |
-| settling | 487.6 | 479.2 | 491.1 | 686.7 |
-| locked | 220.9 | 193.5 | 224.5 | 478.3 |
-| total (cpu_s) | 912.9 | 866.2 | 934.9 | 1395.4 |
+| scans (scan_0 to scan_4, scan_window) | 47.5 | 49.6 | 41.6 | 40.0 |
+| law | 23.8 | 21.6 | 28.6 | 26.5 |
+| divider | 105.7 | 95.3 | 98.9 | 102.8 |
+| standin | 2.0 | 2.1 | 1.9 | 1.9 |
+| pump | 0.3 | 0.6 | 2.4 | 0.3 |
+| settling | 909.9 | 862.4 | 909.4 | 546.6 |
+| locked | 231.0 | 228.3 | 234.8 | 168.3 |
+| total (cpu_s) | 1320.1 | 1260.0 | 1317.8 | 886.5 |
 
-The three corners ran at the same time, next to other simulations, with a
-load of about five on eight cores. CPU time rises with the load. The lock
-run before the cut took 436.8 s in an earlier run (`loop-tt`) and 478.3 s in
-`loopfast-base-tt`, and the divider run in this cut took 89.6 s alone
-(`loopfast-pre-div-tt`) against 113.2 s here. A corner thus takes about
-15 minutes of CPU, and the fast corner comes closest to 950 s.
+The band search follows the logic's rule, so a sixth scan runs only when the
+neighbour band was not a trial of the successive approximation. The window
+scan times taps 0 and 8 of the chosen band alone. The pump run is a DC
+operating point of the bias and pump at the chosen trim, which the
+phase-step comparison with the model takes its pump current from.
 
-The stand-in was then changed to count whole ring cycles (failure note, Ring
-phase from the moduli disagrees with the integrated law). Its gate and
-pulse at each count edge add time points, and the settling run took 567.3,
-552.3 and 579.4 s at tt, ss and ff, with 915.6, 886.4 and 942.7 s for the
-whole corner (runs `exact-loop-tt`, `-ss` and `-ff`, made side by side with
-the fractional testbench).
+The three corners ran at the same time, next to other simulations. A corner
+now takes about 21 minutes of CPU, and the typical and fast corners come
+closest, at 1320 s. The settling run took 1.19 s per reference cycle at tt,
+against 1.06 s in `lc-pre-loop-tt`.
 
 ## 4 Steps of the cut
 
@@ -138,3 +137,33 @@ its ripple. The power is averaged over whole reference cycles of a circuit
 that repeats each cycle, so five cycles give it within 0.1 % of ten. The
 whole-loop cost per reference cycle divides the run's CPU time by all its
 cycles, which the shorter run leaves unchanged in meaning.
+
+## 6 Length of the settling run
+
+The settling run's length comes from the sampled loop model of the centred
+loop, not from trials against the lock row. The model starts half a tap from
+the lock voltage, the furthest the preset tap can lie, with the release lag
+of 0.2 ns, and times the lock error over each 40 cycles as the testbench
+does. The following table gives, for each corner, the cycle after release
+from which that error stays within 10 ppm, the lock row's limit, and within
+1 ppm.
+
+| corner | within 10 ppm | within 1 ppm | lock error at 750 cycles (ppm) | run |
+| --- | --- | --- | --- | --- |
+| tt | 382 | 528 | 0.006 | `lc-loop2-tt` |
+| ss | 505 | 727 | 0.687 | `lc-loop2-ss` |
+| ff | 257 | 330 | 0.006 | `lc-loop-ff` |
+
+The slow corner decides. The centred loop's zero time constant R1 C1 is
+320 ns, against 256 ns before, and its least bandwidth is lower, so 500
+cycles would have ended at the limit there. The run lasts 750 cycles, the
+1 ppm point at ss rounded up to the next 50, which leaves a factor of ten on
+the limit. The model figures come from the model bench's schematic sets with
+the centred pump and filter (build/model-dev/lc-centred), and the lock errors
+from the testbench at each corner.
+
+The fractional testbench judges the mean over its last 100 cycles against
+100 ppm at the typical corner. On the same start the model holds that mean
+within 100 ppm from cycle 277 and within 10 ppm, which is also the
+modulator's own floor, from about cycle 450. The fractional run lasts 350
+cycles and then its 100-cycle window, 450 in all.
