@@ -42,10 +42,9 @@ EXCESS         = "v(xpll.xvco_mmd.excess)"
 
 # The sampled model of the centred loop at the typical corner, started half a
 # tap from the lock voltage, holds the mean over the last 100 cycles within
-# the fractional row's 100 ppm from cycle 277, and within 10 ppm from cycle
-# 688, where the modulator's own wander is counted in full. SETTLE_REFS and
-# WINDOW_REFS add up to 400 cycles, 123 past the first point, because the
-# fractional run is on CI's critical path.
+# the fractional row's 100 ppm from cycle 259, and within 10 ppm from cycle
+# 402, where the modulator's own wander is counted in full. SETTLE_REFS and
+# WINDOW_REFS add up to 400 cycles.
 
 
 def channel_n():
@@ -407,6 +406,7 @@ def main():
     print(f"preset: band {codes['band']}, tap {codes['tap']}, trim {codes['trim']}")
 
     # settling run
+    loop.reference_voltage(setting)
     waves, release = settling_run(setting, codes, law, args.cycles)
     vdd = setting["vdd"]
     timing = modulator_timing(waves, vdd, release)

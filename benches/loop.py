@@ -144,6 +144,16 @@ def falling(waves, name, vdd):
 # Preset band, tap and trim
 # ----------------------------------------------------------------------------
 
+def reference_voltage(setting):
+    """Pump reference voltage from a DC run, for the loop decks' nodeset."""
+    text = deck.reference_deck(ROOT, setting["header"], setting["netlist"])
+    values = {key: float(value) for key, value in VALUE.findall(simulate(setting, "reference", text))}
+    if "icp_ref_v" not in values or not 0.05 < values["icp_ref_v"] < setting["vdd"]:
+        raise BenchError("the bias block's DC run gave no pump reference voltage")
+    deck.ICP_REF_NODESET = values["icp_ref_v"]
+    print(f"pump reference: {values['icp_ref_v']:.4f} V at DC, the loop decks' nodeset")
+
+
 def ring_frequencies(setting, behavioural, points, name, slowest, edges=deck.SCAN_EDGES):
     """Ring frequency at each (band, tap) or (band, vctrl) point."""
     voltages = [(band, deck.tap_voltage(level, setting["vdd"]) if isinstance(level, int) else level)
@@ -698,6 +708,7 @@ def main():
         print(f"pump trim: {args.trim} as given")
 
     if args.whole:
+        reference_voltage(setting)
         return whole_run(setting, behavioural, codes, args.cycles)
 
     # ring law about the lock voltage, and the divider there
@@ -739,6 +750,7 @@ def main():
           f"with the corner's factors")
 
     # settling run
+    reference_voltage(setting)
     settled = settling_run(setting, behavioural, codes, law, args.cycles)
     settle_cpu = setting["cpu"]["settling"]
     settle_refs = deck.PRESET_REFS + args.cycles

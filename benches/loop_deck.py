@@ -46,13 +46,14 @@ CHECK_FREE  = 2e-9          # s, stand-in check held in rst
 CHECK_TIMED = 44            # divided periods timed in the stand-in check
 CHECK_PPM   = 40.0          # ppm, law offset of the second stand-in in the check
 PHASE_MODEL = "spice/behavioural/vco_mmd_behav.sp"
+ICP_REF_NODESET = 0.22      # V, replaced by the bias block's DC run at the corner
 
 # The sampled model of the centred loop, started half a tap from the lock
 # voltage with the release lag, holds the last 40 cycles within 10 ppm from
-# cycle 382 at tt, 505 at ss and 257 at ff. Each corner's SETTLE_REFS adds
-# about 100 cycles to that point, which is half a decade or more of the slow
-# tail, so the lock rows are met with a margin of about 2 or more. The settling
-# run is on CI's critical path, so the corners are not given one count.
+# cycle 338 at tt, 452 at ss and 214 at ff. Each corner's SETTLE_REFS adds
+# about 150 cycles to that point, more than half a decade of the slow tail.
+# The settling run is on CI's critical path, so the corners are not given
+# one count.
 
 # ----------------------------------------------------------------------------
 # Codes and voltages
@@ -225,11 +226,37 @@ def pfd_start(instance, behavioural):
         # fails or picks a state with a pump switch held on.
         lines.append(f".ic v({instance}.xpfd.up_n)={{vdd}} v({instance}.xpfd.dn_n)={{vdd}}")
     if "cp" not in behavioural:
-        # The settling run's operating point is found from 0.21 to 0.23 V at
-        # every corner, while 0.24 V fails at tt and 0.25 V at ff. The
-        # nodeset sits near the pump reference's 0.19 to 0.25 V at 7.7 uA.
-        lines.append(f".nodeset v({instance}.icp_ref)=0.22")
+        # The loop's operating point fails from a nodeset some tens of
+        # millivolts off the pump reference's own voltage, which moves with the
+        # corner and the reference current, so the value comes from a DC run
+        # of the bias block (reference_voltage in loop.py).
+        lines.append(f".nodeset v({instance}.icp_ref)={ICP_REF_NODESET:.4f}")
     return lines
+
+
+def reference_deck(root, header, netlist):
+    """DC run of the bias block into the pump's reference device."""
+    return "\n".join([
+        "pump reference voltage at DC",
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        "vsup  vdd  0  {vdd}",
+        "ven   en   0  {vdd}",
+        "vtap3 tap3 0  0",
+        "vtap2 tap2 0  {vdd}",
+        "vtap1 tap1 0  0",
+        "vtap0 tap0 0  0",
+        "xbias en tap3 tap2 tap1 tap0 icp_ref ncml vset vdd 0 bias",
+        "vicp  icp_ref icp_diode 0",
+        "Nicp  icp_diode icp_diode 0 0 nmos_lvt l=160n nfin=128     $ the pump's reference device",
+        ".options rshunt=1e12",
+        ".control",
+        "op",
+        "let reference = v(icp_ref)",
+        'echo "icp_ref_v = $&reference"',
+        "rusage time",
+        ".endc",
+        ".end", ""])
 
 
 def register_start(instance, behavioural, modulus=TARGET_N):

@@ -383,21 +383,23 @@ def pump_deck(setting, taps):
               "xcp up upb dn dnb vpump icp_ref trim3 trim2 trim1 trim0 en vdd 0 cp",
               f"vpump vpump 0 {taps[MIDDLE]:.6f}", ""]
 
-    # Up is held at state 0 and down at state 1. Each trim and state has its
-    # own operating point, since a DC sweep across the codes lost its way at
-    # some codes, and each state sweeps vctrl from its point at PUMP_TRIM.
-    span = taps[-1] - taps[0]
-    control = [".options rshunt=1e12", ".control", "set norefvalue"]
+    # Up is held at state 0 and down at state 1. Each trim, state and control
+    # voltage has its own operating point, since DC sweeps across the codes,
+    # and across vctrl with down held at ff, lost their way.
+    # The pump reference starts from its own DC voltage, since operating
+    # points from far off it failed at ff with the centred current.
+    control = [f".nodeset v(icp_ref)={deck.ICP_REF_NODESET:.4f}",
+               ".options rshunt=1e12", ".control", "set norefvalue"]
     for trim in range(deck.TRIMS):
         for state, name in ((0, "up"), (1, "dn")):
             control += [f"alter vtrim_code dc={trim}", f"alter vstate dc={state}", "op",
                         *report([(f"{name}_trim_{trim}", f"{'-' if state else ''}i(vpump)")])]
     control.append(f"alter vtrim_code dc={PUMP_TRIM}")
     for state, name in ((0, "up"), (1, "dn")):
-        control += [f"alter vstate dc={state}",
-                    f"dc vpump {taps[0]:.6f} {taps[-1] + span / 32:.6f} {span / 8:.6f}",
-                    *report([(f"{name}_volt_{index}", f"{'-' if state else ''}i(vpump)[{index}]")
-                             for index in range(deck.TAPS)])]
+        for index, voltage in enumerate(taps):
+            control += [f"alter vstate dc={state}", f"alter vpump dc={voltage:.6f}", "op",
+                        *report([(f"{name}_volt_{index}", f"{'-' if state else ''}i(vpump)")])]
+    control.append(f"alter vpump dc={taps[MIDDLE]:.6f}")
     control += ["rusage time", ".endc", ".end"]
     return "\n".join(lines + control) + "\n"
 
@@ -789,6 +791,7 @@ def main():
           f"{switches['r_vctrl']:.1f} ohm, switch to C1's plate {switches['r_plate']:.1f} ohm")
 
     # pump
+    loop.reference_voltage(setting)
     values = values_of(loop.simulate(setting, "pump", pump_deck(setting, taps)))
     pump = pump_set(values, taps)
     print("pump: icp by trim " + " ".join(f"{i * 1e6:.2f}" for i in pump["icp"]) + " uA")

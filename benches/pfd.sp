@@ -12,7 +12,7 @@ pfd bench, net pump charge against phase offset
 vdd      vdd      0        pwl(0 0 200p {vdd})
 vdd_pfd  vdd      vdd_pfd  0
 vdd_cp   vdd      vdd_cp   0
-iref     vdd      icp_ref  23u
+iref     vdd      icp_ref  {15u*vdd/0.7/rfactor}     $ the bias block's k VDD/R, 15 uA at tt
 
 * ----------------------------------------------------------------------------
 * Reference and divider edges

@@ -6,9 +6,9 @@ pump bench, pump currents against trim and control voltage
 * ----------------------------------------------------------------------------
 * Supplies and bias
 * ----------------------------------------------------------------------------
-* The sources stand in for the bias block's icp_ref output, 7.7 uA at tt for
-* the centred loop.
-.param iref = 7.7u
+* The sources stand in for the bias block's icp_ref output, which is k VDD/R
+* and 15 uA at tt for the centred loop.
+.param iref = {15u*vdd/0.7/rfactor}
 vdd      vdd      0        pwl(0 0 200p {vdd})
 iref_a   vdd      icp_a    {iref}
 iref_b   vdd      icp_b    {iref}
@@ -217,7 +217,7 @@ if vecmax(abs(known_ua - 10)) > 0.01
   echo "Error: current measurement misreads the 10 uA reference"
   set ok = 0
 end
-let least_ua = 0.5 * 24 / 32 * 7.7
+let least_ua = 0.5 * 24 / 32 * 15
 if vecmin(up_ua) < least_ua or vecmin(dn_ua) < least_ua
   echo "Error: a pump current is missing or has the wrong sign"
   set ok = 0

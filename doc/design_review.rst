@@ -36,8 +36,8 @@ yet. Every finding whose test is not built has a row in the pending list.
        closed-loop bandwidth), and the model reports the -3 dB point of the
        closed loop.
      - Rows bandwidth_min, bandwidth_max and phase_margin from the loop
-       model over 20.0 to 30.0 at every corner, 3.23 to 4.82 MHz and at
-       least 60.0 degrees (runs cases-model-tt, -ss and -ff), and the model
+       model over 20.0 to 30.0 at every corner, 3.11 to 4.73 MHz and at
+       least 57.8 degrees (runs fin3-model-tt, -ss and -ff), and the model
        test of the -3 dB point of a loop computed by hand.
    * - R2
      - The pump trim held Kv rather than Kv/f, so the bandwidth moved 1.5:1
@@ -48,7 +48,7 @@ yet. Every finding whose test is not built has a row in the pending list.
      - The pump's trim law is measured by the pump testbench and by the
        model testbench. The logic testbench's case gain_per_channel checks
        equal Kv Icp/N within one trim step at N = 20 and N = 30 (run
-       lead-logic-cases).
+       fin-logic).
    * - R3
      - A typical span of 2.8:1 leaves the range short at the slow and fast
        corners, and a 6% fine range overlaps a 5.8% band step by only 3%.
@@ -68,7 +68,7 @@ yet. Every finding whose test is not built has a row in the pending list.
        prints the pump's sign, and the transistor loop locks at tt, ss and ff
        (runs loop-tt, loop-ss and loop-ff). The logic testbench's cases
        calibration_reversed and calibration_weak end in a calibration
-       failure and no lock (run lead-logic-cases).
+       failure and no lock (run fin-logic).
    * - R5
      - A stored table was trusted when empty or stale, so a channel change
        before the fill, or after a warm-up of 60 C, never locks.
@@ -78,7 +78,7 @@ yet. Every finding whose test is not built has a row in the pending list.
      - The logic testbench's cases change_before_fill and drift_fallback.
        A change before the fill searches and stores its entry, and after a
        drift of the plant's ring by -20% the failed relock falls back to the
-       search and rewrites the entry (run lead-logic-cases).
+       search and rewrites the entry (run fin-logic).
    * - R6
      - The preset could not move C1 within 32 ns, and the ladder's taps
        loaded the Kv count.
@@ -89,7 +89,7 @@ yet. Every finding whose test is not built has a row in the pending list.
      - The preset testbench prints the settling time and the switch
        resistance. The model testbench measures both switch resistances at
        the corner, and the model's relock and cold-lock rows use them
-       (runs cases-model-tt, -ss and -ff).
+       (runs fin3-model-tt, -ss and -ff).
    * - R7
      - The band search ends on one side of the target, so a target just past
        a band's centre gets a neighbour 5.6% away and vctrl rails.
@@ -97,16 +97,16 @@ yet. Every finding whose test is not built has a row in the pending list.
      - A sixth step counts the neighbouring band and keeps the nearer centre.
      - The logic testbench's case neighbour_step at ss keeps the band whose
        centre is nearer a target 0.3% above a centre in the top band (run
-       lead-logic-cases), and row cold_lock, 5.09 us at most (runs
-       cases-model-tt, -ss and -ff).
+       fin-logic), and row cold_lock, 5.14 us at most (runs
+       fin3-model-tt, -ss and -ff).
    * - R8
      - The ring's share of integer jitter was underestimated, so the total
        reaches 4.1 to 4.9 ps at the slow corner.
      - medium
      - The ring is held to -82 dBc/Hz at 1 MHz at the slow corner, 125 C and
        7.5 GHz.
-     - Row rj_integer at every corner, 1.71 ps at most, an estimate from
-       the ring's impulse sensitivity and .noise (runs cases-model-tt, -ss
+     - Row rj_integer at every corner, 1.38 ps at most, an estimate from
+       the ring's impulse sensitivity and .noise (runs fin3-model-tt, -ss
        and -ff). The ring itself reads -96.6 dBc/Hz at 1 MHz at tt and
        -93.8 at ss (runs noise-tt and noise-ss), so it meets its budget
        with room. The phase noise of each source is plotted by each model
@@ -132,7 +132,7 @@ yet. Every finding whose test is not built has a row in the pending list.
      - The logic uses an entry only when its predicted lock voltage lies
        within the window. The logic testbench's case change_before_fill
        changes from 21.0 to 29.0 with one valid entry and checks that the
-       search runs (run lead-logic-cases).
+       search runs (run fin-logic).
    * - S2
      - The relock budget leaves out the phase error at preset release. With
        up to 4 ns of phase error, the pump drives vctrl about 147 mV away,
@@ -146,8 +146,9 @@ yet. Every finding whose test is not built has a row in the pending list.
        div-div-all) hold them, and the lock run starts from them (run
        loop-tt). The model's relock and cold-lock runs start from the worst
        remaining phase error (the release lag and the divider delay, with a
-       ring edge just before release) and half a tap of voltage error (row
-       relock, 1.11 us at most, runs cases-model-tt, -ss and -ff).
+       ring edge just before release), from half a tap of voltage error
+       and from the logic's own preset tap (row relock, 1.22 us at most,
+       runs fin3-model-tt, -ss and -ff).
    * - C1
      - A divider hold to an all-low state erases the swallow decisions of
        the first period, so the first edge after release comes 14 input
@@ -166,7 +167,7 @@ yet. Every finding whose test is not built has a row in the pending list.
      - The fractional loop run (row lock_fractional) and the logic
        testbench's case modulator_lead, a change from 30.0 to 20.5 at ss
        whose moduli after release are the channel's (run
-       lead-logic-cases).
+       fin-logic).
    * - C3
      - The loop's CPU figures did not justify two runs in place of one, and
        370 settling cycles are too few at the slow corner.
@@ -269,3 +270,38 @@ made while the repairs were built.
        ring phase reaches the sum of the moduli, so no register delay enters
        a period.
      - Check at -0.014 ppm and lock_err_ppm of 1.649 (run exact-frac-c0-tt).
+   * - L10
+     - The first loop was sized for Kv/f of 0.45 per volt, while the ring's
+       local gain at the lock points is about 0.6 per volt. On the model
+       testbench's parameter sets the closed-loop bandwidth reached 5.93 MHz
+       at tt and 6.20 MHz at ff (runs mb-model-tt5 and mb-model-ff2), and
+       the trim sat at 3 of 15 at tt.
+     - The loop was centred by the loop model (``model.centre``) on the
+       model testbench's sets. The pump reference is 15 uA at tt (Rsense
+       23.7 kohm), R1 is 8 kohm, C1 35 pF and C2 2.25 pF, and the trim
+       target register is 2507, so the trim sits at 7 at tt, 11 to 12 at
+       ss and 3 at ff. A first centring at 7.7 uA, 16 kohm, 20 pF and 1 pF
+       had read the corners' spread against the old filter values, and at
+       that current the pump's up-to-down mismatch reached 2.35% at ss
+       (run fin-pump-ss). The centring run on the sets of that circuit
+       chose the present values.
+     - Rows bandwidth_min, bandwidth_max and phase_margin (runs
+       fin2-model-tt, -ss and -ff), pump_mismatch (runs fin2-pump-tt, -ss
+       and -ff) and the loop rows (runs fin2-loop-tt, -ss and -ff).
+   * - L11
+     - The centred loop settles more slowly at ss, where its bandwidth is
+       least. 750 settling cycles at every corner put each loop corner at
+       about 1300 s of CPU and CI near 36 minutes.
+     - Each corner settles for a count taken from the loop model at that
+       corner, with about 150 cycles past the model's 10 ppm point (500 at
+       tt, 600 at ss, 350 at ff), and the fractional run lasts 400 cycles.
+     - ``doc/loop_cost.md``, section 6, and the lock rows (runs
+       fin2-loop-tt, -ss, -ff and fin2-frac-tt).
+   * - L12
+     - The pump and PFD testbenches fed the pump an ideal 23 uA reference,
+       so they could not see the centred current.
+     - Both feed k VDD/R of the centred bias, 15 uA at tt, 12 uA at ss and
+       20 uA at ff.
+     - Rows pump_mismatch and pump_compliance, 1.87% and 0.87% at most
+       (runs fin2-pump-tt, -ss and -ff), and the PFD rows (runs
+       fin2-pfd-tt, -ss and -ff).

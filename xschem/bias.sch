@@ -158,17 +158,17 @@ C {lab_pin.sym} -540 2170 0 1 {name=l83 lab=vsense}
 C {lab_pin.sym} -580 2200 0 0 {name=l84 lab=ref_gate}
 C {lab_pin.sym} -540 2230 0 1 {name=l85 lab=vdd}
 C {lab_pin.sym} -540 2200 0 1 {name=l86 lab=vdd}
-T {36 fins at 100 nm carry 7.7 uA} -620 2245 0 0 0.2 0.2 {}
+T {36 fins at 100 nm carry 15 uA} -620 2245 0 0 0.2 0.2 {}
 C {pfet.sym} -220 2200 0 0 {name=Nicp_src model=pmos_lvt l=100n nfin=36}
 C {lab_pin.sym} -200 2170 0 1 {name=l87 lab=icp_ref}
 C {lab_pin.sym} -240 2200 0 0 {name=l88 lab=ref_gate}
 C {lab_pin.sym} -200 2230 0 1 {name=l89 lab=vdd}
 C {lab_pin.sym} -200 2200 0 1 {name=l90 lab=vdd}
 T {matches Nsense_src} -280 2245 0 0 0.2 0.2 {}
-C {resistor.sym} 120 2200 0 0 {name=Rsense value="\{45.9k*rfactor\}"}
+C {resistor.sym} 120 2200 0 0 {name=Rsense value="\{23.7k*rfactor\}"}
 C {lab_pin.sym} 120 2170 0 0 {name=l91 lab=vsense}
 C {lab_pin.sym} 120 2230 0 0 {name=l92 lab=vss}
-T {7.7 uA at VDD/2, the loop model's centred pump} 60 2245 0 0 0.2 0.2 {}
+T {15 uA at VDD/2, the loop model's centred pump} 60 2245 0 0 0.2 0.2 {}
 T {Tap ladder} -700 2470 0 0 0.35 0.35 {}
 L 4 -700 2510 1340 2510 {}
 C {pfet.sym} -560 2620 0 0 {name=Nladder_head model=pmos_lvt l=20n nfin=48}

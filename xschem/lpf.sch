@@ -16,18 +16,18 @@ C {iopin.sym} -560 -220 0 0 {name=p4 lab=vdd}
 C {iopin.sym} -560 -180 0 0 {name=p5 lab=vss}
 T {Filter} -700 -60 0 0 0.35 0.35 {}
 L 4 -700 -20 660 -20 {}
-C {resistor.sym} -560 90 0 0 {name=R1 value="\{16k*rfactor\}"}
+C {resistor.sym} -560 90 0 0 {name=R1 value="\{8k*rfactor\}"}
 C {lab_pin.sym} -560 60 0 0 {name=l1 lab=vctrl}
 C {lab_pin.sym} -560 120 0 0 {name=l2 lab=plate}
-T {zero at 0.50 MHz with C1, fastest relock} -620 135 0 0 0.2 0.2 {}
-C {capacitor.sym} -220 90 0 0 {name=C1 value="\{20p*cfactor\}"}
+T {zero at 0.57 MHz with C1, fastest relock} -620 135 0 0 0.2 0.2 {}
+C {capacitor.sym} -220 90 0 0 {name=C1 value="\{35p*cfactor\}"}
 C {lab_pin.sym} -220 60 0 0 {name=l3 lab=plate}
 C {lab_pin.sym} -220 120 0 0 {name=l4 lab=vss}
 T {centres 3.2 to 4.8 MHz over the corners} -280 135 0 0 0.2 0.2 {}
-C {capacitor.sym} 120 90 0 0 {name=C2 value="\{1p*cfactor\}"}
+C {capacitor.sym} 120 90 0 0 {name=C2 value="\{2.25p*cfactor\}"}
 C {lab_pin.sym} 120 60 0 0 {name=l5 lab=vctrl}
 C {lab_pin.sym} 120 120 0 0 {name=l6 lab=vss}
-T {ripple pole at 10.4 MHz, 60 degrees} 60 135 0 0 0.2 0.2 {}
+T {ripple pole at 9.4 MHz} 60 135 0 0 0.2 0.2 {}
 T {Preset switches} -700 360 0 0 0.35 0.35 {}
 L 4 -700 400 660 400 {}
 C {nfet.sym} -560 510 0 0 {name=Nplate_n model=nmos_lvt l=20n nfin=120}

@@ -13,8 +13,9 @@ phase margin and room settles within 10 ppm at cycle 504 or later at ss
 A settling run of 750 cycles at every corner, the model's 1 ppm point at ss
 rounded up, read 0.006, 0.687 and 0.006 ppm at tt, ss and ff (runs
 lc-loop2-tt, lc-loop2-ss and lc-loop-ff), but cost about 1300 s of CPU a
-corner and put CI near 36 minutes. Each corner now settles for about 100
-cycles past the model's 10 ppm point at that corner (500 at tt, 600 at ss,
-350 at ff). The ss run's own tail falls by a factor of 1.6 every 40 cycles,
-so 600 cycles are expected to read about 4 ppm there. The fractional run
-lasts 400 cycles in all, 123 past the model's 100 ppm point at tt.
+corner and put CI near 36 minutes. The loop was then centred again on the
+sets of the centred circuit (8 kohm, 35 pF, 2.25 pF and a 15 uA reference),
+whose model holds 10 ppm from cycle 338 at tt, 452 at ss and 214 at ff
+(runs fin-model-tt, fin-model-ss and fin3-model-ff). Each corner now
+settles for about 150 cycles past that point (500 at tt, 600 at ss, 350 at
+ff), and the fractional run lasts 400 cycles in all.
