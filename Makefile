@@ -51,7 +51,7 @@ loop: netlist rtl
 
 PLOT_CORNERS := tt ss ff
 
-plots: doc/plots/tuning.png
+plots: doc/plots/tuning.png doc/plots/phase_noise.png
 
 define ring_run
 $(BUILD)/plots/ring-$(1)/spec/ring/$(1)/ring_tuning.txt: $(NETLISTS) benches/ring.sp spice/vco.sp
@@ -61,6 +61,13 @@ $(foreach c,$(PLOT_CORNERS),$(eval $(call ring_run,$(c))))
 
 doc/plots/tuning.png: $(foreach c,$(PLOT_CORNERS),$(BUILD)/plots/ring-$(c)/spec/ring/$(c)/ring_tuning.txt)
 	$(PYTHON) doc/plots/plot_tuning.py
+
+# The phase noise by source comes from the model testbench at the slow
+# corner, which draws it from its own block runs.
+doc/plots/phase_noise.png: $(NETLISTS) benches/model_bench.py benches/model_noise.py $(wildcard model/*.py)
+	rm -rf $(BUILD)/plots/model-ss
+	$(SIGNOFF) sim signoff/pll.toml model --corner ss --out $(BUILD)/plots/model-ss
+	cp $(BUILD)/plots/model-ss/spec/model/ss/model_phase_noise.png $@
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

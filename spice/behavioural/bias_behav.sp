@@ -14,7 +14,7 @@ btap     tap     vss  V = min(8, (V(tap3, vss) > 0.5*V(vdd, vss) ? 8 : 0)
 
 * pump reference, k VDD / R
 * The source fades within 50 mV of vdd, as a PMOS mirror output would.
-bicp     vdd  icp_ref  I = 23u * V(vdd, vss) / 0.7 / {rfactor} * V(enable)
+bicp     vdd  icp_ref  I = 15u * V(vdd, vss) / 0.7 / {rfactor} * V(enable)
 +                          * tanh(max(V(vdd, icp_ref), 0) / 0.05)
 cicp     icp_ref  vss  {cwire}                      $ wire load
 

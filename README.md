@@ -45,15 +45,18 @@ schematics in `xschem/`, and the levels above them are SPICE in `spice/`.
 | bias | `xschem/bias.sch` | beta-multiplier, pump reference, CML tail bias, nine-tap ladder and vset buffer |
 | buf | `xschem/buf.sch` | tapered inverter chain into the 50 fF tile clock load |
 | mash11 | `rtl/mash11.sv` | MASH 1-1 modulator of the divider modulus |
+| pll_ctrl | `rtl/pll_ctrl.sv` | control logic: sequencer, band search, Kv count and trim, code table, lock detection, registers |
+| model | `model/` | sampled loop model, its plant for the logic testbench, noise and jitter estimates |
 
 ## 3 Results
 
-The results of the schematic at the three corners are listed in the
-following table, with the worst value over the corners where the
-specification judges the row. Each figure comes from a run of `signoff sim`
-on the schematic, named in the last column, and the loop figures come from
-the two runs of the loop testbench described in `doc/bringup.md`. No layout
-has been drawn, so no figure comes from a layout.
+The results at the three corners are listed in the following table, with the
+worst value over the corners where the specification judges the row. Each
+figure comes from a run of `signoff sim`, named in the last column. The loop
+rows come from the two runs of the loop testbench described in
+`doc/bringup.md`, and the model rows from the loop model, whose parameters the
+model testbench measures on the schematic at each corner. No layout has been
+drawn, so no figure comes from a layout.
 
 | row | limit | worst value | corners | source | run |
 | --- | --- | --- | --- | --- | --- |
@@ -64,27 +67,40 @@ has been drawn, so no figure comes from a layout.
 | divider | 0 wrong periods | 0 | tt, ss, ff, both wire loads | schematic | div-cut-all |
 | divider_release | at most 1 input period | 0.80 | tt, ss, ff, both wire loads | schematic | div-cut-all |
 | output_duty | at most 5% | 0.84% | tt, ss, ff | schematic | lead-buf-tt, -ss, -ff |
-| pump_mismatch | at most 2% | 1.33% | tt, ss, ff | schematic | lead-pump-tt and a clean-clone run at ss and ff |
-| pump_compliance | at most 2% | 0.94% | tt, ss, ff | schematic | lead-pump-tt and a clean-clone run at ss and ff |
-| pfd_dead_zone | at most 1 ps | 1 ps | tt, ss, ff | schematic | lead-pfd |
-| pfd_reset | 0 errors | 0 | tt, ss, ff | schematic | lead-pfd |
+| pump_mismatch | at most 2% | 1.87% | tt, ss, ff | schematic | fin2-pump-tt, -ss, -ff |
+| pump_compliance | at most 2% | 0.87% | tt, ss, ff | schematic | fin2-pump-tt, -ss, -ff |
+| pfd_dead_zone | at most 1 ps | 1 ps | tt, ss, ff | schematic | fin2-pfd-tt, -ss, -ff |
+| pfd_reset | 0 errors | 0 | tt, ss, ff | schematic | fin2-pfd-tt, -ss, -ff |
 | modulator_cosim | 0 wrong moduli | 0 | tt, ss, ff | logic in ngspice | lead-mash-tt and a clean-clone run at ss and ff |
-| lock_typical | at most 10 ppm | 0.097 ppm | tt | stand-in ring and divider, transistor PFD, pump, filter and bias | exact-loop-tt |
-| lock_corners | at most 10 ppm | 2.879 ppm | tt, ss, ff | as above | exact-loop-tt, -ss, -ff |
-| lock_fractional | at most 100 ppm | 1.649 ppm | tt | as above, with the modulator in the loop | exact-frac-c0-tt |
-| lock_count | 0 wrong periods | 0 | tt, ss, ff | schematic, every block | exact-loop-tt, -ss, -ff |
-| ref_spur | at most -35 dBc | -98.3 dBc | ss | settling run | exact-loop-ss |
-| power | at most 20 mW | 8.49 mW | tt | schematic, every block, 7.5 GHz | exact-loop-tt |
-| standin_spread | at most 0.1 ps | 0.017 ps | tt, ss, ff | stand-in | exact-loop-tt, -ss, -ff |
-| standin_offset | at most 1 ppm | 0.016 ppm | tt, ss, ff | stand-in | exact-loop-tt, -ss, -ff |
+| bandwidth_min | at least 3 MHz | 3.11 MHz | tt, ss, ff | model | fin3-model-tt, -ss, -ff |
+| bandwidth_max | at most 5 MHz | 4.73 MHz | tt, ss, ff | model | fin3-model-tt, -ss, -ff |
+| phase_margin | at least 50 degrees | 57.8 degrees | tt, ss, ff | model | fin3-model-tt, -ss, -ff |
+| relock | at most 1.5 us | 1.22 us | tt, ss, ff | model | fin3-model-tt, -ss, -ff |
+| relock_stretch (stretch) | at most 0.8 us | 1.22 us, unmet | tt, ss, ff | model | fin3-model-tt, -ss, -ff |
+| cold_lock | at most 6 us | 5.14 us | tt, ss, ff | model | fin3-model-tt, -ss, -ff |
+| rj_integer | at most 4 ps | 1.38 ps, an estimate | tt, ss, ff | model, from the ring's impulse sensitivity and .noise | fin3-model-tt, -ss, -ff |
+| jitter_fractional | at most 20 ps | 1.95 ps, an estimate | tt, ss, ff | model, as above with the modulator | fin3-model-tt, -ss, -ff |
+| lock_typical | at most 10 ppm | 0.327 ppm | tt | stand-in ring and divider, transistor PFD, pump, filter and bias | fin2-loop-tt |
+| lock_corners | at most 10 ppm | 1.261 ppm | tt, ss, ff | as above | fin2-loop-tt, -ss, -ff |
+| lock_fractional | at most 100 ppm | 3.610 ppm | tt | as above, with the modulator in the loop | fin2-frac-tt |
+| lock_count | 0 wrong periods | 0 | tt, ss, ff | schematic, every block | fin2-loop-tt, -ss, -ff |
+| ref_spur | at most -35 dBc | -101.8 dBc | ss | settling run | fin2-loop-ss |
+| power | at most 20 mW | 8.45 mW | tt | schematic, every block, 7.5 GHz | fin2-loop-tt |
+| model_agreement | at most 20% | 3.19% | tt, ss, ff | model against the settling run | fin2-loop-tt, -ss, -ff |
+| standin_spread | at most 0.1 ps | 0.015 ps | tt, ss, ff | stand-in | fin2-loop-tt, -ss, -ff |
+| standin_offset | at most 1 ppm | 0.044 ppm | tt, ss, ff | stand-in | fin2-loop-tt, -ss, -ff |
+| logic_bench | 0 failed checks | 0 | RTL, no corner | logic around the model's parameter sets | fin-logic |
+| logic_reset | 0 unknown outputs | 0 | RTL, no corner | Icarus | fin-logic |
 
-The rows of the loop model, the noise estimate, the logic, its flow and the
-mismatch runs are not built yet, and are listed in `signoff/pending` with the
-reason. `signoff run` in CI runs every row again on each change.
+The mismatch rows and the rows of the logic's flow are not built yet, and are
+listed in `signoff/pending` with the reason, together with the open findings
+of the centred loop. `signoff run` in CI runs every row again on each change.
+The register map of the logic is in `doc/register_map.md`.
 
 The lock transient of the typical corner is shown in
-`doc/plots/lock_transient.png`, and the tuning curves in
-`doc/plots/tuning.png`.
+`doc/plots/lock_transient.png`, the tuning curves in `doc/plots/tuning.png`,
+and the estimated phase noise by source at the slow corner in
+`doc/plots/phase_noise.png`.
 
 ## 4 Use
 

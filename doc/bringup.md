@@ -74,7 +74,7 @@ simulated, so preset and rst come from sources that stand for its flops.
 | rst | high at power-on to the first reference edge, then high for the last 4 preset cycles | high at power-on to the first reference edge, low for half a reference period, then high to the release |
 | release | preset and rst fall together 200 ps after the 17th reference source edge, through 1 kohm with 20 ps edges | rst falls in the same way after the second |
 | start | operating point | vctrl and C1 at v0, ring nodes set apart, modulus register holding the word, div high, every other node at zero |
-| length | 16 + 500 reference cycles | 7.25 reference cycles, five comparisons after release |
+| length | 16 + 500, 600 or 350 reference cycles at tt, ss or ff | 7.25 reference cycles, five comparisons after release |
 | integration | trap, step ceiling 50 ps, charge tolerance 1e-16 C | trap with the KLU solver, step ceiling 2 ps |
 | loads | none on clk_out (no buffer), 1 fF on cnt8 | 50 fF on clk_out, 1 fF on cnt8 |
 
@@ -178,7 +178,7 @@ explicitly. They are listed in the following table.
 | lpf_behav | R1, C1 and C2 with 100 ohm preset switches |
 | vco_behav | phase integrator (XSPICE int) with a quadratic law in vctrl and a bank law in band |
 | mmd_behav | XSPICE down counter that loads N. The rising edge of out is the input edge, gated by the count and delayed by a lossless line (parameter delay) |
-| bias_behav | 23 uA scaled by VDD and 1/rfactor, ladder tap on vset through 50 ohm |
+| bias_behav | 15 uA scaled by VDD and 1/rfactor, ladder tap on vset through 50 ohm |
 | buf_behav | B-source stage through 100 ohm |
 
 ## 6 Bring-up record
@@ -255,7 +255,7 @@ runs it without options.
 | --- | --- |
 | `--behavioural LIST` | runs the blocks in LIST (comma-separated, or `all`) as stand-ins; vco and buf need `--whole` |
 | `--whole` | one settling run of the blocks as chosen, in place of the two runs |
-| `--cycles N` | reference cycles of settling after release (500) |
+| `--cycles N` | reference cycles of settling after release (500 at tt, 600 at ss, 350 at ff) |
 | `--trim T` | pump trim in place of the chosen one |
 | `--band B --tap T` | preset codes as given, skipping the ring scan |
 
@@ -276,7 +276,7 @@ are the channel's. The testbench fails unless every modulus after release
 lies in 25 to 28 and matches the modulator's own sequence from its third
 period, and unless the mean modulus over the window lies within 2/100 of N.
 
-The loop settles for 250 reference cycles after release and the lock error
+The loop settles for 300 reference cycles after release and the lock error
 is taken over the next 100. At tt a 100-cycle window that starts 200 cycles
 after release already reads 5.4 ppm (run lead-frac2-tt, which settled for
 400). It is the stand-in's frequency integrated over the window against

@@ -2,8 +2,9 @@
 
 ## 1 Settling run
 
-The settling run of the loop testbench simulates 766 reference cycles (16 with
-preset high, then 750). Section 6 gives the reason for its length. Its cost
+The settling run of the loop testbench simulates 16 reference cycles with
+preset high, then 500 at tt, 600 at ss and 350 at ff. Section 6 gives the
+reason for its length. Its cost
 per reference cycle in three forms is listed in the following table. Each
 figure is ngspice analysis CPU time at the typical corner, divided by the
 reference cycles simulated.
@@ -12,7 +13,7 @@ reference cycles simulated.
 | --- | --- | --- | --- | --- |
 | first | 7.5 GHz ring stand-in (`vco_behav`), counter divider stand-in (`mmd_behav`) and the transistor buffer | 2.5 ps | 9.24 | `loop-before-tt`, 20 cycles |
 | second | phase-domain stand-in (`vco_mmd_behav`) with every step limiter term, no buffer | 20 ps | 1.33 | `loopfast-base-tt`, 516 cycles |
-| present | phase-domain stand-in without the count edge terms, no buffer | 50 ps | 1.19 | `lc-loop2-tt`, 766 cycles |
+| present | phase-domain stand-in without the count edge terms, no buffer | 50 ps | 1.12 | `fin2-loop-tt`, 516 cycles |
 
 The first run was repeated with `--whole --behavioural vco,mmd --band 7
 --tap 4 --cycles 20`, with the testbench as it then stood. It took 184.9 s
@@ -50,31 +51,30 @@ specification, section 11, allows in place of one.
 ## 3 One corner of the testbench
 
 The CPU time of each run of the testbench, in seconds, is listed in the
-following table. The figures come from the runs `lc-loop2-tt`, `lc-loop2-ss`
-and `lc-loop-ff`, and the last column from the testbench with 500 settling
-cycles before the loop was centred (run `lc-pre-loop-tt`).
+following table. The figures come from the runs `fin2-loop-tt`,
+`fin2-loop-ss` and `fin2-loop-ff` of the centred loop.
 
-| run | tt | ss | ff | tt, 500 cycles |
-| --- | --- | --- | --- | --- |
-| scans (scan_0 to scan_4, scan_window) | 47.5 | 49.6 | 41.6 | 40.0 |
-| law | 23.8 | 21.6 | 28.6 | 26.5 |
-| divider | 105.7 | 95.3 | 98.9 | 102.8 |
-| standin | 2.0 | 2.1 | 1.9 | 1.9 |
-| pump | 0.3 | 0.6 | 2.4 | 0.3 |
-| settling | 909.9 | 862.4 | 909.4 | 546.6 |
-| locked | 231.0 | 228.3 | 234.8 | 168.3 |
-| total (cpu_s) | 1320.1 | 1260.0 | 1317.8 | 886.5 |
+| run | tt | ss | ff |
+| --- | --- | --- | --- |
+| scans (scan_0 to scan_4, scan_window) | 46.4 | 44.5 | 45.6 |
+| law | 22.7 | 21.1 | 25.0 |
+| divider | 90.1 | 82.8 | 89.9 |
+| standin | 1.8 | 1.7 | 1.8 |
+| pump and reference | 0.6 | 1.7 | 2.8 |
+| settling | 576.0 | 641.6 | 424.9 |
+| locked | 184.0 | 178.7 | 180.3 |
+| total (cpu_s) | 921.8 | 972.3 | 770.5 |
 
 The band search follows the logic's rule, so a sixth scan runs only when the
 neighbour band was not a trial of the successive approximation. The window
 scan times taps 0 and 8 of the chosen band alone. The pump run is a DC
 operating point of the bias and pump at the chosen trim, which the
-phase-step comparison with the model takes its pump current from.
+phase-step comparison with the model takes its pump current from, and the
+reference run is a DC operating point of the bias block that sets the
+nodeset of the pump reference in the loop decks.
 
-The three corners ran at the same time, next to other simulations. A corner
-now takes about 21 minutes of CPU, and the typical and fast corners come
-closest, at 1320 s. The settling run took 1.19 s per reference cycle at tt,
-against 1.06 s in `lc-pre-loop-tt`.
+The three corners ran at the same time, next to other simulations. The slow
+corner comes closest, at 972 s, because it settles longest.
 
 ## 4 Steps of the cut
 
@@ -146,24 +146,23 @@ the lock voltage, the furthest the preset tap can lie, with the release lag
 of 0.2 ns, and times the lock error over each 40 cycles as the testbench
 does. The following table gives, for each corner, the cycle after release
 from which that error stays within 10 ppm, the lock row's limit, and within
-1 ppm.
+1 ppm, with the testbench's own lock error at the corner's count.
 
-| corner | within 10 ppm | within 1 ppm | lock error at 750 cycles (ppm) | run |
-| --- | --- | --- | --- | --- |
-| tt | 382 | 528 | 0.006 | `lc-loop2-tt` |
-| ss | 505 | 727 | 0.687 | `lc-loop2-ss` |
-| ff | 257 | 330 | 0.006 | `lc-loop-ff` |
+| corner | within 10 ppm | within 1 ppm | cycles run | lock error (ppm) | run |
+| --- | --- | --- | --- | --- | --- |
+| tt | 338 | 457 | 500 | 0.327 | `fin2-loop-tt` |
+| ss | 452 | 638 | 600 | 1.261 | `fin2-loop-ss` |
+| ff | 214 | 255 | 350 | 0.003 | `fin2-loop-ff` |
 
-The slow corner decides. The centred loop's zero time constant R1 C1 is
-320 ns, against 256 ns before, and its least bandwidth is lower, so 500
-cycles would have ended at the limit there. The run lasts 750 cycles, the
-1 ppm point at ss rounded up to the next 50, which leaves a factor of ten on
-the limit. The model figures come from the model bench's schematic sets with
-the centred pump and filter (build/model-dev/lc-centred), and the lock errors
-from the testbench at each corner.
+Each corner runs about 150 cycles past its 10 ppm point. The model figures
+come from the model testbench's sets of the centred circuit (runs
+`fin-model-tt`, `fin-model-ss` and `fin3-model-ff`). A single count of 750
+cycles at every corner, tried first, cost about 1300 s of CPU a corner and
+put CI near 36 minutes.
 
 The fractional testbench judges the mean over its last 100 cycles against
 100 ppm at the typical corner. On the same start the model holds that mean
-within 100 ppm from cycle 277 and within 10 ppm, which is also the
-modulator's own floor, from about cycle 450. The fractional run lasts 350
-cycles and then its 100-cycle window, 450 in all.
+within 100 ppm from cycle 259 and within 10 ppm, where the modulator's own
+wander is counted in full, from cycle 402. The fractional run lasts 300
+cycles and then its 100-cycle window, 400 in all, and reads 3.61 ppm (run
+`fin2-frac-tt`, 935.9 s of CPU).
