@@ -283,8 +283,12 @@ made while the repairs were built.
        ss and 3 at ff. A first centring at 7.7 uA, 16 kohm, 20 pF and 1 pF
        had read the corners' spread against the old filter values, and at
        that current the pump's up-to-down mismatch reached 2.35% at ss
-       (run fin-pump-ss). The centring run on the sets of that circuit
-       chose the present values.
+       (run fin-pump-ss). ``model.centre`` on the sets of that circuit
+       (runs cases-model-tt, -ss and -ff) chose the present values. The
+       same run puts relock at ss at 1.05 us with the nine-tap ladder and
+       0.87 us with 17 taps, so the ladder keeps nine taps, which meet the
+       relock row, and a finer ladder alone would not reach the 0.8 us
+       stretch row.
      - Rows bandwidth_min, bandwidth_max and phase_margin (runs
        fin2-model-tt, -ss and -ff), pump_mismatch (runs fin2-pump-tt, -ss
        and -ff) and the loop rows (runs fin2-loop-tt, -ss and -ff).
