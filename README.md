@@ -132,7 +132,8 @@ The documents of the design are listed in the following table.
 | document | content |
 | --- | --- |
 | `doc/bringup.md` | the closed loop, its testbench and the two runs that stand in for one |
-| `doc/loop_cost.md` | CPU time of the loop runs |
+| `doc/loop_cost.md` | CPU time of the loop runs and the length of the settling runs |
+| `doc/register_map.md` | registers, start-up and channel change of the control logic |
 | `doc/divider_long_run.md` | the long divider sequence at every corner |
 | `doc/design_review.rst` | the review findings and the test or run that covers each |
 | `doc/failures/` | one note for each design failure met, with its cause and fix |
