@@ -423,7 +423,8 @@ def counter_lines(vdd, low_bits, first_band, drive_band):
         previous = f"qb{index}"
         outputs.append(f"q{index}")
     lines += [f"adrive [{' '.join(outputs)}] [{' '.join(f'cnt{i}' for i in range(len(outputs)))}] drive",
-              *[f"rcnt{index} cnt{index} 0 1meg" for index in range(len(outputs))],
+              *[f"rcnt{index} cnt{index} 0 1meg     $ light load on the counter's analog copy"
+                for index in range(len(outputs))],
               f".model sense adc_bridge(in_low={0.45 * vdd:.4f} in_high={0.55 * vdd:.4f} "
               f"rise_delay=1p fall_delay=1p)",
               ".model pullup d_pullup(load=1f)",

@@ -20,8 +20,8 @@ from .params import load
 from .timing import cycle_counts
 
 # A set's corner spread is read as its filter over the values of the circuit
-# that the set was measured on, the centred loop.
-PRESENT    = {"scale": 1.0, "r1": 16e3, "c1": 20e-12, "c2": 1e-12}
+# that the set was measured on, so these must follow xschem/lpf.sch.
+PRESENT    = {"scale": 1.0, "r1": 8e3, "c1": 35e-12, "c2": 2.25e-12}
 BW_LOW     = 3.0        # MHz, the specification's bandwidth window
 BW_HIGH    = 5.0
 PM_LEAST   = 56.0       # degrees, 6 degrees over the specification's 50
@@ -87,11 +87,16 @@ def choose_target(corners, counts):
 # Small-signal loop of every channel at once
 # ----------------------------------------------------------------------------
 
-def loop_arrays(params, points, trims, scale, r1, c1, c2):
-    """Loop gain of every channel (rows) over FREQUENCY (columns)."""
+def at_corner(params, r1, c1, c2):
+    """Filter values scaled by the set's corner spread."""
     rf = params["filter"]["r1"] / PRESENT["r1"]
     cf = params["filter"]["c1"] / PRESENT["c1"]
-    r1, c1, c2 = r1 * rf, c1 * cf, c2 * cf
+    return r1 * rf, c1 * cf, c2 * cf
+
+
+def loop_arrays(params, points, trims, scale, r1, c1, c2):
+    """Loop gain of every channel (rows) over FREQUENCY (columns)."""
+    r1, c1, c2 = at_corner(params, r1, c1, c2)
     icp = np.array([params["pump"]["icp"][t] * p["scale"] for p, t in zip(points, trims)]) * scale
     kv = np.array([p["kv"] for p in points])
     n = np.array([p["n"] for p in points])
@@ -105,9 +110,7 @@ def loop_arrays(params, points, trims, scale, r1, c1, c2):
 
 def loop_arrays_at(params, points, trims, scale, r1, c1, c2, frequency):
     """Loop gain of each channel at its own frequency."""
-    rf = params["filter"]["r1"] / PRESENT["r1"]
-    cf = params["filter"]["c1"] / PRESENT["c1"]
-    r1, c1, c2 = r1 * rf, c1 * cf, c2 * cf
+    r1, c1, c2 = at_corner(params, r1, c1, c2)
     icp = np.array([params["pump"]["icp"][t] * p["scale"] for p, t in zip(points, trims)]) * scale
     kv = np.array([p["kv"] for p in points])
     n = np.array([p["n"] for p in points])
@@ -162,10 +165,9 @@ def centred_scale(corners, sets, trims, r1, c1, c2):
 def adjusted(params, counts, scale, r1, c1, c2):
     """Copy of a parameter set with a new pump scale and filter, the corner's spread kept."""
     out = copy.deepcopy(params)
-    rf = params["filter"]["r1"] / PRESENT["r1"]
-    cf = params["filter"]["c1"] / PRESENT["c1"]
     out["pump"]["icp"] = [i * scale for i in params["pump"]["icp"]]
-    out["filter"] = {"r1": r1 * rf, "c1": c1 * cf, "c2": c2 * cf}
+    r1, c1, c2 = at_corner(params, r1, c1, c2)
+    out["filter"] = {"r1": r1, "c1": c1, "c2": c2}
     return out
 
 
