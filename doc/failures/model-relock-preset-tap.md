@@ -9,7 +9,8 @@ model also tied C1's plate to vset through the vctrl switch's resistance,
 while the plate's own switch measures about 79 ohm against 509 ohm.
 
 Each relock and cold lock now also starts from the logic's own tap, and the
-plate settles through its own switch. Relock at ss rose from 1.11 to 1.22 us
-and cold lock from 5.09 to 5.14 us, both within their rows (runs
-cases-model-ss and fin3-model-ss). The linear prediction itself is listed as
+plate settles through its own switch. On the sets of run cases-model-ss the
+logic's own tap raised relock from 1.11 to 1.33 us and cold lock from 5.09 to
+5.23 us. On the final circuit they read 1.22 and 5.14 us, within their rows
+(run fin3-model-ss). The linear prediction itself is listed as
 loop_preset_prediction.
