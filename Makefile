@@ -9,7 +9,7 @@ BUILD    := build
 LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(patsubst %,$(BUILD)/xschem/%.spice,$(LEAVES))
 
-.PHONY: all netlist loop plots test check clean
+.PHONY: all netlist loop plots test test-python check clean
 
 all: netlist rtl loop
 
@@ -73,7 +73,12 @@ doc/plots/phase_noise.png: $(NETLISTS) benches/model_bench.py benches/model_nois
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
-test: netlist test-rtl
+# The modulator's testbench and the Python tests share nothing, so they run
+# at once, each printing its output whole.
+test: netlist
+	$(MAKE) --no-print-directory -j2 -Otarget test-rtl test-python
+
+test-python:
 	$(PYTHON) -m pytest -q tests
 
 check: netlist rtl test

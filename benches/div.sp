@@ -173,7 +173,9 @@ rrst   arst   rst    {1k*rfactor}
 .save v(ext) v(p4) v(p3) v(p2) v(p1) v(p0)
 
 * rshunt gives every node a 1 TOhm path to ground, far too weak to matter.
-.options method=trap rshunt=1e12
+* KLU takes about 5% less CPU time than the default solver on the release
+* run, with the same figures.
+.options method=trap rshunt=1e12 klu
 
 .control
 set noaskquit

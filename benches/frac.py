@@ -252,7 +252,7 @@ def settling_deck(setting, codes, law, stop, release, modulator):
     text = deck.loop_deck(ROOT, setting["header"], setting["netlist"], set(), pll_path,
                           codes["band"], codes["tap"], stop, "settling_waves.txt",
                           release=release, reset_start=release - deck.RESET_REFS / deck.F_REF,
-                          trim=codes["trim"], step=deck.SETTLE_STEP, phase=True,
+                          trim=codes["trim"], step=deck.LOOP_STEP, phase=True,
                           modulator=modulator,
                           saved_extra=[FREQUENCY, MODULUS, EXCESS, "v(rst_n)"])
 

@@ -8,6 +8,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -89,7 +90,12 @@ def print_netlists(files):
 def simulate(setting, name, text):
     """Run one deck in batch mode and return its log, or raise."""
     folder = setting["dir"]
-    (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {OSDI}\n")
+
+    # Two runs may start at once in one folder, so the shared start-up file
+    # is written only when it is missing or differs.
+    init, wanted = folder / ".spiceinit", f"set num_threads=1\nosdi {OSDI}\n"
+    if not init.is_file() or init.read_text() != wanted:
+        init.write_text(wanted)
     deck_path = folder / f"{name}.sp"
     log_path = folder / f"{name}.log"
     deck_path.write_text(text)
@@ -306,7 +312,7 @@ def standin_check(setting, law):
     waves_path = setting["dir"] / "standin_waves.txt"
     waves_path.unlink(missing_ok=True)
     text = deck.standin_deck(ROOT, setting["header"], [law, moved], law["v0"],
-                             law["fit_band"], waves_path.name, step=deck.FIXED_STEP)
+                             law["fit_band"], waves_path.name, step=deck.LOOP_STEP)
     simulate(setting, "standin", text)
     stop = deck.CHECK_FREE + (deck.CHECK_TIMED + 1.5) / deck.F_REF
     waves = read_waves(waves_path, stop)
@@ -417,7 +423,7 @@ def settling_run(setting, behavioural, codes, law, cycles):
     stop = deck.REF_DELAY + (deck.PRESET_REFS + cycles + 0.5) / deck.F_REF
     waves = loop_run(setting, "settling", behavioural, codes, stop, pll=pll, release=release,
                      reset_start=release - deck.RESET_REFS / deck.F_REF,
-                     step=deck.FIXED_STEP, phase=True)
+                     step=deck.LOOP_STEP, phase=True)
     lag, rst_edge = release_lag(waves, setting["vdd"], release)
     kv = law["kvf"] * law["f0"]
     result = settling_figures(
@@ -493,10 +499,23 @@ def lock_run(setting, behavioural, codes, law):
     early = average(waves, "v(vctrl)", first - period, first)
     late = average(waves, "v(vctrl)", last, last + period)
     power_mw = -average(waves, "i(vsup)", first, last + period) * vdd * 1e3
+
+    # Spur of the same cycles from the ring's edges and from the vctrl ripple
+    # with the measured gain. The loop is still acquiring, so the vctrl ramp
+    # is fitted as a line and the phase that it bends as a parabola.
+    chosen = window_of(waves, first, last + period)
+    crossings = ring_edges[(ring_edges >= first) & (ring_edges <= last + period)]
+    try:
+        spur_edges = spur.phase_spur_dbc(crossings, SPUR_OFFSET, order=2)
+        spur_ripple = spur.control_spur_dbc(waves["time"][chosen], waves["v(vctrl)"][chosen],
+                                            law["kvf"] * law["f0"], SPUR_OFFSET)
+    except ValueError as error:
+        raise BenchError(f"spur of the lock run: {error}") from None
     return {"counts": counts, "phase": phase, "lag": lag, "first_count": first_count,
             "start_mv": (at_release - voltage) * 1e3,
             "predicted": lag + delay, "correction_mv": (late - early) * 1e3,
-            "power_mw": power_mw, "cycles": stop * deck.F_REF, "start": start}
+            "power_mw": power_mw, "cycles": stop * deck.F_REF, "start": start,
+            "spur_edges": spur_edges, "spur_ripple": spur_ripple}
 
 
 # ----------------------------------------------------------------------------
@@ -749,9 +768,14 @@ def main():
           f"{pump['filter_c1'] * 1e12:.2f} pF, C2 {pump['filter_c2'] * 1e12:.3f} pF "
           f"with the corner's factors")
 
-    # settling run
+    # settling and lock runs, side by side
+    # The two runs share nothing but the codes and the law, so they run at
+    # once, which takes the lock run off the testbench's time.
     reference_voltage(setting)
-    settled = settling_run(setting, behavioural, codes, law, args.cycles)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        settling = pool.submit(settling_run, setting, behavioural, codes, law, args.cycles)
+        locking = pool.submit(lock_run, setting, behavioural, codes, law)
+        settled, locked = settling.result(), locking.result()
     settle_cpu = setting["cpu"]["settling"]
     settle_refs = deck.PRESET_REFS + args.cycles
     rest = " ".join(b for b in deck.BLOCKS if b not in behavioural | {"vco", "mmd", "buf"})
@@ -786,7 +810,6 @@ def main():
           f"at cycle {compared['worst']}")
 
     # lock run on transistors
-    locked = lock_run(setting, behavioural, codes, law)
     whole_cpu = setting["cpu"]["locked"] / locked["cycles"]
     print("lock run: " + ("every block as transistors" if not behavioural else
                          "stand-ins for " + ", ".join(sorted(behavioural)))
@@ -802,6 +825,9 @@ def main():
           f"{locked['predicted'] * 1e12:+.1f} ps from the release lag and the divider delay, "
           f"within a ring period, so vctrl must " + ("rise" if expected > 0 else "fall"))
     print(f"lock run: vctrl moved {locked['correction_mv']:+.3f} mV over {LOCKED_REFS} cycles")
+    print(f"lock run: spur {locked['spur_edges']:.2f} dBc from the ring edges and "
+          f"{locked['spur_ripple']:.2f} dBc from the vctrl ripple and the measured gain, "
+          f"over the same {LOCKED_REFS} cycles while the loop acquires")
     print(f"whole_cpu_per_ref_s = {whole_cpu:.3f}")
     print(f"whole_settling_min = {whole_cpu * settle_refs / 60:.1f}")
 
@@ -817,6 +843,9 @@ def main():
     print(f"lock_err_ppm = {abs(settled['error_ppm']):.3f}")
     print(f"spur_dbc = {settled['spur_dbc']:.2f}")
     print(f"power_mw = {locked['power_mw']:.3f}")
+    print(f"spur_lock_edges_dbc = {locked['spur_edges']:.2f}")
+    print(f"spur_lock_ripple_dbc = {locked['spur_ripple']:.2f}")
+    print(f"spur_cross_db = {abs(locked['spur_edges'] - locked['spur_ripple']):.2f}")
     wrong = sum(count != deck.TARGET_N for count in locked["counts"])
     print(f"count_errors = {wrong}")
     print(f"correction_mv = {locked['correction_mv']:.4f}")

@@ -8,6 +8,7 @@ import math
 import re
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -755,6 +756,110 @@ def noise_lock_point(params, counts):
 # Main
 # ----------------------------------------------------------------------------
 
+def pump_stage(setting, taps):
+    """Pump current against trim and vctrl, with its printed lines."""
+    values = values_of(loop.simulate(setting, "pump", pump_deck(setting, taps)))
+    pump = pump_set(values, taps)
+    lines = ["pump: icp by trim " + " ".join(f"{i * 1e6:.2f}" for i in pump["icp"]) + " uA",
+             "pump: factor over the window " + " ".join(f"{f:.4f}" for f in pump["factor"])]
+    spread = [(u - d) / (0.5 * (u + d)) for u, d in zip(pump["up"], pump["down"])]
+    lines.append(f"pump: mismatch {pump['mismatch'] * 100:+.3f}% at trim {PUMP_TRIM}, "
+                 f"{min(spread) * 100:+.3f}% to {max(spread) * 100:+.3f}% over the trims")
+    if min(np.diff(pump["icp"])) <= 0:
+        lines.append("pump: current does not rise with every trim step")
+    return pump, lines
+
+
+def ring_stage(setting, start, taps, counts):
+    """Probe, band sweep at the middle tap and tap sweeps at the end bands."""
+    probe = probe_run(setting, start, taps)
+    first, last = sweep_range(probe)
+    lines = [f"ring probe: band {PROBE_BAND} at tap {MIDDLE}: {probe / 1e9:.4f} GHz, "
+             f"band sweep from {first} to {last}"]
+    middle = band_sweep(setting, start, taps, first, last, probe, "ring_bands")
+
+    # The bank law from one band can miss by a band or two, so a sweep end
+    # that lies too near the channels gets a short sweep beyond it.
+    for extension in range(EXTENSIONS):
+        low, high = min(middle), max(middle)
+        if low > 0 and not middle[low] > F_MAX * (1 + CLEAR_MARGIN):
+            middle.update(band_sweep(setting, start, taps, max(low - EXTEND_BANDS, 0), low - 1,
+                                     probe, f"ring_bands_{extension + 1}"))
+        elif high < BANDS - 1 and not middle[high] < F_MIN * (1 - CLEAR_MARGIN):
+            middle.update(band_sweep(setting, start, taps, high + 1,
+                                     min(high + EXTEND_BANDS, BANDS - 1), probe,
+                                     f"ring_bands_{extension + 1}"))
+    middle = dict(sorted(middle.items()))
+    first, last = min(middle), max(middle)
+    for band, frequency in middle.items():
+        lines.append(f"ring: band {band:2d} at tap {MIDDLE}: {frequency / 1e9:.5f} GHz")
+    if first > 0 and not middle[first] > F_MAX * (1 + CLEAR_MARGIN):
+        raise BenchError(f"band {first} at {middle[first] / 1e9:.4f} GHz is too near the "
+                         f"channels to end the sweep")
+    if last < BANDS - 1 and not middle[last] < F_MIN * (1 - CLEAR_MARGIN):
+        raise BenchError(f"band {last} at {middle[last] / 1e9:.4f} GHz is too near the "
+                         f"channels to end the sweep")
+    fit, residual = bank_fit(list(middle), list(middle.values()))
+    chosen = chosen_bands(lambda band: middle.get(band, fit(band)), counts)
+    lowest, highest = min(chosen.values()), max(chosen.values())
+    if lowest < first or highest + 1 > last:
+        raise BenchError(f"channels choose bands {lowest} to {highest}, outside the sweep")
+    lines.append(f"ring: channels choose bands {lowest} to {highest}")
+
+    laws = tap_sweep(setting, start, taps, [lowest, highest], middle)
+    for band, row in laws.items():
+        lines.append(f"ring: band {band:2d} at taps 0 to {deck.TAPS - 1}: "
+                     + " ".join(f"{f / 1e9:.5f}" for f in row) + " GHz")
+        difference = row[MIDDLE] / middle[band] - 1
+        lines.append(f"ring: band {band:2d} tap sweep against band sweep at tap {MIDDLE}: "
+                     f"{difference * 1e6:+.0f} ppm")
+        if abs(difference) > RUN_AGREEMENT:
+            raise BenchError(f"the two ring runs disagree by {difference * 100:.3f}% at band {band}")
+    try:
+        table, rows, residual = ring_table(middle, laws)
+    except ValueError as error:
+        raise BenchError(f"ring table: {error}") from None
+    kvf = {band: (row[-1] - row[0]) / (taps[-1] - taps[0]) / row[MIDDLE] for band, row in laws.items()}
+    lines.append("ring: Kv/f over the window "
+                 + ", ".join(f"band {b} {k:.4f} /V" for b, k in kvf.items()))
+    lines.append(f"ring: bank fit residual {residual * 100:.3f}% over the swept bands")
+    ring = {"middle": middle, "first": first, "last": last, "lowest": lowest,
+            "highest": highest, "laws": laws, "table": table, "residual": residual}
+    return ring, lines
+
+
+def edge_stage(setting, start, taps):
+    """Divider delay from a clock source and the detector's reset pulse."""
+    vdd = setting["vdd"]
+    text, stop = divider_deck(setting, start)
+    loop.simulate(setting, "divider", text)
+    waves = loop.read_waves(setting["dir"] / "divider_waves.txt", stop)
+    try:
+        inputs = lock.rising_edges(waves["time"], waves["v(in)"], 0.5 * vdd)
+        outputs = lock.rising_edges(waves["time"], waves["v(div)"], 0.5 * vdd)
+        delay, divided = divider_delay(inputs, outputs[outputs > DIVIDER_SKIP], DIVIDER_N)
+    except ValueError as error:
+        raise BenchError(f"divider run: {error}") from None
+    lines = [f"divider: N = {DIVIDER_N} at {F_MAX / 1e9:.2f} GHz from a clock source, "
+             f"counts {divided}, delay {delay * 1e12:.2f} ps"]
+
+    text, stop = pfd_deck(setting, start, taps)
+    loop.simulate(setting, "pfd", text)
+    waves = loop.read_waves(setting["dir"] / "pfd_waves.txt", stop)
+    try:
+        level = 0.5 * vdd
+        reset, widths = reset_pulse(lock.rising_edges(waves["time"], waves["v(ref)"], level),
+                                    lock.rising_edges(waves["time"], waves["v(div)"], level),
+                                    pulse_widths(waves["time"], waves["v(up)"], level),
+                                    pulse_widths(waves["time"], waves["v(dn)"], level),
+                                    PFD_OFFSETS)
+    except ValueError as error:
+        raise BenchError(f"detector run: {error}") from None
+    lines.append("detector: reset pulse " + " ".join(f"{w * 1e12:.2f}" for w in widths)
+                 + " ps at offsets " + " ".join(f"{o * 1e12:+.0f}" for o in PFD_OFFSETS) + " ps")
+    return {"divider": delay, "pfd_reset": reset}, lines
+
+
 def main():
     setting = loop.corner_setting()
     vdd = setting["vdd"]
@@ -791,98 +896,21 @@ def main():
     print(f"preset: vset buffer {switches['r_buffer']:.1f} ohm, switch to vctrl "
           f"{switches['r_vctrl']:.1f} ohm, switch to C1's plate {switches['r_plate']:.1f} ohm")
 
-    # pump
+    # pump, ring and edge runs, side by side
+    # The three stages share only the bias results, so they run at once and
+    # the bench takes the time of the ring stage alone.
     loop.reference_voltage(setting)
-    values = values_of(loop.simulate(setting, "pump", pump_deck(setting, taps)))
-    pump = pump_set(values, taps)
-    print("pump: icp by trim " + " ".join(f"{i * 1e6:.2f}" for i in pump["icp"]) + " uA")
-    print("pump: factor over the window " + " ".join(f"{f:.4f}" for f in pump["factor"]))
-    spread = [(u - d) / (0.5 * (u + d)) for u, d in zip(pump["up"], pump["down"])]
-    print(f"pump: mismatch {pump['mismatch'] * 100:+.3f}% at trim {PUMP_TRIM}, "
-          f"{min(spread) * 100:+.3f}% to {max(spread) * 100:+.3f}% over the trims")
-    steps = np.diff(pump["icp"])
-    if min(steps) <= 0:
-        print("pump: current does not rise with every trim step")
-
-    # ring: probe, band sweep at the middle tap, tap sweeps at the end bands
-    probe = probe_run(setting, start, taps)
-    first, last = sweep_range(probe)
-    print(f"ring probe: band {PROBE_BAND} at tap {MIDDLE}: {probe / 1e9:.4f} GHz, "
-          f"band sweep from {first} to {last}")
-    middle = band_sweep(setting, start, taps, first, last, probe, "ring_bands")
-
-    # The bank law from one band can miss by a band or two, so a sweep end
-    # that lies too near the channels gets a short sweep beyond it.
-    for extension in range(EXTENSIONS):
-        low, high = min(middle), max(middle)
-        if low > 0 and not middle[low] > F_MAX * (1 + CLEAR_MARGIN):
-            middle.update(band_sweep(setting, start, taps, max(low - EXTEND_BANDS, 0), low - 1,
-                                     probe, f"ring_bands_{extension + 1}"))
-        elif high < BANDS - 1 and not middle[high] < F_MIN * (1 - CLEAR_MARGIN):
-            middle.update(band_sweep(setting, start, taps, high + 1,
-                                     min(high + EXTEND_BANDS, BANDS - 1), probe,
-                                     f"ring_bands_{extension + 1}"))
-    middle = dict(sorted(middle.items()))
-    first, last = min(middle), max(middle)
-    for band, frequency in middle.items():
-        print(f"ring: band {band:2d} at tap {MIDDLE}: {frequency / 1e9:.5f} GHz")
-    if first > 0 and not middle[first] > F_MAX * (1 + CLEAR_MARGIN):
-        raise BenchError(f"band {first} at {middle[first] / 1e9:.4f} GHz is too near the "
-                         f"channels to end the sweep")
-    if last < BANDS - 1 and not middle[last] < F_MIN * (1 - CLEAR_MARGIN):
-        raise BenchError(f"band {last} at {middle[last] / 1e9:.4f} GHz is too near the "
-                         f"channels to end the sweep")
-    fit, residual = bank_fit(list(middle), list(middle.values()))
-    chosen = chosen_bands(lambda band: middle.get(band, fit(band)), counts)
-    lowest, highest = min(chosen.values()), max(chosen.values())
-    if lowest < first or highest + 1 > last:
-        raise BenchError(f"channels choose bands {lowest} to {highest}, outside the sweep")
-    print(f"ring: channels choose bands {lowest} to {highest}")
-
-    laws = tap_sweep(setting, start, taps, [lowest, highest], middle)
-    for band, row in laws.items():
-        print(f"ring: band {band:2d} at taps 0 to {deck.TAPS - 1}: "
-              + " ".join(f"{f / 1e9:.5f}" for f in row) + " GHz")
-        difference = row[MIDDLE] / middle[band] - 1
-        print(f"ring: band {band:2d} tap sweep against band sweep at tap {MIDDLE}: "
-              f"{difference * 1e6:+.0f} ppm")
-        if abs(difference) > RUN_AGREEMENT:
-            raise BenchError(f"the two ring runs disagree by {difference * 100:.3f}% at band {band}")
-    try:
-        table, rows, residual = ring_table(middle, laws)
-    except ValueError as error:
-        raise BenchError(f"ring table: {error}") from None
-    kvf = {band: (row[-1] - row[0]) / (taps[-1] - taps[0]) / row[MIDDLE] for band, row in laws.items()}
-    print("ring: Kv/f over the window " + ", ".join(f"band {b} {k:.4f} /V" for b, k in kvf.items()))
-    print(f"ring: bank fit residual {residual * 100:.3f}% over the swept bands")
-
-    # divider and detector
-    text, stop = divider_deck(setting, start)
-    loop.simulate(setting, "divider", text)
-    waves = loop.read_waves(setting["dir"] / "divider_waves.txt", stop)
-    try:
-        inputs = lock.rising_edges(waves["time"], waves["v(in)"], 0.5 * vdd)
-        outputs = lock.rising_edges(waves["time"], waves["v(div)"], 0.5 * vdd)
-        delay, divided = divider_delay(inputs, outputs[outputs > DIVIDER_SKIP], DIVIDER_N)
-    except ValueError as error:
-        raise BenchError(f"divider run: {error}") from None
-    print(f"divider: N = {DIVIDER_N} at {F_MAX / 1e9:.2f} GHz from a clock source, "
-          f"counts {divided}, delay {delay * 1e12:.2f} ps")
-
-    text, stop = pfd_deck(setting, start, taps)
-    loop.simulate(setting, "pfd", text)
-    waves = loop.read_waves(setting["dir"] / "pfd_waves.txt", stop)
-    try:
-        level = 0.5 * vdd
-        reset, widths = reset_pulse(lock.rising_edges(waves["time"], waves["v(ref)"], level),
-                                    lock.rising_edges(waves["time"], waves["v(div)"], level),
-                                    pulse_widths(waves["time"], waves["v(up)"], level),
-                                    pulse_widths(waves["time"], waves["v(dn)"], level),
-                                    PFD_OFFSETS)
-    except ValueError as error:
-        raise BenchError(f"detector run: {error}") from None
-    print("detector: reset pulse " + " ".join(f"{w * 1e12:.2f}" for w in widths)
-          + " ps at offsets " + " ".join(f"{o * 1e12:+.0f}" for o in PFD_OFFSETS) + " ps")
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        pumping = pool.submit(pump_stage, setting, taps)
+        ringing = pool.submit(ring_stage, setting, start, taps, counts)
+        edging = pool.submit(edge_stage, setting, start, taps)
+        (pump, pump_lines), (ring, ring_lines), (delays, edge_lines) = (
+            pumping.result(), ringing.result(), edging.result())
+    for line in pump_lines + ring_lines + edge_lines:
+        print(line)
+    middle, laws = ring["middle"], ring["laws"]
+    first, last, lowest, highest = ring["first"], ring["last"], ring["lowest"], ring["highest"]
+    table, residual = ring["table"], ring["residual"]
 
     # parameter set
     sweeps = sum(name.startswith("ring_bands") for name in setting["cpu"])
@@ -912,7 +940,7 @@ def main():
         "preset": {"r_on": switches["r_vctrl"] + switches["r_buffer"],
                    "r_plate": switches["r_plate"] + switches["r_buffer"],
                    "r_buffer": switches["r_buffer"]},
-        "delays": {"divider": delay, "pfd_reset": reset},
+        "delays": delays,
         "noise": {"sources": [], "note": ""},
     }
     path = setting["dir"] / "params.json"

@@ -7,6 +7,7 @@ import argparse
 import json
 import math
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -639,11 +640,20 @@ def measure_noise(setting, lock_point):
         raise BenchError(f"lock point {lock_point} is out of range")
     vdd, folder = setting["vdd"], setting["dir"]
 
-    # ring impulse sensitivity
+    # ring impulse sensitivity, with the pump and edge runs beside it
     period = 1 / lock_point["frequency"]
     text, plan, stop = isf_deck(setting, lock_point, period)
     (folder / "isf_waves.txt").unlink(missing_ok=True)
-    loop.simulate(setting, "noise_isf", text)
+    for stale in folder.glob("noise_*.raw"):
+        stale.unlink()
+    beside = [("noise_pump", pump_noise_deck(setting, lock_point)),
+              ("noise_edges", edge_noise_deck(setting, lock_point))]
+    with ThreadPoolExecutor(max_workers=len(beside) + 1) as pool:
+        runs = [pool.submit(loop.simulate, setting, "noise_isf", text)]
+        runs += [pool.submit(loop.simulate, setting, name, deck_text)
+                 for name, (deck_text, _) in beside]
+        for run in runs:
+            run.result()
     waves = loop.read_waves(folder / "isf_waves.txt", stop)
     nodes = [waves[f"v(xvco_isf.ring{index})"] for index in (1, 2, 3)]
     try:
@@ -657,13 +667,8 @@ def measure_noise(setting, lock_point):
 
     # device noise at the bias points
     phases, points = bias_points(waves, vdd, plan, isf["period"])
-    decks = [("noise_ring", ring_noise_deck(setting, lock_point, points)),
-             ("noise_pump", pump_noise_deck(setting, lock_point)),
-             ("noise_edges", edge_noise_deck(setting, lock_point))]
-    for stale in folder.glob("noise_*.raw"):
-        stale.unlink()
-    for name, (text, _) in decks:
-        loop.simulate(setting, name, text)
+    text, _ = ring_noise_deck(setting, lock_point, points)
+    loop.simulate(setting, "noise_ring", text)
 
     ring = ring_source(lock_point, isf, phases, points, folder)
     ratio = (deck.TRIM_BASE + lock_point["trim"]) / deck.TRIM_SCALE

@@ -44,7 +44,7 @@ def checked_frequency(frequency):
     return float(frequency)
 
 
-def tone_amplitude(times, values, frequency, weights=None):
+def tone_amplitude(times, values, frequency, weights=None, order=1):
     """Peak amplitude of the component at frequency, offset and trend removed."""
     periods = math.floor((times[-1] - times[0]) * frequency)
     if periods < MIN_SPUR_PERIODS:
@@ -58,7 +58,8 @@ def tone_amplitude(times, values, frequency, weights=None):
 
     cycles = (t - t.mean()) * frequency
     angle = 2.0 * math.pi * cycles
-    basis = np.column_stack([np.ones_like(t), cycles, np.sin(angle), np.cos(angle)])
+    trend = [cycles ** power for power in range(order + 1)]
+    basis = np.column_stack(trend + [np.sin(angle), np.cos(angle)])
 
     if weights is not None:
         root = np.sqrt(weights[keep])
@@ -66,7 +67,7 @@ def tone_amplitude(times, values, frequency, weights=None):
         v = v * root
 
     coeffs = np.linalg.lstsq(basis, v, rcond=None)[0]
-    return math.hypot(coeffs[2], coeffs[3])
+    return math.hypot(coeffs[-2], coeffs[-1])
 
 
 def time_weights(times):
@@ -115,14 +116,14 @@ def excess_phase(crossings):
     return 2.0 * math.pi * (cycle - (intercept + slope * offset))
 
 
-def phase_spur_dbc(crossings, f_spur):
+def phase_spur_dbc(crossings, f_spur, order=1):
     f_spur = checked_frequency(f_spur)
 
     carrier = 1.0 / np.median(np.diff(crossings))
     if f_spur >= 0.5 * carrier:
         raise ValueError("spur frequency must be below half the carrier")
 
-    beta = tone_amplitude(crossings, excess_phase(crossings), f_spur)
+    beta = tone_amplitude(crossings, excess_phase(crossings), f_spur, order=order)
     return sideband_dbc(beta)
 
 
@@ -146,7 +147,7 @@ def worst_spur_dbc(times, values, f_spurs):
     return frequency, level
 
 
-def control_spur_dbc(times, vctrl, kv, f_spur):
+def control_spur_dbc(times, vctrl, kv, f_spur, order=1):
     """Sideband (dBc) at f_spur from the control-line ripple and gain kv (Hz/V)."""
     times, vctrl = checked_waveform(times, vctrl)
     f_spur = checked_frequency(f_spur)
@@ -155,5 +156,5 @@ def control_spur_dbc(times, vctrl, kv, f_spur):
         raise ValueError(f"control record has fewer than {MIN_SAMPLES} samples "
                          f"per period of the spur frequency")
 
-    amplitude = tone_amplitude(times, vctrl, f_spur, time_weights(times))
+    amplitude = tone_amplitude(times, vctrl, f_spur, time_weights(times), order=order)
     return fm_spur_dbc(kv, amplitude, f_spur)

@@ -7,7 +7,8 @@ import math
 import numpy as np
 import pytest
 
-from model.spur import control_spur_dbc, fm_spur_dbc, spur_dbc, worst_spur_dbc
+from model.spur import (carrier_crossings, control_spur_dbc, fm_spur_dbc, phase_spur_dbc,
+                        spur_dbc, worst_spur_dbc)
 
 KV        = 10e6        # Hz/V
 F_CARRIER = 100e6       # Hz
@@ -95,6 +96,24 @@ def test_control_crowded_samples():
     times = crowded_times(1e6)
     values = ripple(times, 100e-6, 1e6) + 300e-6 * np.cos(4.0 * math.pi * 1e6 * times)
     assert abs(control_spur_dbc(times, values, KV, 1e6) - (-66.0)) < TOLERANCE
+
+
+def test_drifting_carrier():
+    # A control ramp of 1 mV a period beside a 100 uV tone, as in acquisition:
+    # the ramp bends the phase into a parabola, which the second-order trend
+    # removes, while the first-order trend leaves it in the tone fit.
+    f_spur = 1e6
+    slope = 1e-3 * f_spur
+    times = uniform_times(5.0 / f_spur)
+    phase = 2.0 * math.pi * (F_CARRIER * times + KV * slope * times ** 2 / 2.0)
+    phase += KV * 100e-6 / f_spur * (1.0 - np.cos(2.0 * math.pi * f_spur * times))
+    carrier = 0.35 + 0.35 * np.cos(phase)
+    control = ripple(times, 100e-6, f_spur) + slope * times
+
+    crossings = carrier_crossings(times, carrier)
+    assert abs(phase_spur_dbc(crossings, f_spur, order=2) - (-66.0)) < TOLERANCE
+    assert abs(control_spur_dbc(times, control, KV, f_spur) - (-66.0)) < TOLERANCE
+    assert phase_spur_dbc(crossings, f_spur) > -66.0 + 3.0
 
 
 # ----------------------------------------------------------------------------

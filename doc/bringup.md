@@ -101,6 +101,9 @@ local gain kvf f0 of the ring law.
 | spur_dbc | settling | sideband at 250 MHz offset from the vctrl ripple | dBc |
 | settle_cpu_per_ref_s | settling | analysis CPU time per reference cycle | s |
 | power_mw | locked | average power from the loop supply over the five cycles (the reference inverters have their own) | mW |
+| spur_lock_edges_dbc | locked | sideband at 250 MHz offset from the ring's edges over the five cycles, phase trend fitted as a parabola | dBc |
+| spur_lock_ripple_dbc | locked | the same from the vctrl ripple over the same cycles and the local gain, trend fitted as a line | dBc |
+| spur_cross_db | locked | magnitude of the difference of the two | dB |
 | count_errors | locked | divider periods that are not 30 ring periods | |
 | correction_mv | locked | vctrl over the last cycle less vctrl before the first comparison | mV |
 | whole_cpu_per_ref_s | locked | analysis CPU time per reference cycle of the whole loop | s |
@@ -126,6 +129,24 @@ and the measured phase error, and fails unless every divider period counts
 30, the measured phase error has the predicted sign, and vctrl moves with
 that sign. It also fails when the prediction lies within a ring period and
 30 ps of zero.
+
+The two runs share only the codes and the ring law, so the testbench runs
+them at the same time. The lock run ends well before the settling run, and
+the testbench takes the settling run's time alone after the divider run.
+
+The lock run also cross-checks the spur. Over its five compared cycles the
+spur is read twice, once from the edges of the transistor ring and once by
+the settling run's method, from the vctrl ripple and the local gain. The
+loop is still acquiring from its first phase error of over 200 ps, so vctrl
+ramps and the ring's phase bends. The ripple fit removes a line and the
+phase fit removes a parabola, the ramp's image in phase. Both readings lie
+far above the locked spur, because the pump pulses are wide while the loop
+acquires, but they must agree with each other. Agreement shows that the
+ripple and the measured gain give the spur that the transistor ring makes,
+which is the step that the settling run's figure rests on. At ss the two
+readings were -51.46 dBc from the edges and -51.10 dBc from the ripple, 0.36
+dB apart, against -101.78 dBc locked in the settling run (run t1-loop-ss,
+schematic).
 
 ## 4 Phase-domain stand-in
 
@@ -290,6 +311,12 @@ moduli disagrees with the integrated law).
 Each modulator output carries a step limiter, as the stand-in's edge does,
 because a 20 ps step across a modulator edge into its drivers stopped the
 run with a time step too small.
-The fractional settling run keeps the 20 ps step ceiling because of the
-modulator's drivers, and drops the stand-in's step limiter at its count
-edges, as the integer settling run does.
+The fractional settling run takes the 50 ps step ceiling of the integer
+settling run, and drops the stand-in's step limiter at its count edges as
+that run does. The limiter on the modulator outputs still holds the step
+across their edges, so the wider ceiling only lengthens the steps between
+edges. From one ring law at tt, 76 cycles at 50 ps took 29113 time points
+and 292 s of CPU against 36673 points and 344 s at 20 ps, run side by side
+(scratch runs frac-step50 and frac-step20). The whole run at 50 ps read
+3.663 ppm with no modulus error and a phase check of -0.021 ppm (run
+t1-frac-tt), against 3.61 ppm at 20 ps (run fin2-frac-tt).

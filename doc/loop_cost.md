@@ -166,3 +166,29 @@ within 100 ppm from cycle 259 and within 10 ppm, where the modulator's own
 wander is counted in full, from cycle 402. The fractional run lasts 300
 cycles and then its 100-cycle window, 400 in all, and reads 3.61 ppm (run
 `fin2-frac-tt`, 935.9 s of CPU).
+
+## 7 Place in the sign-off run
+
+`signoff run` starts its runs in the order of the specification's rows,
+eight at a time, and runs the planted faults after them, one after another.
+The six ring runs and the first two divider runs fill the eight places at
+the start. The loop runs of the three corners and the fractional run start
+as the divider runs of the first corners and the model runs end, and the
+fractional run, which starts last, sets the end of the rows. The divider
+testbench holds about two fifths of the CPU time of all rows, so the rows
+cannot end much before the fractional run however the loop runs are cut.
+
+The testbenches were changed as listed in the following table to shorten
+that chain. Every change keeps each figure of the testbench it touches.
+
+| change | effect | runs |
+| --- | --- | --- |
+| lock run beside the settling run, in the loop testbench | the testbench takes the runs before the settling run and then the settling run alone; figures at tt, ss and ff equal those of the fin2 runs | `t1-loop-tt`, `-ss`, `-ff` |
+| fractional settling run at the 50 ps ceiling of the integer run | 21% fewer time points and 15% less CPU over 76 cycles (Closed-loop bring-up, section 8) | `frac-step20`, `frac-step50`, `t1-frac-tt` |
+| KLU in the divider testbench | 5% less CPU on four releases run side by side, same figures | `t0-div-tt`, `t1-div-tt` |
+| pump, ring and edge stages of the model testbench side by side | the testbench takes the bias run, the ring stage and the noise runs, which shortens the planted fault on the model rows most, as it runs alone | `t1-model-tt` |
+| modulator testbench beside the Python tests | `make test` took 35 s against 57 s | local runs |
+
+The host that made these runs ran six to eight simulations at once, so
+their CPU times are about 2.4 times those of the fin2 runs and are compared
+only with runs made beside them.
