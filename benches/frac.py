@@ -164,17 +164,15 @@ def error_ppm(measured, target):
 
 def ring_law(setting, codes, target):
     """Stand-in law about the channel's lock voltage, scaled to the divider's load."""
-    voltages, frequencies = loop.law_run(setting, set(), codes["band"], codes["voltage"], target)
+    voltages, frequencies, divider = loop.law_and_divider(setting, set(), codes["band"],
+                                                          codes["voltage"], target, N_INT)
     try:
-        light = deck.ring_law(voltages, frequencies, target, codes["band"])
-        divider = loop.divider_run(setting, set(), codes["band"], light["v0"], modulus=N_INT)
-        law = deck.ring_law(voltages, frequencies, target, codes["band"],
-                            load=divider["frequency"] / target)
+        law = deck.ring_law(voltages, frequencies, target, codes["band"], load=divider["load"])
     except ValueError as error:
         raise BenchError(str(error)) from None
     for voltage, frequency in zip(voltages, frequencies):
         print(f"law: ring {frequency / 1e9:.5f} GHz at {voltage:.4f} V")
-    print(f"divider: ring {divider['frequency'] / 1e9:.5f} GHz at {light['v0']:.4f} V "
+    print(f"divider: ring {divider['frequency'] / 1e9:.5f} GHz at {codes['voltage']:.4f} V "
           f"with the whole divider at N = {N_INT}")
     print(f"divider: counts {divider['counts']}, delay {divider['delay'] * 1e12:.1f} ps")
     if any(count != N_INT for count in divider["counts"]):

@@ -268,21 +268,30 @@ def divider_run(setting, behavioural, band, voltage, modulus=deck.TARGET_N):
     return {"counts": counts, "frequency": frequency, "delay": delay, "lateness": lateness}
 
 
+def law_and_divider(setting, behavioural, band, voltage, target, modulus=deck.TARGET_N):
+    """Law run and divider run side by side, and the whole divider's load on the ring.
+
+    The divider run's ring sits at the law run's middle voltage, so the ratio
+    of its frequency to the middle point's is the load of the whole divider.
+    """
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        law = pool.submit(law_run, setting, behavioural, band, voltage, target)
+        divided = pool.submit(divider_run, setting, behavioural, band, voltage, modulus)
+        (voltages, frequencies), divider = law.result(), divided.result()
+    divider["load"] = divider["frequency"] / frequencies[1]
+    return voltages, frequencies, divider
+
+
 def ring_law(setting, behavioural, codes, target):
     """Stand-in law from the law run, scaled to the whole divider's load."""
-    voltages, frequencies = law_run(setting, behavioural, codes["band"], codes["voltage"], target)
+    voltages, frequencies, divider = law_and_divider(setting, behavioural, codes["band"],
+                                                     codes["voltage"], target)
     try:
-        light = deck.ring_law(voltages, frequencies, target, codes["band"])
-    except ValueError as error:
-        raise BenchError(str(error)) from None
-    divider = divider_run(setting, behavioural, codes["band"], light["v0"])
-    try:
-        law = deck.ring_law(voltages, frequencies, target, codes["band"],
-                            load=divider["frequency"] / target)
+        law = deck.ring_law(voltages, frequencies, target, codes["band"], load=divider["load"])
     except ValueError as error:
         raise BenchError(str(error)) from None
     law["delay"] = divider["delay"]
-    return law, divider, voltages, frequencies, light["v0"]
+    return law, divider, voltages, frequencies, codes["voltage"]
 
 
 # ----------------------------------------------------------------------------

@@ -309,3 +309,17 @@ made while the repairs were built.
      - Rows pump_mismatch and pump_compliance, 1.87% and 0.87% at most
        (runs fin2-pump-tt, -ss and -ff), and the PFD rows (runs
        fin2-pfd-tt, -ss and -ff).
+   * - L13
+     - The clean-clone CI of stop 11 took 1955 s on 8 cores, over the
+       30-minute aim. The sign-off run fills its eight places with the ring
+       and divider runs first, so the loop and fractional runs start only as
+       the first divider runs end, and the divider testbench holds about two
+       fifths of the CPU time of all rows. Larger step ceilings in the
+       divider testbench stopped at ff or moved ftop_ghz.
+     - The lock run runs beside the settling run, the law and divider runs
+       side by side, and the model testbench's stages side by side. The
+       fractional settling run takes the loop's 50 ps ceiling. The divider
+       testbench uses KLU. The divider testbench keeps its step ceilings.
+     - Loop testbench CPU time, section 7 (runs t1-loop-ss, t3-loop-tt,
+       -ss, -ff and t3-frac-tt), and the failure notes on the divider's step
+       ceilings.

@@ -80,17 +80,17 @@ drawn, so no figure comes from a layout.
 | cold_lock | at most 6 us | 5.14 us | tt, ss, ff | model | fin3-model-tt, -ss, -ff |
 | rj_integer | at most 4 ps | 1.38 ps, an estimate | tt, ss, ff | model, from the ring's impulse sensitivity and .noise | fin3-model-tt, -ss, -ff |
 | jitter_fractional | at most 20 ps | 1.95 ps, an estimate | tt, ss, ff | model, as above with the modulator | fin3-model-tt, -ss, -ff |
-| lock_typical | at most 10 ppm | 0.327 ppm | tt | stand-in ring and divider, transistor PFD, pump, filter and bias | fin2-loop-tt |
-| lock_corners | at most 10 ppm | 1.261 ppm | tt, ss, ff | as above | fin2-loop-tt, -ss, -ff |
-| lock_fractional | at most 100 ppm | 3.663 ppm | tt | as above, with the modulator in the loop | t1-frac-tt |
-| lock_count | 0 wrong periods | 0 | tt, ss, ff | schematic, every block | fin2-loop-tt, -ss, -ff |
-| ref_spur | at most -35 dBc | -101.8 dBc | ss | settling run | fin2-loop-ss |
-| ref_spur_edges | at most -35 dBc | -51.5 dBc while acquiring | ss | schematic, every block, from the ring's edges | t1-loop-ss |
-| spur_cross_check | at most 3 dB | 0.55 dB | tt, ss, ff | schematic, every block, ring edges against vctrl ripple | t1-loop-tt, -ss, -ff |
-| power | at most 20 mW | 8.45 mW | tt | schematic, every block, 7.5 GHz | fin2-loop-tt |
-| model_agreement | at most 20% | 3.19% | tt, ss, ff | model against the settling run | fin2-loop-tt, -ss, -ff |
-| standin_spread | at most 0.1 ps | 0.015 ps | tt, ss, ff | stand-in | fin2-loop-tt, -ss, -ff |
-| standin_offset | at most 1 ppm | 0.044 ppm | tt, ss, ff | stand-in | fin2-loop-tt, -ss, -ff |
+| lock_typical | at most 10 ppm | 0.461 ppm | tt | stand-in ring and divider, transistor PFD, pump, filter and bias | t3-loop-tt |
+| lock_corners | at most 10 ppm | 1.535 ppm | tt, ss, ff | as above | t3-loop-tt, -ss, -ff |
+| lock_fractional | at most 100 ppm | 3.686 ppm | tt | as above, with the modulator in the loop | t3-frac-tt |
+| lock_count | 0 wrong periods | 0 | tt, ss, ff | schematic, every block | t3-loop-tt, -ss, -ff |
+| ref_spur | at most -35 dBc | -101.7 dBc | ss | settling run | t3-loop-ss |
+| ref_spur_edges | at most -35 dBc | -51.5 dBc while acquiring | ss | schematic, every block, from the ring's edges | t3-loop-ss |
+| spur_cross_check | at most 3 dB | 0.55 dB | tt, ss, ff | schematic, every block, ring edges against vctrl ripple | t3-loop-tt, -ss, -ff |
+| power | at most 20 mW | 8.45 mW | tt | schematic, every block, 7.5 GHz | t3-loop-tt |
+| model_agreement | at most 20% | 3.18% | tt, ss, ff | model against the settling run | t3-loop-tt, -ss, -ff |
+| standin_spread | at most 0.1 ps | 0.017 ps | tt, ss, ff | stand-in | t3-loop-tt, -ss, -ff |
+| standin_offset | at most 1 ppm | 0.046 ppm | tt, ss, ff | stand-in | t3-loop-tt, -ss, -ff |
 | logic_bench | 0 failed checks | 0 | RTL, no corner | logic around the model's parameter sets | fin-logic |
 | logic_reset | 0 unknown outputs | 0 | RTL, no corner | Icarus | fin-logic |
 

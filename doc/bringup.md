@@ -53,13 +53,15 @@ the whole divider does.
 | scan_0 to scan_4 | ring, first divider cell, buffer | band by successive approximation at tap 4 |
 | scan_window | the same, two bands at taps 0, 4 and 8 | band whose window holds 7.5 GHz nearest its middle, pump trim from the secant Kv/f |
 | law | the same, three rings half a tap apart about the predicted lock voltage | ring frequency against vctrl |
-| divider | ring, whole divider, buffer, at the lock voltage of the law run | counts, delay, first edge after release, load of the whole divider |
+| divider | ring, whole divider, buffer, at the middle voltage of the law run and beside it | counts, delay, first edge after release, load of the whole divider |
 | standin | two phase-domain stand-ins at the measured lock voltage | period spread and offset read back |
 | settling | phase-domain stand-in, bias, filter, PFD and pump | lock error and spur |
 | locked | every block as transistors | count, correction, power, CPU time of the whole loop |
 
 The ring law is the quadratic through the three points of the law run, scaled
-by the ratio of the divider run's frequency to the law at the same voltage.
+by the ratio of the divider run's frequency to the law run's middle point,
+which has the same band and vctrl. The two runs share nothing else, so they
+run at the same time.
 It is written as f0 (1 + kvf (v − v0) + kq (v − v0)²) with f0 = 7.5 GHz, and
 v0 is the measured lock voltage. The preset tap is the one nearest v0.
 
@@ -145,7 +147,7 @@ acquires, but they must agree with each other. Agreement shows that the
 ripple and the measured gain give the spur that the transistor ring makes,
 which is the step that the settling run's figure rests on. At ss the two
 readings were -51.46 dBc from the edges and -51.10 dBc from the ripple, 0.36
-dB apart, against -101.78 dBc locked in the settling run (run t1-loop-ss,
+dB apart, against -101.73 dBc locked in the settling run (run t3-loop-ss,
 schematic).
 
 ## 4 Phase-domain stand-in

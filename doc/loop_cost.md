@@ -184,6 +184,7 @@ that chain. Every change keeps each figure of the testbench it touches.
 | change | effect | runs |
 | --- | --- | --- |
 | lock run beside the settling run, in the loop testbench | the testbench takes the runs before the settling run and then the settling run alone; figures at tt, ss and ff equal those of the fin2 runs | `t1-loop-tt`, `-ss`, `-ff` |
+| law run and divider run side by side, the divider at the law run's middle voltage | the load of the whole divider is read against the middle point of the law run; the ring law at ss moved by 4 uV in v0, and the lock errors read 0.461, 1.535 and 0.005 ppm against 0.327, 1.261 and 0.003 ppm | `t3-loop-tt`, `-ss`, `-ff` |
 | fractional settling run at the 50 ps ceiling of the integer run | 21% fewer time points and 15% less CPU over 76 cycles (Closed-loop bring-up, section 8) | `frac-step20`, `frac-step50`, `t1-frac-tt` |
 | KLU in the divider testbench | 5% less CPU on four releases run side by side, same figures | `t0-div-tt`, `t1-div-tt` |
 | pump, ring and edge stages of the model testbench side by side | the testbench takes the bias run, the ring stage and the noise runs, which shortens the planted fault on the model rows most, as it runs alone | `t1-model-tt` |
