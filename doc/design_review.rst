@@ -322,4 +322,6 @@ made while the repairs were built.
        testbench uses KLU. The divider testbench keeps its step ceilings.
      - Loop testbench CPU time, section 7 (runs t1-loop-ss, t3-loop-tt,
        -ss, -ff and t3-frac-tt), and the failure notes on the divider's step
-       ceilings.
+       ceilings. A clean-clone CI of commit b1ae73a took 3189 s on a host
+       2.0 to 2.3 times slower, which projects to 24 to 28 minutes on the CI
+       machine.

@@ -170,13 +170,15 @@ cycles and then its 100-cycle window, 400 in all, and reads 3.61 ppm (run
 ## 7 Place in the sign-off run
 
 `signoff run` starts its runs in the order of the specification's rows,
-eight at a time, and runs the planted faults after them, one after another.
-The six ring runs and the first two divider runs fill the eight places at
-the start. The loop runs of the three corners and the fractional run start
-as the divider runs of the first corners and the model runs end, and the
-fractional run, which starts last, sets the end of the rows. The divider
-testbench holds about two fifths of the CPU time of all rows, so the rows
-cannot end much before the fractional run however the loop runs are cut.
+eight at a time, and then runs the planted faults side by side, each with
+two of its corners at a time. The ring, buffer and divider runs fill the
+eight places at the start. The loop runs of the three corners and the
+fractional run start as the first divider runs and the model runs end, and
+the fractional run, which starts last, sets the end of the rows. The
+divider testbench holds about two fifths of the CPU time of all rows, so the
+rows cannot end much before the fractional run however the loop runs are
+cut. The planted fault on the model rows runs the model testbench twice in
+turn, so the faults take about twice its time.
 
 The testbenches were changed as listed in the following table to shorten
 that chain. Every change keeps each figure of the testbench it touches.
@@ -193,3 +195,13 @@ that chain. Every change keeps each figure of the testbench it touches.
 The host that made these runs ran six to eight simulations at once, so
 their CPU times are about 2.4 times those of the fin2 runs and are compared
 only with runs made beside them.
+
+The clean-clone CI of the changed testbenches (commit b1ae73a, on this
+host) took 3189 s with exit 0. The rows took 2771 s and the faults 372 s.
+The fractional run started 1087 s in and ended at 2817 s, last of the rows.
+The same host took 2.0 to 2.3 times the CPU time of the earlier host for
+the same work in the divider, model and logic testbenches. The earlier
+host's clean-clone CI of stop 11 took 1877 s, against 1955 s on the CI
+machine. On that scale the
+run projects to 1440 to 1650 s on the CI machine, 24 to 28 minutes. The
+landing CI run gives the figure itself.
