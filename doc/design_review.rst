@@ -310,8 +310,8 @@ made while the repairs were built.
        (runs fin2-pump-tt, -ss and -ff), and the PFD rows (runs
        fin2-pfd-tt, -ss and -ff).
    * - L13
-     - The clean-clone CI of stop 11 took 1955 s on 8 cores, over the
-       30-minute aim. The sign-off run fills its eight places with the ring
+     - The clean-clone CI before this change took 1955 s on 8 cores, over
+       the 30-minute aim. The sign-off run fills its eight places with the ring
        and divider runs first, so the loop and fractional runs start only as
        the first divider runs end, and the divider testbench holds about two
        fifths of the CPU time of all rows. Larger step ceilings in the

@@ -200,8 +200,8 @@ The clean-clone CI of the changed testbenches (commit b1ae73a, on this
 host) took 3189 s with exit 0. The rows took 2771 s and the faults 372 s.
 The fractional run started 1087 s in and ended at 2817 s, last of the rows.
 The same host took 2.0 to 2.3 times the CPU time of the earlier host for
-the same work in the divider, model and logic testbenches. The earlier
-host's clean-clone CI of stop 11 took 1877 s, against 1955 s on the CI
-machine. On that scale the
+the same work in the divider, model and logic testbenches. On the earlier
+host the clean-clone CI before these changes took 1877 s, and 1955 s on the
+CI machine. On that scale the
 run projects to 1440 to 1650 s on the CI machine, 24 to 28 minutes. The
 landing CI run gives the figure itself.
