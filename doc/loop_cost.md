@@ -202,6 +202,5 @@ The fractional run started 1087 s in and ended at 2817 s, last of the rows.
 The same host took 2.0 to 2.3 times the CPU time of the earlier host for
 the same work in the divider, model and logic testbenches. On the earlier
 host the clean-clone CI before these changes took 1877 s, and 1955 s on the
-CI machine. On that scale the
-run projects to 1440 to 1650 s on the CI machine, 24 to 28 minutes. The
-landing CI run gives the figure itself.
+CI machine. On that scale the run projects to 1440 to 1650 s on the CI
+machine, 24 to 28 minutes. The landing CI run gives the figure itself.
