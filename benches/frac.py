@@ -164,12 +164,7 @@ def error_ppm(measured, target):
 
 def ring_law(setting, codes, target):
     """Stand-in law about the channel's lock voltage, scaled to the divider's load."""
-    voltages, frequencies, divider = loop.law_and_divider(setting, set(), codes["band"],
-                                                          codes["voltage"], target, N_INT)
-    try:
-        law = deck.ring_law(voltages, frequencies, target, codes["band"], load=divider["load"])
-    except ValueError as error:
-        raise BenchError(str(error)) from None
+    law, divider, voltages, frequencies = loop.ring_law(setting, set(), codes, target, N_INT)
     for voltage, frequency in zip(voltages, frequencies):
         print(f"law: ring {frequency / 1e9:.5f} GHz at {voltage:.4f} V")
     print(f"divider: ring {divider['frequency'] / 1e9:.5f} GHz at {codes['voltage']:.4f} V "
@@ -177,7 +172,6 @@ def ring_law(setting, codes, target):
     print(f"divider: counts {divider['counts']}, delay {divider['delay'] * 1e12:.1f} ps")
     if any(count != N_INT for count in divider["counts"]):
         raise BenchError(f"the divider counts {divider['counts']}, not {N_INT}")
-    law["delay"] = divider["delay"]
     return law
 
 

@@ -119,6 +119,13 @@ def simulate(setting, name, text):
     return log_text
 
 
+def side_by_side(*calls):
+    """Run each (function, arguments...) at once and return their results in order."""
+    with ThreadPoolExecutor(max_workers=len(calls)) as pool:
+        futures = [pool.submit(*call) for call in calls]
+        return [future.result() for future in futures]
+
+
 def read_waves(path, stop):
     if not path.is_file():
         raise BenchError(f"{path} was not written")
@@ -274,24 +281,23 @@ def law_and_divider(setting, behavioural, band, voltage, target, modulus=deck.TA
     The divider run's ring sits at the law run's middle voltage, so the ratio
     of its frequency to the middle point's is the load of the whole divider.
     """
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        law = pool.submit(law_run, setting, behavioural, band, voltage, target)
-        divided = pool.submit(divider_run, setting, behavioural, band, voltage, modulus)
-        (voltages, frequencies), divider = law.result(), divided.result()
+    (voltages, frequencies), divider = side_by_side(
+        (law_run, setting, behavioural, band, voltage, target),
+        (divider_run, setting, behavioural, band, voltage, modulus))
     divider["load"] = divider["frequency"] / frequencies[1]
     return voltages, frequencies, divider
 
 
-def ring_law(setting, behavioural, codes, target):
+def ring_law(setting, behavioural, codes, target, modulus=deck.TARGET_N):
     """Stand-in law from the law run, scaled to the whole divider's load."""
     voltages, frequencies, divider = law_and_divider(setting, behavioural, codes["band"],
-                                                     codes["voltage"], target)
+                                                     codes["voltage"], target, modulus)
     try:
         law = deck.ring_law(voltages, frequencies, target, codes["band"], load=divider["load"])
     except ValueError as error:
         raise BenchError(str(error)) from None
     law["delay"] = divider["delay"]
-    return law, divider, voltages, frequencies, codes["voltage"]
+    return law, divider, voltages, frequencies
 
 
 # ----------------------------------------------------------------------------
@@ -740,11 +746,10 @@ def main():
         return whole_run(setting, behavioural, codes, args.cycles)
 
     # ring law about the lock voltage, and the divider there
-    law, divider, voltages, frequencies, divider_voltage = ring_law(
-        setting, behavioural, codes, target)
+    law, divider, voltages, frequencies = ring_law(setting, behavioural, codes, target)
     for voltage, frequency in zip(voltages, frequencies):
         print(f"law: ring {frequency / 1e9:.5f} GHz at {voltage:.4f} V")
-    print(f"divider: ring {divider['frequency'] / 1e9:.5f} GHz at {divider_voltage:.4f} V "
+    print(f"divider: ring {divider['frequency'] / 1e9:.5f} GHz at {codes['voltage']:.4f} V "
           f"with the whole divider")
     print(f"divider: counts {divider['counts']}, delay {law['delay'] * 1e12:.1f} ps, first edge "
           f"after release {divider['lateness']:+.2f} ring periods from N periods and the delay")
@@ -781,10 +786,8 @@ def main():
     # The two runs share nothing but the codes and the law, so they run at
     # once, which takes the lock run off the testbench's time.
     reference_voltage(setting)
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        settling = pool.submit(settling_run, setting, behavioural, codes, law, args.cycles)
-        locking = pool.submit(lock_run, setting, behavioural, codes, law)
-        settled, locked = settling.result(), locking.result()
+    settled, locked = side_by_side((settling_run, setting, behavioural, codes, law, args.cycles),
+                                   (lock_run, setting, behavioural, codes, law))
     settle_cpu = setting["cpu"]["settling"]
     settle_refs = deck.PRESET_REFS + args.cycles
     rest = " ".join(b for b in deck.BLOCKS if b not in behavioural | {"vco", "mmd", "buf"})

@@ -8,7 +8,6 @@ import math
 import re
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -900,12 +899,10 @@ def main():
     # The three stages share only the bias results, so they run at once and
     # the bench takes the time of the ring stage alone.
     loop.reference_voltage(setting)
-    with ThreadPoolExecutor(max_workers=3) as pool:
-        pumping = pool.submit(pump_stage, setting, taps)
-        ringing = pool.submit(ring_stage, setting, start, taps, counts)
-        edging = pool.submit(edge_stage, setting, start, taps)
-        (pump, pump_lines), (ring, ring_lines), (delays, edge_lines) = (
-            pumping.result(), ringing.result(), edging.result())
+    (pump, pump_lines), (ring, ring_lines), (delays, edge_lines) = loop.side_by_side(
+        (pump_stage, setting, taps),
+        (ring_stage, setting, start, taps, counts),
+        (edge_stage, setting, start, taps))
     for line in pump_lines + ring_lines + edge_lines:
         print(line)
     middle, laws = ring["middle"], ring["laws"]

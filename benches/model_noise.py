@@ -7,7 +7,6 @@ import argparse
 import json
 import math
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -646,14 +645,11 @@ def measure_noise(setting, lock_point):
     (folder / "isf_waves.txt").unlink(missing_ok=True)
     for stale in folder.glob("noise_*.raw"):
         stale.unlink()
-    beside = [("noise_pump", pump_noise_deck(setting, lock_point)),
-              ("noise_edges", edge_noise_deck(setting, lock_point))]
-    with ThreadPoolExecutor(max_workers=len(beside) + 1) as pool:
-        runs = [pool.submit(loop.simulate, setting, "noise_isf", text)]
-        runs += [pool.submit(loop.simulate, setting, name, deck_text)
-                 for name, (deck_text, _) in beside]
-        for run in runs:
-            run.result()
+    pump_text, _ = pump_noise_deck(setting, lock_point)
+    edge_text, _ = edge_noise_deck(setting, lock_point)
+    loop.side_by_side((loop.simulate, setting, "noise_isf", text),
+                      (loop.simulate, setting, "noise_pump", pump_text),
+                      (loop.simulate, setting, "noise_edges", edge_text))
     waves = loop.read_waves(folder / "isf_waves.txt", stop)
     nodes = [waves[f"v(xvco_isf.ring{index})"] for index in (1, 2, 3)]
     try:
