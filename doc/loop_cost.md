@@ -204,3 +204,9 @@ the same work in the divider, model and logic testbenches. On the earlier
 host the clean-clone CI before these changes took 1877 s, and 1955 s on the
 CI machine. On that scale the run projects to 1440 to 1650 s on the CI
 machine, 24 to 28 minutes. The landing CI run gives the figure itself.
+
+A second clean-clone CI, on commit 32450a0, took 3761 s with exit 0 and the
+same figures in every row. In it the host took 15 to 31% more CPU time than
+in the first for the same testbenches (ring, divider, model, logic, loop and
+fractional), so its longer wall time is the host's and projects to the same
+range.
