@@ -35,13 +35,17 @@ $(BUILD)/xschem:
 .NOTPARALLEL: netlist
 
 # ----------------------------------------------------------------------------
-# Main job: the typical-corner locked loop
+# Main job: the loop testbench at the typical corner
 # ----------------------------------------------------------------------------
+# The lock transient is the settling run's (stand-in ring and divider), and
+# the transistor plot is the all-transistor run's ten cycles in lock and ten
+# after the reference step.
 
 loop: netlist rtl
 	rm -rf $(BUILD)/loop-tt
 	$(SIGNOFF) sim signoff/pll.toml loop --corner tt --out $(BUILD)/loop-tt
 	cp $(BUILD)/loop-tt/spec/loop/tt/loop_lock.png doc/plots/lock_transient.png
+	cp $(BUILD)/loop-tt/spec/loop/tt/transistor_lock.png doc/plots/transistor_lock.png
 
 # ----------------------------------------------------------------------------
 # Plots for the datasheet

@@ -36,6 +36,13 @@ PHASE_LIMIT    = 1.0        # ppm, ring phase from the moduli against the integr
 PINS           = ("p4", "p3", "p2", "p1", "p0", "ext")
 MODULATOR      = "spice/mash11_cosim.sp"
 IMAGE          = "build/rtl/mash11.vvp"
+LOCKED_REFS    = 10         # compared cycles of the transistor run in lock
+PRECLOCK_FIRST = 0.3e-9     # s, first pre-clock edge, while the modulator is in reset
+PRECLOCK_STEP  = 0.45e-9    # s, between pre-clock edges
+PRECLOCK_HIGH  = 0.2e-9     # s, high time of each pre-clock pulse
+MASH_RELEASE   = 0.5e-9     # s, modulator reset released after the first pre-clock edge
+WORD_DELAY     = 2e-9       # s, divider edge to the reading of the word that it clocked out
+MAX_EDGES      = 7          # pre-clock edges whose words settle before the release
 FREQUENCY      = "v(xpll.xvco_mmd.freq)"
 MODULUS        = "v(xpll.xvco_mmd.modulus)"
 EXCESS         = "v(xpll.xvco_mmd.excess)"
@@ -270,11 +277,11 @@ def output_limiter():
     return lines + ["climit_mod limit_mod 0 {1p*cfactor}", ""]
 
 
-def settling_run(setting, codes, law, cycles):
+def settling_run(setting, codes, law, cycles, netlist):
     """Loop from the preset with the modulator on the phase-domain stand-in."""
     release = deck.release_time(deck.PRESET_REFS)
     stop = deck.REF_DELAY + (deck.PRESET_REFS + cycles + 0.5) / deck.F_REF
-    modulator = {"netlist": str(modulator_netlist(setting)), "n_int": N_INT,
+    modulator = {"netlist": str(netlist), "n_int": N_INT,
                  "fraction": FRACTION, "release": deck.release_time(MODULATOR_REF)}
     waves_path = setting["dir"] / "settling_waves.txt"
     waves_path.unlink(missing_ok=True)
@@ -359,6 +366,108 @@ def lock_figures(waves, vdd, moduli, div_edges, cycles):
 
 
 # ----------------------------------------------------------------------------
+# Transistor run
+# ----------------------------------------------------------------------------
+
+def held_start(n_int, fraction):
+    """Pre-clock edges after the modulator's release, and the word held in the divider.
+
+    The divider counts the word of its register for two periods after the
+    release and the words that the modulator presents from then on. The
+    modulator's first word follows its third clock edge after its release,
+    so with E edges the words before the hold are the E-5th and E-4th of its
+    sequence. The least E at which these two are equal makes the divider
+    count the sequence unbroken, with the held word in both first periods.
+    """
+    sequence = mash_sequence(n_int, fraction, MAX_EDGES)
+    for edges in range(SYNC_EDGES + 3, MAX_EDGES + 1):
+        if sequence[edges - 5] == sequence[edges - 4]:
+            return edges, sequence[edges - 5]
+    raise ValueError(f"no two equal moduli of the sequence fit {MAX_EDGES} pre-clock edges")
+
+
+def preclock_lines(edges):
+    """Bench clock of the modulator before the release, and after it the divider output.
+
+    The transistor run starts with the divider held, so no divider edge
+    takes the modulator out of reset as the preset cycles do in use. A
+    pulse source gives those edges while div is held high, and the bench's
+    AND of the two then passes div alone.
+    """
+    points = [(0.0, 0)]
+    for index in range(edges + 1):
+        rise = PRECLOCK_FIRST + index * PRECLOCK_STEP
+        points += [(rise, 0), (rise + deck.EDGE, 1)]
+        if index < edges:
+            points += [(rise + PRECLOCK_HIGH, 1), (rise + PRECLOCK_HIGH + deck.EDGE, 0)]
+    text = " ".join(f"{time:.6g} {{{level}*vdd}}" for time, level in points)
+    return ["* modulator clock: pre-clock, then div",
+            f"vpreclock preclock 0 pwl({text})",
+            "bmash_clk mash_clk 0 V = min(V(div), V(preclock))"]
+
+
+def decoded_modulus(levels, vdd):
+    """Modulus from the levels of p4 to p0 and ext."""
+    bits = [int(level > 0.5 * vdd) for level in levels]
+    if any(abs(level - 0.5 * vdd) < 0.3 * vdd for level in levels):
+        raise ValueError("a modulus pin lies between the rails")
+    word = int("".join(str(bit) for bit in bits[:5]), 2)
+    return word + (32 if bits[5] else 16)
+
+
+def expected_counts(held, words):
+    """Modulus of each period after release: the held word twice, then the words in turn."""
+    return [held, held] + list(words)
+
+
+def transistor_run(setting, codes, law, netlist):
+    """Every block as transistors with the modulator, ten cycles in lock."""
+    vdd = setting["vdd"]
+    edges, held = held_start(N_INT, FRACTION)
+    modulator = {"netlist": str(netlist), "n_int": N_INT, "fraction": FRACTION,
+                 "release": MASH_RELEASE, "clock": "mash_clk", "lines": preclock_lines(edges)}
+    options = {"modulus": held, "modulator": modulator,
+               "saved": ["v(mash_clk)"] + [f"v({pin})" for pin in PINS]}
+    found = loop.first_edge(setting, set(), codes, law, **options)
+
+    reference = loop.transistor_edges(found["shift"], 0.0, LOCKED_REFS, 0)
+    stop = reference[-1] + loop.STOP_MARGIN / deck.F_REF
+    release = deck.release_time(loop.RELEASE_EDGE)
+    waves = loop.transistor_deck_run(setting, "transistor", set(), codes, law, reference, stop,
+                                     **options)
+    _, rst_edge = loop.release_lag(waves, vdd, release)
+    ref_edges = loop.rising(waves, "v(ref)", vdd)
+    div_edges = loop.rising(waves, "v(div)", vdd)
+    ring_edges = loop.rising(waves, "v(xpll.ring)", vdd)
+    clocks = loop.rising(waves, "v(mash_clk)", vdd)
+    ref_edges, div_edges = ref_edges[ref_edges > rst_edge], div_edges[div_edges > rst_edge]
+    if ref_edges.size < LOCKED_REFS or div_edges.size < LOCKED_REFS:
+        raise BenchError(f"the transistor run gave {ref_edges.size} reference and "
+                         f"{div_edges.size} divider edges after release, {LOCKED_REFS} needed")
+    ref_edges, div_edges = ref_edges[:LOCKED_REFS], div_edges[:LOCKED_REFS]
+
+    # periods, and the words that the modulator clocked out
+    starts = np.concatenate(([rst_edge], div_edges[:-1]))
+    counts = [int(np.count_nonzero((ring_edges > a) & (ring_edges <= b)))
+              for a, b in zip(starts, div_edges)]
+    instants = np.concatenate(([rst_edge], div_edges[:LOCKED_REFS - 3] + WORD_DELAY))
+    try:
+        words = [decoded_modulus([np.interp(t, waves["time"], waves[f"v({pin})"])
+                                  for pin in PINS], vdd) for t in instants]
+    except ValueError as error:
+        raise BenchError(f"transistor run: {error}") from None
+    expected = expected_counts(held, words)
+    sequence = mash_sequence(N_INT, FRACTION, edges + LOCKED_REFS)[edges - 5:]
+    phase = lock.phase_error_s(ref_edges, div_edges)
+    steps = np.cumsum(np.array(counts[1:]) - channel_n()) / law["f0"]
+    return {"found": found, "edges": edges, "held": held, "counts": counts,
+            "expected": expected, "sequence": sequence[:LOCKED_REFS],
+            "clocks_before": int(np.count_nonzero(clocks < rst_edge)),
+            "phase": phase, "quantised": np.concatenate(([0.0], steps)) + phase[0],
+            "cycles": stop * deck.F_REF}
+
+
+# ----------------------------------------------------------------------------
 # Main
 # ----------------------------------------------------------------------------
 
@@ -397,9 +506,12 @@ def main():
             json.dumps({"codes": codes, "law": law}, indent=1))
     print(f"preset: band {codes['band']}, tap {codes['tap']}, trim {codes['trim']}")
 
-    # settling run
+    # settling run and transistor run, side by side
     loop.reference_voltage(setting)
-    waves, release = settling_run(setting, codes, law, args.cycles)
+    netlist = modulator_netlist(setting)
+    (waves, release), locked = loop.side_by_side(
+        (settling_run, setting, codes, law, args.cycles, netlist),
+        (transistor_run, setting, codes, law, netlist))
     vdd = setting["vdd"]
     timing = modulator_timing(waves, vdd, release)
     lag, _ = loop.release_lag(waves, vdd, release)
@@ -419,9 +531,34 @@ def main():
     print(f"settling run: moduli from the third period match the MASH from its cycle "
           f"{found['offset'] + 1} with {found['mismatches']} differences")
     print(f"settle_cpu_per_ref_s = {setting['cpu']['settling'] / settle_refs:.3f}")
+
+    # transistor run
+    first = locked["found"]
+    wrong = sum(a != b for a, b in zip(locked["counts"], locked["expected"]))
+    unbroken = sum(a != b for a, b in zip(locked["expected"], locked["sequence"]))
+    print(f"transistor run: every block as transistors, MASH 1-1 in d_cosim, vctrl and C1 from "
+          f"{law['v0']:.4f} V, rst held from the start")
+    print(f"transistor run: modulator clocked {locked['edges']} times after its release by the "
+          f"bench's pre-clock while div is held, {locked['clocks_before']} clock edges before "
+          f"the release in all, divider register holding {locked['held']}")
+    print(f"transistor run: first run found the first divider edge "
+          f"{first['divider_edge'] * 1e9:.4f} ns after release, vctrl {first['vctrl_mv']:+.3f} mV "
+          f"from the lock voltage; reference edges after release moved by "
+          f"{first['shift'] * 1e12:+.1f} ps")
+    print(f"transistor run: counts   {locked['counts']}")
+    print(f"transistor run: moduli   {locked['expected']} (held word twice, then the words "
+          f"that the modulator clocked out)")
+    print(f"transistor run: sequence {locked['sequence']} (the MASH from reset)")
+    print("transistor run: phase error " + " ".join(f"{v * 1e12:.1f}" for v in locked["phase"])
+          + " ps")
+    print("transistor run: from the counts " + " ".join(f"{v * 1e12:.1f}" for v in
+                                                        locked["quantised"]) + " ps")
+    print(f"whole_cpu_per_ref_s = {setting['cpu']['transistor'] / locked['cycles']:.3f}")
     loop.report_cpu(setting)
     errors = found["outside"] + found["mismatches"]
     print(f"modulus_errors = {errors}")
+    print(f"transistor_count_errors = {wrong}")
+    print(f"transistor_sequence_errors = {unbroken}")
 
     failures = []
     if timing["in_reset"] < 1:
@@ -432,6 +569,12 @@ def main():
     if errors:
         failures.append(f"{found['outside']} moduli lie outside {MODULUS_LOW} to "
                         f"{MODULUS_HIGH} and {found['mismatches']} differ from the MASH")
+    if wrong or unbroken:
+        failures.append(f"in the transistor run {wrong} divider periods do not count their "
+                        f"modulus and {unbroken} moduli break the MASH sequence")
+    if locked["clocks_before"] != locked["edges"] + 1:
+        failures.append(f"the modulator saw {locked['clocks_before']} clock edges before the "
+                        f"transistor run's release, {locked['edges'] + 1} planned")
 
     if args.cycles < 2 * WINDOW_REFS:
         print(f"short run of {args.cycles} cycles: lock figures not formed")

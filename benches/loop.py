@@ -4,6 +4,8 @@
 # ============================================================================
 
 import argparse
+import json
+import math
 import os
 import re
 import subprocess
@@ -20,16 +22,27 @@ sys.path.insert(1, str(ROOT / "benches"))
 import loop_deck as deck                # noqa: E402
 from model import lock, logic_rules, params, sampled, spur   # noqa: E402
 
-LOCK_CYCLES   = 40
-LOCKED_REFS   = 5           # comparisons timed in the lock run after release
-RELEASE_EDGE  = 1           # reference edge that the lock run's release follows
-SPUR_OFFSET   = 250e6       # Hz
-SPREAD_LIMIT  = 0.1e-12     # s, stand-in period spread
-OFFSET_LIMIT  = 1.0         # ppm, stand-in offset read back
-CLEAR_PHASE   = 30e-12      # s, margin of the predicted first phase error beyond a ring period
-PFD_RESET     = 25e-12      # s, detector reset delay in the model, of no weight in the step
-RESPONSE_SHOW = (0, 1, 2, 5, 10, 20, 50, 100)   # cycles printed of the phase-step comparison
-OSDI          = "/opt/pdk/asap7/models/osdi/bsimcmg.osdi"
+LOCK_CYCLES    = 40
+LOCKED_REFS    = 10          # comparisons of the transistor run in lock
+STEP_REFS      = 10          # comparisons after the reference step
+RELEASE_EDGE   = 1           # reference source edge that the transistor run's release follows
+REFERENCE_STEP = 20e-12      # s, reference source made earlier after the cycles in lock
+PLACE_LIMIT    = 30e-12      # s, first compared phase error of the transistor run
+LOCK_BOUND     = 30e-12      # s, phase error of the transistor run in lock
+FIND_MARGIN    = 3           # ring periods of the first-edge run past the predicted edge
+FIND_CLEAR     = 0.1e-9      # s, reference edge after the end of the first-edge run
+STOP_MARGIN    = 0.25        # reference periods after the last source edge
+SPUR_OFFSET    = 250e6       # Hz
+SPUR_TREND     = 4           # order of the trend removed before the spur fit
+SPUR_MARGIN    = 20e-12      # s, samples beyond the spur window
+LOCK_SEARCH    = 3e-3        # V, lock voltage sought about v0 from the cycles in lock
+KNOWN_SPUR     = -70.0       # dBc, known ripple of the spur floor run
+KNOWN_LIMIT    = 1.0         # dB, known ripple read back by either reading
+SPREAD_LIMIT   = 0.1e-12     # s, stand-in period spread
+OFFSET_LIMIT   = 1.0         # ppm, stand-in offset read back
+RESPONSE_SHOW  = (0, 1, 2, 5, 10, 20, 50, 100)   # cycles printed of the phase-step comparison
+PLATE          = "v(xpll.xlpf.plate)"
+OSDI           = "/opt/pdk/asap7/models/osdi/bsimcmg.osdi"
 
 LOG_ERROR = re.compile(
     r"^\s*(error|fatal)\b(?!\s*=)|error:|simulation\(s\) aborted|interrupted due to error"
@@ -157,14 +170,14 @@ def falling(waves, name, vdd):
 # Preset band, tap and trim
 # ----------------------------------------------------------------------------
 
-def reference_voltage(setting):
+def reference_voltage(setting, say=print):
     """Pump reference voltage from a DC run, for the loop decks' nodeset."""
     text = deck.reference_deck(ROOT, setting["header"], setting["netlist"])
     values = {key: float(value) for key, value in VALUE.findall(simulate(setting, "reference", text))}
     if "icp_ref_v" not in values or not 0.05 < values["icp_ref_v"] < setting["vdd"]:
         raise BenchError("the bias block's DC run gave no pump reference voltage")
     deck.ICP_REF_NODESET = values["icp_ref_v"]
-    print(f"pump reference: {values['icp_ref_v']:.4f} V at DC, the loop decks' nodeset")
+    say(f"pump reference: {values['icp_ref_v']:.4f} V at DC, the loop decks' nodeset")
 
 
 def ring_frequencies(setting, behavioural, points, name, slowest, edges=deck.SCAN_EDGES):
@@ -438,7 +451,8 @@ def settling_run(setting, behavioural, codes, law, cycles):
     stop = deck.REF_DELAY + (deck.PRESET_REFS + cycles + 0.5) / deck.F_REF
     waves = loop_run(setting, "settling", behavioural, codes, stop, pll=pll, release=release,
                      reset_start=release - deck.RESET_REFS / deck.F_REF,
-                     step=deck.LOOP_STEP, phase=True)
+                     step=deck.LOOP_STEP, phase=True,
+                     saved_extra=[] if "lpf" in behavioural else [PLATE])
     lag, rst_edge = release_lag(waves, setting["vdd"], release)
     kv = law["kvf"] * law["f0"]
     result = settling_figures(
@@ -456,81 +470,218 @@ def settling_run(setting, behavioural, codes, law, cycles):
     return result
 
 
-def lock_run(setting, behavioural, codes, law):
-    """Every block as transistors, from vctrl at the lock voltage and out of reset.
+def transistor_edges(shift, step=0.0, locked=LOCKED_REFS, stepped=STEP_REFS):
+    """Reference source edges of the transistor run.
 
-    The release lags a reference edge by more than a ring period, and the
-    divider's first edge follows it by N ring periods and the divider delay,
-    within one ring period. At the first comparison the divider therefore
-    lags the reference by the release lag and the delay, less at most a ring
-    period, and the pump must raise vctrl.
+    Every edge after the release moves by shift, and every edge after the
+    cycles in lock comes step earlier.
+    """
+    return deck.reference_edges(RELEASE_EDGE + locked + stepped + 1,
+                                [(RELEASE_EDGE + 1, shift), (RELEASE_EDGE + 1 + locked, -step)])
+
+
+def transistor_deck_run(setting, name, behavioural, codes, law, reference, stop, saved=(),
+                        **options):
+    """Every block as transistors, vctrl and C1 at the lock voltage, rst held to the release."""
+    return loop_run(setting, name, behavioural, codes, stop,
+                    pll=deck.pll_netlist(ROOT, behavioural) if behavioural else None,
+                    release=deck.release_time(RELEASE_EDGE), preset=False,
+                    start_voltage=law["v0"], reference=reference, uic=True,
+                    saved_extra=["v(xpll.ring)", PLATE, *saved], **options)
+
+
+def first_edge(setting, behavioural, codes, law, modulus=deck.TARGET_N, **options):
+    """First run of the transistor deck, to just past the first divider edge.
+
+    The reference edges after the release lie beyond the run's end, so that
+    no pump current moves vctrl before the divider edge. The shift returned
+    places the first compared reference edge on it.
     """
     vdd = setting["vdd"]
-    period = 1 / deck.F_REF
-    voltage, delay = law["v0"], law["delay"]
-
-    # No operating point is found at the fast corner with the whole loop held,
-    # so the run starts from the set nodes. A divider held from that start
-    # does not reach its held state, so it runs for half a reference period,
-    # between reference edges and too short for a count, and is then held
-    # for half a period more, up to the release.
     release = deck.release_time(RELEASE_EDGE)
-    stop = deck.REF_DELAY + (RELEASE_EDGE + LOCKED_REFS + 1.25) * period
-    waves = loop_run(setting, "locked", behavioural, codes, stop,
-                     pll=deck.pll_netlist(ROOT, behavioural) if behavioural else None,
-                     release=release, reset_start=deck.release_time(0) + period / 2,
-                     preset=False,
-                     start_voltage=voltage, saved_extra=["v(xpll.ring)"], uic=True)
+    stop = release + (modulus + FIND_MARGIN) / law["f0"] + law["delay"]
+    unshifted = transistor_edges(0.0)[RELEASE_EDGE + 1]
+    waves = transistor_deck_run(setting, "first_edge", behavioural, codes, law,
+                                transistor_edges(stop - unshifted + FIND_CLEAR), stop,
+                                modulus=modulus, **options)
+    _, rst_edge = release_lag(waves, vdd, release)
+    shift, divider_edge = placement(rising(waves, "v(ref)", vdd), rising(waves, "v(div)", vdd),
+                                    rst_edge)
+    return {"shift": shift, "divider_edge": divider_edge - rst_edge,
+            "vctrl_mv": (np.interp(rst_edge, waves["time"], waves["v(vctrl)"]) - law["v0"]) * 1e3}
 
+
+def placement(ref_edges, div_edges, rst_edge):
+    """Shift of the reference edges after the release that meets the first divider edge."""
+    ref_edges, div_edges = np.asarray(ref_edges, float), np.asarray(div_edges, float)
+    before, after = ref_edges[ref_edges < rst_edge], div_edges[div_edges > rst_edge]
+    if before.size == 0 or after.size == 0:
+        raise BenchError("no reference edge before the release or no divider edge after it")
+    return float(after[0] - (before[-1] + 1 / deck.F_REF)), float(after[0])
+
+
+def ring_cycles_left(ring_edges, ref_edge, div_edge):
+    """Ring cycles from a reference edge to the count edge that a divider edge follows."""
+    count_edge = ring_edges[ring_edges < div_edge][-1]
+    index = np.searchsorted(ring_edges, ref_edge) - 1
+    if index < 1:
+        raise BenchError("the ring gave no two edges before a compared reference edge")
+    before = ring_edges[index - 1:index + 1]
+    return (np.count_nonzero((ring_edges > before[-1]) & (ring_edges <= count_edge))
+            - (ref_edge - before[-1]) / (before[-1] - before[0]))
+
+
+def window_spurs(times, vctrl, crossings, start, kv):
+    """Spur from the ring's crossings and from the vctrl ripple, LOCKED_REFS periods from start.
+
+    A few samples on either side make the record a little longer than the
+    periods, so that the fit keeps all of them.
+    """
+    stop = start + LOCKED_REFS / deck.F_REF
+    if times[0] > start - SPUR_MARGIN or times[-1] < stop + SPUR_MARGIN:
+        raise BenchError(f"spur: the record does not cover {LOCKED_REFS} reference periods")
+    if crossings.size < 2 or crossings[0] > start or crossings[-1] < stop:
+        raise BenchError(f"spur: the ring edges do not cover {LOCKED_REFS} reference periods")
+    chosen = (times >= start - SPUR_MARGIN) & (times <= stop + SPUR_MARGIN)
+    edges = crossings[(crossings >= start - SPUR_MARGIN) & (crossings <= stop + SPUR_MARGIN)]
+    try:
+        return (spur.phase_spur_dbc(edges, SPUR_OFFSET, order=SPUR_TREND),
+                spur.control_spur_dbc(times[chosen], vctrl[chosen], kv, SPUR_OFFSET,
+                                      order=SPUR_TREND))
+    except ValueError as error:
+        raise BenchError(f"spur: {error}") from None
+
+
+def transistor_figures(setting, waves, law, release):
+    """Counts, phase, power and spur of the ten cycles in lock, and the step after them."""
+    vdd = setting["vdd"]
+    period = 1 / deck.F_REF
     lag, rst_edge = release_lag(waves, vdd, release)
     ref_edges = rising(waves, "v(ref)", vdd)
     div_edges = rising(waves, "v(div)", vdd)
     ring_edges = rising(waves, "v(xpll.ring)", vdd)
     ref_edges = ref_edges[ref_edges > rst_edge]
     div_edges = div_edges[div_edges > rst_edge]
-    if ref_edges.size < LOCKED_REFS or div_edges.size < LOCKED_REFS + 1:
-        raise BenchError(f"the lock run gave {ref_edges.size} reference and "
-                         f"{div_edges.size} divider edges after release, "
-                         f"{LOCKED_REFS} and {LOCKED_REFS + 1} needed")
+    compared = LOCKED_REFS + STEP_REFS
+    if ref_edges.size < compared or div_edges.size < compared:
+        raise BenchError(f"the transistor run gave {ref_edges.size} reference and "
+                         f"{div_edges.size} divider edges after release, {compared} needed")
+    ref_edges, div_edges = ref_edges[:compared], div_edges[:compared]
 
-    counts = [int(np.count_nonzero((ring_edges > first) & (ring_edges <= second)))
-              for first, second in zip(div_edges[:LOCKED_REFS], div_edges[1:LOCKED_REFS + 1])]
-    phase = lock.phase_error_s(ref_edges, div_edges)[:LOCKED_REFS + 1]
-    first_count = int(np.count_nonzero((ring_edges > rst_edge) & (ring_edges <= div_edges[0])))
+    first = int(np.count_nonzero((ring_edges > rst_edge) & (ring_edges <= div_edges[0])))
+    counts = [first] + [int(np.count_nonzero((ring_edges > a) & (ring_edges <= b)))
+                        for a, b in zip(div_edges[:-1], div_edges[1:])]
+    phase = lock.phase_error_s(ref_edges, div_edges)
 
-    # ring cycles left at the first compared reference edge, to the count
-    # edge that the first divider edge follows by the divider delay
-    count_edge = ring_edges[ring_edges < div_edges[0]][-1]
-    index = np.searchsorted(ring_edges, ref_edges[0]) - 1
-    if index < 1:
-        raise BenchError("the ring gave no two edges before the first compared reference edge")
-    before = ring_edges[index - 1:index + 1]
-    remaining = (np.count_nonzero((ring_edges > before[-1]) & (ring_edges <= count_edge))
-                 - (ref_edges[0] - before[-1]) / (before[-1] - before[0]))
-    start = response_start(waves, ref_edges[0], law, remaining)
+    # ten cycles in lock
+    start = ref_edges[0] - period / 2
+    in_lock = window_of(waves, start, start + LOCKED_REFS * period)
+    power_mw = -average(waves, "i(vsup)", start, start + LOCKED_REFS * period) * vdd * 1e3
+    kv = law["kvf"] * law["f0"]
+    spur_edges, spur_ripple = window_spurs(waves["time"], waves["v(vctrl)"], ring_edges,
+                                           start, kv)
 
-    at_release = np.interp(rst_edge, waves["time"], waves["v(vctrl)"])
-    first, last = ref_edges[0], ref_edges[LOCKED_REFS - 1]
-    early = average(waves, "v(vctrl)", first - period, first)
-    late = average(waves, "v(vctrl)", last, last + period)
-    power_mw = -average(waves, "i(vsup)", first, last + period) * vdd * 1e3
+    # ten cycles after the reference step
+    stepped = ref_edges[LOCKED_REFS]
+    before = average(waves, "v(vctrl)", ref_edges[LOCKED_REFS - 1], stepped)
+    after = average(waves, "v(vctrl)", ref_edges[-2], ref_edges[-1])
+    remaining = ring_cycles_left(ring_edges, stepped, div_edges[LOCKED_REFS])
+    placed = ring_cycles_left(ring_edges, ref_edges[0], div_edges[0])
+    return {"counts": counts, "phase": phase, "lag": lag, "power_mw": power_mw,
+            "lock_start": response_start(waves, ref_edges[0], law, placed),
+            "spur_edges": spur_edges, "spur_ripple": spur_ripple,
+            "vctrl_ripple_mv": np.ptp(waves["v(vctrl)"][in_lock]) * 1e3,
+            "correction_mv": (after - before) * 1e3,
+            "start": response_start(waves, stepped, law, remaining)}
 
-    # Spur of the same cycles from the ring's edges and from the vctrl ripple
-    # with the measured gain. The loop is still acquiring, so the vctrl ramp
-    # is fitted as a line and the phase that it bends as a parabola.
-    chosen = window_of(waves, first, last + period)
-    crossings = ring_edges[(ring_edges >= first) & (ring_edges <= last + period)]
+
+def transistor_run(setting, behavioural, codes, law):
+    """First edge found, then ten cycles in lock and ten after a reference step."""
+    found = first_edge(setting, behavioural, codes, law)
+    reference = transistor_edges(found["shift"], REFERENCE_STEP)
+    stop = reference[-1] + STOP_MARGIN / deck.F_REF
+    release = deck.release_time(RELEASE_EDGE)
+    waves = transistor_deck_run(setting, "transistor", behavioural, codes, law, reference, stop)
+    result = transistor_figures(setting, waves, law, release)
+    result.update(found=found, cycles=stop * deck.F_REF)
+    plot_transistor(setting["dir"] / "transistor_lock.png", waves, release, result["phase"],
+                    f"transistor loop at {setting['corner']}, N = {deck.TARGET_N}, "
+                    f"{REFERENCE_STEP * 1e12:.0f} ps step after {LOCKED_REFS} cycles")
+    return result
+
+
+def plot_transistor(path, waves, release, phase, title):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 4.2))
+    shown = waves["time"] >= release
+    time = waves["time"][shown] * 1e9
+    upper.plot(time, waves["v(vctrl)"][shown] * 1e3, linewidth=0.3, label="vctrl")
+    upper.plot(time, waves[PLATE][shown] * 1e3, linewidth=0.8, label="C1 plate")
+    upper.set_ylabel("voltage (mV)")
+    upper.set_xlabel("time from the start (ns)")
+    upper.legend(fontsize=8)
+    lower.plot(np.arange(phase.size), phase * 1e12, marker=".", linewidth=0.8)
+    lower.axvline(LOCKED_REFS - 0.5, color="grey", linewidth=0.5)
+    lower.set_ylabel("phase error (ps)")
+    lower.set_xlabel("compared reference edge after release")
+    upper.set_title(title, fontsize=9)
+    for axis in (upper, lower):
+        axis.grid(linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(path, dpi=100)
+    plt.close(figure)
+
+
+# ----------------------------------------------------------------------------
+# Spur floor
+# ----------------------------------------------------------------------------
+
+def floor_run(setting, behavioural, codes, law):
+    """Spur readings of a ring at a held vctrl, without ripple and with a known ripple."""
+    kv = law["kvf"] * law["f0"]
+    amplitude = 2 * SPUR_OFFSET * 10 ** (KNOWN_SPUR / 20) / kv
+    waves_path = setting["dir"] / "floor_waves.txt"
+    waves_path.unlink(missing_ok=True)
+    text = deck.spur_floor_deck(ROOT, setting["header"], setting["netlist"], behavioural,
+                                codes["band"], law["v0"], amplitude, waves_path.name)
+    values = {key: float(value) for key, value in VALUE.findall(simulate(setting, "floor", text))}
+    waves = read_waves(waves_path, deck.floor_stop())
+    if "ripple_r" not in values or "ripple_c" not in values:
+        raise BenchError("the spur floor run printed no source resistance or shunt")
+
+    # The ripple reaches vctrl through the source resistance and C2.
+    corner = 2 * math.pi * SPUR_OFFSET * values["ripple_r"] * values["ripple_c"]
+    reaching = amplitude / math.hypot(1.0, corner)
+    readings = {}
+    for name in ("still", "ripple"):
+        crossings = rising(waves, f"v(ring_{name})", setting["vdd"])
+        readings[name] = window_spurs(waves["time"], waves[f"v(vctrl_{name})"], crossings,
+                                      deck.FLOOR_SKIP, kv)
+    return {"amplitude": reaching, "known": spur.fm_spur_dbc(kv, reaching, SPUR_OFFSET),
+            **readings}
+
+
+# ----------------------------------------------------------------------------
+# Model bench parameter set
+# ----------------------------------------------------------------------------
+
+def model_blocks(setting):
+    """The model bench's block runs at this corner, in a folder of their own, without noise."""
+    import model_bench
+
+    own = dict(setting, dir=setting["dir"] / "model", cpu={})
+    own["dir"].mkdir(exist_ok=True)
+    lines = []
+    data = model_bench.block_set(own, deck.LOGIC, lines.append)
+    setting["cpu"].update({f"model_{name}": seconds for name, seconds in own["cpu"].items()})
+    (own["dir"] / "params.json").write_text(json.dumps(data, indent=1) + "\n")
     try:
-        spur_edges = spur.phase_spur_dbc(crossings, SPUR_OFFSET, order=2)
-        spur_ripple = spur.control_spur_dbc(waves["time"][chosen], waves["v(vctrl)"][chosen],
-                                            law["kvf"] * law["f0"], SPUR_OFFSET)
+        return params.load(data), lines
     except ValueError as error:
-        raise BenchError(f"spur of the lock run: {error}") from None
-    return {"counts": counts, "phase": phase, "lag": lag, "first_count": first_count,
-            "start_mv": (at_release - voltage) * 1e3,
-            "predicted": lag + delay, "correction_mv": (late - early) * 1e3,
-            "power_mw": power_mw, "cycles": stop * deck.F_REF, "start": start,
-            "spur_edges": spur_edges, "spur_ripple": spur_ripple}
+        raise BenchError(str(error)) from None
 
 
 # ----------------------------------------------------------------------------
@@ -554,75 +705,79 @@ def compared_edges(waves, vdd, rst_edge):
 
 
 def response_start(waves, ref_edge, law, remaining):
-    """Phase step and vctrl at the first compared reference edge.
+    """Phase step, vctrl and C1's plate at a compared reference edge.
 
     The model holds the ring at the start voltage until that edge, so the
     step is the divider delay and the time that the remaining ring cycles
     take at that voltage.
     """
     voltage = float(np.interp(ref_edge, waves["time"], waves["v(vctrl)"]))
+    plate = float(np.interp(ref_edge, waves["time"], waves[PLATE])) if PLATE in waves else voltage
     return {"step": law["delay"] + remaining / law_frequency(law, voltage),
-            "vctrl": voltage, "remaining": remaining}
+            "vctrl": voltage, "plate": plate, "remaining": remaining}
 
 
-def pump_run(setting, behavioural, trim, voltage):
-    """Pump currents at trim into vctrl held at the lock voltage, and the filter."""
-    text = deck.pump_deck(ROOT, setting["header"], setting["netlist"], behavioural,
-                          trim, voltage)
-    log_text = simulate(setting, "pump", text)
-    values = {key: float(value) for key, value in VALUE.findall(log_text)}
-    names = ["pump_up", "pump_dn", "filter_r1", "filter_c1", "filter_c2"]
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise BenchError(f"the pump run gave no {', '.join(missing)}")
-    if not values["pump_up"] > 0 or not values["pump_dn"] > 0:
-        raise BenchError(f"pump currents {values['pump_up']:.4g} and "
-                         f"{values['pump_dn']:.4g} A have the wrong sign")
-    return values
-
-
-def model_set(setting, law, pump, trim):
-    """Parameter set of the loop model from this bench's own runs at the corner."""
-    vdd = setting["vdd"]
-    taps = [deck.tap_voltage(tap, vdd) for tap in range(deck.TAPS)]
-    row = [law_frequency(law, voltage) for voltage in taps]
-    mean = 0.5 * (pump["pump_up"] + pump["pump_dn"])
-    per_trim = mean / (deck.TRIM_BASE + trim)
+def model_response(model, band, trim, cycles, start, v0):
+    """Model's phase errors from a measured state, vctrl and C1's plate taken against v0."""
     try:
-        return params.load({
-            "corner": setting["corner"], "vdd": vdd, "temp": float(setting["temp"]),
-            "run": str(setting["dir"]), "source": "schematic", "f_ref": deck.F_REF,
-            "taps": taps,
-            "ring": {"freq": [row] * 32, "measured": [],
-                     "note": "the law run's quadratic in every band"},
-            "pump": {"icp": [per_trim * (deck.TRIM_BASE + code) for code in range(deck.TRIMS)],
-                     "vctrl": [taps[0], taps[-1]], "factor": [1.0, 1.0],
-                     "mismatch": (pump["pump_up"] - pump["pump_dn"]) / mean},
-            "filter": {"r1": pump["filter_r1"], "c1": pump["filter_c1"],
-                       "c2": pump["filter_c2"]},
-            # The step response runs with the preset switches open, so r_on
-            # only has to be valid.
-            "preset": {"r_on": 1e3},
-            "delays": {"divider": law["delay"], "pfd_reset": PFD_RESET},
-            "noise": {"sources": []},
-        })
-    except ValueError as error:
-        raise BenchError(str(error)) from None
-
-
-def step_error(model, band, trim, measured, start):
-    """Largest difference of the model's phase-step response, share of the step."""
-    cycles = measured.size
-    loop_model = sampled.Loop(model)
-    offset = start["vctrl"] - loop_model.ring.lock_voltage(band, deck.TARGET_N * deck.F_REF)
-    try:
-        predicted = sampled.phase_step_response(model, band, trim, deck.TARGET_N,
-                                                start["step"], cycles, vctrl_offset=offset)
+        return sampled.phase_step_response(model, band, trim, deck.TARGET_N, start["step"],
+                                           cycles, vctrl_offset=start["vctrl"] - v0,
+                                           plate_offset=start["plate"] - v0)
     except ValueError as error:
         raise BenchError(f"model: {error}") from None
+
+
+def checked_response(measured):
+    measured = np.asarray(measured, dtype=float)
+    if measured.ndim != 1 or measured.size < 2 or not np.isfinite(measured).all():
+        raise BenchError("the measured phase-step response is missing or garbled")
+    return measured
+
+
+def lock_offset(model, band, trim, in_lock, start, v0):
+    """The loop's own lock voltage less v0, from its cycles in lock.
+
+    The model runs from the state at the first compared edge in lock, and
+    the lock voltage is the one whose phase errors come nearest the
+    measured ones (least squares).
+    """
+    from scipy.optimize import minimize_scalar
+
+    in_lock = checked_response(in_lock)
+
+    def misfit(offset):
+        predicted = model_response(model, band, trim, in_lock.size, start, v0 + offset)
+        return float(np.sqrt(np.mean((predicted - in_lock) ** 2)))
+
+    found = minimize_scalar(misfit, bounds=(-LOCK_SEARCH, LOCK_SEARCH), method="bounded",
+                            options={"xatol": 1e-7})
+    if not found.success or abs(found.x) > 0.95 * LOCK_SEARCH:
+        raise BenchError(f"no lock voltage within {LOCK_SEARCH * 1e3:.0f} mV of v0 fits the "
+                         f"cycles in lock")
+    return float(found.x), float(found.fun)
+
+
+def response_error(model, band, trim, measured, start, v0, scale="step"):
+    """Largest difference of the model's phase-step response from the measured one.
+
+    The model starts from the measured state, its vctrl and C1's plate at
+    the measured offsets from v0, the loop's lock voltage. The difference is
+    a share of the step, or of the correction that the measured cycles make
+    (first less last phase error).
+    """
+    measured = checked_response(measured)
+    if scale == "step":
+        size = abs(start["step"])
+    elif scale == "correction":
+        size = abs(measured[0] - measured[-1])
+    else:
+        raise ValueError(f"unknown scale {scale}")
+    if not size > 0:
+        raise BenchError(f"the measured response makes no {scale} to compare with")
+    predicted = model_response(model, band, trim, measured.size, start, v0)
     difference = measured - predicted
     worst = int(np.argmax(np.abs(difference)))
-    return {"pct": 100 * abs(difference[worst]) / abs(start["step"]), "worst": worst,
+    return {"pct": 100 * abs(difference[worst]) / size, "worst": worst, "size": size,
             "predicted": predicted, "difference": difference}
 
 
@@ -716,8 +871,8 @@ def main():
                          "so --behavioural vco or buf needs --whole")
     if (args.band is None) != (args.tap is None):
         raise BenchError("--band and --tap go together")
-    if args.cycles <= 2 * LOCK_CYCLES:
-        raise BenchError(f"--cycles takes at least {2 * LOCK_CYCLES + 1}")
+    if not args.whole and args.cycles <= 2 * LOCK_CYCLES:
+        raise BenchError(f"--cycles takes at least {2 * LOCK_CYCLES + 1} without --whole")
 
     print(f"corner: {setting['corner']}, {setting['vdd']:.3f} V, {setting['temp']} C")
     print(f"header: {setting['header']}")
@@ -773,22 +928,19 @@ def main():
         raise BenchError("the phase-domain stand-in fails its own check, so the settling "
                          "run would not stand")
 
-    # pump and filter for the model
-    pump = pump_run(setting, behavioural, codes["trim"], law["v0"])
-    model = model_set(setting, law, pump, codes["trim"])
-    print(f"pump run: up {pump['pump_up'] * 1e6:.3f} uA, down {pump['pump_dn'] * 1e6:.3f} uA "
-          f"at trim {codes['trim']} into {law['v0']:.4f} V")
-    print(f"pump run: filter R1 {pump['filter_r1'] / 1e3:.3f} kohm, C1 "
-          f"{pump['filter_c1'] * 1e12:.2f} pF, C2 {pump['filter_c2'] * 1e12:.3f} pF "
-          f"with the corner's factors")
-
-    # settling and lock runs, side by side
-    # The two runs share nothing but the codes and the law, so they run at
-    # once, which takes the lock run off the testbench's time.
+    # settling run, transistor run, spur floor and model blocks, side by side
+    # The four share nothing but the codes and the law, so they run at once,
+    # and the testbench takes the time of the longest.
     reference_voltage(setting)
-    settled, locked = side_by_side((settling_run, setting, behavioural, codes, law, args.cycles),
-                                   (lock_run, setting, behavioural, codes, law))
-    settle_cpu = setting["cpu"]["settling"]
+    settled, locked, floor, (model, model_lines) = side_by_side(
+        (settling_run, setting, behavioural, codes, law, args.cycles),
+        (transistor_run, setting, behavioural, codes, law),
+        (floor_run, setting, behavioural, codes, law),
+        (model_blocks, setting))
+    for line in model_lines:
+        print("model bench: " + line)
+
+    # settling run
     settle_refs = deck.PRESET_REFS + args.cycles
     rest = " ".join(b for b in deck.BLOCKS if b not in behavioural | {"vco", "mmd", "buf"})
     print(f"settling run: ring and divider as one phase-domain stand-in fitted at this "
@@ -801,75 +953,112 @@ def main():
           f"{settled['error_ppm']:+.3f} ppm over the last {LOCK_CYCLES}")
     print("settling run: spur from the vctrl ripple over the last "
           f"{LOCK_CYCLES} cycles and the measured gain")
-    print(f"settle_cpu_per_ref_s = {settle_cpu / settle_refs:.3f}")
+    print(f"settle_cpu_per_ref_s = {setting['cpu']['settling'] / settle_refs:.3f}")
 
-    # settling run against the sampled model
-    measured = settled["phase_sequence"]
-    start = settled["start"]
-    compared = step_error(model, codes["band"], codes["trim"], measured, start)
-    plot_step(setting["dir"] / "model_step.png", measured, compared,
-              f"phase step at {setting['corner']}, settling run and sampled model")
-    np.savetxt(setting["dir"] / "model_step.csv",
-               np.column_stack([measured, compared["predicted"]]), delimiter=",",
-               header="settling_phase_error_s,model_phase_error_s", comments="")
-    print(f"model: phase step {start['step'] * 1e12:+.1f} ps from vctrl "
-          f"{start['vctrl']:.4f} V at the first compared edge, {start['remaining']:.3f} ring "
-          f"cycles to the first count edge, {measured.size} cycles compared")
-    print("model: cycle, settling run and model phase error (ps): " + ", ".join(
-        f"{k} {measured[k] * 1e12:+.1f} {compared['predicted'][k] * 1e12:+.1f}"
-        for k in RESPONSE_SHOW if k < measured.size))
-    print(f"model: largest difference {compared['difference'][compared['worst']] * 1e12:+.2f} ps "
-          f"at cycle {compared['worst']}")
-
-    # lock run on transistors
-    whole_cpu = setting["cpu"]["locked"] / locked["cycles"]
-    print("lock run: " + ("every block as transistors" if not behavioural else
-                         "stand-ins for " + ", ".join(sorted(behavioural)))
-          + f", vctrl from {law['v0']:.4f} V, rst released {locked['lag'] * 1e12:.1f} ps "
-          f"after a reference edge, {LOCKED_REFS} reference cycles")
-    print(f"lock run: vctrl {locked['start_mv']:+.2f} mV from the lock voltage at release, "
-          f"first divider edge after {locked['first_count']} ring periods")
-    print(f"lock run: counts {locked['counts']}")
-    print("lock run: phase error " + " ".join(f"{value * 1e12:.1f}" for value in locked["phase"])
+    # transistor run
+    found, phase, counts = locked["found"], locked["phase"], locked["counts"]
+    in_lock, after = phase[:LOCKED_REFS], phase[LOCKED_REFS:]
+    print("transistor run: " + ("every block as transistors" if not behavioural else
+                               "stand-ins for " + ", ".join(sorted(behavioural)))
+          + f", vctrl and C1 from {law['v0']:.4f} V, rst held from the start and released "
+          f"{locked['lag'] * 1e12:.1f} ps after a reference edge")
+    print(f"transistor run: first run to {found['divider_edge'] * 1e9:.4f} ns after release "
+          f"found the first divider edge, vctrl {found['vctrl_mv']:+.3f} mV from the lock "
+          f"voltage at release; reference edges after release moved by "
+          f"{found['shift'] * 1e12:+.1f} ps")
+    print(f"transistor run: {LOCKED_REFS} cycles in lock, then the reference "
+          f"{REFERENCE_STEP * 1e12:.0f} ps earlier for {STEP_REFS} cycles")
+    print(f"transistor run: counts {counts}")
+    print("transistor run: phase error in lock " + " ".join(f"{v * 1e12:.2f}" for v in in_lock)
           + " ps")
-    expected = np.sign(locked["predicted"])
-    print(f"lock run: first phase error {locked['phase'][0] * 1e12:+.1f} ps, predicted "
-          f"{locked['predicted'] * 1e12:+.1f} ps from the release lag and the divider delay, "
-          f"within a ring period, so vctrl must " + ("rise" if expected > 0 else "fall"))
-    print(f"lock run: vctrl moved {locked['correction_mv']:+.3f} mV over {LOCKED_REFS} cycles")
-    print(f"lock run: spur {locked['spur_edges']:.2f} dBc from the ring edges and "
-          f"{locked['spur_ripple']:.2f} dBc from the vctrl ripple and the measured gain, "
-          f"over the same {LOCKED_REFS} cycles while the loop acquires")
+    print("transistor run: phase error after the step " + " ".join(f"{v * 1e12:.2f}" for v in after)
+          + " ps")
+    print(f"transistor run: vctrl peak to peak {locked['vctrl_ripple_mv']:.3f} mV in lock, "
+          f"moved {locked['correction_mv']:+.4f} mV by the last cycle after the step")
+    print(f"transistor run: spur {locked['spur_ripple']:.2f} dBc from the vctrl ripple and the "
+          f"measured gain, {locked['spur_edges']:.2f} dBc from the ring edges, over the "
+          f"{LOCKED_REFS} cycles in lock")
+    print(f"spur floor: a ring at {law['v0']:.4f} V reads {floor['still'][1]:.2f} dBc from its "
+          f"vctrl and {floor['still'][0]:.2f} dBc from its edges without ripple")
+    print(f"spur floor: {floor['amplitude'] * 1e6:.3f} uV of ripple ({floor['known']:.2f} dBc) "
+          f"reads {floor['ripple'][1]:.2f} dBc from vctrl and {floor['ripple'][0]:.2f} dBc from "
+          f"the edges")
+    whole_cpu = setting["cpu"]["transistor"] / locked["cycles"]
     print(f"whole_cpu_per_ref_s = {whole_cpu:.3f}")
     print(f"whole_settling_min = {whole_cpu * settle_refs / 60:.1f}")
 
-    # lock run against the sampled model
-    cross = step_error(model, codes["band"], codes["trim"], locked["phase"], locked["start"])
-    print(f"model: lock run phase step {locked['start']['step'] * 1e12:+.1f} ps from vctrl "
-          f"{locked['start']['vctrl']:.4f} V, {locked['start']['remaining']:.3f} ring cycles "
-          f"to the first count edge")
-    print("model: lock run and model phase error (ps): " + ", ".join(
-        f"{a * 1e12:+.1f} {b * 1e12:+.1f}" for a, b in zip(locked["phase"], cross["predicted"])))
+    # model against the transistor run after the step, and against the settling run
+    v0 = law["v0"]
+    offset, misfit = lock_offset(model, codes["band"], codes["trim"], in_lock,
+                                 locked["lock_start"], v0)
+    transistor = response_error(model, codes["band"], codes["trim"], after, locked["start"],
+                                v0 + offset, "correction")
+    measured = settled["phase_sequence"]
+    whole = response_error(model, codes["band"], codes["trim"], measured, settled["start"], v0)
+    start = locked["start"]
+    print(f"model: parameter set of the model bench's block runs at this corner, trim "
+          f"{codes['trim']}, band {codes['band']}")
+    print(f"model: the transistor loop's lock voltage lies {offset * 1e3:+.4f} mV "
+          f"({offset * law['kvf'] * 1e6:+.0f} ppm of the ring) from v0 by the {LOCKED_REFS} "
+          f"cycles in lock, which the model then follows within {misfit * 1e12:.3f} ps rms")
+    print(f"model: transistor run from the first edge after the step, "
+          f"{start['step'] * 1e12:+.2f} ps, "
+          f"vctrl {(start['vctrl'] - v0 - offset) * 1e3:+.3f} mV and C1 "
+          f"{(start['plate'] - v0 - offset) * 1e3:+.3f} mV from that lock voltage")
+    print("model: transistor and model phase error (ps): " + ", ".join(
+        f"{a * 1e12:+.2f} {b * 1e12:+.2f}" for a, b in zip(after, transistor["predicted"])))
+    print(f"model: largest difference {transistor['difference'][transistor['worst']] * 1e12:+.3f} "
+          f"ps at cycle {transistor['worst']}, against a correction of "
+          f"{transistor['size'] * 1e12:.3f} ps")
+    start = settled["start"]
+    print(f"model: settling run from {start['step'] * 1e12:+.1f} ps, vctrl "
+          f"{(start['vctrl'] - v0) * 1e3:+.3f} mV from the lock voltage, {measured.size} cycles")
+    print("model: cycle, settling run and model phase error (ps): " + ", ".join(
+        f"{k} {measured[k] * 1e12:+.1f} {whole['predicted'][k] * 1e12:+.1f}"
+        for k in RESPONSE_SHOW if k < measured.size))
+    print(f"model: largest difference {whole['difference'][whole['worst']] * 1e12:+.2f} ps "
+          f"at cycle {whole['worst']}")
+    plot_step(setting["dir"] / "model_step.png", measured, whole,
+              f"phase step at {setting['corner']}, settling run and sampled model")
 
     report_cpu(setting)
     print(f"lock_err_ppm = {abs(settled['error_ppm']):.3f}")
-    print(f"spur_dbc = {settled['spur_dbc']:.2f}")
-    print(f"power_mw = {locked['power_mw']:.3f}")
+    print(f"spur_dbc = {locked['spur_ripple']:.2f}")
+    print(f"settling_spur_dbc = {settled['spur_dbc']:.2f}")
     print(f"spur_lock_edges_dbc = {locked['spur_edges']:.2f}")
-    print(f"spur_lock_ripple_dbc = {locked['spur_ripple']:.2f}")
     print(f"spur_cross_db = {abs(locked['spur_edges'] - locked['spur_ripple']):.2f}")
-    wrong = sum(count != deck.TARGET_N for count in locked["counts"])
+    print(f"spur_floor_ripple_dbc = {floor['still'][1]:.2f}")
+    print(f"spur_floor_edges_dbc = {floor['still'][0]:.2f}")
+    print(f"spur_known_ripple_err_db = {floor['ripple'][1] - floor['known']:.3f}")
+    print(f"spur_known_edges_err_db = {floor['ripple'][0] - floor['known']:.3f}")
+    print(f"power_mw = {locked['power_mw']:.3f}")
+    wrong = sum(count != deck.TARGET_N for count in counts)
     print(f"count_errors = {wrong}")
+    print(f"first_phase_ps = {phase[0] * 1e12:.3f}")
+    print(f"first_phase_abs_ps = {abs(phase[0]) * 1e12:.3f}")
+    print(f"lock_phase_ps = {np.max(np.abs(in_lock)) * 1e12:.3f}")
+    print(f"step_correction_ps = {(after[0] - after[-1]) * 1e12:.3f}")
     print(f"correction_mv = {locked['correction_mv']:.4f}")
-    print(f"step_err_pct = {compared['pct']:.2f}")
-    print(f"lock_step_err_pct = {cross['pct']:.2f}")
+    print(f"step_err_transistor_pct = {transistor['pct']:.2f}")
+    print(f"step_err_settling_pct = {whole['pct']:.2f}")
+    print(f"step_err_pct = {max(transistor['pct'], whole['pct']):.2f}")
 
-    if abs(locked["predicted"]) < 1 / law["f0"] + CLEAR_PHASE:
-        raise BenchError("the release gives no clear phase error at the first comparison")
-    if (wrong or np.sign(locked["phase"][0]) != expected
-            or np.sign(locked["correction_mv"]) != expected):
-        raise BenchError("the transistor loop does not show the right count and a "
-                         "correction of the right sign, so the settling run does not stand")
+    failures = []
+    if wrong:
+        failures.append(f"{wrong} divider periods do not count {deck.TARGET_N}")
+    if abs(phase[0]) > PLACE_LIMIT:
+        failures.append(f"the first compared phase error is {phase[0] * 1e12:+.1f} ps, beyond "
+                        f"{PLACE_LIMIT * 1e12:.0f} ps")
+    if np.max(np.abs(in_lock)) > LOCK_BOUND:
+        failures.append(f"the phase error in lock leaves {LOCK_BOUND * 1e12:.0f} ps")
+    if not (after[0] - after[-1] > 0 and locked["correction_mv"] > 0):
+        failures.append("the loop does not correct the reference step with the right sign")
+    for name, reading in (("vctrl", floor["ripple"][1]), ("edges", floor["ripple"][0])):
+        if abs(reading - floor["known"]) > KNOWN_LIMIT:
+            failures.append(f"the spur from the {name} misreads a known ripple by "
+                            f"{reading - floor['known']:+.2f} dB")
+    if failures:
+        raise BenchError("; ".join(failures))
     return 0
 
 

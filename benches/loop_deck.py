@@ -42,6 +42,8 @@ DIV_RUN     = 0.3e-9        # s, divider run out of rst at power-on
 DIV_HOLD    = 2.5e-9        # s, and held again, once the bias has started
 DIV_RELEASE = 4.5e-9        # s, and released, after a hold as long as the lock run's
 DIV_EDGES   = 3             # divider edges timed in the divider run
+FLOOR_SKIP  = 4e-9          # s, start of the spur floor run left out
+FLOOR_REFS  = 10            # reference periods of the spur floor run, as in lock
 CHECK_FREE  = 2e-9          # s, stand-in check held in rst
 CHECK_TIMED = 44            # divided periods timed in the stand-in check
 CHECK_PPM   = 40.0          # ppm, law offset of the second stand-in in the check
@@ -287,22 +289,42 @@ def shared_bias(behavioural):
             "rpump icp_ref 0 {10k*rfactor}     $ stands in for the pump input", ""]
 
 
-def loaded_ring(suffix, band, control, behavioural, modulus=TARGET_N, reset=None):
+def filter_shunt(netlist):
+    """Value of the filter's shunt capacitor from vctrl to ground, as the leaf netlist gives it."""
+    text = Path(netlist).read_text()
+    body = re.search(r"(?ims)^\.subckt\s+lpf\s.*?^\.ends", text)
+    found = re.findall(r"(?im)^c\w*\s+vctrl\s+vss\s+(\S+)", body.group(0)) if body else []
+    if len(found) != 1:
+        raise ValueError(f"{netlist} has {len(found)} shunt capacitors on the filter's vctrl, "
+                         f"one expected")
+    return found[0]
+
+
+def loaded_ring(suffix, band, control, behavioural, modulus=TARGET_N, reset=None, shunt=None,
+                start=None):
     """Ring from a control voltage, loaded by the divider and the buffer.
 
     With reset, as (time, level) steps of rst, the whole divider runs, its
     register holding the word. Without, only its first cell and converter
     load the ring, dividing by 2, which loads the ring as the divider does at
-    a fraction of the cost.
+    a fraction of the cost. With shunt, vctrl also carries the filter's
+    shunt capacitor and starts at start.
     """
     band_names = [f"b{4 - bit}_{suffix}" for bit in range(5)]
     lines = [*driven_bits(band_names, bits(band, 5)),
              f"vctl_{suffix} vctl_{suffix} 0 {control}",
              f"rctl_{suffix} vctl_{suffix} vctrl_{suffix} {{100*rfactor}}"
-             f"     $ vset buffer output resistance",
-             f"xvco_{suffix} vctrl_{suffix} {' '.join(band_names)} ring_{suffix} vdd 0 "
-             f"{block_name('vco', behavioural)}",
-             *ring_start(f"xvco_{suffix}", behavioural)]
+             f"     $ vset buffer output resistance"]
+    if shunt is not None:
+        # The ring's kickback through its footer gates leaves 5 mV of ripple
+        # at its own frequency on vctrl behind 100 ohm, which runs it 330 ppm
+        # faster than on the filter's C2 in the loop (tt), so the lock
+        # voltage is measured with C2 in place.
+        lines += [f"cctl_{suffix} vctrl_{suffix} 0 {shunt}     $ the filter's C2",
+                  f".ic v(vctrl_{suffix})={start:.6f}"]
+    lines += [f"xvco_{suffix} vctrl_{suffix} {' '.join(band_names)} ring_{suffix} vdd 0 "
+              f"{block_name('vco', behavioural)}",
+              *ring_start(f"xvco_{suffix}", behavioural)]
 
     if reset is None and "mmd" not in behavioural:
         lines += [*driven_bits([f"swl_{suffix}", f"swlb_{suffix}", f"rst_{suffix}"], [0, 1, 0]),
@@ -355,9 +377,11 @@ def scan_deck(root, header, netlist, behavioural, points, vdd, slowest, edges=SC
     """One loaded ring for each (band, vctrl), timed over edges periods."""
     lines = ["loop bench ring scan", *includes(root, header, netlist, behavioural), ""]
     lines += supplies() + shared_bias(behavioural)
+    shunt = filter_shunt(netlist)
     for index, (band, voltage) in enumerate(points):
         lines += [f"* band {band} at {voltage:.5f} V",
-                  *loaded_ring(index, band, f"{voltage:.6f}", behavioural), ""]
+                  *loaded_ring(index, band, f"{voltage:.6f}", behavioural, shunt=shunt,
+                               start=voltage), ""]
 
     # No operating point is found with the transistor divider cell, so the
     # ring runs start from the set ring nodes with every other node at zero.
@@ -472,6 +496,7 @@ def divider_deck(root, header, netlist, behavioural, band, voltage, waves, modul
     lines += supplies() + shared_bias(behavioural)
     lines += [f"* band {band} at {voltage:.5f} V",
               *loaded_ring("lock", band, f"{voltage:.6f}", behavioural, modulus=modulus,
+                           shunt=filter_shunt(netlist), start=voltage,
                            reset=[(0.0, 1), (DIV_RUN, 0), (DIV_HOLD, 1), (DIV_RELEASE, 0)]),
               ""]
     # No operating point is found at the fast corner with the whole divider
@@ -484,49 +509,30 @@ def divider_deck(root, header, netlist, behavioural, band, voltage, waves, modul
 
 
 # ----------------------------------------------------------------------------
-# Pump run
+# Spur floor run
 # ----------------------------------------------------------------------------
 
-def pump_deck(root, header, netlist, behavioural, trim, voltage, tap=(TAPS - 1) // 2):
-    """Pump at trim into a held vctrl at DC, up and down each with its own bias.
+def floor_stop():
+    return FLOOR_SKIP + (FLOOR_REFS + 0.25) / F_REF
 
-    The filter stands beside them so that ngspice reports its resistor and
-    capacitors with the corner's factors.
-    """
-    lines = ["loop bench pump at DC", *includes(root, header, netlist, behavioural), ""]
-    lines += supplies()
-    lines += ["* control bits",
-              *driven_bits(["en", "trim3", "trim2", "trim1", "trim0", "tap3", "tap2", "tap1",
-                            "tap0", "preset", "on", "off"],
-                           [1, *bits(trim, 4), *bits(tap, 4), 0, 1, 0]), ""]
-    for state, (up, dn) in (("up", ("on", "off")), ("dn", ("off", "on"))):
-        upb, dnb = ("off", "on")[up == "off"], ("off", "on")[dn == "off"]
-        lines += [f"* pump with {state} on",
-                  f"xbias_{state} en tap3 tap2 tap1 tap0 icp_{state} ncml_{state} vset_{state} "
-                  f"vdd 0 {block_name('bias', behavioural)}",
-                  f"cicp_{state} icp_{state} 0 {{cwire}}     $ wire load",
-                  f"xcp_{state} {up} {upb} {dn} {dnb} vpump_{state} icp_{state} trim3 trim2 "
-                  f"trim1 trim0 en vdd 0 {block_name('cp', behavioural)}",
-                  f"vpump_{state} vpump_{state} 0 {voltage:.6f}",
-                  f".nodeset v(icp_{state})=0.27", ""]
-    lines += ["* filter values",
-              f"xlpf vfilter preset vset_up vdd 0 {block_name('lpf', behavioural)}",
-              f"vfilter vfilter 0 {voltage:.6f}", ""]
 
-    lines += [".options rshunt=1e12",
-              ".control",
-              "set norefvalue",
-              "op",
-              "let pump_up = i(vpump_up)",
-              "let pump_dn = -i(vpump_dn)",
-              'echo "pump_up = $&pump_up"',
-              'echo "pump_dn = $&pump_dn"']
-    if "lpf" not in behavioural:
-        for name, kind, field in (("r1", "r", "resistance"), ("c1", "c", "capacitance"),
-                                  ("c2", "c", "capacitance")):
-            lines += [f"let filter_{name} = @{kind}.xlpf.{name}[{field}]",
-                      f'echo "filter_{name} = $&filter_{name}"']
-    lines += ["rusage time", ".endc", ".end"]
+def spur_floor_deck(root, header, netlist, behavioural, band, voltage, amplitude, waves):
+    """Two loaded rings at the lock voltage, the second with a known ripple on vctrl."""
+    lines = ["loop bench spur floor", *includes(root, header, netlist, behavioural), ""]
+    lines += supplies() + shared_bias(behavioural)
+    lines += [f"* band {band} at {voltage:.5f} V",
+              *loaded_ring("still", band, f"{voltage:.6f}", behavioural,
+                           shunt=filter_shunt(netlist), start=voltage), "",
+              f"* the same with {amplitude * 1e6:.3f} uV of ripple at {F_REF / 1e6:.0f} MHz",
+              *loaded_ring("ripple", band, f"sin({voltage:.6f} {amplitude:.6g} {F_REF:.6g})",
+                           behavioural, shunt=filter_shunt(netlist), start=voltage), ""]
+    saved = ["v(ring_still)", "v(vctrl_still)", "v(ring_ripple)", "v(vctrl_ripple)"]
+    lines += transient(floor_stop(), saved, waves, uic="mmd" not in behavioural)
+    lines += ["let ripple_r = @rctl_ripple[resistance]",
+              "let ripple_c = @cctl_ripple[capacitance]",
+              'echo "ripple_r = $&ripple_r"',
+              'echo "ripple_c = $&ripple_c"',
+              ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -581,15 +587,35 @@ def release_time(reference_edge):
     return REF_DELAY + EDGE / 2 + reference_edge / F_REF + RELEASE_LAG
 
 
-def modulator_lines(n_int, fraction, release):
-    """MASH 1-1 in d_cosim on clk div, driving the modulus pins."""
+def reference_edges(count, shifts=()):
+    """Start of each rising edge of the reference source, shifted as (first edge, shift) lists."""
+    edges = [REF_DELAY + index / F_REF for index in range(count)]
+    for first, shift in shifts:
+        edges = [edge + (shift if index >= first else 0.0) for index, edge in enumerate(edges)]
+    return edges
+
+
+def reference_source(edges):
+    """Reference source with 20 ps edges, high for half a period after each rising edge."""
+    if any(b - a < 0.5 / F_REF + 2 * EDGE for a, b in zip(edges, edges[1:])):
+        raise ValueError("reference edges closer than half a period and two edges")
+    points = [(0.0, 0)]
+    for edge in edges:
+        fall = edge + 0.5 / F_REF
+        points += [(edge, 0), (edge + EDGE, 1), (fall, 1), (fall + EDGE, 0)]
+    text = " ".join(f"{time:.6g} {{{level}*vdd}}" for time, level in points)
+    return f"vref refsrc 0 pwl({text})"
+
+
+def modulator_lines(n_int, fraction, release, clock="div"):
+    """MASH 1-1 in d_cosim on clk div, or on clock, driving the modulus pins."""
     return ["* modulator, out of reset after release",
             f"vrst rstsrc 0 pwl(0 0 {release:.6g} 0 {release + EDGE:.6g} {{vdd}})",
             "rc_rst_n rstsrc rst_n {1k*rfactor}     $ logic output resistance",
             "crst_n rst_n 0 {cwire}     $ wire load",
             *driven_bits([f"n{4 - index}" for index in range(5)], bits(n_int, 5)),
             *driven_bits([f"f{15 - index}" for index in range(16)], bits(fraction, 16)),
-            "xmash div rst_n n4 n3 n2 n1 n0",
+            f"xmash {clock} rst_n n4 n3 n2 n1 n0",
             "+ f15 f14 f13 f12 f11 f10 f9 f8 f7 f6 f5 f4 f3 f2 f1 f0",
             "+ p4 p3 p2 p1 p0 ext vdd 0 mash11_cosim"]
 
@@ -597,7 +623,7 @@ def modulator_lines(n_int, fraction, release):
 def loop_deck(root, header, netlist, behavioural, pll, band, tap, stop, waves, release,
               preset=True, reset_start=None, start_voltage=None, trim=TRIM,
               modulus=TARGET_N, modulator=None, step=MAX_STEP, saved_extra=(), phase=False,
-              uic=False):
+              uic=False, reference=None):
     """Whole loop from preset codes, out of reset at release.
 
     rst is high from the start, as after power-on. With reset_start, it is
@@ -605,7 +631,8 @@ def loop_deck(root, header, netlist, behavioural, pll, band, tap, stop, waves, r
     reset_start. preset is high from the start. Both fall at release. With
     phase set, pll holds the phase-domain stand-in in place of the ring, the
     divider and the buffer. With uic, the run starts from the set nodes and
-    every other node at zero.
+    every other node at zero. With reference, a list of rising-edge starts,
+    the reference source follows it in place of the periodic pulse.
     """
     period = 1 / F_REF
     extra = [PHASE_MODEL] if phase else []
@@ -616,8 +643,9 @@ def loop_deck(root, header, netlist, behavioural, pll, band, tap, stop, waves, r
     lines += supplies()
 
     lines += ["* reference through a source resistance and two inverters",
-              f"vref refsrc 0 pulse(0 {{vdd}} {REF_DELAY:.6g} {EDGE:.3g} {EDGE:.3g} "
-              f"{period / 2 - EDGE:.6g} {period:.6g})",
+              (reference_source(reference) if reference is not None else
+               f"vref refsrc 0 pulse(0 {{vdd}} {REF_DELAY:.6g} {EDGE:.3g} {EDGE:.3g} "
+               f"{period / 2 - EDGE:.6g} {period:.6g})"),
               "rref refsrc refin {200*rfactor}     $ pattern source impedance",
               "cref refin 0 {cwire}     $ wire load",
               *inverter("ref1", "refin", "refmid", 2),
@@ -642,7 +670,8 @@ def loop_deck(root, header, netlist, behavioural, pll, band, tap, stop, waves, r
     lines += ["* control bits", *driven_bits(names, values), ""]
     if modulator is not None:
         lines += modulator_lines(modulator["n_int"], modulator["fraction"],
-                                 modulator["release"]) + [""]
+                                 modulator["release"], modulator.get("clock", "div"))
+        lines += modulator.get("lines", []) + [""]
 
     lines += ["* loop",
               "xpll ref en preset rst band4 band3 band2 band1 band0 trim3 trim2 trim1 trim0",
@@ -653,10 +682,6 @@ def loop_deck(root, header, netlist, behavioural, pll, band, tap, stop, waves, r
     if not phase:
         lines += ring_start("xpll.xvco", behavioural)
         lines += register_start("xpll.xmmd", behavioural, modulus)
-        if uic and "mmd" not in behavioural:
-            # out starts high, as the hold leaves it, so that no rising edge
-            # reaches the detector before the release
-            lines.append(".ic v(div)={vdd}")
     if start_voltage is not None:
         # Both plates of the filter start at the lock voltage, and the preset
         # switches start open.

@@ -859,15 +859,9 @@ def edge_stage(setting, start, taps):
     return {"divider": delay, "pfd_reset": reset}, lines
 
 
-def main():
-    setting = loop.corner_setting()
+def block_set(setting, counts, say=print):
+    """Parameter set of the loop model from the block runs at the corner, without noise."""
     vdd = setting["vdd"]
-    print(f"corner: {setting['corner']}, {vdd:.3f} V, {setting['temp']} C")
-    print(f"header: {setting['header']}")
-    loop.print_netlists(loop.netlist_files(setting, set()))
-    print("transistor blocks: " + " ".join(deck.BLOCKS))
-
-    counts = timing.cycle_counts()
 
     # bias taps, filter and preset switches
     nodes = bias_nodes(setting["netlist"])
@@ -889,22 +883,22 @@ def main():
                                       TEST_CURRENT, r1)
     except ValueError as error:
         raise BenchError(str(error)) from None
-    print("taps: " + " ".join(f"{v:.4f}" for v in taps) + " V (vset from the bias)")
-    print(f"bias: icp_ref {icp_ref * 1e6:.3f} uA into the pump's reference device")
-    print(f"filter: R1 {r1:.1f} ohm, C1 {c1 * 1e12:.2f} pF, C2 {c2 * 1e12:.3f} pF")
-    print(f"preset: vset buffer {switches['r_buffer']:.1f} ohm, switch to vctrl "
-          f"{switches['r_vctrl']:.1f} ohm, switch to C1's plate {switches['r_plate']:.1f} ohm")
+    say("taps: " + " ".join(f"{v:.4f}" for v in taps) + " V (vset from the bias)")
+    say(f"bias: icp_ref {icp_ref * 1e6:.3f} uA into the pump's reference device")
+    say(f"filter: R1 {r1:.1f} ohm, C1 {c1 * 1e12:.2f} pF, C2 {c2 * 1e12:.3f} pF")
+    say(f"preset: vset buffer {switches['r_buffer']:.1f} ohm, switch to vctrl "
+        f"{switches['r_vctrl']:.1f} ohm, switch to C1's plate {switches['r_plate']:.1f} ohm")
 
     # pump, ring and edge runs, side by side
     # The three stages share only the bias results, so they run at once and
     # the bench takes the time of the ring stage alone.
-    loop.reference_voltage(setting)
+    loop.reference_voltage(setting, say)
     (pump, pump_lines), (ring, ring_lines), (delays, edge_lines) = loop.side_by_side(
         (pump_stage, setting, taps),
         (ring_stage, setting, start, taps, counts),
         (edge_stage, setting, start, taps))
     for line in pump_lines + ring_lines + edge_lines:
-        print(line)
+        say(line)
     middle, laws = ring["middle"], ring["laws"]
     first, last, lowest, highest = ring["first"], ring["last"], ring["lowest"], ring["highest"]
     table, residual = ring["table"], ring["residual"]
@@ -913,7 +907,7 @@ def main():
     sweeps = sum(name.startswith("ring_bands") for name in setting["cpu"])
     measured = sorted({(band, MIDDLE) for band in middle}
                       | {(band, tap) for band in laws for tap in range(deck.TAPS)})
-    params = {
+    return {
         "corner": setting["corner"], "vdd": vdd, "temp": float(setting["temp"]),
         "run": str(setting["dir"].relative_to(ROOT)) if setting["dir"].is_relative_to(ROOT)
                else str(setting["dir"]),
@@ -940,6 +934,17 @@ def main():
         "delays": delays,
         "noise": {"sources": [], "note": ""},
     }
+
+
+def main():
+    setting = loop.corner_setting()
+    print(f"corner: {setting['corner']}, {setting['vdd']:.3f} V, {setting['temp']} C")
+    print(f"header: {setting['header']}")
+    loop.print_netlists(loop.netlist_files(setting, set()))
+    print("transistor blocks: " + " ".join(deck.BLOCKS))
+
+    counts = timing.cycle_counts()
+    params = block_set(setting, counts)
     path = setting["dir"] / "params.json"
 
     # noise sources at the lock point of the noise channel

@@ -192,7 +192,8 @@ yet. Every finding whose test is not built has a row in the pending list.
 
 Rerunning the landed testbenches before the first loop was finished showed
 seven faults in the benches and the divider, and finishing it showed two
-more in the testbenches. They are listed in the following
+more in the testbenches. Starting the all-transistor run in lock showed the
+faults L14 to L18. They are listed in the following
 table with their repair and the run that shows it. Runs named ``lead-*``,
 ``div-*``, ``ring-*`` and ``loop-*`` are schematic runs of ``signoff sim``
 made while the repairs were built.
@@ -325,3 +326,132 @@ made while the repairs were built.
        ceilings. A clean-clone CI of commit b1ae73a took 3189 s on a host
        2.0 to 2.3 times slower, which projects to 24 to 28 minutes on the CI
        machine.
+   * - L14
+     - The all-transistor lock run's pre-run gave the detector a divider
+       edge, so vctrl fell 3.4 mV before the release and the run started
+       234 to 254 ps from lock (case V1).
+     - rst is held from the start to the release.
+     - Scratch runs exp1, expss1 and expff1, and the first compared phase
+       error within 0.22 ps (runs i14-loop-tt, -ss and -ff).
+   * - L15
+     - The law, scan and divider runs drove vctrl through 100 ohm alone, and
+       the ring's kickback ran it 330 ppm faster than on the filter's C2 in
+       the loop.
+     - The loop testbench's ring runs carry the filter's C2, read from the
+       leaf netlist. The model testbench's ring runs still drive vctrl
+       through 100 ohm alone, because its tap sweep needs a fast source, so
+       its ring reads about 330 ppm fast at a given vctrl at tt. This is
+       listed in the pending list.
+     - Scratch run exp3, and the loop's lock voltage within 0.2 mV of v0
+       (runs i14-loop-tt, -ss and -ff).
+   * - L16
+     - The spur from the ring's edges, with a parabola removed, read the
+       relaxing start of the run in lock, 11.6 dB above the spur from the
+       vctrl ripple (run a1-loop-tt).
+     - Both readings remove a trend of order 4. A spur floor run gives each
+       reading's resolution on a free ring and checks both on a known
+       ripple.
+     - Row spur_cross_check, 1.66 dB at most, with floors of -123.8 dBc or
+       lower (runs i14-loop-tt, -ss and -ff).
+   * - L17
+     - Against the law's v0 the model drifted from the transistor run after
+       the step by 30% of its correction at tt, because the loop's own lock
+       voltage lay 0.11 mV from v0 (run a2-loop-tt).
+     - The loop's lock voltage is taken from its ten cycles in lock.
+     - Row model_agreement (runs i14-loop-tt, -ss and -ff) and the unit
+       tests of the method in ``tests/test_lock.py``.
+   * - L18
+     - At ss the model corrects the reference step 16% faster than the
+       transistors over ten cycles, against 3% at tt and ff. Its local gain
+       lies 1.1% above the law's and its pump current equals the pump's at
+       the trim.
+     - Not fixed. The row is met at 16.61%. The pump's charge for phase
+       errors of 5 to 15 ps has not been measured on its own.
+     - Row model_agreement at ss (run i14-loop-ss).
+
+3 Review of the landed loop
+---------------------------
+
+A review of the landed loop and of the changed plan found the cases below.
+Each is listed with the test or run that covers it as built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The all-transistor run started 234 to 254 ps late and ran five
+       cycles, so its check could not fail where the divider and pump rows
+       pass.
+     - high
+     - The run starts in lock. A first run of the same deck finds the first
+       divider edge, the reference edges after the release are moved onto
+       it, ten cycles run in lock, and the reference then steps 20 ps.
+     - Rows lock_count, lock_placement and lock_phase_bound, and the
+       testbench's check of the correction's sign, at tt, ss and ff (runs
+       i14-loop-tt, -ss and -ff): 20 of 20 counts, 0.22 ps, 6.72 ps, and
+       7.6 to 8.4 ps of correction with vctrl rising.
+   * - V2
+     - ref_spur came from the settling run, whose vctrl sees no ring,
+       divider or ring edges.
+     - high
+     - ref_spur is the spur from the vctrl ripple over the ten cycles in
+       lock of the all-transistor run, cross-checked with the ring's edges,
+       and the settling run's spur is printed as settling_spur_dbc.
+     - Rows ref_spur (-93.70 dBc at ss), ref_spur_edges and
+       spur_cross_check (runs i14-loop-tt, -ss and -ff).
+   * - V3
+     - model_agreement compared the model with a run built from the model's
+       own ring law.
+     - high
+     - The model takes the parameter set that the model testbench's block
+       runs make at the corner, run by the loop testbench itself, and is
+       compared with the ten transistor cycles after the step.
+     - Row model_agreement, 16.61% at ss and under 3% at tt and ff (runs
+       i14-loop-tt, -ss and -ff).
+   * - V4
+     - The fractional channel had no transistor run.
+     - medium
+     - Ten cycles in lock with every block as transistors and the
+       modulator in d_cosim, each period checked against its modulus.
+     - Fractional testbench, transistor_count_errors 0 of 10 (run
+       a2-frac-tt).
+   * - V5
+     - Documents claimed 10 of 10 counts and +8.30 mV from an older
+       testbench, a transistor loop locked at every corner, and a locked
+       loop's plot from ``make``. ``--whole`` was rejected before its
+       branch.
+     - low
+     - The bring-up note, the loop cost note and the README name their
+       runs, the older table is marked as an earlier testbench's, ``make``
+       copies both the settling run's and the transistor run's plots, and
+       ``--cycles`` is checked only without ``--whole``.
+     - Closed-loop bring-up, sections 3 and 6, and Loop testbench CPU time,
+       sections 2 and 3.
+   * - C5
+     - The release could not place the first divider edge within 30 ps,
+       because the divider run's ring differs from the lock run's.
+     - high
+     - The first-edge run of the same deck finds the edge.
+     - Row lock_placement, within 0.22 ps (runs i14-loop-tt, -ss and -ff).
+   * - C6
+     - Ten cycles after a 20 ps step, as a share of the step, pass a model
+       with half the pump current.
+     - high
+     - The comparison with the transistor run is a share of the correction
+       that its ten cycles make, and the comparison with the settling run a
+       share of its step. The row is the worse.
+     - ``tests/test_lock.py``, in which half the pump current reads over
+       20% of the correction, and row model_agreement.
+   * - C8
+     - The transistor run waiting for the settling run passed 30 minutes.
+     - medium
+     - C1 and C2 start at the law's v0, so the transistor run goes beside
+       the settling run.
+     - Loop testbench CPU time, section 3, and the CI time recorded there.
+

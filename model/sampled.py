@@ -244,15 +244,16 @@ class Loop:
     # Locked start
     # ------------------------------------------------------------------------
 
-    def start_locked(self, band, n, error_s=0.0, vctrl=None):
+    def start_locked(self, band, n, error_s=0.0, vctrl=None, plate=None):
         """Loop in lock on channel n, with the next divider edge error_s after the next reference edge.
 
         The present reference edge is treated as a release edge, so the PFD
-        compares from the next one.
+        compares from the next one. C1's plate starts at vctrl unless given.
         """
         if vctrl is None:
             vctrl = self.ring.lock_voltage(band, n * self.params["f_ref"])
-        self.v1 = self.v2 = vctrl
+        self.v1 = vctrl if plate is None else plate
+        self.v2 = vctrl
         n_int, fraction = split_channel(n)
         self.modulator = mash11(n_int, fraction) if fraction else None
         first = next(self.modulator) if self.modulator is not None else n_int
@@ -276,11 +277,17 @@ class Loop:
 # Phase step
 # ----------------------------------------------------------------------------
 
-def phase_step_response(params, band, trim, n, step_s, cycles, vctrl_offset=0.0):
-    """PFD phase error (s) per reference cycle after a phase step from lock."""
+def phase_step_response(params, band, trim, n, step_s, cycles, vctrl_offset=0.0,
+                        plate_offset=None):
+    """PFD phase error (s) per reference cycle after a phase step from lock.
+
+    vctrl and C1's plate start at the offsets from the band's lock voltage,
+    the plate at vctrl's unless given.
+    """
     loop = Loop(params)
     lock = loop.ring.lock_voltage(band, n * params["f_ref"])
-    n_int = loop.start_locked(band, n, step_s, lock + vctrl_offset)
+    plate = None if plate_offset is None else lock + plate_offset
+    n_int = loop.start_locked(band, n, step_s, lock + vctrl_offset, plate)
 
     T = loop.period_s
     ref = []

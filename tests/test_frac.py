@@ -5,8 +5,8 @@
 import numpy as np
 import pytest
 
-from benches.frac import (error_ppm, mash_sequence, mean_frequency, moduli_at,
-                          sequence_mismatches)
+from benches.frac import (decoded_modulus, error_ppm, expected_counts, held_start,
+                          mash_sequence, mean_frequency, moduli_at, sequence_mismatches)
 
 N_INT  = 26
 STEPS  = 65536
@@ -153,3 +153,44 @@ def test_error_sign_and_size():
     assert error_ppm(2e9, 1e9) == pytest.approx(1e6)
     with pytest.raises(ValueError):
         error_ppm(1e9, 0.0)
+
+
+# ----------------------------------------------------------------------------
+# Transistor run: held word and modulus pins
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("fraction, edges, held", [
+    (0x5A5A, 7, 26),        # 26 27 26 26: the third and fourth are equal
+    (0x8000, 6, 27),        # 26 27 27 26: the second and third
+    (0x5555, 5, 26),        # 26 26 27 27: the first two
+])
+def test_held_start(fraction, edges, held):
+    assert held_start(N_INT, fraction) == (edges, held)
+    sequence = mash_sequence(N_INT, fraction, edges)
+    assert sequence[edges - 5] == sequence[edges - 4] == held
+
+
+def test_held_start_fails_without_a_pair():
+    # 26 27 26 27 has no two equal neighbours within the pre-clock edges
+    with pytest.raises(ValueError, match="no two equal"):
+        held_start(N_INT, 0x6927)
+
+
+@pytest.mark.parametrize("modulus", [19, 26, 31, 32, 45])
+def test_decoded_modulus(modulus):
+    vdd = 0.7
+    if modulus < 32:
+        word, ext = modulus - 16, 0
+    else:
+        word, ext = modulus - 32, 1
+    levels = [vdd * ((word >> shift) & 1) for shift in range(4, -1, -1)] + [vdd * ext]
+    assert decoded_modulus(levels, vdd) == modulus
+
+
+def test_decoded_modulus_fails_between_rails():
+    with pytest.raises(ValueError, match="between the rails"):
+        decoded_modulus([0.7, 0.0, 0.35, 0.7, 0.0, 0.0], 0.7)
+
+
+def test_expected_counts():
+    assert expected_counts(26, [27, 26, 25]) == [26, 26, 27, 26, 25]

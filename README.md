@@ -80,17 +80,19 @@ drawn, so no figure comes from a layout.
 | cold_lock | at most 6 us | 5.14 us | tt, ss, ff | model | fin3-model-tt, -ss, -ff |
 | rj_integer | at most 4 ps | 1.38 ps, an estimate | tt, ss, ff | model, from the ring's impulse sensitivity and .noise | fin3-model-tt, -ss, -ff |
 | jitter_fractional | at most 20 ps | 1.95 ps, an estimate | tt, ss, ff | model, as above with the modulator | fin3-model-tt, -ss, -ff |
-| lock_typical | at most 10 ppm | 0.461 ppm | tt | stand-in ring and divider, transistor PFD, pump, filter and bias | t3-loop-tt |
-| lock_corners | at most 10 ppm | 1.535 ppm | tt, ss, ff | as above | t3-loop-tt, -ss, -ff |
-| lock_fractional | at most 100 ppm | 3.686 ppm | tt | as above, with the modulator in the loop | t3-frac-tt |
-| lock_count | 0 wrong periods | 0 | tt, ss, ff | schematic, every block | t3-loop-tt, -ss, -ff |
-| ref_spur | at most -35 dBc | -101.7 dBc | ss | settling run | t3-loop-ss |
-| ref_spur_edges | at most -35 dBc | -51.5 dBc while acquiring | ss | schematic, every block, from the ring's edges | t3-loop-ss |
-| spur_cross_check | at most 3 dB | 0.55 dB | tt, ss, ff | schematic, every block, ring edges against vctrl ripple | t3-loop-tt, -ss, -ff |
-| power | at most 20 mW | 8.45 mW | tt | schematic, every block, 7.5 GHz | t3-loop-tt |
-| model_agreement | at most 20% | 3.18% | tt, ss, ff | model against the settling run | t3-loop-tt, -ss, -ff |
-| standin_spread | at most 0.1 ps | 0.017 ps | tt, ss, ff | stand-in | t3-loop-tt, -ss, -ff |
-| standin_offset | at most 1 ppm | 0.046 ppm | tt, ss, ff | stand-in | t3-loop-tt, -ss, -ff |
+| lock_typical | at most 10 ppm | 0.350 ppm | tt | settling run: stand-in ring and divider, transistor PFD, pump, filter and bias | i14-loop-tt |
+| lock_corners | at most 10 ppm | 1.385 ppm | tt, ss, ff | as above | i14-loop-tt, -ss, -ff |
+| lock_fractional | at most 100 ppm | 3.838 ppm | tt | settling run as above, with the modulator in the loop; beside it ten periods of every block as transistors each counted its modulus | a2-frac-tt |
+| lock_count | 0 wrong periods | 0 of 20 | tt, ss, ff | schematic, every block, ten cycles in lock and ten after a 20 ps reference step | i14-loop-tt, -ss, -ff |
+| lock_placement | at most 30 ps | 0.22 ps | tt, ss, ff | schematic, every block, first compared phase error | i14-loop-tt, -ss, -ff |
+| lock_phase_bound | at most 30 ps | 6.72 ps | tt, ss, ff | schematic, every block, ten cycles in lock | i14-loop-tt, -ss, -ff |
+| ref_spur | at most -35 dBc | -93.70 dBc | ss | schematic, every block, vctrl ripple over ten cycles in lock | i14-loop-ss |
+| ref_spur_edges | at most -35 dBc | -92.83 dBc | ss | schematic, every block, ring edges over ten cycles in lock | i14-loop-ss |
+| spur_cross_check | at most 3 dB | 1.66 dB | tt, ss, ff | schematic, every block, ring edges against vctrl ripple | i14-loop-tt, -ss, -ff |
+| power | at most 20 mW | 8.444 mW | tt | schematic, every block, 7.5 GHz, ten cycles in lock | i14-loop-tt |
+| model_agreement | at most 20% | 16.61% | tt, ss, ff | model against the transistor run after the step (share of its correction) and the settling run (share of its step), the worse | i14-loop-tt, -ss, -ff |
+| standin_spread | at most 0.1 ps | 0.017 ps | tt, ss, ff | stand-in | i14-loop-tt, -ss, -ff |
+| standin_offset | at most 1 ppm | 0.028 ppm | tt, ss, ff | stand-in | i14-loop-tt, -ss, -ff |
 | logic_bench | 0 failed checks | 0 | RTL, no corner | logic around the model's parameter sets | fin-logic |
 | logic_reset | 0 unknown outputs | 0 | RTL, no corner | Icarus | fin-logic |
 
@@ -99,9 +101,12 @@ listed in `signoff/pending` with the reason, together with the open findings
 of the centred loop. `signoff run` in CI runs every row again on each change.
 The register map of the logic is in `doc/register_map.md`.
 
-The lock transient of the typical corner is shown in
-`doc/plots/lock_transient.png`, the tuning curves in `doc/plots/tuning.png`,
-and the estimated phase noise by source at the slow corner in
+The lock transient of the settling run at the typical corner (stand-in ring
+and divider) is shown in `doc/plots/lock_transient.png`, and the
+all-transistor run at the same corner, ten cycles in lock and ten after the
+reference step, in `doc/plots/transistor_lock.png` (both from run
+i14-loop-tt). The tuning curves are in `doc/plots/tuning.png`, and the
+estimated phase noise by source at the slow corner in
 `doc/plots/phase_noise.png`.
 
 ## 4 Use
@@ -110,7 +115,7 @@ The project is built and checked with two commands.
 
 | command | effect |
 | --- | --- |
-| `make` | netlists the leaf cells, lints and compiles the logic, and runs the locked loop at the typical corner, which writes `doc/plots/lock_transient.png` |
+| `make` | netlists the leaf cells, lints and compiles the logic, and runs the loop testbench at the typical corner, which writes `doc/plots/lock_transient.png` (settling run) and `doc/plots/transistor_lock.png` (all-transistor run) |
 | `make check` | runs the tests and `signoff run signoff/pll.toml`, whole |
 
 Longer sweeps are make targets of their own, whose results are recorded in

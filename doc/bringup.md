@@ -37,79 +37,91 @@ The command testbench `benches/loop.py` (decks written by
 `benches/loop_deck.py`) runs once per corner on the integer channel N = 30 at
 7.5 GHz. It reads the corner header and the leaf netlist from signoff, prints
 the corner and every netlist that it includes, and writes its decks, logs,
-waveforms and the plot `loop_lock.png` into `SIGNOFF_DIR`. It exits non-zero
-when ngspice fails or logs an error, when a measure or a figure is missing,
-when the stand-in fails its own check, or when the lock run does not show the
-right count and correction.
+waveforms and the plots `loop_lock.png`, `transistor_lock.png` and
+`model_step.png` into `SIGNOFF_DIR`. It exits non-zero when ngspice fails or
+logs an error, when a measure or a figure is missing, when the stand-in fails
+its own check, when either spur reading misses a known ripple, or when the
+all-transistor run fails one of its checks (section 3).
 
 The runs of one corner are listed in the following table, in the order in
 which they are made. Every ring is loaded by the buffer with its tile clock
-load and by the divider. In the scans and the law run only the divider's first
-cell and its converter are simulated, dividing by 2, which loads the ring as
-the whole divider does.
+load and by the divider. In the scans, the law run and the spur floor run
+only the divider's first cell and its converter are simulated, dividing by 2,
+which loads the ring as the whole divider does. In every ring run vctrl is
+driven through the vset buffer's 100 ohm and carries the filter's C2, whose
+value is read from the leaf netlist, because the ring's kickback behind
+100 ohm alone runs it 330 ppm fast at tt (failure note, Ring law measured
+330 ppm fast behind the vset buffer's resistance).
 
 | run | blocks simulated | result |
 | --- | --- | --- |
 | scan_0 to scan_4 | ring, first divider cell, buffer | band by successive approximation at tap 4 |
-| scan_window | the same, two bands at taps 0, 4 and 8 | band whose window holds 7.5 GHz nearest its middle, pump trim from the secant Kv/f |
+| scan_window | the same, two bands at taps 0, 4 and 8 | band whose window holds 7.5 GHz nearest its middle, pump trim by the logic's rule |
 | law | the same, three rings half a tap apart about the predicted lock voltage | ring frequency against vctrl |
 | divider | ring, whole divider, buffer, at the middle voltage of the law run and beside it | counts, delay, first edge after release, load of the whole divider |
 | standin | two phase-domain stand-ins at the measured lock voltage | period spread and offset read back |
-| settling | phase-domain stand-in, bias, filter, PFD and pump | lock error and spur |
-| locked | every block as transistors | count, correction, power, CPU time of the whole loop |
+| settling | phase-domain stand-in, bias, filter, PFD and pump | lock error, settling spur, the model comparison over the whole run |
+| first_edge | every block as transistors, to just past the first divider edge | the shift of the reference edges that places the all-transistor run in lock |
+| transistor | every block as transistors, ten cycles in lock and ten after a reference step | counts, phase in lock, power, spur, correction, the model comparison after the step |
+| floor | two rings at the lock voltage, one with a known ripple on vctrl | resolution floor of both spur readings, and both read back against a known ripple |
+| model/* | the model testbench's block runs without its noise runs | the loop model's parameter set at the corner (`model/params.json`) |
 
 The ring law is the quadratic through the three points of the law run, scaled
 by the ratio of the divider run's frequency to the law run's middle point,
 which has the same band and vctrl. The two runs share nothing else, so they
-run at the same time.
-It is written as f0 (1 + kvf (v − v0) + kq (v − v0)²) with f0 = 7.5 GHz, and
-v0 is the measured lock voltage. The preset tap is the one nearest v0.
+run at the same time. It is written as f0 (1 + kvf (v − v0) + kq (v − v0)²)
+with f0 = 7.5 GHz, and v0 is the measured lock voltage. The preset tap is the
+one nearest v0. The settling run, the two transistor runs, the spur floor run
+and the model's block runs share only the codes and the law, so they run side
+by side, and the testbench takes the time of the longest chain.
 
-The loop runs use the stimulus listed in the following table. The logic is not
-simulated, so preset and rst come from sources that stand for its flops.
+The two loop runs use the stimulus listed in the following table. The logic
+is not simulated, so preset and rst come from sources that stand for its
+flops.
 
-| item | settling run | lock run |
+| item | settling run | all-transistor run |
 | --- | --- | --- |
-| reference | 250 MHz pulse with 20 ps edges from 0.5 ns, 200 ohm, two inverters (2 and 4 fins) | the same |
+| reference | 250 MHz pulse with 20 ps edges from 0.5 ns, 200 ohm, two inverters (2 and 4 fins) | the same source with its edges after the release moved by the first-edge run's shift, and 20 ps earlier from the eleventh compared edge on |
 | control bits | tied to the rails through 1 kohm, en high, trim chosen by the scan | the same |
 | preset | high for 16 reference cycles at the preset tap | low |
-| rst | high at power-on to the first reference edge, then high for the last 4 preset cycles | high at power-on to the first reference edge, low for half a reference period, then high to the release |
+| rst | high at power-on to the first reference edge, then high for the last 4 preset cycles | high from the start to the release |
 | release | preset and rst fall together 200 ps after the 17th reference source edge, through 1 kohm with 20 ps edges | rst falls in the same way after the second |
-| start | operating point | vctrl and C1 at v0, ring nodes set apart, modulus register holding the word, div high, every other node at zero |
-| length | 16 + 500, 600 or 350 reference cycles at tt, ss or ff | 7.25 reference cycles, five comparisons after release |
+| start | operating point | vctrl and C1 at v0, ring nodes set apart, modulus register holding the word, every other node at zero |
+| length | 16 + 500, 600 or 350 reference cycles at tt, ss or ff | 1.3 reference cycles to the release, then 20 compared cycles |
 | integration | trap, step ceiling 50 ps, charge tolerance 1e-16 C | trap with the KLU solver, step ceiling 2 ps |
 | loads | none on clk_out (no buffer), 1 fF on cnt8 | 50 fF on clk_out, 1 fF on cnt8 |
 
 The release lag of 200 ps stands for the logic's clock tree, its flop and its
-output resistance. It is longer than a ring period on purpose, so that the
-divider's first edge after release lags the next reference edge whatever
-ring phase the release meets. The lock run starts from initial conditions,
+output resistance. The all-transistor run starts from initial conditions,
 because no operating point is found for the whole loop at the fast corner.
-A divider held from that start does not reach its held state, so it runs for
-half a reference period first, between reference edges and too short to
-complete a count, so that the PFD sees no edge before the release. The
-testbench prints how far vctrl lies from v0 at the release.
 
 The figures are listed in the following table. The lock error is read by
-`model/lock.py` over the last 40 reference cycles, and the spur by
-`model/spur.py` from the 250 MHz ripple of vctrl over the same cycles and the
-local gain kvf f0 of the ring law.
+`model/lock.py` over the last 40 reference cycles, and the spurs by
+`model/spur.py` at 250 MHz offset.
 
 | figure | run | definition | unit |
 | --- | --- | --- | --- |
 | standin_spread_ps | standin | longest less shortest divided period at a held vctrl | ps |
 | standin_offset_err_ppm | standin | worst error of the frequency offsets read back, 0 and 40 ppm | ppm |
 | lock_err_ppm | settling | magnitude of the divider frequency error against the reference | ppm |
-| spur_dbc | settling | sideband at 250 MHz offset from the vctrl ripple | dBc |
+| settling_spur_dbc | settling | spur from the vctrl ripple over the last 40 cycles and the local gain kvf f0 | dBc |
 | settle_cpu_per_ref_s | settling | analysis CPU time per reference cycle | s |
-| power_mw | locked | average power from the loop supply over the five cycles (the reference inverters have their own) | mW |
-| spur_lock_edges_dbc | locked | sideband at 250 MHz offset from the ring's edges over the five cycles, phase trend fitted as a parabola | dBc |
-| spur_lock_ripple_dbc | locked | the same from the vctrl ripple over the same cycles and the local gain, trend fitted as a line | dBc |
-| spur_cross_db | locked | magnitude of the difference of the two | dB |
-| count_errors | locked | divider periods that are not 30 ring periods | |
-| correction_mv | locked | vctrl over the last cycle less vctrl before the first comparison | mV |
-| whole_cpu_per_ref_s | locked | analysis CPU time per reference cycle of the whole loop | s |
-| whole_settling_min | locked | that time for the 516 cycles of the settling run | min |
+| count_errors | transistor | periods of the 20 after release that do not count 30 ring periods, the first from the release | |
+| first_phase_ps, first_phase_abs_ps | transistor | first compared phase error, and its magnitude | ps |
+| lock_phase_ps | transistor | largest phase error over the ten cycles in lock | ps |
+| power_mw | transistor | average power from the loop supply over the ten cycles in lock (the reference inverters have their own) | mW |
+| spur_dbc | transistor | spur from the vctrl ripple over the ten cycles in lock and the local gain | dBc |
+| spur_lock_edges_dbc | transistor | spur from the ring's edges over the same cycles | dBc |
+| spur_cross_db | transistor | magnitude of the difference of the two | dB |
+| step_correction_ps | transistor | first less tenth phase error after the reference step | ps |
+| correction_mv | transistor | mean vctrl over the tenth cycle after the step less over the last cycle before it | mV |
+| spur_floor_ripple_dbc, spur_floor_edges_dbc | floor | both readings on a ring without ripple | dBc |
+| spur_known_ripple_err_db, spur_known_edges_err_db | floor | both readings less the known level of a ripple on vctrl | dB |
+| step_err_transistor_pct | transistor | largest difference of the model from the ten cycles after the step, share of their correction | % |
+| step_err_settling_pct | settling | largest difference of the model from the whole settling run, share of its step | % |
+| step_err_pct | both | the worse of the two | % |
+| whole_cpu_per_ref_s | transistor | analysis CPU time per reference cycle of the whole loop | s |
+| whole_settling_min | transistor | that time for the cycles of the settling run | min |
 | cpu_s | all | analysis CPU time summed over every run | s |
 
 ## 3 Two runs in place of one
@@ -122,33 +134,85 @@ recorded in the loop cost note (Loop testbench CPU time, sections 1 and 2).
 
 The settling run has the ring and the divider replaced by the phase-domain
 stand-in fitted at the corner (section 4), and the bias, filter, PFD and pump
-as transistors. It gives lock_err_ppm and spur_dbc. The lock run has every
-block as transistors for five comparisons after release. It gives power_mw,
-count_errors and correction_mv. At its first comparison the divider lags the
-reference by the release lag plus the divider delay, less at most one ring
-period, so the pump must raise vctrl. The testbench prints that prediction
-and the measured phase error, and fails unless every divider period counts
-30, the measured phase error has the predicted sign, and vctrl moves with
-that sign. It also fails when the prediction lies within a ring period and
-30 ps of zero.
+as transistors. It gives lock_err_ppm, and the settling spur under its own
+name.
 
-The two runs share only the codes and the ring law, so the testbench runs
-them at the same time. The lock run ends well before the settling run, and
-the testbench takes the settling run's time alone after the divider run.
+The all-transistor run starts in lock. C1 and C2 start at v0, so the run
+needs nothing from the settling run. rst is held from the start to the
+release, which keeps the logic's lag, and a stray divider edge from the start
+falls while the detector is held (failure note, Transistor run started
+230 ps from lock by its own pre-run). The first divider edge after the
+release always falls on a ring edge of the same run, so a first run of the
+same deck, ending three ring periods past the predicted edge and with the
+reference edges after the release moved beyond its end, finds it. The
+reference edges after the release are then moved by the time from the
+reference edge a period after the last one before the release to that
+divider edge, within the gap in which the detector has seen no edge. The
+first compared phase error lies within 0.22 ps of zero at the three corners.
 
-The lock run also cross-checks the spur. Over its five compared cycles the
-spur is read twice, once from the edges of the transistor ring and once by
-the settling run's method, from the vctrl ripple and the local gain. The
-loop is still acquiring from its first phase error of over 200 ps, so vctrl
-ramps and the ring's phase bends. The ripple fit removes a line and the
-phase fit removes a parabola, the ramp's image in phase. Both readings lie
-far above the locked spur, because the pump pulses are wide while the loop
-acquires, but they must agree with each other. Agreement shows that the
-ripple and the measured gain give the spur that the transistor ring makes,
-which is the step that the settling run's figure rests on. At ss the two
-readings were -51.46 dBc from the edges and -51.10 dBc from the ripple, 0.36
-dB apart, against -101.73 dBc locked in the settling run (run t3-loop-ss,
-schematic).
+Ten cycles in lock follow, and the reference source's edges then come 20 ps
+earlier for ten more. The source is the testbench's, not the IP's. The
+testbench fails unless every period counts 30, the first compared phase error
+lies within 30 ps, the phase error stays within 30 ps over the ten cycles in
+lock, and after the step the phase error falls and vctrl rises. A wrong
+count moves the phase by a ring period (133 ps) in one cycle, so the bound
+of 30 ps is well clear of both the placement and a count error.
+
+The spur is read twice over the ten cycles in lock, from the vctrl ripple and
+the local gain kvf f0 of the law, and from the ring's edges. Both remove a
+trend of order 4, because the phase still relaxes from the start as an
+exponential (failure note, Spur from the ring's edges read the lock
+transient). The spur floor run gives the resolution of each reading. A ring
+at v0 with no ripple reads at most -123.8 dBc from its edges and -126.6 dBc
+from its vctrl, and a ring with a known ripple of -70.2 to -71.0 dBc on vctrl
+is read within 0.05 dB by both. Both spurs of the loop lie more than 35 dB
+above those floors.
+
+The model is compared with both runs, always with the parameter set that the
+model testbench's own block runs make at the corner. Against the settling run
+it starts from the state at the first compared edge after the release, and
+the largest difference is taken as a share of the first phase error. Against
+the all-transistor run it starts from the state at the first compared edge
+after the step, with vctrl and C1's plate taken against the transistor
+loop's own lock voltage, and the largest difference over the ten cycles is a
+share of the correction that they make. That lock voltage is the one at which
+the model, run from the first compared edge in lock, comes nearest the ten
+phase errors in lock, because a few tens of ppm between the law and the
+loop's ring move the phase by as much as the correction's share allows
+(failure note, Model against the transistor run off by the lock voltage). The
+row model_agreement takes the worse of the two comparisons. A share of the
+step over ten cycles would pass a model with half the pump current, since ten
+cycles make only about a third of the correction, and a share of the
+correction does not (test `tests/test_lock.py`).
+
+The results of the two runs at the three corners are listed in the following
+table (runs i14-loop-tt, -ss and -ff, schematic).
+
+| figure | tt | ss | ff |
+| --- | --- | --- | --- |
+| lock error, settling run (ppm) | 0.350 | 1.385 | 0.058 |
+| settling spur (dBc) | -102.89 | -101.95 | -100.35 |
+| counts of 30, transistor run | 20 of 20 | 20 of 20 | 20 of 20 |
+| first compared phase error (ps) | -0.18 | -0.21 | -0.22 |
+| largest phase error in lock (ps) | 6.72 | 6.21 | 6.59 |
+| spur from vctrl ripple, in lock (dBc) | -89.22 | -93.70 | -78.44 |
+| spur from ring edges, in lock (dBc) | -87.56 | -92.83 | -77.90 |
+| power in lock (mW) | 8.444 | 5.493 | 13.518 |
+| correction after the step (ps) | 7.74 | 7.62 | 8.43 |
+| vctrl after the step (mV) | +0.328 | +0.306 | +0.373 |
+| loop's lock voltage less v0 (mV) | -0.109 | -0.196 | -0.098 |
+| model against the transistor run (% of correction) | 2.95 | 16.61 | 2.72 |
+| model against the settling run (% of step) | 2.85 | 3.55 | 2.15 |
+
+In lock the phase error falls by about 6 ps over the ten cycles, because
+vctrl lies 0.57 to 0.81 mV above v0 at the release, from the start of the
+pump and bias from zero, and relaxes toward C1 over about 17 ns. The spur in
+lock lies 9 to 22 dB above the settling run's, which has settled for
+hundreds of cycles, because the loop is still correcting that start. At ss
+the model corrects the step 16% faster than the transistors. Its local gain
+lies 1.1% above the law's and its pump current equals the pump's at the
+trim, so neither explains the difference. The pump's charge for phase errors
+of 5 to 15 ps has not been measured on its own.
 
 ## 4 Phase-domain stand-in
 
@@ -253,12 +317,14 @@ The divider schematic was not in the project when these runs were made, so no
 run had every block as transistors, and none of them gives a figure for the
 lock, spur or power rows of the specification.
 
-The runs with the phase-domain stand-in and the resets, made with the
-testbench as described in sections 2 to 4 and without options, are listed in
-the following table. Each names its run folder under `build/runs/`. The lock
-error and the spur come from the settling run (stand-in for ring and divider,
-the rest as schematics), and the power, counts and correction from the lock
-run (every block as schematics).
+The first runs with the phase-domain stand-in and the resets are listed in
+the following table. They were made with an earlier testbench, whose lock
+run was released after a pre-run of the divider, started about 240 ps from
+lock and ran ten divider periods without a reference step, and whose law run
+drove vctrl through 100 ohm alone. They do not describe the present
+testbench, whose runs are given in section 3. The lock error and the spur
+come from the settling run, and the power, counts and correction from that
+lock run.
 
 | corner | lock error (ppm) | spur (dBc) | power (mW) | counts of 30 | correction (mV) | stand-in spread (ps) | stand-in offset error (ppm) | CPU (s) | run |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -266,8 +332,8 @@ run (every block as schematics).
 | ss | 2.853 | -98.3 | 5.53 | 10 of 10 | +7.36 | 0.014 | 0.022 | 1313 | `loop-ss` |
 | ff | 0.016 | -102.1 | 13.61 | 10 of 10 | +9.07 | 0.018 | 0.028 | 1322 | `loop-ff` |
 
-The run `lead-loop-tt`, made later with the committed testbench, gave the
-same lock error, spur, power, counts and correction at tt, in 1321 s.
+The centred loop later read 0.461, 1.535 and 0.005 ppm with that testbench
+(runs t3-loop-tt, -ss and -ff), with five divider periods in its lock run.
 
 ## 7 Options
 
@@ -283,7 +349,7 @@ runs it without options.
 | `--band B --tap T` | preset codes as given, skipping the ring scan |
 
 A `--whole` run of fewer than 80 settling cycles prints only its CPU time,
-which serves timing runs.
+which serves timing runs. Without `--whole`, `--cycles` takes at least 81.
 
 ## 8 Fractional channel
 
@@ -322,3 +388,28 @@ and 292 s of CPU against 36673 points and 344 s at 20 ps, run side by side
 (scratch runs frac-step50 and frac-step20). The whole run at 50 ps read
 3.663 ppm with no modulus error and a phase check of -0.021 ppm (run
 t1-frac-tt), against 3.61 ppm at 20 ps (run fin2-frac-tt).
+
+The fractional testbench also runs ten reference cycles in lock with every
+block as transistors and the modulator in d_cosim, beside its settling run.
+It starts as the integer all-transistor run does, with C1 and C2 at the
+fractional law's v0 and a first run that places the reference edges on the
+first divider edge. The divider is held from the start, so no divider edge
+can take the modulator out of reset as the preset cycles do in use. A
+testbench pulse source therefore clocks the modulator while div is held high,
+through an AND with div that passes div alone once the pulses end. It gives
+one edge in reset and seven after the modulator's release, the least number
+at which the two words before the hold are equal (26 and 26 for this
+channel), and the divider's register starts holding that word. The divider
+then counts the modulator's sequence unbroken from its third word.
+
+Each period's modulus is taken from the modulator's pins, the held word for
+the first two periods and then the word that each divider edge clocked out,
+read 2 ns after that edge. The testbench fails unless every period counts its
+modulus, the moduli are the MASH sequence from reset, and the modulator saw
+exactly the planned clock edges before the release. In run a2-frac-tt the
+ten periods counted 26, 26, 27, 26, 26, 27, 26, 27, 26, 26, each its
+modulus, and the phase errors (-0.2 to 74.9 ps) followed the sum of the
+moduli less N within 6.5 ps. The settling run of the same testbench read
+3.838 ppm. lock_fractional stays the settling run's figure, and the count
+errors of the transistor run are printed beside it as
+transistor_count_errors.

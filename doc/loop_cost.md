@@ -33,48 +33,50 @@ ceiling and limiter.
 
 ## 2 Whole loop on transistors
 
-The lock run has every block as transistors, and its CPU time per reference
-cycle is that of the whole loop. The following table gives it at each corner,
-with the time that a whole-loop settling run of the same 766 cycles would
-take at that rate.
+The all-transistor run has every block as transistors, and its CPU time per
+reference cycle is that of the whole loop. The following table gives it at
+each corner, with the time that a whole-loop settling run of the settling
+run's cycles would take at that rate. The three corners ran at the same time
+on eight cores.
 
-| corner | CPU per reference cycle (s) | 766 cycles (min) | run |
-| --- | --- | --- | --- |
-| tt | 31.3 | 400 | `lc-loop2-tt` |
-| ss | 31.0 | 395 | `lc-loop2-ss` |
-| ff | 31.8 | 406 | `lc-loop-ff` |
+| corner | CPU per reference cycle (s) | settling run's cycles | whole-loop run (min) | run |
+| --- | --- | --- | --- | --- |
+| tt | 28.6 | 516 | 246 | `i14-loop-tt` |
+| ss | 27.9 | 616 | 287 | `i14-loop-ss` |
+| ff | 29.0 | 366 | 177 | `i14-loop-ff` |
 
-At every corner a whole-loop run would take more than ten times the 30
-minutes that a run may take, so the testbench uses the two runs that the
+At every corner a whole-loop run would take several times the 30 minutes
+that a run may take, so the testbench uses the two runs that the
 specification, section 11, allows in place of one.
 
 ## 3 One corner of the testbench
 
 The CPU time of each run of the testbench, in seconds, is listed in the
-following table. The figures come from the runs `fin2-loop-tt`,
-`fin2-loop-ss` and `fin2-loop-ff` of the centred loop.
+following table. The figures come from the runs `i14-loop-tt`, `-ss` and
+`-ff`, which ran at the same time next to each other.
 
 | run | tt | ss | ff |
 | --- | --- | --- | --- |
-| scans (scan_0 to scan_4, scan_window) | 46.4 | 44.5 | 45.6 |
-| law | 22.7 | 21.1 | 25.0 |
-| divider | 90.1 | 82.8 | 89.9 |
-| standin | 1.8 | 1.7 | 1.8 |
-| pump and reference | 0.6 | 1.7 | 2.8 |
-| settling | 576.0 | 641.6 | 424.9 |
-| locked | 184.0 | 178.7 | 180.3 |
-| total (cpu_s) | 921.8 | 972.3 | 770.5 |
+| scans (scan_0 to scan_4, scan_window) | 53.2 | 48.2 | 57.1 |
+| law | 28.6 | 25.8 | 32.5 |
+| divider | 106.8 | 111.3 | 124.9 |
+| standin | 1.6 | 1.8 | 2.1 |
+| model testbench's block runs | 173.2 | 170.8 | 210.1 |
+| spur floor | 232.8 | 221.0 | 237.1 |
+| first edge | 122.7 | 121.8 | 122.4 |
+| transistor | 613.6 | 598.8 | 620.9 |
+| settling | 672.4 | 753.0 | 524.2 |
+| total (cpu_s) | 2005.1 | 2052.6 | 1931.5 |
 
-The band search follows the logic's rule, so a sixth scan runs only when the
-neighbour band was not a trial of the successive approximation. The window
-scan times taps 0 and 8 of the chosen band alone. The pump run is a DC
-operating point of the bias and pump at the chosen trim, which the
-phase-step comparison with the model takes its pump current from, and the
-reference run is a DC operating point of the bias block that sets the
-nodeset of the pump reference in the loop decks.
-
-The three corners ran at the same time, next to other simulations. The slow
-corner comes closest, at 972 s, because it settles longest.
+The scans, the law and divider runs and the stand-in check run in turn.
+Then four chains run side by side: the settling run, the first-edge run
+followed by the transistor run, the spur floor run, and the model
+testbench's block runs. The testbench takes the time of the longest chain,
+the settling run at tt and ss (672 and 753 s) and the two transistor runs at
+ff (743 s). The runs that the all-transistor run started in lock, the spur
+floor and the model's block runs add took 1112 to 1191 s of CPU a corner in
+these runs, in place of 179 to 184 s for the earlier five-cycle lock run
+(runs fin2-loop-tt, -ss and -ff, made on a less loaded host).
 
 ## 4 Steps of the cut
 
@@ -114,29 +116,17 @@ The settling run at the slow corner read the same figures at both settings,
 (`loopfast-s50c0-ss`) against -2.94 ppm and -98.30 dBc at 20 ps with them
 (`loopfast-s20c1-ss`).
 
-## 5 Length of the lock run
+## 5 Length of the all-transistor run
 
-The lock run now ends 1 ns after the reference edge that meets its sixth
-divider edge after release, in place of 2 ns. Its figures with ten and with five comparisons at the typical corner are
-listed in the following table.
-
-| figure | 10 comparisons (`loopfast-base-tt`) | 5 comparisons (`loopfast-lock5-tt`) |
-| --- | --- | --- |
-| counts | 30 in each of 10 periods | 30 in each of 5 periods |
-| first count after release | 30 | 30 |
-| first phase error (ps) | +244.2 | +244.2 |
-| vctrl correction (mV) | +8.30 | +6.78 |
-| power (mW) | 8.500 | 8.492 |
-
-Five comparisons keep every figure meaningful. Each period counts the whole
-divider cycle, and the divider state repeats from one period to the next, so
-five periods and the first count after release show the count as well as
-ten. The sign of the correction is set by the first comparison, which the
-release fixes, and five cycles move vctrl by several millivolts, far beyond
-its ripple. The power is averaged over whole reference cycles of a circuit
-that repeats each cycle, so five cycles give it within 0.1 % of ten. The
-whole-loop cost per reference cycle divides the run's CPU time by all its
-cycles, which the shorter run leaves unchanged in meaning.
+The all-transistor run simulates 1.3 reference cycles to the release, then
+ten compared cycles in lock and ten after the reference step, and ends a
+quarter period after the last reference source edge. The first-edge run
+simulates the same deck to three ring periods past the first divider edge
+after the release, about 2.2 reference cycles. Ten cycles in lock are the
+fewest that show the phase bounded once the start has relaxed, and ten after
+the step the fewest whose correction (7.6 to 8.4 ps) the comparison with the
+model can resolve. Five cycles after the step would make about half of that
+correction.
 
 ## 6 Length of the settling run
 
