@@ -200,3 +200,12 @@ same figures in every row. In it the host took 15 to 31% more CPU time than
 in the first for the same testbenches (ring, divider, model, logic, loop and
 fractional), so its longer wall time is the host's and projects to the same
 range.
+
+A clean-clone CI on commit 24053f7, which starts the all-transistor run in
+lock and adds the spur floor and the model's block runs to the loop
+testbench and a transistor run to the fractional testbench, took 1937 s with
+exit 0 on this host, with nothing else running on it. The rows took 1704 s
+and the faults 213 s. The loop testbench took 1118 to 1141 s a corner from
+start to end (2392 to 2495 s of CPU), and the fractional testbench 1180 s
+(1884 s of CPU), ending last of the rows. Every figure equals that of the
+runs i14-loop-tt, -ss, -ff and a2-frac-tt.
