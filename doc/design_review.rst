@@ -65,8 +65,10 @@ yet. Every finding whose test is not built has a row in the pending list.
      - The frequency rises with vctrl through an NMOS fine footer, and the
        pump raises vctrl while up is asserted.
      - The ring testbench prints the sign of Kv (kv_sign), the PFD testbench
-       prints the pump's sign, and the transistor loop locks at tt, ss and ff
-       (runs loop-tt, loop-ss and loop-ff). The logic testbench's cases
+       prints the pump's sign, the settling run locks at tt, ss and ff, and
+       the all-transistor run corrects a 20 ps reference step with vctrl
+       rising at each corner (runs i14-loop-tt, -ss and -ff). The logic
+       testbench's cases
        calibration_reversed and calibration_weak end in a calibration
        failure and no lock (run fin-logic).
    * - R5
