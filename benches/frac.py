@@ -435,21 +435,11 @@ def transistor_run(setting, codes, law, netlist):
     release = deck.release_time(loop.RELEASE_EDGE)
     waves = loop.transistor_deck_run(setting, "transistor", set(), codes, law, reference, stop,
                                      **options)
-    _, rst_edge = loop.release_lag(waves, vdd, release)
-    ref_edges = loop.rising(waves, "v(ref)", vdd)
-    div_edges = loop.rising(waves, "v(div)", vdd)
-    ring_edges = loop.rising(waves, "v(xpll.ring)", vdd)
+    periods = loop.compared_periods(waves, vdd, release, LOCKED_REFS)
+    rst_edge, div_edges, counts = periods["rst_edge"], periods["div"], periods["counts"]
     clocks = loop.rising(waves, "v(mash_clk)", vdd)
-    ref_edges, div_edges = ref_edges[ref_edges > rst_edge], div_edges[div_edges > rst_edge]
-    if ref_edges.size < LOCKED_REFS or div_edges.size < LOCKED_REFS:
-        raise BenchError(f"the transistor run gave {ref_edges.size} reference and "
-                         f"{div_edges.size} divider edges after release, {LOCKED_REFS} needed")
-    ref_edges, div_edges = ref_edges[:LOCKED_REFS], div_edges[:LOCKED_REFS]
 
-    # periods, and the words that the modulator clocked out
-    starts = np.concatenate(([rst_edge], div_edges[:-1]))
-    counts = [int(np.count_nonzero((ring_edges > a) & (ring_edges <= b)))
-              for a, b in zip(starts, div_edges)]
+    # words that the modulator clocked out
     instants = np.concatenate(([rst_edge], div_edges[:LOCKED_REFS - 3] + WORD_DELAY))
     try:
         words = [decoded_modulus([np.interp(t, waves["time"], waves[f"v({pin})"])
@@ -458,7 +448,7 @@ def transistor_run(setting, codes, law, netlist):
         raise BenchError(f"transistor run: {error}") from None
     expected = expected_counts(held, words)
     sequence = mash_sequence(N_INT, FRACTION, edges + LOCKED_REFS)[edges - 5:]
-    phase = lock.phase_error_s(ref_edges, div_edges)
+    phase = periods["phase"]
     steps = np.cumsum(np.array(counts[1:]) - channel_n()) / law["f0"]
     return {"found": found, "edges": edges, "held": held, "counts": counts,
             "expected": expected, "sequence": sequence[:LOCKED_REFS],

@@ -552,26 +552,36 @@ def window_spurs(times, vctrl, crossings, start, kv):
         raise BenchError(f"spur: {error}") from None
 
 
-def transistor_figures(setting, waves, law, release):
-    """Counts, phase, power and spur of the ten cycles in lock, and the step after them."""
-    vdd = setting["vdd"]
-    period = 1 / deck.F_REF
+def compared_periods(waves, vdd, release, compared):
+    """Edges of the transistor run after the release, its compared phase errors and ring counts.
+
+    The first count runs from the release to the first divider edge.
+    """
     lag, rst_edge = release_lag(waves, vdd, release)
     ref_edges = rising(waves, "v(ref)", vdd)
     div_edges = rising(waves, "v(div)", vdd)
     ring_edges = rising(waves, "v(xpll.ring)", vdd)
     ref_edges = ref_edges[ref_edges > rst_edge]
     div_edges = div_edges[div_edges > rst_edge]
-    compared = LOCKED_REFS + STEP_REFS
     if ref_edges.size < compared or div_edges.size < compared:
         raise BenchError(f"the transistor run gave {ref_edges.size} reference and "
                          f"{div_edges.size} divider edges after release, {compared} needed")
     ref_edges, div_edges = ref_edges[:compared], div_edges[:compared]
+    starts = np.concatenate(([rst_edge], div_edges[:-1]))
+    counts = [int(np.count_nonzero((ring_edges > a) & (ring_edges <= b)))
+              for a, b in zip(starts, div_edges)]
+    return {"lag": lag, "rst_edge": rst_edge, "ref": ref_edges, "div": div_edges,
+            "ring": ring_edges, "counts": counts,
+            "phase": lock.phase_error_s(ref_edges, div_edges)}
 
-    first = int(np.count_nonzero((ring_edges > rst_edge) & (ring_edges <= div_edges[0])))
-    counts = [first] + [int(np.count_nonzero((ring_edges > a) & (ring_edges <= b)))
-                        for a, b in zip(div_edges[:-1], div_edges[1:])]
-    phase = lock.phase_error_s(ref_edges, div_edges)
+
+def transistor_figures(setting, waves, law, release):
+    """Counts, phase, power and spur of the ten cycles in lock, and the step after them."""
+    vdd = setting["vdd"]
+    period = 1 / deck.F_REF
+    edges = compared_periods(waves, vdd, release, LOCKED_REFS + STEP_REFS)
+    ref_edges, div_edges, ring_edges = edges["ref"], edges["div"], edges["ring"]
+    lag, counts, phase = edges["lag"], edges["counts"], edges["phase"]
 
     # ten cycles in lock
     start = ref_edges[0] - period / 2

@@ -13,3 +13,9 @@ The known ripple of the spur floor run was at first taken at the source, and
 both readings came 0.5 dB under it, because the ripple reaches vctrl through
 the source resistance and C2. The known level is now the ripple that reaches
 vctrl, from the resistance and capacitance that ngspice reports.
+
+The window of both readings first took whatever part of the ten periods the
+record held, and the fit accepts two periods or more, so a run cut short
+would have read a spur over fewer cycles without a word. Its unit test found
+this before any run used it, and the window now fails unless the record and
+the ring's edges cover all ten periods.
