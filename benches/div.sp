@@ -10,8 +10,11 @@ Multi-modulus divider periods and reset release over moduli 19 to 32
 * Settings
 * ----------------------------------------------------------------------------
 * pick selects the input: 0 for the pulse at fin, 1 for the ring at band 0
-* and tap 8. long = 1 runs the long sequences and the speed scan in place of
-* the release and switching runs.
+* and tap 8. long = 0 runs the release and switching runs. The long mode is
+* split into three parts, so that each fits the sign-off command's limit on
+* one run: long = 1 runs the long sequence at 7.5 GHz, long = 2 the long
+* sequence on the ring, and long = 3 the switching run on the ring and the
+* speed scan above it.
 
 .param long     = 0
 .param pick     = 0
@@ -30,11 +33,17 @@ Multi-modulus divider periods and reset release over moduli 19 to 32
 * Supplies and bias
 * ----------------------------------------------------------------------------
 * The supply ramps from zero and the runs start without an operating point,
-* because the TSPC cells have no unique DC state.
+* because the TSPC cells have no unique DC state. The CML tail comes from the
+* bias block, enabled at tap 0 as in the loop, with en following the ramp.
 
 vdd    vdd    0      pwl(0 0 200p {vdd})
-ibias  vdd    ncml   25u
-Nbias  ncml   ncml   0     0     nmos_lvt l=40n nfin=2   $ bias block output diode
+xbias  en     tap3   tap2   tap1   tap0   icp_ref ncml  vset  vdd  0  bias
+ren    vdd    en     {1k*rfactor}                    $ logic output resistance
+rtap3  tap3   0      {1k*rfactor}                    $ logic output resistance
+rtap2  tap2   0      {1k*rfactor}                    $ logic output resistance
+rtap1  tap1   0      {1k*rfactor}                    $ logic output resistance
+rtap0  tap0   0      {1k*rfactor}                    $ logic output resistance
+rpump  icp_ref 0     {10k*rfactor}                   $ stands in for the pump input
 
 * ----------------------------------------------------------------------------
 * Pulse input
@@ -102,7 +111,12 @@ Ncntn  cntin  cnt8   0     0     nmos_lvt l=20n nfin=1   $ counter input
 * The modulus register starts holding the first word, as it does after the
 * band search, so the first release already has a known modulus. The bias
 * nodes start near their settled levels, which shortens the first hold.
-.ic v(ncml)={0.66*vdd} v(xmmd.x1.tailbias)={0.66*vdd} v(xmmd.x1.vref)={vdd-0.15} v(xmmd.x1.vmid)={0.48*vdd}
+* ncml settles at 0.58, 0.66 and 0.76 of the supply at ff, tt and ss, so its
+* start follows rfactor, which is 0.8, 1.0 and 1.2 there. The tail bias then
+* sits within 11 mV of its level at the first release.
+.ic v(ncml)={(0.66 + 0.45*(rfactor - 1))*vdd} v(xmmd.x1.tailbias)={(0.66 + 0.45*(rfactor - 1))*vdd}
+.ic v(xbias.vn)={(0.49 + 0.2*(rfactor - 1))*vdd} v(xbias.vp)={0.53*vdd}
+.ic v(xmmd.x1.vref)={vdd-0.15} v(xmmd.x1.vmid)={0.48*vdd}
 .ic v(xmmd.p0reg)={ic_p0*vdd}   v(xmmd.xr0.sstore)={(1-ic_p0)*vdd}  v(xmmd.xr0.sfb)={(1-ic_p0)*vdd}
 .ic v(xmmd.xr0.mstore)={ic_p0*vdd}  v(xmmd.xr0.mout)={(1-ic_p0)*vdd}  v(xmmd.xr0.mfb)={ic_p0*vdd}
 .ic v(xmmd.p1reg)={ic_p1*vdd}   v(xmmd.xr1.sstore)={(1-ic_p1)*vdd}  v(xmmd.xr1.sfb)={(1-ic_p1)*vdd}
@@ -126,6 +140,13 @@ Ncntn  cntin  cnt8   0     0     nmos_lvt l=20n nfin=1   $ counter input
 
 Cin    in     0  {cwire}
 Cncml  ncml   0  {2f*cfactor}
+Cen    en     0  {cwire}
+Ctap3  tap3   0  {cwire}
+Ctap2  tap2   0  {cwire}
+Ctap1  tap1   0  {cwire}
+Ctap0  tap0   0  {cwire}
+Cicp   icp_ref 0 {cwire}
+Cvset  vset   0  {cwire}
 Cpfd   pfdin  0  {cwire}
 Ccnt   cntin  0  {cwire}
 Crst   rst    0  {cwire}
@@ -144,11 +165,16 @@ Cp0    p0     0  {cwire}
 * delay, then half of a 25 ps ramp), as the modulator does. The schedule
 * sets words and rst at fixed times, for the release runs, whose edge times
 * are known in advance. Both reach the pins through 1 kOhm.
+*
+* rst holds the sequencer at its first word. out rises with the supply, and
+* that edge stepped the sequencer past its first word before the release.
+* The sequence then ran one word early, repeated its last word of 32 in
+* place of its first of 19, and its last checked edge fell after the stop.
 
 vzero  zero   0      0
 aadc   [out zero] [dout dzero] adc
 .model adc adc_bridge(in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=1p fall_delay=1p)
-aseq   [dzero] dout dzero [sext s4 s3 s2 s1 s0] sequencer
+aseq   [dzero] dout trst [sext s4 s3 s2 s1 s0] sequencer
 .model sequencer d_state(clk_delay=985p reset_delay=1n state_file="div_sequence.txt" reset_state=0)
 asched [text t4 t3 t2 t1 t0 trst] schedule
 .model schedule d_source(input_file="div_schedule.txt")
@@ -170,7 +196,7 @@ rp0    a0     p0     {1k*rfactor}
 rrst   arst   rst    {1k*rfactor}
 
 .save v(out) v(in) v(rst) v(cnt8) v(xmmd.f1) v(xmmd.f1b)
-.save v(ext) v(p4) v(p3) v(p2) v(p1) v(p0)
+.save v(ext) v(p4) v(p3) v(p2) v(p1) v(p0) v(ncml)
 
 * rshunt gives every node a 1 TOhm path to ground, far too weak to matter.
 * KLU takes about 5% less CPU time than the default solver on the release
@@ -220,16 +246,37 @@ set vhi  = "$&vddv"
 * and 8 has no edge after its second release.
 *
 * In normal mode, run 9 is the release run at 7.5 GHz and run 10 the
-* switching run on the ring, which also gives the ring's top frequency. In
-* long mode, run 9 is the long sequence at 7.5 GHz, run 10 on the ring, and
-* runs 11 and 12 the switching run at 1.15 and 1.3 times the ring's
-* frequency from the pulse source (at most 17.5 GHz, where 19 periods leave
-* under 0.1 ns of setup after the 1.0 ns change). fmax_ok_ghz is the last
-* frequency of runs 9 to 12 before the first failing one.
+* switching run on the ring, which also gives the ring's top frequency. The
+* first part of the long mode runs the long sequence at 7.5 GHz as run 9,
+* and the second part runs it on the ring as run 10. The third part runs the
+* switching run on the ring as run 10, then runs 11 and 12, the switching
+* run at 1.15 and 1.3 times the ring's frequency from the pulse source (at
+* most 17.5 GHz, where 19 periods leave under 0.1 ns of setup after the
+* 1.0 ns change). fmax_ok_ghz is the last frequency of runs 10 to 12 before
+* the first failing one.
 
+let longseq = (longv gt 0.5)*(longv lt 2.5)
 set runs = ( 1 2 3 4 5 6 7 8 9 10 )
 if longv gt 0.5
-  set runs = ( 1 2 3 4 5 6 7 8 9 10 11 12 )
+  set runs = ( 1 2 3 4 5 6 7 8 9 )
+end
+if longv gt 1.5
+  set runs = ( 1 2 3 4 5 6 7 8 10 )
+end
+if longv gt 2.5
+  set runs = ( 1 2 3 4 5 6 7 8 10 11 12 )
+end
+if longv gt 3.5
+  echo "Error: long is $&longv, where 0 to 3 are known"
+  quit 1
+end
+if longv lt -0.5
+  echo "Error: long is $&longv, where 0 to 3 are known"
+  quit 1
+end
+if abs(longv - floor(longv + 0.5)) gt 0.01
+  echo "Error: long is $&longv, where 0 to 3 are known"
+  quit 1
 end
 
 set errors_main = 0
@@ -565,13 +612,9 @@ foreach run $runs
   * The sequencer then presents a new word after every edge.
 
   if kind gt 3.5
-    if longv gt 0.5
+    let seq = switching
+    if longseq gt 0.5
       let seq = long_sequence
-      if kind gt 4.5
-        let seq = switching
-      end
-    else
-      let seq = switching
     end
     let nstates = length(seq)
     echo "* divider modulus sequence" > div_sequence.txt
@@ -717,6 +760,22 @@ foreach run $runs
     let lost = lost + 1
   end
 
+  * tail bias at the first release and at the stop
+  if kind gt 2.5
+    let ncml_start = -999
+    let ncml_stop = -999
+    meas tran ncml_start find v(ncml) at=1.5e-9 > /dev/null
+    let tnear = tlast - 1e-12
+    meas tran ncml_stop find v(ncml) at=$&tnear > /dev/null
+    if ncml_start lt -900
+      let lost = lost + 1
+    end
+    if ncml_stop lt -900
+      let lost = lost + 1
+    end
+    echo "  run $run: ncml $&ncml_start V at 1.5 ns and $&ncml_stop V at the stop"
+  end
+
   * input period, measured on the ring over 200 periods
   if kind lt 2.5
     let period_in = $s_period
@@ -803,6 +862,10 @@ foreach run $runs
   * Each period is checked against the word that the register took one
   * edge earlier, or at the release for the first period after power-up.
   * Periods that contain a hold or a release are left to the release check.
+  *
+  * Voltage measures start from -999 V, because a failed measure keeps its
+  * old value. A start of -1 V read a low node just below ground as lost,
+  * which out is at ss and -40 C with doubled wire loads.
   let best = vector(14)*0
   let seen = vector(14)*0
   let wrong = 0
@@ -844,9 +907,9 @@ foreach run $runs
     end
     if tread gt 0
       foreach pin ext p4 p3 p2 p1 p0
-        let pv = -1
+        let pv = -999
         meas tran pv find v($pin) at=$&tread > /dev/null
-        if pv lt 0
+        if pv lt -900
           let lost = lost + 1
         end
         let bit_$pin = pv gt $half
@@ -943,16 +1006,16 @@ foreach run $runs
           if j ge 2
             let te = edges[j-2]
           end
-          let pv = -1
+          let pv = -999
           meas tran pv find v(ext) at=$&te > /dev/null
           let bit_ext = pv gt $half
-          if pv lt 0
+          if pv lt -900
             let good = 0
           end
           foreach pin p4 p3 p2 p1 p0
-            let pv = -1
+            let pv = -999
             meas tran pv find v($pin) at=$&tp > /dev/null
-            if pv lt 0
+            if pv lt -900
               let good = 0
             end
             let bit_$pin = pv gt $half
@@ -1066,12 +1129,12 @@ foreach run $runs
     while k lt nholds
       let th = holds[k]
       if th gt releases[0]
-        let ov = -1
+        let ov = -999
         meas tran ov find v(out) at=$&th > /dev/null
-        if ov lt 0
+        if ov lt -900
           let lost = lost + 1
         end
-        let lowholds = lowholds + (ov lt $half)*(ov ge 0)
+        let lowholds = lowholds + (ov lt $half)*(ov gt -900)
         let runholds = runholds + 1
       end
       let k = k + 1
@@ -1086,10 +1149,8 @@ foreach run $runs
   * count mode
   if kind gt 3.5
     let need = 1
-    if kind lt 4.5
-      if longv gt 0.5
-        let need = 4
-      end
+    if longseq gt 0.5
+      let need = 4
     end
     let j = 0
     while j lt 14
@@ -1228,10 +1289,13 @@ if $sim_failed gt 0
 end
 
 echo "errors = $&e"
-echo "ftop_ghz = $&fring"
-if longv gt 0.5
+if abs(longv - 1) gt 0.5
+  echo "ftop_ghz = $&fring"
+end
+if longv gt 2.5
   echo "fmax_ok_ghz = $fmax_ok"
-else
+end
+if longv lt 0.5
   if $release_ok gt 0.5
     echo "release_err_periods = $release_worst"
     echo "release_spread_periods = $release_spread"

@@ -46,6 +46,9 @@ MAX_EDGES      = 7          # pre-clock edges whose words settle before the rele
 FREQUENCY      = "v(xpll.xvco_mmd.freq)"
 MODULUS        = "v(xpll.xvco_mmd.modulus)"
 EXCESS         = "v(xpll.xvco_mmd.excess)"
+PSI            = "v(xpll.xvco_mmd.psi)"
+EDGE_FOCUS     = 20         # width of the step limiter ahead of each edge of div
+SETTLE_STEP    = 20e-12     # s, largest step of the settling run, as 50 ps stopped at tt
 
 # The sampled model of the centred loop at the typical corner, started half a
 # tap from the lock voltage, holds the mean over the last 100 cycles within
@@ -251,7 +254,7 @@ def settling_deck(setting, codes, law, stop, release, modulator):
     text = deck.loop_deck(ROOT, setting["header"], setting["netlist"], set(), pll_path,
                           codes["band"], codes["tap"], stop, "settling_waves.txt",
                           release=release, reset_start=release - deck.RESET_REFS / deck.F_REF,
-                          trim=codes["trim"], step=deck.LOOP_STEP, phase=True,
+                          trim=codes["trim"], step=SETTLE_STEP, phase=True,
                           modulator=modulator,
                           saved_extra=[FREQUENCY, MODULUS, EXCESS, "v(rst_n)"])
 
@@ -271,6 +274,12 @@ def output_limiter():
     """
     nodes = [f"xmash.{bit}_logic" for bit in PINS] + list(PINS)
     terms = [f"exp(-80 * (V({node}) / {{vdd}} - 0.5)^2)" for node in nodes]
+
+    # The stand-in's own limiter rises within a step of 50 ps before an edge
+    # of div, and at tt one such step took the detector into a falling edge
+    # that no smaller step could then pass. This wider term shortens the
+    # steps about 100 ps ahead of every edge of div.
+    terms.append(f"exp({EDGE_FOCUS} * (cos(4*pi*{PSI}) - 1))")
     lines = ["* step limiter on the modulator outputs",
              f"blimit_mod limit_mod 0 V = {terms[0]}"]
     lines += [f"+                            + {term}" for term in terms[1:]]

@@ -34,15 +34,16 @@ PROBE_BAND     = 16
 PROBE_EDGES    = 12                     # ring edges of the probe run
 PROBE_SKIP     = 3                      # edges left to the start
 PROBE_AGREEMENT = 5e-3                  # the probe only places the band sweep
-SLOT_EDGES     = 4                      # ring edges at each band of the band sweep
-SLOT_SKIP      = 2                      # edges after a band change left out
+SLOT_BITS      = 3                      # counter bits below the band code
+SLOT_EDGES     = 2 ** SLOT_BITS         # ring edges at each band of the band sweep
+SLOT_SKIP      = 4                      # edges after a band change left out
 SWEEP_MARGIN   = 0.04                   # share beyond the channel span still swept
 CLEAR_MARGIN   = 0.03                   # share by which the sweep ends must clear the span
 EXTEND_BANDS   = 2                      # bands of each sweep beyond an end too near
 EXTENSIONS     = 2
 TAP_DWELL      = 4.6                    # estimated ring periods at each tap, 3.2 timed
 TAP_SKIP       = 1.4                    # estimated periods after a tap change left out
-TAP_LEAD       = 3.0                    # extra periods at the first tap, while the ring starts
+TAP_LEAD       = 8.0                    # extra periods at the first tap, while the ring starts
 KVF_BOUND      = 0.8                    # 1/V, largest Kv/f that the tap dwell allows for
 AGREEMENT      = 5e-4                   # least agreement of the periods within a slot
 RUN_AGREEMENT  = 2e-3                   # band sweep against tap sweep at the middle tap
@@ -516,23 +517,28 @@ def sweep_range(probe_frequency):
 def band_sweep(setting, start, taps, first, last, probe_frequency, name):
     """Every band from first to last at the middle tap, in one run stepped by a counter."""
     vdd = setting["vdd"]
-    count = last - first + 1
-    estimate = sum(1 / deck.band_estimate(PROBE_BAND, probe_frequency, band)
-                   for band in range(first, last + 1))
+
+    # A lead band runs first and is not measured, because the ring and its
+    # bias still drift by 0.1% over the first ten periods. The counter wraps
+    # from 31 to 0, so band 31 leads band 0.
+    lead = (first - 1) % BANDS
+    swept = [lead, *range(first, last + 1)]
+    estimate = sum(1 / deck.band_estimate(PROBE_BAND, probe_frequency, band) for band in swept)
     stop = 1.25 * SLOT_EDGES * estimate + 0.2e-9
 
     # the run stops as the counter reaches the band after the last
     halt = []
-    if last < BANDS - 1:
+    if last + 1 not in (BANDS, lead):
         code = deck.bits(last + 1, 5)[::-1]
-        halt = [f"v(cnt{2 + bit}) {'>' if code[bit] else '<'} {0.5 * vdd:.4f}" for bit in range(5)]
-    band_lines = counter_lines(vdd, 2, first, drive_band=True)
+        halt = [f"v(cnt{SLOT_BITS + bit}) {'>' if code[bit] else '<'} {0.5 * vdd:.4f}"
+                for bit in range(5)]
+    band_lines = counter_lines(vdd, SLOT_BITS, lead, drive_band=True)
     text = ring_deck(setting, "model bench ring band sweep", start,
                      f"vctl vctl 0 {taps[MIDDLE]:.6f}", band_lines, stop, halt)
     edges, _ = ring_edges(setting, name, text)
     try:
-        starts, ends = band_slots(edges, count)
-        periods = slot_periods(edges, starts, ends)
+        starts, ends = band_slots(edges, len(swept))
+        periods = slot_periods(edges, starts[1:], ends[1:])
     except ValueError as error:
         raise BenchError(f"band sweep: {error}") from None
     return {band: 1.0 / period for band, period in zip(range(first, last + 1), periods)}

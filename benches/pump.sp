@@ -4,14 +4,9 @@ pump bench, pump currents against trim and control voltage
 * ============================================================================
 
 * ----------------------------------------------------------------------------
-* Supplies and bias
+* Supply
 * ----------------------------------------------------------------------------
-* The sources stand in for the bias block's icp_ref output, which is k VDD/R
-* and 15 uA at tt for the centred loop.
-.param iref = {15u*vdd/0.7/rfactor}
 vdd      vdd      0        pwl(0 0 200p {vdd})
-iref_a   vdd      icp_a    {iref}
-iref_b   vdd      icp_b    {iref}
 
 * ----------------------------------------------------------------------------
 * Detector inputs
@@ -30,19 +25,48 @@ Nquiet2_p quiet   quiet_n  vdd      vdd      pmos_lvt l=20n nfin=2
 Nquiet2_n quiet   quiet_n  0        0        nmos_lvt l=20n nfin=2
 
 * ----------------------------------------------------------------------------
-* Trim and enable, static levels through a source resistance
+* Trim, tap and enable, static levels through a source resistance
 * ----------------------------------------------------------------------------
+* The tap code follows vctrl, as the preset leaves it in the loop: tap 0,
+* 4 or 8 for 0.36, 0.5 or 0.64 of vdd.
 .param bit3 = 1 bit2 = 0 bit1 = 0 bit0 = 0 enable = 1 share = 0.5
+.param tapbit3 = 0 tapbit2 = 1
 vtrim3   trim3_src 0       {bit3*vdd}
 vtrim2   trim2_src 0       {bit2*vdd}
 vtrim1   trim1_src 0       {bit1*vdd}
 vtrim0   trim0_src 0       {bit0*vdd}
 ven      en_src   0        {enable*vdd}
+vtap3    tap3_src 0        {tapbit3*vdd}
+vtap2    tap2_src 0        {tapbit2*vdd}
 rtrim3   trim3_src trim3   {1k*rfactor}
 rtrim2   trim2_src trim2   {1k*rfactor}
 rtrim1   trim1_src trim1   {1k*rfactor}
 rtrim0   trim0_src trim0   {1k*rfactor}
 ren      en_src   en       {1k*rfactor}
+rtap3    tap3_src tap3     {1k*rfactor}
+rtap2    tap2_src tap2     {1k*rfactor}
+rtap1    0        tap1     {1k*rfactor}
+rtap0    0        tap0     {1k*rfactor}
+
+* ----------------------------------------------------------------------------
+* Bias of each pump
+* ----------------------------------------------------------------------------
+* Each pump has its own bias block. ncml carries the divider's first cell
+* with its input held, which loads it as the divider's tails do.
+Xbias_a  en       tap3     tap2     tap1     tap0     icp_a    ncml_a   vset_a   vdd      0        bias
+cicp_a   icp_a    0        {cwire}
+cncml_a  ncml_a   0        {cwire}
+cvset_a  vset_a   0        {cwire}
+Xcml_a   held     held     heldb    held     ncml_a   cml_ap   cml_an   vdd      0        div23_cml
+
+Xbias_b  en       tap3     tap2     tap1     tap0     icp_b    ncml_b   vset_b   vdd      0        bias
+cicp_b   icp_b    0        {cwire}
+cncml_b  ncml_b   0        {cwire}
+cvset_b  vset_b   0        {cwire}
+Xcml_b   held     held     heldb    held     ncml_b   cml_bp   cml_bn   vdd      0        div23_cml
+
+rheld    held     0        {1k*rfactor}
+rheldb   vdd      heldb    {1k*rfactor}
 
 * ----------------------------------------------------------------------------
 * Detectors and pumps into held control voltages
@@ -63,8 +87,8 @@ iknown   vdd      known    10u
 vknown   known    0        0.35
 
 * Every run powers up from zero with the supply ramp and skips the operating
-* point, which can diverge with the dynamic detector nodes and the ideal reference
-* sources into high-impedance nodes.
+* point, which can diverge with the dynamic detector nodes. The bias blocks
+* start from the ramp as they do at power-up.
 .options method=trap
 
 .control
@@ -75,6 +99,8 @@ setplot const
 let vsup = tran1.supply
 compose trims values 0 8 15
 compose shares values 0.36 0.5 0.64
+compose tap3_bits values 0 0 1
+compose tap2_bits values 0 1 0
 let up_ua = vector(9)
 let dn_ua = vector(9)
 let known_ua = vector(9)
@@ -98,6 +124,10 @@ while t_index < 3
   let s_index = 0
   while s_index < 3
     let share = shares[s_index]
+    let tapbit3 = tap3_bits[s_index]
+    let tapbit2 = tap2_bits[s_index]
+    alterparam tapbit3 = $&tapbit3
+    alterparam tapbit2 = $&tapbit2
     alterparam bit3 = $&bit3
     alterparam bit2 = $&bit2
     alterparam bit1 = $&bit1
@@ -136,6 +166,8 @@ alterparam bit2 = 0
 alterparam bit1 = 0
 alterparam bit0 = 0
 alterparam share = 0.5
+alterparam tapbit3 = 0
+alterparam tapbit2 = 1
 alterparam enable = 0
 reset
 tran 2p 14.5n uic

@@ -457,3 +457,133 @@ Each is listed with the test or run that covers it as built.
        the settling run.
      - Loop testbench CPU time, section 3, and the CI time recorded there.
 
+
+4 Review of the blocks' bias and junctions
+------------------------------------------
+
+A review of the leaf cells and the block testbenches found that several
+testbenches judged a block under conditions kinder than the IP's own. Its
+cases are listed below with their fix and the run that covers each as
+built. Runs named ``j*``, ``divbias-*``, ``pfdbias-*`` and ``dutyring-*``
+are schematic runs of ``signoff sim`` made while the fixes were built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - No device had junction areas, so a drain carried its gate overlap
+       alone, and the ring's top at ss stood on a capacitance that a layout
+       can't have.
+     - high
+     - Every device of every leaf cell takes its junction areas from the
+       transistor symbols, and the modulator's output drivers take the same
+       areas. The areas add about 0.014 fF a fin at zero bias and about 27 fF
+       to each ring node, whose 1,920 drain fins give 26 fF of perimeter and
+       0.7 fF of area. No footer was raised, because this is under 55 fF.
+     - Ring rows at tt, ss and ff (runs j1-ring-tt, -ss and -ff). The top at
+       ss fell from 8.99 to 8.49 GHz (13% over 7.5 GHz), the bottom at ff
+       from 3.92 to 3.87 GHz, and the least overlap rose from 56% to 63%.
+   * - C7
+     - A perimeter counted around each fin would add about 96 fF to a ring
+       node and take the top at ss to about 7.1 GHz.
+     - high
+     - The perimeter counts the field edges only, (nfin + 2) × 27 nm, since
+       the model's gate-edge term covers the gate side. The area is
+       nfin × 27 nm × 27 nm. The kit's cards give no junction parameters,
+       so the model's defaults apply (0.5 fF/um² and 0.5 fF/um).
+     - As B1.
+   * - B2
+     - The divider testbench held the CML tail at a fixed 25 uA, and the
+       pump and detector testbenches fed the pump an ideal reference.
+     - high
+     - The divider, pump and detector testbenches take their currents from
+       the bias block at every corner, with the bias's other load beside it
+       (the first divider cell on ncml in the pump and detector
+       testbenches).
+     - Rows divider and divider_release at tt, ss and ff with both wire
+       loads, 0 wrong periods up to the ring's top frequency (8.49, 10.24
+       and 13.80 GHz) and 0.80 input periods (runs divbias-div-tt, -ss and
+       -ff). Rows pump_mismatch (1.87%) and pump_compliance
+       (0.87%) at tt, ss and ff (runs pfdbias-pump1-tt, -ss and -ff), within
+       0.5% of the ideal reference's figures.
+   * - B3
+     - The duty row fed the buffer an ideal 50% pulse, while only the
+       ring's NMOS side is starved.
+     - medium
+     - Row output_duty takes the duty from the ring's own output through
+       the buffer into the tile clock load, at bands 31 and 0, at the bands
+       nearest 5.0 and 7.5 GHz, and at both ends of the window. The ideal
+       pulse stays as the buffer's own row, buffer_duty.
+     - Row output_duty, 4.07% at ff (band 0, bottom of the window, above
+       the range's top), 3.76% at most at 5.0 and 7.5 GHz, and row
+       buffer_duty, 0.73% (runs dutyring-buf-tt, -ss and -ff). The ring's
+       output itself runs 46.5% to 49.2%. The buffer was not changed.
+   * - B4
+     - pfd_dead_zone was judged at VDD/2 alone and counted the static
+       offset as dead zone.
+     - high
+     - The detector testbench runs the pump at taps 0, 4 and 8 and states
+       the dead zone (measured from the static offset) and the static
+       offset apart. Row pfd_static_offset holds the static offset at
+       10 ps, from the reference spur and the pump's noise.
+     - Rows pfd_dead_zone (0.50 ps) and pfd_static_offset (7.83 ps at ss,
+       tap 0) at tt, ss and ff (runs pfdbias-pfd4-tt, pfdbias-pfd4-ss and
+       pfdbias-pfd4-ff). With junction areas the former testbench read a
+       dead zone of 2 and 10 ps at tt and ss, which was the static offset.
+   * - B5
+     - The detector testbench held div high for 150 ps, the inverse of the
+       divider's 3.73 ns high and 0.27 ns low.
+     - medium
+     - div is driven high for 3.713 ns and low for 267 ps.
+     - Row pfd_reset at tt, ss and ff, and a run at ff, 0.665 V and 125 C
+       with no pump switch turning on while div is high (runs
+       pfdbias-pfd4-tt, -ss, -ff and pfdbias-pfd4-ffhot).
+
+Building these fixes showed the faults below in the testbenches. Each has
+a failure note.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 35 30
+
+   * - Id
+     - Fault
+     - Repair
+     - Run
+   * - J1
+     - With junction areas the model testbench's band sweep at ss found two
+       periods after a band change 0.055% apart, and the first band drifted
+       0.12% over its first ten periods.
+     - Eight edges a band, four measured, and a lead band before the first.
+       The tap sweep's first tap waits eight periods in place of three.
+     - Model rows at tt, ss and ff (runs j3-model-ss, j4-model-tt and
+       j3-model-ff).
+   * - J2
+     - The settling run at ss missed lock by 253 ppm, because the stand-in
+       rounded its modulus sum one ring cycle short every 40 to 90 cycles.
+     - The stand-in's step limiter holds the step near a picosecond through
+       each add pulse.
+     - Row lock_corners at ss, 0.804 ppm (run j5-loop-ss).
+   * - J3
+     - The fractional settling run at tt stopped with a time step too small
+       at an edge of div that a 44 ps step had reached.
+     - A wider step limiter ahead of each edge of div in the fractional
+       testbench, and a largest step of 20 ps in place of 50 ps in its
+       settling run, since the next stop came in a modulator driver.
+     - Row lock_fractional at tt, 2.413 ppm (run j9-frac-tt).
+
+Two observations of the loop with junction areas are open. The ring's
+edges read 3.09 dB more reference spur at ff than the vctrl ripple and the
+local gain (-84.22 against -87.32 dBc, run j6-loop-ff), one path besides
+vctrl that has not been measured, so spur_cross_check stands in the pending
+list. The model now corrects the reference step faster than the transistors,
+by 15.3%, 8.7% and 17.7% of their correction at tt, ss and ff (runs
+j7-loop-tt, j5-loop-ss and j6-loop-ff, against 2.95%, 16.61% and 2.72%
+before), within the 20% of model_agreement. The static offset's slope over
+the window, which the model leaves out, has not been tested as the cause.

@@ -2,26 +2,34 @@
 # div.mk                    long divider run at three corners
 # ============================================================================
 
-DIV_LONG := $(BUILD)/div-long
+DIV_LONG       := $(BUILD)/div-long
+DIV_LONG_PARTS := 1 2 3
 
 .PHONY: div-long
 
 # ----------------------------------------------------------------------------
 # Long sequences and speed scan
 # ----------------------------------------------------------------------------
-# Each corner runs at both wire loads, two ngspice runs at a time. The row
-# table, the figures and the log stay in build/div-long, and the target
-# fails when signoff does.
+# The long mode runs in three parts, because the whole of it on one deck
+# passed the sign-off command's 30-minute limit on one run. Each part runs
+# at every corner and both wire loads, two ngspice runs at a time, in its
+# own folder. Every part runs even after one fails, and the target fails
+# when any part does.
 
 div-long: netlist
 	@mkdir -p $(DIV_LONG)
-	$(SIGNOFF) sim signoff/pll.toml div --corner ss,tt,ff --at long=1 -j 2 \
-	    --out $(DIV_LONG)/run > $(DIV_LONG)/signoff.log 2>&1; \
-	status=$$?; \
+	@rm -f $(DIV_LONG)/signoff.log $(DIV_LONG)/figures.txt $(DIV_LONG)/table.md
+	@status=0; \
+	for part in $(DIV_LONG_PARTS); do \
+	    echo "== part $$part" | tee -a $(DIV_LONG)/signoff.log; \
+	    $(SIGNOFF) sim signoff/pll.toml div --corner ss,tt,ff --at long=$$part -j 2 \
+	        --out $(DIV_LONG)/part$$part >> $(DIV_LONG)/signoff.log 2>&1 || status=1; \
+	    for log in $(DIV_LONG)/part$$part/spec/div/*/run.log; do \
+	        echo "== $$log"; \
+	        grep -E '^(run |  run |errors|ftop_ghz|fmax_ok_ghz|cpu_s|div corner|Error)' $$log; \
+	    done >> $(DIV_LONG)/figures.txt; \
+	    { echo "## part $$part"; echo; cat $(DIV_LONG)/part$$part/spec/table.md; echo; } \
+	        >> $(DIV_LONG)/table.md || status=1; \
+	done; \
 	cat $(DIV_LONG)/signoff.log; \
-	for log in $(DIV_LONG)/run/spec/div/*/run.log; do \
-	    echo "== $$log"; \
-	    grep -E '^(run |  run |errors|ftop_ghz|fmax_ok_ghz|cpu_s|div corner|Error)' $$log; \
-	done > $(DIV_LONG)/figures.txt; \
-	cp $(DIV_LONG)/run/spec/table.md $(DIV_LONG)/table.md; \
 	exit $$status

@@ -50,36 +50,40 @@ aout [p4_d p3_d p2_d p1_d p0_d ext_d]
 * ----------------------------------------------------------------------------
 * Output drivers
 * ----------------------------------------------------------------------------
+* Junctions as the leaf cells' symbols give them, for two fins.
 
-Np4_1p p4_bar p4_logic vdd vdd pmos_lvt l=20n nfin=2      $ standard-cell drive
-Np4_1n p4_bar p4_logic vss vss nmos_lvt l=20n nfin=2      $ standard-cell drive
-Np4_2p p4     p4_bar   vdd vdd pmos_lvt l=20n nfin=2      $ standard-cell drive
-Np4_2n p4     p4_bar   vss vss nmos_lvt l=20n nfin=2      $ standard-cell drive
+.param area2 = {2 * 27e-9 * 27e-9}
+.param edge2 = {(2 + 2) * 27e-9}
 
-Np3_1p p3_bar p3_logic vdd vdd pmos_lvt l=20n nfin=2      $ standard-cell drive
-Np3_1n p3_bar p3_logic vss vss nmos_lvt l=20n nfin=2      $ standard-cell drive
-Np3_2p p3     p3_bar   vdd vdd pmos_lvt l=20n nfin=2      $ standard-cell drive
-Np3_2n p3     p3_bar   vss vss nmos_lvt l=20n nfin=2      $ standard-cell drive
+Np4_1p p4_bar p4_logic vdd vdd pmos_lvt l=20n nfin=2 asej={area2} adej={area2} psej={edge2} pdej={edge2}      $ standard-cell drive
+Np4_1n p4_bar p4_logic vss vss nmos_lvt l=20n nfin=2 asej={area2} adej={area2} psej={edge2} pdej={edge2}      $ standard-cell drive
+Np4_2p p4     p4_bar   vdd vdd pmos_lvt l=20n nfin=2 asej={area2} adej={area2} psej={edge2} pdej={edge2}      $ standard-cell drive
+Np4_2n p4     p4_bar   vss vss nmos_lvt l=20n nfin=2 asej={area2} adej={area2} psej={edge2} pdej={edge2}      $ standard-cell drive
 
-Np2_1p p2_bar p2_logic vdd vdd pmos_lvt l=20n nfin=2      $ standard-cell drive
-Np2_1n p2_bar p2_logic vss vss nmos_lvt l=20n nfin=2      $ standard-cell drive
-Np2_2p p2     p2_bar   vdd vdd pmos_lvt l=20n nfin=2      $ standard-cell drive
-Np2_2n p2     p2_bar   vss vss nmos_lvt l=20n nfin=2      $ standard-cell drive
+Np3_1p p3_bar p3_logic vdd vdd pmos_lvt l=20n nfin=2 asej={area2} adej={area2} psej={edge2} pdej={edge2}      $ standard-cell drive
+Np3_1n p3_bar p3_logic vss vss nmos_lvt l=20n nfin=2 asej={area2} adej={area2} psej={edge2} pdej={edge2}      $ standard-cell drive
+Np3_2p p3     p3_bar   vdd vdd pmos_lvt l=20n nfin=2 asej={area2} adej={area2} psej={edge2} pdej={edge2}      $ standard-cell drive
+Np3_2n p3     p3_bar   vss vss nmos_lvt l=20n nfin=2 asej={area2} adej={area2} psej={edge2} pdej={edge2}      $ standard-cell drive
 
-Np1_1p p1_bar p1_logic vdd vdd pmos_lvt l=20n nfin=2      $ standard-cell drive
-Np1_1n p1_bar p1_logic vss vss nmos_lvt l=20n nfin=2      $ standard-cell drive
-Np1_2p p1     p1_bar   vdd vdd pmos_lvt l=20n nfin=2      $ standard-cell drive
-Np1_2n p1     p1_bar   vss vss nmos_lvt l=20n nfin=2      $ standard-cell drive
+Np2_1p p2_bar p2_logic vdd vdd pmos_lvt l=20n nfin=2 asej={area2} adej={area2} psej={edge2} pdej={edge2}      $ standard-cell drive
+Np2_1n p2_bar p2_logic vss vss nmos_lvt l=20n nfin=2 asej={area2} adej={area2} psej={edge2} pdej={edge2}      $ standard-cell drive
+Np2_2p p2     p2_bar   vdd vdd pmos_lvt l=20n nfin=2 asej={area2} adej={area2} psej={edge2} pdej={edge2}      $ standard-cell drive
+Np2_2n p2     p2_bar   vss vss nmos_lvt l=20n nfin=2 asej={area2} adej={area2} psej={edge2} pdej={edge2}      $ standard-cell drive
 
-Np0_1p p0_bar p0_logic vdd vdd pmos_lvt l=20n nfin=2      $ standard-cell drive
-Np0_1n p0_bar p0_logic vss vss nmos_lvt l=20n nfin=2      $ standard-cell drive
-Np0_2p p0     p0_bar   vdd vdd pmos_lvt l=20n nfin=2      $ standard-cell drive
-Np0_2n p0     p0_bar   vss vss nmos_lvt l=20n nfin=2      $ standard-cell drive
+Np1_1p p1_bar p1_logic vdd vdd pmos_lvt l=20n nfin=2 asej={area2} adej={area2} psej={edge2} pdej={edge2}      $ standard-cell drive
+Np1_1n p1_bar p1_logic vss vss nmos_lvt l=20n nfin=2 asej={area2} adej={area2} psej={edge2} pdej={edge2}      $ standard-cell drive
+Np1_2p p1     p1_bar   vdd vdd pmos_lvt l=20n nfin=2 asej={area2} adej={area2} psej={edge2} pdej={edge2}      $ standard-cell drive
+Np1_2n p1     p1_bar   vss vss nmos_lvt l=20n nfin=2 asej={area2} adej={area2} psej={edge2} pdej={edge2}      $ standard-cell drive
 
-Next_1p ext_bar ext_logic vdd vdd pmos_lvt l=20n nfin=2   $ standard-cell drive
-Next_1n ext_bar ext_logic vss vss nmos_lvt l=20n nfin=2   $ standard-cell drive
-Next_2p ext     ext_bar   vdd vdd pmos_lvt l=20n nfin=2   $ standard-cell drive
-Next_2n ext     ext_bar   vss vss nmos_lvt l=20n nfin=2   $ standard-cell drive
+Np0_1p p0_bar p0_logic vdd vdd pmos_lvt l=20n nfin=2 asej={area2} adej={area2} psej={edge2} pdej={edge2}      $ standard-cell drive
+Np0_1n p0_bar p0_logic vss vss nmos_lvt l=20n nfin=2 asej={area2} adej={area2} psej={edge2} pdej={edge2}      $ standard-cell drive
+Np0_2p p0     p0_bar   vdd vdd pmos_lvt l=20n nfin=2 asej={area2} adej={area2} psej={edge2} pdej={edge2}      $ standard-cell drive
+Np0_2n p0     p0_bar   vss vss nmos_lvt l=20n nfin=2 asej={area2} adej={area2} psej={edge2} pdej={edge2}      $ standard-cell drive
+
+Next_1p ext_bar ext_logic vdd vdd pmos_lvt l=20n nfin=2 asej={area2} adej={area2} psej={edge2} pdej={edge2}   $ standard-cell drive
+Next_1n ext_bar ext_logic vss vss nmos_lvt l=20n nfin=2 asej={area2} adej={area2} psej={edge2} pdej={edge2}   $ standard-cell drive
+Next_2p ext     ext_bar   vdd vdd pmos_lvt l=20n nfin=2 asej={area2} adej={area2} psej={edge2} pdej={edge2}   $ standard-cell drive
+Next_2n ext     ext_bar   vss vss nmos_lvt l=20n nfin=2 asej={area2} adej={area2} psej={edge2} pdej={edge2}   $ standard-cell drive
 
 * ----------------------------------------------------------------------------
 * Wire loads

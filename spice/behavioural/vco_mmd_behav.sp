@@ -139,11 +139,16 @@ cctrl   vctrl  vss  {cwire}              $ wire load
 * out, since no breakpoint marks them. Larger steps into an edge of out stop
 * the detector's transistors with a time step too small. A late count edge
 * changes no period, which the sum sets, so count_limit=0 drops the count
-* edge terms and their time points.
-blimit  limit  vss  V = (1 - V(hold)) * (1 - V(gatev) / V(vdd, vss)) * (exp({focus} * (cos(2*pi*V(psi)) - 1))
+* edge terms and their time points. The last term holds the step near a
+* picosecond through each add pulse, because the sum's own truncation error
+* is judged against its whole value, thousands of cycles, and a step of
+* several picoseconds let the trapezoidal rule ring and round the sum one
+* cycle short.
+blimit  limit  vss  V = (1 - V(hold)) * ((1 - V(gatev) / V(vdd, vss)) * (exp({focus} * (cos(2*pi*V(psi)) - 1))
 +                     + {count_limit} * exp({focus} * (cos(2*pi*V(cycle)) - 1))
 +                     + exp({focus/64} * (cos(4*pi*V(psi)) - 1))
 +                     + {count_limit} * exp({focus/64} * (cos(2*pi*V(cycle)) - 1)))
++                     + V(addv) / V(vdd, vss) * (V(sum) - floor(V(held) + 0.5)) / V(modulus))
 climit  limit  vss  {1p*cfactor}
 
 .model vco_mmd_integrator int (in_offset=0 gain=1e9 out_lower_limit=-1e12

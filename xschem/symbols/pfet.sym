@@ -1,7 +1,7 @@
 v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {type=pmos
-format="@name @pinlist @model l=@l nfin=@nfin"
+format="@name @pinlist @model l=@l nfin=@nfin asej=\{@nfin\ *\ 27e-9\ *\ 27e-9\} adej=\{@nfin\ *\ 27e-9\ *\ 27e-9\} psej=\{(@nfin\ +\ 2)\ *\ 27e-9\} pdej=\{(@nfin\ +\ 2)\ *\ 27e-9\}"
 template="name=N1 model=pmos_lvt l=20n nfin=2"}
 V {}
 S {}

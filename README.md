@@ -56,43 +56,49 @@ figure comes from a run of `signoff sim`, named in the last column. The loop
 rows come from the two runs of the loop testbench described in
 `doc/bringup.md`, and the model rows from the loop model, whose parameters the
 model testbench measures on the schematic at each corner. No layout has been
-drawn, so no figure comes from a layout.
+drawn, so no figure comes from a layout. Every transistor of the schematics
+carries junction areas from the kit's 27 nm fin pitch (an area of
+nfin × 27 nm × 27 nm and a perimeter of (nfin + 2) × 27 nm at each source
+and drain), set once in the transistor symbols, and the block testbenches
+take their currents from the bias block.
 
 | row | limit | worst value | corners | source | run |
 | --- | --- | --- | --- | --- | --- |
-| range_low | at most 5 GHz | 3.919 GHz | tt, ss, ff | schematic | ring-ring-tt, -ss, -ff |
-| range_high | at least 7.5 GHz | 8.987 GHz | tt, ss, ff | schematic | ring-ring-tt, -ss, -ff |
-| band_overlap | at least 20% | 56.27% | tt, ss, ff | schematic | ring-ring-tt, -ss, -ff |
-| range rows with doubled wire loads | as above | 3.919 GHz, 8.983 GHz, 56.38% | tt, ss, ff | schematic | ring-ring-tt, -ss, -ff |
-| divider | 0 wrong periods | 0 | tt, ss, ff, both wire loads | schematic | div-cut-all |
-| divider_release | at most 1 input period | 0.80 | tt, ss, ff, both wire loads | schematic | div-cut-all |
-| output_duty | at most 5% | 0.84% | tt, ss, ff | schematic | lead-buf-tt, -ss, -ff |
-| pump_mismatch | at most 2% | 1.87% | tt, ss, ff | schematic | fin2-pump-tt, -ss, -ff |
-| pump_compliance | at most 2% | 0.87% | tt, ss, ff | schematic | fin2-pump-tt, -ss, -ff |
-| pfd_dead_zone | at most 1 ps | 1 ps | tt, ss, ff | schematic | fin2-pfd-tt, -ss, -ff |
-| pfd_reset | 0 errors | 0 | tt, ss, ff | schematic | fin2-pfd-tt, -ss, -ff |
-| modulator_cosim | 0 wrong moduli | 0 | tt, ss, ff | logic in ngspice | lead-mash-tt and a clean-clone run at ss and ff |
-| bandwidth_min | at least 3 MHz | 3.11 MHz | tt, ss, ff | model | fin3-model-tt, -ss, -ff |
-| bandwidth_max | at most 5 MHz | 4.73 MHz | tt, ss, ff | model | fin3-model-tt, -ss, -ff |
-| phase_margin | at least 50 degrees | 57.8 degrees | tt, ss, ff | model | fin3-model-tt, -ss, -ff |
-| relock | at most 1.5 us | 1.22 us | tt, ss, ff | model | fin3-model-tt, -ss, -ff |
-| relock_stretch (stretch) | at most 0.8 us | 1.22 us, unmet | tt, ss, ff | model | fin3-model-tt, -ss, -ff |
-| cold_lock | at most 6 us | 5.14 us | tt, ss, ff | model | fin3-model-tt, -ss, -ff |
-| rj_integer | at most 4 ps | 1.38 ps, an estimate | tt, ss, ff | model, from the ring's impulse sensitivity and .noise | fin3-model-tt, -ss, -ff |
-| jitter_fractional | at most 20 ps | 1.95 ps, an estimate | tt, ss, ff | model, as above with the modulator | fin3-model-tt, -ss, -ff |
-| lock_typical | at most 10 ppm | 0.350 ppm | tt | settling run: stand-in ring and divider, transistor PFD, pump, filter and bias | i14-loop-tt |
-| lock_corners | at most 10 ppm | 1.385 ppm | tt, ss, ff | as above | i14-loop-tt, -ss, -ff |
-| lock_fractional | at most 100 ppm | 3.838 ppm | tt | settling run as above, with the modulator in the loop; beside it ten periods of every block as transistors each counted its modulus | a2-frac-tt |
-| lock_count | 0 wrong periods | 0 of 20 | tt, ss, ff | schematic, every block, ten cycles in lock and ten after a 20 ps reference step | i14-loop-tt, -ss, -ff |
-| lock_placement | at most 30 ps | 0.22 ps | tt, ss, ff | schematic, every block, first compared phase error | i14-loop-tt, -ss, -ff |
-| lock_phase_bound | at most 30 ps | 6.72 ps | tt, ss, ff | schematic, every block, ten cycles in lock | i14-loop-tt, -ss, -ff |
-| ref_spur | at most -35 dBc | -93.70 dBc | ss | schematic, every block, vctrl ripple over ten cycles in lock | i14-loop-ss |
-| ref_spur_edges | at most -35 dBc | -92.83 dBc | ss | schematic, every block, ring edges over ten cycles in lock | i14-loop-ss |
-| spur_cross_check | at most 3 dB | 1.66 dB | tt, ss, ff | schematic, every block, ring edges against vctrl ripple | i14-loop-tt, -ss, -ff |
-| power | at most 20 mW | 8.444 mW | tt | schematic, every block, 7.5 GHz, ten cycles in lock | i14-loop-tt |
-| model_agreement | at most 20% | 16.61% | tt, ss, ff | model against the transistor run after the step (share of its correction) and the settling run (share of its step), the worse | i14-loop-tt, -ss, -ff |
-| standin_spread | at most 0.1 ps | 0.017 ps | tt, ss, ff | stand-in | i14-loop-tt, -ss, -ff |
-| standin_offset | at most 1 ppm | 0.028 ppm | tt, ss, ff | stand-in | i14-loop-tt, -ss, -ff |
+| range_low | at most 5 GHz | 3.873 GHz | tt, ss, ff | schematic | j1-ring-tt, -ss, -ff |
+| range_high | at least 7.5 GHz | 8.490 GHz | tt, ss, ff | schematic | j1-ring-tt, -ss, -ff |
+| band_overlap | at least 20% | 62.60% | tt, ss, ff | schematic | j1-ring-tt, -ss, -ff |
+| range rows with doubled wire loads | as above | 3.872 GHz, 8.487 GHz, 62.66% | tt, ss, ff | schematic | j1-ring-tt, -ss, -ff |
+| divider | 0 wrong periods | 0 | tt, ss, ff, both wire loads | schematic, CML tail from the bias block | divbias-div-tt, -ss, -ff |
+| divider_release | at most 1 input period | 0.80 | tt, ss, ff, both wire loads | schematic, CML tail from the bias block | divbias-div-tt, -ss, -ff |
+| output_duty | at most 5% | 4.07% | tt, ss, ff | schematic, the ring through the buffer | dutyring-buf-tt, -ss, -ff |
+| buffer_duty | at most 5% | 0.73% | tt, ss, ff | schematic, the buffer alone | dutyring-buf-tt, -ss, -ff |
+| pump_mismatch | at most 2% | 1.87% | tt, ss, ff | schematic | pfdbias-pump1-tt, -ss, -ff |
+| pump_compliance | at most 2% | 0.87% | tt, ss, ff | schematic | pfdbias-pump1-tt, -ss, -ff |
+| pfd_dead_zone | at most 1 ps | 0.50 ps | tt, ss, ff | schematic, taps 0, 4 and 8 | pfdbias-pfd4-tt, -ss, -ff |
+| pfd_static_offset | at most 10 ps | 7.83 ps | tt, ss, ff | schematic, taps 0, 4 and 8 | pfdbias-pfd4-tt, -ss, -ff |
+| pfd_reset | 0 errors | 0 | tt, ss, ff | schematic | pfdbias-pfd4-tt, -ss, -ff |
+| modulator_cosim | 0 wrong moduli | 0 | tt, ss, ff | logic in ngspice | j9-mash-tt, with junction areas in the modulator's drivers |
+| bandwidth_min | at least 3 MHz | 3.15 MHz | tt, ss, ff | model | j4-model-tt, j9-model-ss, j9-model-ff |
+| bandwidth_max | at most 5 MHz | 4.70 MHz | tt, ss, ff | model | j4-model-tt, j9-model-ss, j9-model-ff |
+| phase_margin | at least 50 degrees | 57.9 degrees | tt, ss, ff | model | j4-model-tt, j9-model-ss, j9-model-ff |
+| relock | at most 1.5 us | 1.17 us | tt, ss, ff | model | j4-model-tt, j9-model-ss, j9-model-ff |
+| relock_stretch (stretch) | at most 0.8 us | 1.17 us, unmet | tt, ss, ff | model | j4-model-tt, j9-model-ss, j9-model-ff |
+| cold_lock | at most 6 us | 5.09 us | tt, ss, ff | model | j4-model-tt, j9-model-ss, j9-model-ff |
+| rj_integer | at most 4 ps | 1.38 ps, an estimate | tt, ss, ff | model, from the ring's impulse sensitivity and .noise | j4-model-tt, j9-model-ss, j9-model-ff |
+| jitter_fractional | at most 20 ps | 2.07 ps, an estimate | tt, ss, ff | model, as above with the modulator | j4-model-tt, j9-model-ss, j9-model-ff |
+| lock_typical | at most 10 ppm | 0.033 ppm | tt | settling run: stand-in ring and divider, transistor PFD, pump, filter and bias | j7-loop-tt |
+| lock_corners | at most 10 ppm | 0.804 ppm | tt, ss, ff | as above | j7-loop-tt, j5-loop-ss, j6-loop-ff |
+| lock_fractional | at most 100 ppm | 2.413 ppm | tt | settling run as above, with the modulator in the loop; beside it ten periods of every block as transistors each counted its modulus | j9-frac-tt |
+| lock_count | 0 wrong periods | 0 of 20 | tt, ss, ff | schematic, every block, ten cycles in lock and ten after a 20 ps reference step | j7-loop-tt, j5-loop-ss, j6-loop-ff |
+| lock_placement | at most 30 ps | 0.20 ps | tt, ss, ff | schematic, every block, first compared phase error | j7-loop-tt, j5-loop-ss, j6-loop-ff |
+| lock_phase_bound | at most 30 ps | 7.97 ps | tt, ss, ff | schematic, every block, ten cycles in lock | j7-loop-tt, j5-loop-ss, j6-loop-ff |
+| ref_spur | at most -35 dBc | -84.01 dBc | ss | schematic, every block, vctrl ripple over ten cycles in lock | j5-loop-ss |
+| ref_spur_edges | at most -35 dBc | -84.03 dBc | ss | schematic, every block, ring edges over ten cycles in lock | j5-loop-ss |
+| spur_cross_check | at most 3 dB | 3.09 dB at ff, unmet and pending | tt, ss, ff | schematic, every block, ring edges against vctrl ripple | j7-loop-tt, j5-loop-ss, j6-loop-ff |
+| power | at most 20 mW | 8.393 mW | tt | schematic, every block, 7.5 GHz, ten cycles in lock | j7-loop-tt |
+| model_agreement | at most 20% | 17.74% | tt, ss, ff | model against the transistor run after the step (share of its correction) and the settling run (share of its step), the worse | j7-loop-tt, j5-loop-ss, j6-loop-ff |
+| standin_spread | at most 0.1 ps | 0.018 ps | tt, ss, ff | stand-in | j7-loop-tt, j5-loop-ss, j6-loop-ff |
+| standin_offset | at most 1 ppm | 0.046 ppm | tt, ss, ff | stand-in | j7-loop-tt, j5-loop-ss, j6-loop-ff |
 | logic_bench | 0 failed checks | 0 | RTL, no corner | logic around the model's parameter sets | fin-logic |
 | logic_reset | 0 unknown outputs | 0 | RTL, no corner | Icarus | fin-logic |
 
@@ -105,9 +111,9 @@ The lock transient of the settling run at the typical corner (stand-in ring
 and divider) is shown in `doc/plots/lock_transient.png`, and the
 all-transistor run at the same corner, ten cycles in lock and ten after the
 reference step, in `doc/plots/transistor_lock.png` (both from run
-i14-loop-tt). The tuning curves are in `doc/plots/tuning.png`, and the
-estimated phase noise by source at the slow corner in
-`doc/plots/phase_noise.png`.
+j7-loop-tt). The tuning curves are in `doc/plots/tuning.png` (runs
+j1-ring-tt, -ss and -ff), and the estimated phase noise by source at the
+slow corner in `doc/plots/phase_noise.png` (run j9-model-ss).
 
 ## 4 Use
 

@@ -186,33 +186,40 @@ cycles make only about a third of the correction, and a share of the
 correction does not (test `tests/test_lock.py`).
 
 The results of the two runs at the three corners are listed in the following
-table (runs i14-loop-tt, -ss and -ff, schematic).
+table (runs j7-loop-tt, j5-loop-ss and j6-loop-ff, schematic with junction
+areas).
 
 | figure | tt | ss | ff |
 | --- | --- | --- | --- |
-| lock error, settling run (ppm) | 0.350 | 1.385 | 0.058 |
-| settling spur (dBc) | -102.89 | -101.95 | -100.35 |
+| lock error, settling run (ppm) | 0.033 | 0.804 | 0.165 |
+| settling spur (dBc) | -102.23 | -101.04 | -101.37 |
 | counts of 30, transistor run | 20 of 20 | 20 of 20 | 20 of 20 |
-| first compared phase error (ps) | -0.18 | -0.21 | -0.22 |
-| largest phase error in lock (ps) | 6.72 | 6.21 | 6.59 |
-| spur from vctrl ripple, in lock (dBc) | -89.22 | -93.70 | -78.44 |
-| spur from ring edges, in lock (dBc) | -87.56 | -92.83 | -77.90 |
-| power in lock (mW) | 8.444 | 5.493 | 13.518 |
-| correction after the step (ps) | 7.74 | 7.62 | 8.43 |
-| vctrl after the step (mV) | +0.328 | +0.306 | +0.373 |
-| loop's lock voltage less v0 (mV) | -0.109 | -0.196 | -0.098 |
-| model against the transistor run (% of correction) | 2.95 | 16.61 | 2.72 |
-| model against the settling run (% of step) | 2.85 | 3.55 | 2.15 |
+| first compared phase error (ps) | -0.16 | -0.20 | -0.14 |
+| largest phase error in lock (ps) | 7.66 | 7.71 | 7.97 |
+| spur from vctrl ripple, in lock (dBc) | -93.04 | -84.01 | -87.32 |
+| spur from ring edges, in lock (dBc) | -94.33 | -84.03 | -84.22 |
+| power in lock (mW) | 8.393 | 5.514 | 13.308 |
+| correction after the step (ps) | 8.51 | 9.30 | 9.51 |
+| vctrl after the step (mV) | +0.300 | +0.282 | +0.331 |
+| loop's lock voltage less v0 (mV) | -0.207 | -0.216 | -0.194 |
+| model against the transistor run (% of correction) | 15.28 | 8.66 | 17.74 |
+| model against the settling run (% of step) | 3.90 | 2.56 | 2.28 |
 
-In lock the phase error falls by about 6 ps over the ten cycles, because
-vctrl lies 0.57 to 0.81 mV above v0 at the release, from the start of the
-pump and bias from zero, and relaxes toward C1 over about 17 ns. The spur in
-lock lies 9 to 22 dB above the settling run's, which has settled for
-hundreds of cycles, because the loop is still correcting that start. At ss
-the model corrects the step 16% faster than the transistors. Its local gain
-lies 1.1% above the law's and its pump current equals the pump's at the
-trim, so neither explains the difference. The pump's charge for phase errors
-of 5 to 15 ps has not been measured on its own.
+In lock the phase error falls by about 7.5 ps over the ten cycles, because
+vctrl lies above v0 at the release, from the start of the pump and bias from
+zero, and relaxes toward C1. The spur in lock lies 8 to 17 dB above the
+settling run's, which has settled for hundreds of cycles, because the loop
+is still correcting that start. At ff the ring's edges read 3.09 dB more
+spur than the vctrl ripple and the local gain, so a second path modulates
+the ring by about as much as vctrl there. That path has not been measured,
+and the row spur_cross_check stands in the pending list.
+
+The model corrects the step faster than the transistors, by 15% and 18% of
+their correction at tt and ff. Before the junction areas the same runs gave
+2.95%, 16.61% and 2.72% at tt, ss and ff (runs i14-loop-tt, -ss and -ff).
+The detector's static offset, which moves by about 4 ps over the control
+window at tt (run pfdbias-pfd4-tt), is not in the model. It has not been
+tested as the cause.
 
 ## 4 Phase-domain stand-in
 
@@ -406,10 +413,11 @@ Each period's modulus is taken from the modulator's pins, the held word for
 the first two periods and then the word that each divider edge clocked out,
 read 2 ns after that edge. The testbench fails unless every period counts its
 modulus, the moduli are the MASH sequence from reset, and the modulator saw
-exactly the planned clock edges before the release. In run a2-frac-tt the
-ten periods counted 26, 26, 27, 26, 26, 27, 26, 27, 26, 26, each its
-modulus, and the phase errors (-0.2 to 74.9 ps) followed the sum of the
-moduli less N within 6.5 ps. The settling run of the same testbench read
-3.838 ppm. lock_fractional stays the settling run's figure, and the count
+exactly the planned clock edges before the release. In run j9-frac-tt, with
+junction areas, the ten periods counted 26, 26, 27, 26, 26, 27, 26, 27, 26,
+26, each its modulus, with phase errors of -65.8 to 74.5 ps that follow the
+sum of the moduli less N. The settling run of the same testbench read
+2.413 ppm, with a largest step of 20 ps (failure note, The fractional
+settling run stopped at an edge of div). lock_fractional stays the settling run's figure, and the count
 errors of the transistor run are printed beside it as
 transistor_count_errors.
