@@ -509,7 +509,10 @@ are schematic runs of ``signoff sim`` made while the fixes were built.
      - Rows divider and divider_release at tt, ss and ff with both wire
        loads, 0 wrong periods up to the ring's top frequency (8.49, 10.24
        and 13.80 GHz) and 0.80 input periods (runs divbias-div-tt, -ss and
-       -ff). Rows pump_mismatch (1.87%) and pump_compliance
+       -ff). The long mode of the divider testbench passes whole at every
+       corner with both wire loads (Divider long run). At ss and -40 C with
+       doubled wire loads the release reads 1.632 input periods, which is
+       listed as open (run divbias-div-ss-cold2). Rows pump_mismatch (1.87%) and pump_compliance
        (0.87%) at tt, ss and ff (runs pfdbias-pump1-tt, -ss and -ff), within
        0.5% of the ideal reference's figures.
    * - B3

@@ -209,3 +209,17 @@ and the faults 213 s. The loop testbench took 1118 to 1141 s a corner from
 start to end (2392 to 2495 s of CPU), and the fractional testbench 1180 s
 (1884 s of CPU), ending last of the rows. Every figure equals that of the
 runs i14-loop-tt, -ss, -ff and a2-frac-tt.
+
+A clean-clone CI on commit 2bbeca1, which gives every device junction
+areas, feeds the divider, pump and detector testbenches from the bias block
+and takes the output duty from the ring, took 3566 s with exit 0 on this
+host. The long divider run (two simulations) ran beside it for the whole
+time, so the host ran about ten simulations on its eight cores. The rows
+took 2558 s and the faults 993 s, most of the latter in the detector
+testbench, which now runs 29 points at three taps (470 to 630 s of CPU a
+corner). The loop testbench took 1480 to 1550 s a corner from start to end
+(3115 to 3375 s of CPU, against 2392 to 2495 s before), and the fractional
+testbench started 911 s in and ended at 2573 s (2623 s of CPU), last of the
+rows. The run is over the 30 minutes that CI aims at. How much of the
+growth comes from the junction capacitance and how much from the crowded
+host has not been measured on an idle host.

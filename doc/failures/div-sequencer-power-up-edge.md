@@ -13,5 +13,6 @@ and still held that edge. One spare input period added to the stop did not
 reach it.
 
 rst now holds the sequencer at its first word, so the power-up edge is not
-counted. The long sequence at 7.5 GHz then checked 73 periods at ss (run
-div-long/part1, schematic).
+counted. The long sequence at 7.5 GHz then checked 73 periods and each
+switching run from the pulse source 15, at tt, ss and ff with both wire
+loads (runs div-long/part1 and div-long/part3, schematic).
