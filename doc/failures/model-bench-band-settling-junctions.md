@@ -18,3 +18,7 @@ four periods after each change and measures the next four, and a lead band
 before the first, which is not measured, takes the start. Band 31 leads
 band 0, because the counter wraps. Every row of the model testbench was met
 at ss with this sweep (run j3-model-ss).
+
+The tap sweep met the same start at tt, where its first tap's periods, after
+three periods of lead, spread by 0.065% (run j3-model-tt). Its first tap now
+waits eight periods, and the model rows were met at tt (run j4-model-tt).
