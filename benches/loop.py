@@ -229,23 +229,23 @@ def preset_codes(setting, behavioural, target):
 
     voltages = [deck.tap_voltage(t, setting["vdd"]) for t in taps]
     try:
-        trim, counts = deck.choose_trim(window)
-        predicted = logic_rules.predicted_tap(counts["low"], counts["high"], n, deck.LOGIC)
+        trim, counts = deck.choose_trim(window, n)
         voltage = deck.lock_voltage(voltages, window, target)
     except ValueError as error:
-        raise BenchError(str(error)) from None
-    if voltage is None or not 0 <= predicted <= top:
+        raise BenchError(f"band {band} at {target / 1e9:.4f} GHz: {error}") from None
+    if voltage is None:
         raise BenchError(f"band {band} does not hold {target / 1e9:.4f} GHz between taps 0 "
-                         f"and {top} (predicted tap {predicted:.2f})")
+                         f"and {top} (predicted tap {counts['predicted']:.2f})")
     return {"band": band, "tap": deck.nearest_tap(voltage, setting["vdd"]),
-            "voltage": voltage, "trim": trim, "counts": counts, "predicted_tap": predicted}
+            "voltage": voltage, "trim": trim, "counts": counts, "predicted_tap": counts["predicted"]}
 
 
 def trim_line(codes):
     counts = codes["counts"]
-    return (f"pump trim: {codes['trim']} by the logic's rule from Kv counts {counts['low']} "
-            f"and {counts['high']} and centre count {counts['centre']}, trim target "
-            f"{deck.LOGIC['TRIM_TARGET_DEFAULT']}, predicted lock tap {codes['predicted_tap']:.2f}")
+    return (f"pump trim: {codes['trim']} by the logic's rule from Kv counts {counts['low']}, "
+            f"{counts['middle']} and {counts['high']} and centre count {counts['centre']}, trim "
+            f"target {deck.LOGIC['TRIM_TARGET_DEFAULT']}, predicted lock tap "
+            f"{codes['predicted_tap']:.2f}, the logic's tap {counts['tap']}")
 
 
 # ----------------------------------------------------------------------------

@@ -103,13 +103,19 @@ def kv_count(frequency):
     return logic_rules.both_edge_count(frequency, LOGIC["KV_COUNT_CYCLES"], F_REF)
 
 
-def choose_trim(frequencies):
-    """Trim by the logic's rule from the ring at taps 0, middle and top of one band."""
+def choose_trim(frequencies, n):
+    """Trim and predicted lock tap by the logic's rules from the ring at taps 0, middle and top."""
     low, middle, high = frequencies
     if not all(math.isfinite(value) and value > 0 for value in frequencies):
         raise ValueError("window frequencies must be finite and positive")
-    counts = {"low": kv_count(low), "high": kv_count(high), "centre": search_count(middle)}
-    trim = logic_rules.choose_trim(counts["low"], counts["high"], counts["centre"], LOGIC)
+    kv = (kv_count(low), kv_count(middle), kv_count(high))
+    centre = search_count(middle)
+    logic_rules.check_counts(kv, centre, LOGIC)
+    predicted = logic_rules.predicted_tap(kv, n, LOGIC)
+    tap = logic_rules.nearest_tap(kv, n, LOGIC)
+    trim = logic_rules.choose_trim(kv, centre, tap, LOGIC)
+    counts = {"low": kv[0], "middle": kv[1], "high": kv[2], "centre": centre,
+              "predicted": predicted, "tap": tap}
     return trim, counts
 
 

@@ -977,7 +977,13 @@ def main():
     print(f"model: trims {details['trims']}, unreachable channels {details['unreachable']}")
     print(f"model: bandwidth least at N = {details['bw_min_channel']}, greatest at "
           f"N = {details['bw_max_channel']}, margin least at N = {details['pm_min_channel']}")
+    print(f"model: {details['states']} states of channel and band, release "
+          f"{details['release_cycles']['change']} cycles after the write on a stored change and "
+          f"{details['release_cycles']['cold']} on a cold lock")
     print(f"model: relock case {details['relock_case']}, by ladder {details['relock_us_by_taps']} us")
+    print(f"model: relock {result['relock_us']:.3f} us from the write, lock flag "
+          f"{result['relock_flag_us']:.3f} us; cold lock {result['cold_lock_us']:.3f} us, lock flag "
+          f"{result['cold_flag_us']:.3f} us")
     print(f"model: {details['sampling']}")
     for name, value in details["noise_jitter_ps"].items():
         print(f"model: jitter from {name} {value:.3f} ps rms on N = {details['rj_channel']} (estimate)")

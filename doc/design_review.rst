@@ -590,3 +590,102 @@ by 15.3%, 8.7% and 17.7% of their correction at tt, ss and ff (runs
 j7-loop-tt, j5-loop-ss and j6-loop-ff, against 2.95%, 16.61% and 2.72%
 before), within the 20% of model_agreement. The static offset's slope over
 the window, which the model leaves out, has not been tested as the cause.
+
+
+5 Review of the stored codes
+----------------------------
+
+A review of the logic, the model and the logic testbench found states that
+the logic can reach outside the bandwidth, margin and relock rows. Its cases
+are listed below with their fix and the run that covers each as built. Runs
+named ``k1-*`` and ``k2-*`` are runs of ``signoff sim`` made while the fixes
+were built, the model and loop runs on the schematic and the logic run at
+RTL.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - A stored band was reused anywhere in its window, where the loop fell
+       to 1.93, 1.56 and 1.55 MHz (ss, tt and ff) over the bands that the
+       rule accepted.
+     - high
+     - The lookup takes a stored entry only where the search would choose
+       its band, from the two valid centre counts that bracket the channel.
+       The model's rows cover every channel with every band that the search
+       or the lookup can choose with its counts one off either way.
+     - Rows bandwidth_min, bandwidth_max and phase_margin over 293 to 302
+       states a corner (runs k1-model-tt, -ss and -ff). Logic testbench
+       cases stored_band_ss (30.0 to 29.3125) and stored_band_ff (21.0 to
+       20.1797), and the band, trim and tap of every lock checked against
+       the model's rules (run k2-logic).
+   * - G2
+     - Relock and cold lock left out 36 and 37 of the logic's cycles, missed
+       the step from the window's low end, and left the release phase to
+       rounding.
+     - high
+     - The package holds every count from the write to the release, which
+       the model sums and the logic testbench checks. Each relock starts
+       from both ends of the window with the release just after and just
+       before a ring edge. The lock flag's time is printed beside relock.
+     - Rows relock and cold_lock (runs k1-model-tt, -ss and -ff), and the
+       release and flag of every locking case of the logic testbench (run
+       k2-logic).
+   * - G3
+     - The lock detector marked its first window as slipped, so every lock
+       flag came one window late and at a fixed cycle.
+     - medium
+     - The first window opens at the first divider edge seen after the
+       release.
+     - The lock flag 260 cycles after the release in every locking case,
+       and case lock_loss_on_slip (run k2-logic).
+   * - G4
+     - The logic testbench allowed 2500 and 800 cycles and never checked the
+       preset tap.
+     - medium
+     - Its limits are the rows in reference cycles, 1500 and 375 from the
+       write to the lock flag, read from the limits file, and every lock's
+       band, trim and preset tap are checked against the model's rules.
+     - Every case of the logic testbench (run k2-logic). The planted fault
+       band_search_compare failed 22 of its 25 cases on a patched copy
+       (scratch run).
+   * - G5
+     - The register map gave TRIM_TARGET a reset of 2550, against 2507 in
+       the logic.
+     - low
+     - The map gives the package's new value, 1725.
+     - Register map, section 3.
+   * - C9
+     - A third Kv count of 192 cycles would take cold lock to 5.99 us.
+     - medium
+     - Three counts of 128 cycles at taps 0, 4 and 8. Each count takes 150
+       cycles with its settling and hand-over, and a cold lock releases
+       1026 cycles after the write.
+     - Row cold_lock, 5.136 us at ss from the write (run k1-model-ss).
+   * - C10
+     - The search never compared band 0 with band 1, and the change rule
+       needed two neighbours at the end bands.
+     - low
+     - The search's last step counts band 0 against band 1, and the lookup
+       needs only the neighbour that exists.
+     - Logic testbench cases end_band_zero and end_band_top, on two sets
+       whose ring is scaled so that the end bands hold channels (run
+       k2-logic), and the model's tests of the rules.
+
+The bandwidth spread was the other part of this work. The trim now follows
+the ring's gain at each channel's predicted lock tap, from three Kv counts
+at taps 0, 4 and 8, with each tap's own weights for the two halves of the
+window fitted to the ring's law at the three corners. A band split that
+keeps the faster band only within 3/8 of the spacing from its centre keeps
+the lock points off the weak end of the window. The model gives 3.47 to
+4.18 MHz over every state at every corner (runs k1-model-tt, -ss and -ff),
+inside the aim of 3.3 to 4.6 MHz, against 3.15 to 4.70 MHz before. At ff
+the trim sits at 0 or 1, so the fast corner's bandwidth there is set by the
+bottom of the trim range and not by the trim. The attempts are recorded in
+the failure note on the parabola of three Kv counts.

@@ -10,7 +10,7 @@ RTL_SOURCES := rtl/pll_pkg.sv rtl/mash11.sv rtl/freq_counter.sv rtl/lock_detect.
                rtl/band_search.sv rtl/kv_cal.sv rtl/code_table.sv rtl/pll_seq.sv \
                rtl/pll_ctrl.sv
 
-.PHONY: rtl test-rtl logic-cases
+.PHONY: rtl test-rtl logic-cases gain-shape
 
 rtl: $(RTL_BUILD)/mash11.lint $(RTL_BUILD)/mash11.vvp \
      $(RTL_BUILD)/pll_ctrl.lint $(RTL_BUILD)/pll_ctrl.synth.v
@@ -71,6 +71,18 @@ LOGIC_RING_TABLES ?= $(foreach c,tt ss ff,$(c)=$(BUILD)/plots/ring-$(c)/spec/rin
 logic-cases:
 	$(PYTHON) tests/cases/make_logic_cases.py --runs $(BUILD)/runs \
 	    $(foreach t,$(LOGIC_RING_TABLES),--ring-table $(t))
+
+# ----------------------------------------------------------------------------
+# Span weights and trim target of the logic package
+# ----------------------------------------------------------------------------
+# Prints the package lines fitted to the model bench's parameter sets, one a
+# corner; GAIN_SHAPE_SETS names them. The lines are copied into
+# rtl/pll_pkg.sv by hand, since a change of them is a change of the logic.
+
+GAIN_SHAPE_SETS ?= $(foreach c,tt ss ff,$(BUILD)/runs/model-$(c)/spec/model/$(c)/params.json)
+
+gain-shape:
+	$(PYTHON) -m model.gain_shape $(GAIN_SHAPE_SETS)
 
 $(RTL_BUILD):
 	mkdir -p $@

@@ -1,5 +1,5 @@
 # ============================================================================
-# centre.py                 pump scale, filter and trim target choice
+# centre.py                 pump scale and filter choice
 # ============================================================================
 
 import argparse
@@ -14,7 +14,7 @@ import numpy as np
 
 from . import logic_rules
 from .blocks import Pump, Ring
-from .figures import channel_list, ladder_step, relock, relock_steps, settle
+from .figures import channel_list, relock
 from .figures import small_signal as channel_rows
 from .params import load
 from .timing import cycle_counts
@@ -29,58 +29,33 @@ R1_GRID    = np.arange(6.4e3, 16.01e3, 1.6e3)
 C1_GRID    = np.arange(15e-12, 45.1e-12, 5e-12)
 C2_GRID    = np.arange(1.0e-12, 3.01e-12, 0.25e-12)
 BW_ROOM    = 1.05       # least ratio of the bandwidth extremes to the window's ends
-PROBES     = 4          # band-edge steps with the widest voltage swing
 PROBE_LIST = 24         # candidates probed for relock
 FREQUENCY  = np.logspace(5, 8, 300)
 SHORTLIST  = 5
-TRIMS      = 16
 
 # ----------------------------------------------------------------------------
 # Lock points and trims
 # ----------------------------------------------------------------------------
 
 def corner_points(params, counts):
-    """Band, counts and gains of every channel, with no trim chosen yet."""
+    """Band, counts, lock tap and gains of every channel and every band that the logic can choose."""
     ring = Ring(params)
     pump = Pump(params)
-    middle = ring.taps[counts["MIDDLE_TAP"]]
-    top = counts["TAPS"] - 1
     points = []
     for n in channel_list():
-        def count_of(band):
-            return logic_rules.both_edge_count(ring.frequency(band, middle),
-                                               counts["SEARCH_COUNT_CYCLES"], params["f_ref"])
-        band = logic_rules.choose_band(count_of, n, counts)
-        low = logic_rules.both_edge_count(ring.frequency(band, ring.taps[0]),
-                                          counts["KV_COUNT_CYCLES"], params["f_ref"])
-        high = logic_rules.both_edge_count(ring.frequency(band, ring.taps[top]),
-                                           counts["KV_COUNT_CYCLES"], params["f_ref"])
-        voltage = ring.lock_voltage(band, n * params["f_ref"])
-        points.append({"n": n, "band": band, "low": low, "high": high, "centre": count_of(band),
-                       "vctrl": voltage, "kv": ring.gain(band, voltage),
-                       "scale": pump.scale(voltage)})
+        for band in logic_rules.choosable_bands(ring, n, counts, params["f_ref"]):
+            centre, kv = logic_rules.ring_counts(ring, band, counts, params["f_ref"])
+            voltage = ring.lock_voltage(band, n * params["f_ref"])
+            points.append({"n": n, "band": band, "kv_counts": kv, "centre": centre,
+                           "tap": logic_rules.nearest_tap(kv, n, counts),
+                           "vctrl": voltage, "kv": ring.gain(band, voltage),
+                           "scale": pump.scale(voltage)})
     return points
 
 
 def trims_at(points, counts, register):
-    return np.array([logic_rules.choose_trim(p["low"], p["high"], p["centre"], counts, register)
+    return np.array([logic_rules.choose_trim(p["kv_counts"], p["centre"], p["tap"], counts, register)
                      for p in points])
-
-
-def choose_target(corners, counts):
-    """Register value that leaves the most trim room at both ends over every corner."""
-    frac = 1 << counts["TRIM_TARGET_FRAC_BITS"]
-    best = None
-    for register in range(6 * frac, 14 * frac):
-        spans = [trims_at(points, counts, register) for points in corners.values()]
-        low = min(s.min() for s in spans)
-        high = max(s.max() for s in spans)
-        room = min(low, TRIMS - 1 - high)
-        typical = np.median(trims_at(corners["tt"], counts, register)) if "tt" in corners else 7.5
-        key = (room, -abs(typical - 7.5), -abs(low - (TRIMS - 1 - high)))
-        if best is None or key > best[0]:
-            best = (key, register)
-    return best[1]
 
 
 # ----------------------------------------------------------------------------
@@ -181,21 +156,11 @@ def relock_figures(sets, counts, scale, r1, c1, c2, taps):
 
 
 def probe_relock(params, counts, scale, r1, c1, c2):
-    """Worst relock (us) over the band-edge steps of widest voltage swing."""
+    """Worst relock (us) from the register write over the integer and half channels."""
     candidate = adjusted(params, counts, scale, r1, c1, c2)
     rows = channel_rows(candidate, counts)
-    by_channel = {r["n"]: r for r in rows if "error" not in r}
-    steps = sorted(relock_steps(rows), reverse=True,
-                   key=lambda s: abs(by_channel[s[0]]["vctrl"] - by_channel[s[1]]["vctrl"]))
-    half = 0.5 * ladder_step(candidate, counts["TAPS"])
-    worst = 0.0
-    for old, new in steps[:PROBES]:
-        point = by_channel[new]
-        for sign in (-1.0, 1.0):
-            cycles, _ = settle(candidate, counts, new, point["band"], point["trim"],
-                               by_channel[old]["vctrl"], point["vctrl"] + sign * half)
-            worst = max(worst, cycles / candidate["f_ref"] * 1e6)
-    return worst
+    halves = {r["n"] for r in rows if 2 * r["n"] == int(2 * r["n"])}
+    return relock(candidate, counts, rows, counts["TAPS"], halves)[0] * 1e6
 
 
 def describe(name, value):
@@ -203,7 +168,7 @@ def describe(name, value):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="pump scale, filter and trim target")
+    parser = argparse.ArgumentParser(description="pump scale and filter")
     parser.add_argument("sets", nargs="+", help="parameter sets, one a corner")
     parser.add_argument("--package", default=None, help="logic package with the cycle counts")
     parser.add_argument("--write", default=None, help="folder for the centred parameter sets")
@@ -219,17 +184,13 @@ def main():
 
     corners = {name: corner_points(params, counts) for name, params in sets.items()}
 
-    # trim target
-    present = counts["TRIM_TARGET_DEFAULT"]
-    register = choose_target(corners, counts)
-    counts["TRIM_TARGET_DEFAULT"] = register
+    # trim target of the package, chosen with the span weights by model/gain_shape.py
+    register = counts["TRIM_TARGET_DEFAULT"]
     trims = {name: trims_at(points, counts, register) for name, points in corners.items()}
-    old = {name: trims_at(points, counts, present) for name, points in corners.items()}
-    describe("trim target register", f"{register} ({register / (1 << counts['TRIM_TARGET_FRAC_BITS']):.4f}), "
-             f"was {present}")
+    describe("trim target register", f"{register} ({register / (1 << counts['TRIM_TARGET_FRAC_BITS']):.4f})")
     for name in corners:
         describe(f"trims at {name}", f"{trims[name].min()} to {trims[name].max()}, "
-                 f"median {np.median(trims[name]):.1f} (was {old[name].min()} to {old[name].max()})")
+                 f"median {np.median(trims[name]):.1f}")
 
     # present loop with the new target
     base = PRESENT

@@ -14,7 +14,8 @@ from .linear import loop_at
 from .noise import F_HIGH, F_LOW, integrate, jitter_s, offsets, output_noise
 from .params import load
 from .sampled import Loop, mash11, split_channel
-from .timing import cycle_counts
+from .timing import (change_release_cycles, cold_release_cycles, cycle_counts,
+                     lock_flag_cycles)
 
 SETTLE_PPM      = 100.0
 SETTLED_PERIODS = 150       # periods in tolerance that end a settling run
@@ -27,6 +28,7 @@ NOISE_SKIP      = 3000      # periods dropped while the start settles
 NOISE_SEED      = 1
 FRACTIONAL      = (20.371, 29.613)
 COLD_CHANNELS   = (20.0, 22.5, 25.0, 27.5, 30.0)
+EDGE_MARGIN     = 0.01      # ring cycles between the release and the nearest ring edge
 
 # ----------------------------------------------------------------------------
 # Channels
@@ -39,12 +41,12 @@ def channel_list():
     return sorted(set(float(n) for n in halves) | set(float(n) for n in fractions))
 
 
-def lock_point(params, counts, ring, pump, n):
-    """Band, trim and tap from the logic's rules, and the gain at the lock voltage."""
-    cal = logic_rules.calibrate(ring, n, counts, params["f_ref"])
+def lock_point(params, counts, ring, pump, n, band):
+    """Trim and tap from the logic's rules in a band, and the gain at the lock voltage."""
+    cal = logic_rules.calibrate_band(ring, band, n, counts, params["f_ref"])
     target = n * params["f_ref"]
-    voltage = ring.lock_voltage(cal["band"], target)
-    cal.update(n=n, vctrl=voltage, kv=ring.gain(cal["band"], voltage),
+    voltage = ring.lock_voltage(band, target)
+    cal.update(n=n, vctrl=voltage, kv=ring.gain(band, voltage),
                icp=pump.current(cal["trim"], voltage))
     return cal
 
@@ -54,18 +56,21 @@ def lock_point(params, counts, ring, pump, n):
 # ----------------------------------------------------------------------------
 
 def small_signal(params, counts):
+    """Every channel with every band that the search or the lookup can choose for it."""
     ring = Ring(params)
     pump = Pump(params)
     rows = []
     for n in channel_list():
-        try:
-            point = lock_point(params, counts, ring, pump, n)
-        except ValueError as error:
-            rows.append({"n": n, "error": str(error), "bw_mhz": 0.0, "pm_deg": 0.0})
-            continue
-        loop = loop_at(params, point["icp"], point["kv"], n)
-        point.update(bw_mhz=loop.bandwidth() / 1e6, pm_deg=loop.phase_margin())
-        rows.append(point)
+        for band in logic_rules.choosable_bands(ring, n, counts, params["f_ref"]):
+            try:
+                point = lock_point(params, counts, ring, pump, n, band)
+            except ValueError as error:
+                rows.append({"n": n, "band": band, "error": str(error), "bw_mhz": 0.0,
+                             "pm_deg": 0.0})
+                continue
+            loop = loop_at(params, point["icp"], point["kv"], n)
+            point.update(bw_mhz=loop.bandwidth() / 1e6, pm_deg=loop.phase_margin())
+            rows.append(point)
     return rows
 
 
@@ -73,13 +78,15 @@ def small_signal(params, counts):
 # Relock and acquisition
 # ----------------------------------------------------------------------------
 
-def settle(params, counts, n, band, trim, v_start, vset):
-    """Reference periods from the preset command until the ring stays within 100 ppm.
+def settle(params, counts, n, band, trim, v_start, vset, phase=1.0):
+    """Reference periods from the release until the ring stays within 100 ppm.
 
-    The error in each reference period is the ring's cycle count in that
-    period less that of a locked run on the same channel with the same
-    modulus sequence, over N. Settling ends at the end of the first period
-    from which every error stays within SETTLE_PPM.
+    The final preset runs first from v_start. The release falls EDGE_MARGIN
+    ring cycles after a ring edge (phase +1) or before one (phase -1). The
+    error in each reference period is the ring's cycle count in that period
+    less that of a locked run on the same channel with the same modulus
+    sequence, over N. Settling ends at the end of the first period from which
+    every error stays within SETTLE_PPM.
     """
     preset_cycles = counts["PRESET_CYCLES"]
     reset_cycles = counts["RESET_CYCLES"]
@@ -93,8 +100,9 @@ def settle(params, counts, n, band, trim, v_start, vset):
                     pfd_rst=held, div_rst=held, modulus=n_int)
     loop.modulator = mash11(n_int, fraction) if fraction else None
 
-    # worst release: a ring edge just before the divider starts
-    loop.ring_fraction = (-loop.ring.frequency(band, loop.v2) * loop.release_lag) % 1.0
+    # release phase against the ring's edges
+    lag_cycles = loop.ring.frequency(band, loop.v2) * loop.release_lag
+    loop.ring_fraction = (phase * EDGE_MARGIN - lag_cycles) % 1.0
 
     locked = Loop(params)
     locked.start_locked(band, n)
@@ -107,7 +115,7 @@ def settle(params, counts, n, band, trim, v_start, vset):
         if abs(cycles - reference) > tolerance * n:
             last_bad = k
         if k >= MIN_PERIODS and k - last_bad >= SETTLED_PERIODS:
-            return preset_cycles + last_bad + 1, loop.v2
+            return last_bad + 1, loop.v2
     return math.inf, loop.v2
 
 
@@ -116,23 +124,11 @@ def ladder_step(params, taps):
     return span / (taps - 1)
 
 
-def relock_steps(rows):
-    """Channel pairs: both ends, neighbours and every band edge, both ways."""
-    good = [r for r in rows if "error" not in r]
-    pairs = {(20.0, 30.0), (30.0, 20.0), (30.0, 20.5), (25.0, 26.0), (26.0, 25.0),
-             (20.0, 21.0), (29.0, 30.0)}
-    for a, b in zip(good, good[1:]):
-        if a["band"] != b["band"]:
-            pairs |= {(a["n"], b["n"]), (b["n"], a["n"])}
-    return sorted(pairs)
-
-
 def preset_voltages(params, point, half):
-    """Preset starts: half a tap either side of the lock voltage, and the logic's own tap.
+    """Preset ends: half a tap either side of the lock voltage, and the logic's own tap.
 
-    The logic predicts the lock voltage from the two Kv counts by linear
-    interpolation, which can miss the curved ring law by more than half a tap,
-    so its own tap is tried as well.
+    The logic predicts the lock voltage from the three Kv counts, which can
+    miss the curved ring law, so its own tap is tried as well.
     """
     starts = [(-1.0, point["vctrl"] - half), (1.0, point["vctrl"] + half)]
     if half == ladder_step(params, len(params["taps"])) / 2 and "tap" in point:
@@ -140,34 +136,39 @@ def preset_voltages(params, point, half):
     return starts
 
 
-def relock(params, counts, rows, taps):
-    """Worst relock time (s) over the steps, a voltage error of half a tap either way."""
-    by_channel = {r["n"]: r for r in rows if "error" not in r}
+def relock(params, counts, rows, taps, channels=None):
+    """Worst relock (s) from the register write, over every reachable state.
+
+    Each state is entered from either end of the window, with a preset error
+    of half a tap either way and the logic's own tap, and with the release
+    phase set both ways. channels, where given, limits the states.
+    """
     half = 0.5 * ladder_step(params, taps)
     period = 1.0 / params["f_ref"]
+    before = change_release_cycles(counts)
+    ends = (params["taps"][0], params["taps"][-1])
     worst = (0.0, None)
-    for old, new in relock_steps(rows):
-        if old not in by_channel or new not in by_channel:
-            return math.inf, (old, new, "unreachable")
-        start = by_channel[old]["vctrl"]
-        point = by_channel[new]
-        for label, vset in preset_voltages(params, point, half):
-            cycles, _ = settle(params, counts, new, point["band"], point["trim"], start, vset)
-            if cycles * period > worst[0]:
-                worst = (cycles * period, (old, new, label))
+    for point in rows:
+        if channels is not None and point["n"] not in channels:
+            continue
+        if "error" in point:
+            return math.inf, (point["n"], point["band"], "unreachable")
+        for start in ends:
+            for label, vset in preset_voltages(params, point, half):
+                for phase in (-1.0, 1.0):
+                    cycles, _ = settle(params, counts, point["n"], point["band"], point["trim"],
+                                       start, vset, phase)
+                    if (before + cycles) * period > worst[0]:
+                        worst = ((before + cycles) * period,
+                                 (point["n"], point["band"], f"from {start:.3f} V", label, phase))
     return worst
 
 
 def cold_lock(params, counts, rows):
-    """Worst cold lock (s): the sequence's counts, then preset and acquisition from the top tap."""
-    c = counts
-    count_overhead = c.get("COUNT_CLEAR_CYCLES", 0) + c.get("COUNT_DRAIN_CYCLES", 0)
-    sequence = (c["BIAS_WAIT_CYCLES"] + c["PRESET_CYCLES"]
-                + c["SEARCH_STEPS"] * (c["SEARCH_SETTLE_CYCLES"] + c["SEARCH_COUNT_CYCLES"] + count_overhead)
-                + 2 * (c["KV_SETTLE_CYCLES"] + c["KV_COUNT_CYCLES"] + count_overhead)
-                + c.get("TRIM_SEARCH_CYCLES", 0))
-    half = 0.5 * ladder_step(params, c["TAPS"])
+    """Worst cold lock (s) from the first write: the logic's sequence, then settling from the top tap."""
+    half = 0.5 * ladder_step(params, counts["TAPS"])
     period = 1.0 / params["f_ref"]
+    before = cold_release_cycles(counts)
     worst = (0.0, None)
     for row in rows:
         if row["n"] not in COLD_CHANNELS:
@@ -175,10 +176,11 @@ def cold_lock(params, counts, rows):
         if "error" in row:
             return math.inf, row["n"]
         for label, vset in preset_voltages(params, row, half):
-            cycles, _ = settle(params, counts, row["n"], row["band"], row["trim"],
-                               params["taps"][-1], vset)
-            if (sequence + cycles) * period > worst[0]:
-                worst = ((sequence + cycles) * period, (row["n"], label))
+            for phase in (-1.0, 1.0):
+                cycles, _ = settle(params, counts, row["n"], row["band"], row["trim"],
+                                   params["taps"][-1], vset, phase)
+                if (before + cycles) * period > worst[0]:
+                    worst = ((before + cycles) * period, (row["n"], row["band"], label, phase))
     return worst
 
 
@@ -244,10 +246,13 @@ def evaluate(params, counts=None, noise_periods=NOISE_PERIODS, fine_taps=FINE_TA
     good = [r for r in rows if "error" not in r]
     bw = [r["bw_mhz"] for r in rows]
     pm = [r["pm_deg"] for r in rows]
+    period = 1.0 / params["f_ref"]
 
     relock_s, relock_case = relock(params, counts, rows, counts["TAPS"])
-    fine_s, fine_case = relock(params, counts, rows, fine_taps)
+    halves = {r["n"] for r in rows if 2 * r["n"] == int(2 * r["n"])}
+    fine_s, fine_case = relock(params, counts, rows, fine_taps, halves)
     cold_s, cold_case = cold_lock(params, counts, rows)
+    flag = lock_flag_cycles(counts)
 
     # random jitter, worst integer channel
     integers = [r for r in good if r["n"] == int(r["n"])]
@@ -272,15 +277,21 @@ def evaluate(params, counts=None, noise_periods=NOISE_PERIODS, fine_taps=FINE_TA
         "cold_lock_us":   cold_s * 1e6,
         "rj_int_ps":      rj * 1e12,
         "jitter_frac_ps": jitter_frac[0] * 1e12,
+        "relock_flag_us": (change_release_cycles(counts) + flag) * period * 1e6,
+        "cold_flag_us":   (cold_release_cycles(counts) + flag) * period * 1e6,
         "details": {
             "channels":          rows,
+            "states":            len(rows),
             "unreachable":       [r["n"] for r in rows if "error" in r],
-            "bw_min_channel":    rows[int(np.argmin(bw))]["n"],
-            "bw_max_channel":    rows[int(np.argmax(bw))]["n"],
-            "pm_min_channel":    rows[int(np.argmin(pm))]["n"],
+            "bw_min_channel":    (rows[int(np.argmin(bw))]["n"], rows[int(np.argmin(bw))]["band"]),
+            "bw_max_channel":    (rows[int(np.argmax(bw))]["n"], rows[int(np.argmax(bw))]["band"]),
+            "pm_min_channel":    (rows[int(np.argmin(pm))]["n"], rows[int(np.argmin(pm))]["band"]),
+            "release_cycles":    {"change": change_release_cycles(counts),
+                                  "cold": cold_release_cycles(counts), "lock flag": flag},
             "trims":             sorted({r["trim"] for r in good}),
             "relock_case":       relock_case,
-            "relock_us_by_taps": {counts["TAPS"]: relock_s * 1e6, fine_taps: fine_s * 1e6},
+            "relock_us_by_taps": {counts["TAPS"]: relock_s * 1e6,
+                                  f"{fine_taps} (integer and half channels)": fine_s * 1e6},
             "relock_fine_case":  fine_case,
             "cold_lock_case":    cold_case,
             "rj_channel":        worst_integer["n"],

@@ -22,36 +22,27 @@ module band_search
     // ------------------------------------------------------------------------
     // Count against the target
     // ------------------------------------------------------------------------
-    // The search count of a channel N is 16 N, so a count shifted up by 12
-    // bits compares directly with the channel word N * 2^16.
 
-    logic [23:0] count_scaled, code_scaled, target_scaled;
-    logic [23:0] code_distance, trial_distance;
-    logic        count_fast;
+    logic count_fast;
 
-    assign count_scaled  = {count, 12'd0};
-    assign code_scaled   = {band_count, 12'd0};
-    assign target_scaled = {3'd0, target};
-    assign count_fast    = count_scaled >= target_scaled;
-
-    assign code_distance  = code_scaled >= target_scaled ? code_scaled - target_scaled
-                                                         : target_scaled - code_scaled;
-    assign trial_distance = count_fast ? count_scaled - target_scaled
-                                       : target_scaled - count_scaled;
+    assign count_fast = search_scaled(count) >= 32'(target);
 
     // ------------------------------------------------------------------------
     // Steps
     // ------------------------------------------------------------------------
     // Bits 16 to 1 each keep the trial code when its count is at or above the
     // target, since a higher code runs slower. The sixth step counts the code
-    // one slower than the result and keeps whichever centre is nearer. When no
-    // trial was kept, band 0 has no count yet and the sixth step counts it.
+    // one slower than the result, and the band split chooses between the two.
+    // When no trial was kept, band 1 was the last trial and is the slower of
+    // the pair, so the sixth step counts band 0 as the faster.
 
     logic [2:0] step;
     logic       code_counted;
     logic [4:0] next_bit;
+    logic       trial_faster;
 
-    assign next_bit = 5'd16 >> (step + 3'd1);
+    assign next_bit     = 5'd16 >> (step + 3'd1);
+    assign trial_faster = trial_band < band;
 
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
@@ -71,26 +62,38 @@ module band_search
         end else if (result_valid && !done) begin
             step <= step + 3'd1;
 
-            if (step < 3'(SEARCH_STEPS - 1)) begin
+            if (step < 3'(SEARCH_STEPS - 2)) begin
+                // SAR bits 16 to 2
                 if (count_fast) begin
                     band         <= trial_band;
                     band_count   <= count;
                     code_counted <= 1'b1;
                 end
-
-                if (step < 3'(SEARCH_STEPS - 2))
-                    trial_band <= (count_fast ? trial_band : band) | next_bit;
-                else if (count_fast)
-                    trial_band <= trial_band == 5'd31 ? 5'd31 : trial_band + 5'd1;
-                else if (code_counted)
-                    trial_band <= band == 5'd31 ? 5'd31 : band + 5'd1;
-                else
-                    trial_band <= 5'd0;
-            end else begin
-                done <= 1'b1;
-                if (!code_counted || trial_distance < code_distance) begin
+                trial_band <= (count_fast ? trial_band : band) | next_bit;
+            end else if (step == 3'(SEARCH_STEPS - 2)) begin
+                // SAR bit 1, then the slower neighbour or band 0
+                if (count_fast || code_counted) begin
+                    if (count_fast) begin
+                        band       <= trial_band;
+                        band_count <= count;
+                    end
+                    trial_band <= count_fast ? (trial_band == 5'd31 ? 5'd31 : trial_band + 5'd1)
+                                             : (band == 5'd31 ? 5'd31 : band + 5'd1);
+                end else begin
                     band       <= trial_band;
                     band_count <= count;
+                    trial_band <= 5'd0;
+                end
+                code_counted <= 1'b1;
+            end else begin
+                // Split between the pair
+                done <= 1'b1;
+                if (trial_band != band) begin
+                    if (trial_faster ? keep_faster(count, band_count, target)
+                                     : !keep_faster(band_count, count, target)) begin
+                        band       <= trial_band;
+                        band_count <= count;
+                    end
                 end
             end
         end

@@ -19,8 +19,10 @@ module freq_counter
     // ------------------------------------------------------------------------
     // Rising-edge counter
     // ------------------------------------------------------------------------
-    // clear comes from a reference-domain register and is released while the
-    // window is low, so the counter's own flops see no change at that moment.
+    // clear comes from a reference-domain register and falls on the same
+    // reference edge at which the window rises. The window reaches the count
+    // only through two cnt8 flops, so a clear released close to a cnt8 edge
+    // can upset only the first of them, while the count holds still.
 
     logic [1:0] window_rise;
     count_t     count_rise;

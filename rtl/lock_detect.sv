@@ -74,14 +74,16 @@ module lock_detect
     // phase adds the divider edges of each reference cycle less one. It runs
     // on across windows, so a small frequency error still builds up to a slip.
     // Edges that coincide with the reference move it by one either way, which
-    // the limit of one allows.
+    // the limit of one allows. The first window opens at the first divider
+    // edge seen after enable, so the divider's hold and the synchroniser's
+    // latency read as no slip.
 
     localparam int WINDOW_BITS = $clog2(LOCK_WINDOW_CYCLES);
 
     logic signed [7:0]     phase, phase_next;
     logic [WINDOW_BITS-1:0] window_cycle;
     logic [2:0]             clean_windows;
-    logic                   window_clean, out_of_step;
+    logic                   window_clean, out_of_step, started;
 
     assign phase_next  = phase + $signed({4'd0, edges_step}) - 8'sd1;
     assign out_of_step = (phase_next > 8'sd1) || (phase_next < -8'sd1);
@@ -93,6 +95,7 @@ module lock_detect
             window_cycle  <= '0;
             clean_windows <= 3'd0;
             window_clean  <= 1'b1;
+            started       <= 1'b0;
             locked        <= 1'b0;
             slip          <= 1'b0;
         end else begin
@@ -104,7 +107,15 @@ module lock_detect
                 window_cycle  <= '0;
                 clean_windows <= 3'd0;
                 window_clean  <= 1'b1;
+                started       <= 1'b0;
                 locked        <= 1'b0;
+            end else if (!started) begin
+                // First window from the first edge
+                if (edges_step != 4'd0) begin
+                    started      <= 1'b1;
+                    phase        <= phase_next;
+                    window_cycle <= WINDOW_BITS'(1);
+                end
             end else if (out_of_step) begin
                 phase         <= 8'sd0;
                 window_clean  <= 1'b0;

@@ -49,6 +49,7 @@ module pll_ctrl
     localparam logic [5:0] ADDR_TABLE_LOW    = 6'h0c;
     localparam logic [5:0] ADDR_TABLE_HIGH   = 6'h0d;
     localparam logic [5:0] ADDR_LAST_COUNT   = 6'h0e;
+    localparam logic [5:0] ADDR_TABLE_MIDDLE = 6'h0f;
 
     // ------------------------------------------------------------------------
     // Reset synchroniser
@@ -84,13 +85,18 @@ module pll_ctrl
     count_t      search_band_count;
 
     logic        cal_start, cal_done, cal_fail_sign, cal_fail_small;
-    logic [3:0]  cal_trim;
-    count_t      cal_low, cal_high, cal_centre;
+    logic [3:0]  cal_trim, cal_tap;
+    count_t      cal_low, cal_middle, cal_high, cal_centre;
 
-    logic        table_write, table_invalidate;
+    logic        table_write, table_invalidate, clear_centres;
     logic [4:0]  table_band, lookup_band;
     logic [4:0]  table_read_band;
     entry_t      table_entry, lookup_entry;
+    logic        centre_write;
+    logic [4:0]  centre_band;
+    count_t      centre_count;
+    centres_t    centres;
+    logic [BANDS-1:0] centre_valid;
 
     logic        detect_enable, detect_locked, detect_slip;
     logic [3:0]  div_edges;
@@ -129,8 +135,10 @@ module pll_ctrl
         .search_band_count   (search_band_count),
         .cal_start           (cal_start),
         .cal_low             (cal_low),
+        .cal_middle          (cal_middle),
         .cal_high            (cal_high),
         .cal_centre          (cal_centre),
+        .cal_tap             (cal_tap),
         .cal_done            (cal_done),
         .cal_fail_sign       (cal_fail_sign),
         .cal_fail_small      (cal_fail_small),
@@ -139,8 +147,13 @@ module pll_ctrl
         .table_invalidate    (table_invalidate),
         .table_band          (table_band),
         .table_entry         (table_entry),
+        .centre_write        (centre_write),
+        .centre_band         (centre_band),
+        .centre_count        (centre_count),
         .lookup_band         (lookup_band),
         .lookup_entry        (lookup_entry),
+        .centres             (centres),
+        .centre_valid        (centre_valid),
         .detect_enable       (detect_enable),
         .detect_locked       (detect_locked),
         .detect_slip         (detect_slip),
@@ -199,34 +212,44 @@ module pll_ctrl
     );
 
     kv_cal calibration (
-        .clk         (ref_clk),
-        .reset_n     (reset_n),
-        .start       (cal_start),
-        .count_low   (cal_low),
-        .count_high  (cal_high),
-        .centre      (cal_centre),
-        .trim_target (trim_target),
-        .kv_min      (kv_min),
-        .done        (cal_done),
-        .fail_sign   (cal_fail_sign),
-        .fail_small  (cal_fail_small),
-        .trim        (cal_trim)
+        .clk          (ref_clk),
+        .reset_n      (reset_n),
+        .start        (cal_start),
+        .count_low    (cal_low),
+        .count_middle (cal_middle),
+        .count_high   (cal_high),
+        .centre       (cal_centre),
+        .tap          (cal_tap),
+        .trim_target  (trim_target),
+        .kv_min       (kv_min),
+        .done         (cal_done),
+        .fail_sign    (cal_fail_sign),
+        .fail_small   (cal_fail_small),
+        .trim         (cal_trim)
     );
 
     // The table has one read port. The sequencer takes it while it looks up
-    // a channel, so the table registers are read while busy is clear.
+    // a channel, so the table registers are read while busy is clear. A new
+    // search tap clears every centre count, since each was taken at the old
+    // tap.
 
     assign table_read_band = busy ? lookup_band : table_index;
 
     code_table codes (
-        .clk          (ref_clk),
-        .reset_n      (reset_n),
-        .write        (table_write),
-        .invalidate   (table_invalidate),
-        .write_band   (table_band),
-        .write_entry  (table_entry),
-        .read_band    (table_read_band),
-        .read_entry   (lookup_entry)
+        .clk           (ref_clk),
+        .reset_n       (reset_n),
+        .write         (table_write),
+        .invalidate    (table_invalidate),
+        .clear_centres (clear_centres),
+        .write_band    (table_band),
+        .write_entry   (table_entry),
+        .centre_write  (centre_write),
+        .centre_band   (centre_band),
+        .centre_count  (centre_count),
+        .read_band     (table_read_band),
+        .read_entry    (lookup_entry),
+        .centres       (centres),
+        .centre_valid  (centre_valid)
     );
 
     lock_detect detector (
@@ -305,6 +328,7 @@ module pll_ctrl
             kv_min       <= 16'(KV_MIN_DEFAULT);
             search_tap   <= 4'(MIDDLE_TAP);
             table_index  <= 5'd0;
+            clear_centres <= 1'b0;
         end else begin
             go        <= 1'b0;
             fill      <= 1'b0;
@@ -347,6 +371,8 @@ module pll_ctrl
                 else                           search_tap <= bus_wdata[3:0];
             end
 
+            clear_centres <= write_tap && bus_wdata <= 16'(TAPS - 1);
+
             if (write_index) begin
                 if (bus_wdata > 16'(BANDS - 1)) bad_value <= 1'b1;
                 else                            table_index <= bus_wdata[4:0];
@@ -383,15 +409,15 @@ module pll_ctrl
     // Read data follows the address by one reference cycle.
 
     logic [15:0] read_mux;
-    logic        table_valid;
-    logic [3:0]  table_trim;
-    count_t      table_centre, table_low, table_high;
+    logic        table_valid, table_centre_valid;
+    count_t      table_centre, table_low, table_middle, table_high;
 
-    assign table_valid  = lookup_entry.valid;
-    assign table_trim   = lookup_entry.trim;
-    assign table_centre = lookup_entry.centre;
-    assign table_low    = lookup_entry.low;
-    assign table_high   = lookup_entry.high;
+    assign table_valid        = lookup_entry.valid;
+    assign table_centre_valid = lookup_entry.centre_valid;
+    assign table_centre       = lookup_entry.centre;
+    assign table_low          = lookup_entry.low;
+    assign table_middle       = lookup_entry.middle;
+    assign table_high         = lookup_entry.high;
 
     always_comb begin
         case (bus_addr)
@@ -404,9 +430,10 @@ module pll_ctrl
             ADDR_KV_MIN:       read_mux = kv_min;
             ADDR_SEARCH_TAP:   read_mux = {12'd0, search_tap};
             ADDR_TABLE_INDEX:  read_mux = {11'd0, table_index};
-            ADDR_TABLE_CODE:   read_mux = {table_valid, 11'd0, table_trim};
+            ADDR_TABLE_CODE:   read_mux = {table_valid, table_centre_valid, 14'd0};
             ADDR_TABLE_CENTRE: read_mux = {4'd0, table_centre};
             ADDR_TABLE_LOW:    read_mux = {4'd0, table_low};
+            ADDR_TABLE_MIDDLE: read_mux = {4'd0, table_middle};
             ADDR_TABLE_HIGH:   read_mux = {4'd0, table_high};
             ADDR_LAST_COUNT:   read_mux = {4'd0, count};
             default:           read_mux = 16'd0;

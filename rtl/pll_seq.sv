@@ -34,8 +34,10 @@ module pll_seq
     // Calibration
     output logic        cal_start,
     output count_t      cal_low,
+    output count_t      cal_middle,
     output count_t      cal_high,
     output count_t      cal_centre,
+    output logic [3:0]  cal_tap,
     input  logic        cal_done,
     input  logic        cal_fail_sign,
     input  logic        cal_fail_small,
@@ -46,8 +48,15 @@ module pll_seq
     output logic        table_invalidate,
     output logic [4:0]  table_band,
     output entry_t      table_entry,
+    output logic        centre_write,
+    output logic [4:0]  centre_band,
+    output count_t      centre_count,
     output logic [4:0]  lookup_band,
-    input  entry_t      lookup_entry,
+    /* verilator lint_off UNUSEDSIGNAL */
+    input  entry_t      lookup_entry,      // its centre valid bit is read from centre_valid
+    /* verilator lint_on UNUSEDSIGNAL */
+    input  centres_t    centres,
+    input  logic [BANDS-1:0] centre_valid,
 
     // Lock detector and modulator
     output logic        detect_enable,
@@ -99,13 +108,12 @@ module pll_seq
         SEARCH_PRESET = 4'd3,
         SEARCH        = 4'd4,
         FILL_CENTRE   = 4'd5,
-        KV_LOW        = 4'd6,
-        KV_HIGH       = 4'd7,
-        CALIBRATE     = 4'd8,
-        FINAL_PRESET  = 4'd9,
-        ACQUIRE       = 4'd10,
-        LOCKED        = 4'd11,
-        FAILED        = 4'd12
+        KV_COUNT      = 4'd6,
+        CALIBRATE     = 4'd7,
+        FINAL_PRESET  = 4'd8,
+        ACQUIRE       = 4'd9,
+        LOCKED        = 4'd10,
+        FAILED        = 4'd11
     } state_t;
 
     typedef enum logic [2:0] {
@@ -123,32 +131,53 @@ module pll_seq
     // Predicted lock voltage of the held Kv counts
     // ------------------------------------------------------------------------
 
-    word_t      active_word;
-    logic       predicted_in_window;
-    logic [3:0] predicted_tap;
+    word_t active_word;
+    logic  predicted_in_window;
 
     assign target_word         = active_word;
-    assign predicted_in_window = tap_in_window(cal_low, cal_high, active_word);
-    assign predicted_tap       = nearest_tap(cal_low, cal_high, active_word);
+    assign predicted_in_window = tap_in_window(cal_low, cal_middle, cal_high, active_word);
+    assign cal_tap             = nearest_tap(cal_low, cal_middle, cal_high, active_word);
 
     // ------------------------------------------------------------------------
-    // Table lookup candidate
+    // Table lookup
     // ------------------------------------------------------------------------
-    // A stored band is a candidate only when the channel's predicted lock
-    // voltage lies within taps 0 to 8. Of the candidates, the one whose centre
-    // count is nearest the channel is kept.
+    // A stored band is used only where the search would choose it: the two
+    // valid centre counts that bracket the channel are split as the search
+    // splits them. Past band 0 or band 31 that band and its one neighbour
+    // must be valid. Stale counts may bracket the channel more than once, and
+    // the lowest bracket is taken; a relock that then fails falls back to the
+    // search.
 
-    logic        lookup_candidate;
-    logic [23:0] lookup_centre, lookup_distance, best_distance;
-    logic [5:0]  lookup_index;
-    logic [4:0]  best_band;
-    logic        best_found;
+    function automatic logic [5:0] bracket(input centres_t counts, input logic [BANDS-1:0] valid,
+                                           input word_t word);
+        logic       found;
+        logic [4:0] choice;
+        found  = 1'b0;
+        choice = 5'd0;
 
-    assign lookup_centre    = {lookup_entry.centre, 12'd0};
-    assign lookup_distance  = lookup_centre >= {3'd0, active_word} ? lookup_centre - {3'd0, active_word}
-                                                                   : {3'd0, active_word} - lookup_centre;
-    assign lookup_candidate = lookup_entry.valid &&
-                              tap_in_window(lookup_entry.low, lookup_entry.high, active_word);
+        if (valid[0] && valid[1] && 32'(word) > search_scaled(counts[0])) begin
+            found = 1'b1;
+        end else begin
+            for (int k = BANDS - 2; k >= 0; k--) begin
+                if (valid[k] && valid[k + 1] && search_scaled(counts[k]) >= 32'(word) &&
+                    32'(word) > search_scaled(counts[k + 1])) begin
+                    found  = 1'b1;
+                    choice = keep_faster(counts[k], counts[k + 1], word) ? 5'(k) : 5'(k + 1);
+                end
+            end
+            if (!found && valid[BANDS - 2] && valid[BANDS - 1] &&
+                search_scaled(counts[BANDS - 1]) >= 32'(word)) begin
+                found  = 1'b1;
+                choice = 5'(BANDS - 1);
+            end
+        end
+        return {found, choice};
+    endfunction
+
+    logic       bracket_found;
+    logic [4:0] bracket_band;
+
+    assign {bracket_found, bracket_band} = bracket(centres, centre_valid, active_word);
 
     // ------------------------------------------------------------------------
     // Modulus held at release
@@ -171,20 +200,21 @@ module pll_seq
     // Handshakes to the submodules
     // ------------------------------------------------------------------------
 
-    logic [7:0] measure_cycle, settle_length, window_length;
-    logic [7:0] cycle;
+    logic [7:0]  measure_cycle, settle_length, window_length;
+    logic [7:0]  cycle;
     logic [10:0] acquire_cycle;
-    logic [3:0] edges_start;
-    logic       lead_started, lead_done;
-    logic [6:0] lead_wait;
-    logic       fill_mode, from_table, channel_active, go_pending, fill_pending;
-    logic [4:0] fill_band;
-    logic       measure_result, trim_ready;
+    logic [3:0]  edges_start;
+    logic        lead_started, lead_done;
+    logic [6:0]  lead_wait;
+    logic        fill_mode, from_table, channel_active, go_pending, fill_pending;
+    logic [4:0]  fill_band, lookup_choice;
+    logic        lookup_step, lookup_found;
+    logic        measure_result;
 
     assign measure_result  = measure == MEASURE_RESULT;
     assign counter_capture = measure == MEASURE_DRAIN && measure_cycle == 8'(COUNT_DRAIN_CYCLES - 3);
     assign search_result   = state == SEARCH && measure_result;
-    assign lookup_band     = state == LOOKUP && lookup_index == 6'd32 ? best_band : lookup_index[4:0];
+    assign lookup_band     = lookup_choice;
 
     assign busy       = !(state == IDLE || state == LOCKED || state == FAILED);
     assign filling    = fill_mode && busy;
@@ -224,17 +254,23 @@ module pll_seq
     endtask
 
     task automatic begin_change();
-        state         <= LOOKUP;
-        lookup_index  <= 6'd0;
-        best_found    <= 1'b0;
-        best_distance <= '1;
-        fill_mode     <= 1'b0;
-        locked        <= 1'b0;
+        state       <= LOOKUP;
+        lookup_step <= 1'b0;
+        fill_mode   <= 1'b0;
+        locked      <= 1'b0;
+    endtask
+
+    task automatic fall_back(input logic [4:0] stale);
+        event_fallback   <= 1'b1;
+        table_invalidate <= 1'b1;
+        table_band       <= stale;
+        begin_search();
     endtask
 
     task automatic begin_fill();
-        state     <= FILL_CENTRE;
-        fill_mode <= 1'b1;
+        state      <= FILL_CENTRE;
+        fill_mode  <= 1'b1;
+        from_table <= 1'b0;
         fill_band <= 5'd0;
         band      <= 5'd0;
         park();
@@ -286,13 +322,12 @@ module pll_seq
             go_pending       <= 1'b0;
             fill_pending     <= 1'b0;
             fill_band        <= 5'd0;
-            trim_ready       <= 1'b0;
             active_word      <= word_t'(CHANNEL_INT_DEFAULT) << 16;
-            lookup_index     <= 6'd0;
-            best_band        <= 5'd0;
-            best_found       <= 1'b0;
-            best_distance    <= '1;
+            lookup_step      <= 1'b0;
+            lookup_choice    <= 5'd0;
+            lookup_found     <= 1'b0;
             cal_low          <= '0;
+            cal_middle       <= '0;
             cal_high         <= '0;
             cal_centre       <= '0;
             cal_start        <= 1'b0;
@@ -301,6 +336,9 @@ module pll_seq
             table_invalidate <= 1'b0;
             table_band       <= 5'd0;
             table_entry      <= '0;
+            centre_write     <= 1'b0;
+            centre_band      <= 5'd0;
+            centre_count     <= '0;
             modulator_word   <= word_t'(CHANNEL_INT_DEFAULT) << 16;
             band             <= 5'd16;
             trim             <= 4'd8;
@@ -329,6 +367,7 @@ module pll_seq
             search_start        <= 1'b0;
             table_write         <= 1'b0;
             table_invalidate    <= 1'b0;
+            centre_write        <= 1'b0;
             event_lock          <= 1'b0;
             event_fill_done     <= 1'b0;
             event_cal_sign      <= 1'b0;
@@ -382,24 +421,23 @@ module pll_seq
                     if (cycle == 8'(BIAS_WAIT_CYCLES - 1)) begin
                         state <= IDLE;
                         cycle <= 8'd0;
+                        serve_commands();
                     end
                 end
 
                 LOOKUP: begin
-                    lookup_index <= lookup_index + 6'd1;
-                    if (lookup_index < 6'd32) begin
-                        if (lookup_candidate && lookup_distance < best_distance) begin
-                            best_found    <= 1'b1;
-                            best_band     <= lookup_index[4:0];
-                            best_distance <= lookup_distance;
-                        end
-                    end else if (best_found) begin
+                    // Bracket, then the chosen entry
+                    lookup_step <= 1'b1;
+                    if (!lookup_step) begin
+                        lookup_found  <= bracket_found;
+                        lookup_choice <= bracket_band;
+                    end else if (lookup_found && lookup_entry.valid) begin
                         from_table <= 1'b1;
-                        band       <= best_band;
-                        trim       <= lookup_entry.trim;
+                        cal_centre <= lookup_entry.centre;
                         cal_low    <= lookup_entry.low;
+                        cal_middle <= lookup_entry.middle;
                         cal_high   <= lookup_entry.high;
-                        trim_ready <= 1'b1;
+                        cal_start  <= 1'b1;
                         state      <= CALIBRATE;
                     end else begin
                         begin_search();
@@ -415,12 +453,19 @@ module pll_seq
                 end
 
                 SEARCH: begin
+                    // Every count that the search takes is stored
+                    if (search_result) begin
+                        centre_write <= 1'b1;
+                        centre_band  <= band;
+                        centre_count <= count;
+                    end
+
                     if (measure == MEASURE_IDLE && !search_start && !search_result) begin
                         if (search_done) begin
                             band       <= search_band;
                             cal_centre <= search_band_count;
                             tap        <= 4'd0;
-                            state      <= KV_LOW;
+                            state      <= KV_COUNT;
                             begin_measure(8'(KV_SETTLE_CYCLES), 8'(KV_COUNT_CYCLES));
                         end else begin
                             band <= search_trial_band;
@@ -431,64 +476,47 @@ module pll_seq
 
                 FILL_CENTRE: begin
                     if (measure_result) begin
-                        cal_centre <= count;
-                        tap        <= 4'd0;
-                        state      <= KV_LOW;
+                        centre_write <= 1'b1;
+                        centre_band  <= band;
+                        centre_count <= count;
+                        cal_centre   <= count;
+                        tap          <= 4'd0;
+                        state        <= KV_COUNT;
                     end
                 end
 
-                KV_LOW: begin
+                KV_COUNT: begin
+                    // Taps 0, middle and top in turn
                     if (measure == MEASURE_IDLE) begin
                         begin_measure(8'(KV_SETTLE_CYCLES), 8'(KV_COUNT_CYCLES));
                     end
                     if (measure_result) begin
-                        cal_low <= count;
-                        tap     <= 4'(TAPS - 1);
-                        state   <= KV_HIGH;
-                    end
-                end
-
-                KV_HIGH: begin
-                    if (measure == MEASURE_IDLE) begin
-                        begin_measure(8'(KV_SETTLE_CYCLES), 8'(KV_COUNT_CYCLES));
-                    end
-                    if (measure_result) begin
-                        cal_high   <= count;
-                        trim_ready <= 1'b0;
-                        cal_start  <= 1'b1;
-                        state      <= CALIBRATE;
+                        if (tap == 4'd0) begin
+                            cal_low <= count;
+                            tap     <= 4'(MIDDLE_TAP);
+                        end else if (tap == 4'(MIDDLE_TAP)) begin
+                            cal_middle <= count;
+                            tap        <= 4'(TAPS - 1);
+                        end else begin
+                            cal_high  <= count;
+                            cal_start <= 1'b1;
+                            state     <= CALIBRATE;
+                        end
                     end
                 end
 
                 CALIBRATE: begin
-                    if (trim_ready) begin
-                        // Preset to the predicted tap
-                        trim_ready <= 1'b0;
-                        if (!predicted_in_window) begin
-                            event_unreachable <= 1'b1;
-                            stop();
-                        end else begin
-                            state         <= FINAL_PRESET;
-                            cycle         <= 8'd0;
-                            lead_started  <= 1'b0;
-                            lead_done     <= 1'b0;
-                            lead_wait     <= 7'd0;
-                            park();
-                            tap           <= predicted_tap;
-                        end
-                    end else if (cal_done) begin
-                        event_cal_sign  <= cal_fail_sign;
-                        event_cal_small <= cal_fail_small;
+                    if (cal_done) begin
+                        event_cal_sign  <= cal_fail_sign && !from_table;
+                        event_cal_small <= cal_fail_small && !from_table;
 
-                        if (!cal_fail_sign && !cal_fail_small) begin
+                        if (!cal_fail_sign && !cal_fail_small && !from_table) begin
                             table_write        <= 1'b1;
                             table_band         <= band;
                             table_entry.valid  <= 1'b1;
-                            table_entry.centre <= cal_centre;
-                            table_entry.trim   <= cal_trim;
                             table_entry.low    <= cal_low;
+                            table_entry.middle <= cal_middle;
                             table_entry.high   <= cal_high;
-                            trim               <= cal_trim;
                         end
 
                         if (fill_mode) begin
@@ -508,10 +536,24 @@ module pll_seq
                                 state     <= FILL_CENTRE;
                                 begin_measure(8'(KV_SETTLE_CYCLES), 8'(SEARCH_COUNT_CYCLES));
                             end
+                        end else if (from_table && (cal_fail_sign || cal_fail_small || !predicted_in_window)) begin
+                            fall_back(lookup_choice);
                         end else if (cal_fail_sign || cal_fail_small) begin
                             stop();
+                        end else if (!predicted_in_window) begin
+                            event_unreachable <= 1'b1;
+                            stop();
                         end else begin
-                            trim_ready <= 1'b1;
+                            // Preset to the predicted tap
+                            if (from_table) band <= lookup_choice;
+                            trim          <= cal_trim;
+                            state         <= FINAL_PRESET;
+                            cycle         <= 8'd0;
+                            lead_started  <= 1'b0;
+                            lead_done     <= 1'b0;
+                            lead_wait     <= 7'd0;
+                            park();
+                            tap           <= cal_tap;
                         end
                     end
                 end
@@ -564,10 +606,7 @@ module pll_seq
                         state      <= LOCKED;
                     end else if (acquire_cycle == 11'(RELOCK_LIMIT_CYCLES - 1)) begin
                         if (from_table) begin
-                            event_fallback   <= 1'b1;
-                            table_invalidate <= 1'b1;
-                            table_band       <= band;
-                            begin_search();
+                            fall_back(band);
                         end else begin
                             event_lock_timeout <= 1'b1;
                             stop();

@@ -121,24 +121,26 @@ def test_period_spread():
 # ----------------------------------------------------------------------------
 
 def test_counts_by_hand():
-    # f/8 counted on both edges: 192 cycles at 7.2156 GHz give 1385.4 edges
-    trim, counts = deck.choose_trim([7.2156e9, 7.5403e9, 8.0113e9])
-    assert counts == {"low": 1385, "high": 1538, "centre": 482}
-    assert trim == logic_rules.choose_trim(1385, 1538, 482, deck.LOGIC)
+    # f/8 counted on both edges: 128 cycles at 7.2156 GHz give 923.6 edges, and
+    # N = 30 asks for 960, tap 3.52 between the low and middle counts
+    trim, counts = deck.choose_trim([7.2156e9, 7.5403e9, 8.0113e9], 30.0)
+    assert (counts["low"], counts["middle"], counts["high"], counts["centre"]) == (923, 965, 1025, 482)
+    assert counts["tap"] == 4
+    assert trim == logic_rules.choose_trim((923, 965, 1025), 482, 4, deck.LOGIC)
 
 
 def test_trim_follows_the_gain():
     # a steeper ring takes less pump current
-    shallow, _ = deck.choose_trim([7.30e9, 7.5e9, 7.80e9])
-    steep, _ = deck.choose_trim([7.15e9, 7.5e9, 7.95e9])
+    shallow, _ = deck.choose_trim([7.30e9, 7.5e9, 7.80e9], 30.0)
+    steep, _ = deck.choose_trim([7.15e9, 7.5e9, 7.95e9], 30.0)
     assert steep < shallow
 
 
 def test_trim_fails_on_a_falling_ring():
     with pytest.raises(logic_rules.CalibrationError):
-        deck.choose_trim([8.0e9, 7.5e9, 7.2e9])
+        deck.choose_trim([8.0e9, 7.5e9, 7.2e9], 30.0)
     with pytest.raises(ValueError, match="finite"):
-        deck.choose_trim([7.2e9, math.nan, 8.0e9])
+        deck.choose_trim([7.2e9, math.nan, 8.0e9], 30.0)
 
 
 # ----------------------------------------------------------------------------

@@ -70,7 +70,8 @@ def test_bad_set_fails(change, message):
 def test_counts_read():
     counts = cycle_counts(PACKAGE)
     assert counts["PRESET_CYCLES"] == 16
-    assert counts["KV_COUNT_CYCLES"] == 192
+    assert counts["KV_COUNT_CYCLES"] == 128
+    assert counts["SPAN_HIGH_WEIGHTS"] == (0, 0, 0, 0, 16, 32, 32, 32, 32)
     assert counts["TAPS"] == 9
 
 

@@ -28,6 +28,8 @@ TRIM_SCALE   = 32
 MISMATCH     = 0.012
 R_ON         = 1.0e3
 PFD_RESET    = 2.5e-11
+SLOW_SCALE   = 0.70         # band 0 centre near 7.3 GHz at tt
+FAST_SCALE   = 1.45         # band 31 centre near 5.2 GHz at tt
 
 CORNERS = {
     "tt": {"vdd": 0.700, "temp": 25,  "factor": 1.0, "divider": 73.5e-12},
@@ -162,10 +164,20 @@ def derived_sets(tt):
     gap["ring"]["note"] = (tt["ring"]["note"] + "; fine range times 0.6 and band steps "
                            "4% wider, so no band reaches the channels between them")
 
-    for data in (reversed_gain, weak_gain, gap):
+    # End bands inside the range
+    slow = json.loads(json.dumps(tt))
+    slow["ring"]["freq"] = (np.array(tt["ring"]["freq"]) * SLOW_SCALE).tolist()
+    slow["ring"]["note"] = tt["ring"]["note"] + f"; every frequency times {SLOW_SCALE}, so band 0 " \
+                                                "holds channels inside the range"
+    fast = json.loads(json.dumps(tt))
+    fast["ring"]["freq"] = (np.array(tt["ring"]["freq"]) * FAST_SCALE).tolist()
+    fast["ring"]["note"] = tt["ring"]["note"] + f"; every frequency times {FAST_SCALE}, so band 31 " \
+                                                "holds channels inside the range"
+
+    for data in (reversed_gain, weak_gain, gap, slow, fast):
         data["source"] = "derived"
         data["run"] = f"derived from logic_tt.json ({tt['run']})"
-    return {"reversed": reversed_gain, "weak": weak_gain, "gap": gap}
+    return {"reversed": reversed_gain, "weak": weak_gain, "gap": gap, "slow": slow, "fast": fast}
 
 
 # ----------------------------------------------------------------------------

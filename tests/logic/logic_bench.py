@@ -5,8 +5,10 @@
 import json
 import os
 import sys
+import tomllib
 import traceback
 from collections import deque
+from itertools import product
 from pathlib import Path
 
 import cocotb
@@ -17,6 +19,7 @@ ROOT = Path(os.environ.get("LOGIC_ROOT", Path(__file__).resolve().parents[2]))
 sys.path.insert(0, str(ROOT))
 
 from model import logic_rules                      # noqa: E402
+from model import timing                           # noqa: E402
 from model.plant import Plant                      # noqa: E402
 from model.timing import cycle_counts              # noqa: E402
 
@@ -36,6 +39,7 @@ DIV_HIGH   = 1000
 CONTROL, CHANNEL_INT, CHANNEL_FRAC, STATUS, STATE, CODE = 0x00, 0x01, 0x02, 0x03, 0x04, 0x05
 TRIM_TARGET, KV_MIN, SEARCH_TAP, TABLE_INDEX = 0x06, 0x07, 0x08, 0x09
 TABLE_CODE, TABLE_CENTRE, TABLE_LOW, TABLE_HIGH, LAST_COUNT = 0x0a, 0x0b, 0x0c, 0x0d, 0x0e
+TABLE_MIDDLE = 0x0f
 
 GO, FILL = 0x1, 0x2
 
@@ -54,14 +58,27 @@ STATE_SEARCH = 4
 # ----------------------------------------------------------------------------
 # Limits of the checks
 # ----------------------------------------------------------------------------
+# The cold-lock and relock limits are the specification's rows in reference
+# cycles, from the write of go to the lock flag.
 
-COLD_LIMIT      = 2500     # reference cycles from go to lock
-RELOCK_LIMIT    = 800      # go to lock with a stored code, lock detection included
+LIMITS = tomllib.loads((ROOT / "signoff" / "pll.limits.toml").read_text())
+
+
+def row_cycles(name):
+    rows = [row for row in LIMITS["spec"] if row["name"] == name]
+    if len(rows) != 1 or rows[0].get("unit") != "us":
+        raise RuntimeError(f"limits file has no single row {name} in us")
+    return int(round(rows[0]["max"] * 1e-6 * F_REF))
+
+
+COLD_LIMIT      = row_cycles("cold_lock")     # 1500
+RELOCK_LIMIT    = row_cycles("relock")        # 375
 FILL_LIMIT      = 25000    # 100 us
 SETTLED_PPM     = 100
 SETTLE_CYCLES   = 300      # after lock, before the frequency check
 AVERAGE_CYCLES  = 256      # divider cycles of the frequency average
 MODULI_CHECKED  = 8        # divider cycles after release
+SPAN_ERROR      = 0.08     # span weights against the ring's local gain, model sets
 
 
 def decode(p, ext):
@@ -140,6 +157,8 @@ class Bench:
         self.states = set()
         self.edge_times = []
         self.released = None
+        self.lock_cycle = None
+        self.go_cycle = None
         self.moduli = Moduli()
         self.plant_error = None
         self.trace = []
@@ -169,10 +188,13 @@ class Bench:
 
             if int(dut.locked.value):
                 self.locked_seen = True
+                if self.lock_cycle is None and self.released is not None:
+                    self.lock_cycle = self.cycle
             self.states.add(int(dut.sequencer.state.value))
 
             if div_rst_last and not div_rst:
                 self.released = self.cycle
+                self.lock_cycle = None
                 self.moduli.release()
                 self.edge_times = []
             div_rst_last = div_rst
@@ -230,6 +252,7 @@ class Bench:
     # ------------------------------------------------------------------------
 
     async def write(self, address, data):
+        """Bus write; returns the cycle of the edge that takes it."""
         dut = self.dut
         await FallingEdge(dut.ref_clk)
         dut.bus_addr.value = address
@@ -237,6 +260,7 @@ class Bench:
         dut.bus_we.value = 1
         await FallingEdge(dut.ref_clk)
         dut.bus_we.value = 0
+        return self.cycle
 
     async def read(self, address):
         dut = self.dut
@@ -252,9 +276,9 @@ class Bench:
     async def entry(self, band):
         await self.write(TABLE_INDEX, band)
         code = await self.read(TABLE_CODE)
-        return {"valid": bool(code >> 15), "trim": code & 15,
-                "centre": await self.read(TABLE_CENTRE),
-                "low": await self.read(TABLE_LOW), "high": await self.read(TABLE_HIGH)}
+        return {"valid": bool(code >> 15), "centre_valid": bool((code >> 14) & 1),
+                "centre": await self.read(TABLE_CENTRE), "low": await self.read(TABLE_LOW),
+                "middle": await self.read(TABLE_MIDDLE), "high": await self.read(TABLE_HIGH)}
 
     # ------------------------------------------------------------------------
     # Steps
@@ -277,6 +301,8 @@ class Bench:
         self.states = set()
         self.edge_times = []
         self.released = None
+        self.lock_cycle = None
+        self.go_cycle = None
         await FallingEdge(dut.ref_clk)
         dut.rst_n.value = 1
         for _ in range(4):
@@ -302,13 +328,17 @@ class Bench:
         return int(self.dut.locked.value) == 1 or int(self.dut.sequencer.failed.value) == 1
 
     async def change(self, n, limit, fill=False):
+        """Channel change; cycles from the write of go to lock or failure, or None."""
         n_int, frac = split(n)
         await self.write(CHANNEL_INT, n_int)
         await self.write(CHANNEL_FRAC, frac)
         self.states = set()
-        await self.write(CONTROL, GO | (FILL if fill else 0))
+        self.released = None
+        self.go_cycle = await self.write(CONTROL, GO | (FILL if fill else 0))
         await self.wait_for(lambda: not self.locked(), 8)
-        return await self.wait_for(self.stopped, limit)
+        if await self.wait_for(self.stopped, limit) is None:
+            return None
+        return self.cycle - self.go_cycle
 
     async def fill_and_relock(self):
         self.states = set()
@@ -332,37 +362,53 @@ class Bench:
         return await self.read(STATUS)
 
     def expected(self, n):
-        """Bands and trims that the rule gives with every count one off either way."""
+        """Band, trim and tap triples that the rules give with every count one off either way."""
         ring = self.plant.loop.ring
         counts = self.counts
-        middle = ring.taps[counts["MIDDLE_TAP"]]
-        bands, trims = set(), set()
-        for offset in (-1, 0, 1):
-            def count_of(band):
-                return logic_rules.both_edge_count(ring.frequency(band, middle),
-                                                   counts["SEARCH_COUNT_CYCLES"], F_REF) + offset
-            bands.add(logic_rules.choose_band(count_of, n, counts))
-        for band in bands:
-            centre = logic_rules.both_edge_count(ring.frequency(band, middle),
-                                                 counts["SEARCH_COUNT_CYCLES"], F_REF)
-            low = logic_rules.both_edge_count(ring.frequency(band, ring.taps[0]),
-                                              counts["KV_COUNT_CYCLES"], F_REF)
-            high = logic_rules.both_edge_count(ring.frequency(band, ring.taps[-1]),
-                                               counts["KV_COUNT_CYCLES"], F_REF)
-            for d_low in (-1, 0, 1):
-                for d_high in (-1, 0, 1):
-                    trims.add(logic_rules.choose_trim(low + d_low, high + d_high, centre, counts))
-        return bands, trims
+        codes = set()
+        for band in logic_rules.choosable_bands(ring, n, counts, F_REF):
+            centre, kv = logic_rules.ring_counts(ring, band, counts, F_REF)
+            for errors in product((-1, 0, 1), repeat=4):
+                shifted = tuple(k + e for k, e in zip(kv, errors[1:]))
+                try:
+                    tap = logic_rules.nearest_tap(shifted, n, counts)
+                except ValueError:
+                    continue
+                trim = logic_rules.choose_trim(shifted, centre + errors[0], tap, counts)
+                codes.add((band, trim, tap))
+        return codes
+
+    async def check_codes(self, n, what):
+        """Band, trim and preset tap in use against the model's rules."""
+        code = await self.read(CODE)
+        used = (code & 31, (code >> 5) & 15, (code >> 9) & 15)
+        codes = self.expected(n)
+        check(used in codes, f"{what}: band, trim and tap {used}, the rules give {sorted(codes)}")
+        return used
+
+    def check_timing(self, release, what):
+        """Release and lock flag against the package's cycle counts."""
+        check(self.released is not None and self.go_cycle is not None, f"{what}: no release seen")
+        taken = self.released - self.go_cycle
+        check(taken == release, f"{what}: release {taken} cycles after the write, "
+                                f"the package's counts give {release}")
+        flag = timing.lock_flag_cycles(self.counts)
+        check(self.lock_cycle is not None, f"{what}: no lock flag after the release")
+        seen = self.lock_cycle - self.released
+        check(abs(seen - flag) <= 1, f"{what}: lock flag {seen} cycles after the release, "
+                                     f"the package's counts give {flag}")
 
     async def expect_lock(self, n, cycles, limit, what):
         check(cycles is not None, f"{what}: neither lock nor failure within {limit} cycles")
         check(self.locked(), f"{what}: sequence stopped in failure, status "
                              f"{await self.status():#06x}")
+        check(cycles <= limit, f"{what}: lock flag {cycles} cycles after the write, limit {limit}")
         error = await self.settled_error_ppm(n)
-        cocotb.log.info(f"{what}: locked after {cycles} cycles, settled {error:+.1f} ppm")
+        cocotb.log.info(f"{what}: locked {cycles} cycles after the write, settled {error:+.1f} ppm")
         check(abs(error) <= SETTLED_PPM, f"{what}: frequency {error:+.0f} ppm from N f_ref")
         status = await self.status()
         check(status & LOCKED, f"{what}: lock lost while settling, status {status:#06x}")
+        await self.check_codes(n, what)
         return status
 
     def check_moduli(self, n, what):
@@ -379,21 +425,21 @@ class Bench:
 # Cases
 # ----------------------------------------------------------------------------
 
-CHANNELS = (20.0, 25.0, 30.0)
+def release_of(bench):
+    """Package count of the write-to-release cycles of the sequence that just ran."""
+    if STATE_SEARCH in bench.states:
+        return timing.search_release_cycles(bench.counts)
+    return timing.change_release_cycles(bench.counts)
 
 
 async def case_cold_lock(bench, set_name, n):
     await bench.restart(set_name)
-    bands, trims = bench.expected(n)
     cycles = await bench.change(n, COLD_LIMIT)
     status = await bench.expect_lock(n, cycles, COLD_LIMIT, f"{set_name} N {n}")
     check(not status & ERRORS, f"status {status:#06x} carries an error")
-    code = await bench.read(CODE)
-    band, trim = code & 31, (code >> 5) & 15
-    check(band in bands, f"band {band}, the rule gives {sorted(bands)}")
-    check(trim in trims, f"trim {trim}, the rule gives {sorted(trims)}")
+    bench.check_timing(timing.cold_release_cycles(bench.counts), f"{set_name} N {n}")
     bench.check_moduli(n, f"{set_name} N {n}")
-    cocotb.log.info(f"cold lock {set_name} N {n}: {cycles} cycles, band {band}, trim {trim}")
+    cocotb.log.info(f"cold lock {set_name} N {n}: lock flag {cycles} cycles after the write")
 
 
 async def case_stored_changes(bench):
@@ -408,7 +454,7 @@ async def case_stored_changes(bench):
     check(STATE_SEARCH not in bench.states, "relock after the fill searched")
     for band in range(32):
         entry = await bench.entry(band)
-        check(entry["valid"], f"band {band} left invalid by the fill")
+        check(entry["valid"] and entry["centre_valid"], f"band {band} left invalid by the fill")
 
     for n in (30.0, 20.5, 27.3, 22.7, 25.0):
         await bench.write(STATUS, 0xFFFF)
@@ -416,8 +462,75 @@ async def case_stored_changes(bench):
         status = await bench.expect_lock(n, cycles, RELOCK_LIMIT, f"change to {n}")
         check(STATE_SEARCH not in bench.states, f"change to {n} searched despite a stored code")
         check(not status & ERRORS, f"change to {n}: status {status:#06x}")
+        bench.check_timing(timing.change_release_cycles(bench.counts), f"change to {n}")
         bench.check_moduli(n, f"change to {n}")
-        cocotb.log.info(f"stored change to {n}: {cycles} cycles to lock")
+        cocotb.log.info(f"stored change to {n}: lock flag {cycles} cycles after the write")
+
+
+async def case_stored_band(bench, set_name, first, second):
+    """A change after a cold lock takes the band that the search would choose."""
+    await bench.restart(set_name)
+    cycles = await bench.change(first, COLD_LIMIT)
+    await bench.expect_lock(first, cycles, COLD_LIMIT, f"{set_name} N {first}")
+    await bench.write(STATUS, 0xFFFF)
+    cycles = await bench.change(second, COLD_LIMIT)
+    status = await bench.expect_lock(second, cycles, COLD_LIMIT, f"{set_name} {first} to {second}")
+    check(not status & ERRORS, f"{first} to {second}: status {status:#06x}")
+    bench.check_timing(release_of(bench), f"{set_name} {first} to {second}")
+    how = "searched" if STATE_SEARCH in bench.states else "stored code"
+    cocotb.log.info(f"{set_name} {first} to {second}: {how}, lock flag {cycles} cycles after the write")
+
+
+async def case_end_band(bench, set_name, steps):
+    """Channels next to an end band: each step gives a channel from the centre counts, its band
+    and whether the change may use a stored code."""
+    await bench.restart(set_name)
+    ring = bench.plant.loop.ring
+    middle = ring.taps[bench.counts["MIDDLE_TAP"]]
+    centre = [logic_rules.both_edge_count(ring.frequency(b, middle),
+                                          bench.counts["SEARCH_COUNT_CYCLES"], F_REF) / 16.0
+              for b in range(32)]
+
+    for index, (channel_of, band, stored) in enumerate(steps):
+        n = round(channel_of(centre) * 65536) / 65536
+        what = f"{set_name} N {n:.4f}"
+        check(20.0 <= n <= 30.0, f"{what} outside the range")
+        await bench.write(STATUS, 0xFFFF)
+        limit = RELOCK_LIMIT if stored else COLD_LIMIT
+        cycles = await bench.change(n, limit)
+        await bench.expect_lock(n, cycles, limit, what)
+        chosen = (await bench.read(CODE)) & 31
+        check(chosen == band, f"{what}: band {chosen}, band {band} expected")
+        searched = STATE_SEARCH in bench.states
+        check(searched == (not stored) or index == 0,
+              f"{what}: {'searched' if searched else 'used a stored code'}")
+        bench.check_timing(timing.cold_release_cycles(bench.counts) if index == 0
+                           else release_of(bench), what)
+
+
+async def case_slip(bench):
+    await bench.restart("tt")
+    cycles = await bench.change(25.0, COLD_LIMIT)
+    await bench.expect_lock(25.0, cycles, COLD_LIMIT, "lock")
+    await bench.write(STATUS, 0xFFFF)
+    bench.plant.drift(0.12)
+    window = bench.counts["LOCK_WINDOW_CYCLES"]
+    lost = await bench.wait_for(lambda: not bench.locked(), 2 * window)
+    check(lost is not None, f"no loss of lock within {2 * window} cycles of a 12% step")
+    status = await bench.status()
+    check(status & LOCK_LOST, f"no lock_lost status, status {status:#06x}")
+
+
+async def case_search_tap(bench):
+    await bench.restart("tt")
+    cycles = await bench.change(25.0, COLD_LIMIT)
+    await bench.expect_lock(25.0, cycles, COLD_LIMIT, "lock")
+    band = (await bench.read(CODE)) & 31
+    check((await bench.entry(band))["centre_valid"], f"band {band} has no valid centre count")
+    await bench.write(SEARCH_TAP, bench.counts["MIDDLE_TAP"])
+    entry = await bench.entry(band)
+    check(not entry["centre_valid"], f"band {band} kept its centre count after a search-tap write")
+    check(entry["valid"], f"band {band} lost its Kv counts after a search-tap write")
 
 
 async def case_modulator_lead(bench):
@@ -430,6 +543,7 @@ async def case_modulator_lead(bench):
     cycles = await bench.change(20.5, RELOCK_LIMIT)
     status = await bench.expect_lock(20.5, cycles, RELOCK_LIMIT, "30.0 to 20.5")
     check(not status & MODULUS_ERROR, "modulus error at release")
+    bench.check_timing(timing.change_release_cycles(bench.counts), "30.0 to 20.5")
     bench.check_moduli(20.5, "30.0 to 20.5")
 
 
@@ -535,6 +649,7 @@ async def case_calibration(bench, set_name, bit):
 
 
 async def case_gain_per_channel(bench):
+    """Local gain times pump current over N at both ends of the range, within the rule's reach."""
     products = {}
     for n in (20.0, 30.0):
         await bench.restart("tt")
@@ -542,15 +657,14 @@ async def case_gain_per_channel(bench):
         await bench.expect_lock(n, cycles, COLD_LIMIT, f"N {n}")
         code = await bench.read(CODE)
         band, trim = code & 31, (code >> 5) & 15
-        freq = bench.params["ring"]["freq"][band]
-        taps = bench.params["taps"]
-        kv = (freq[-1] - freq[0]) / (taps[-1] - taps[0])
+        ring = bench.plant.loop.ring
+        kv = ring.gain(band, ring.lock_voltage(band, n * F_REF))
         products[n] = (kv * bench.params["pump"]["icp"][trim] / n, trim)
     (low_product, low_trim), (high_product, high_trim) = products[20.0], products[30.0]
-    step = 1.0 / (24 + max(low_trim, high_trim))
+    reach = SPAN_ERROR + 1.0 / (24 + min(low_trim, high_trim))
     ratio = low_product / high_product
-    check(abs(ratio - 1) <= step, f"Kv Icp / N at N 20 over N 30 is {ratio:.4f}, "
-                                  f"one trim step is {step:.4f}")
+    check(abs(ratio - 1) <= reach, f"Kv Icp / N at N 20 over N 30 is {ratio:.4f}, "
+                                   f"the span weights and one trim step reach {reach:.4f}")
 
 
 async def case_bad_values(bench):
@@ -587,6 +701,16 @@ def cases():
                            lambda b, s=set_name, n=n: case_cold_lock(b, s, n)))
     listed += [
         ("stored_changes",       case_stored_changes),
+        ("stored_band_ss",       lambda b: case_stored_band(b, "ss", 30.0, 29.3125)),
+        ("stored_band_ff",       lambda b: case_stored_band(b, "ff", 21.0, 20.1797)),
+        ("end_band_zero",        lambda b: case_end_band(b, "slow", [
+            (lambda c: c[0] + 0.3,                      0, False),
+            (lambda c: c[0] - 0.1 * (c[0] - c[1]),      0, True),
+            (lambda c: 0.5 * (c[0] + c[1]),             1, False)])),
+        ("end_band_top",         lambda b: case_end_band(b, "fast", [
+            (lambda c: c[31] - 0.3,                     31, False),
+            (lambda c: c[31] + 0.1 * (c[30] - c[31]),   31, True),
+            (lambda c: c[30] - 0.1 * (c[30] - c[31]),   30, False)])),
         ("modulator_lead",       case_modulator_lead),
         ("change_before_fill",   case_change_before_fill),
         ("drift_fallback",       case_drift_fallback),
@@ -595,6 +719,8 @@ def cases():
         ("calibration_reversed", lambda b: case_calibration(b, "reversed", CAL_SIGN)),
         ("calibration_weak",     lambda b: case_calibration(b, "weak", CAL_SMALL)),
         ("gain_per_channel",     case_gain_per_channel),
+        ("lock_loss_on_slip",    case_slip),
+        ("search_tap_clears",    case_search_tap),
         ("bad_values",           case_bad_values),
     ]
     return [case for case in listed if not ONLY or case[0] in ONLY.split(",")]

@@ -12,8 +12,9 @@ The oscillator is a three-stage current-starved inverter ring. Its range comes
 from a 5-bit switched MOS-capacitor bank, and the control voltage only trims
 within a band, so the gain seen by the loop stays low (Kv/f of 0.48 to 0.59 per
 volt over the corners). A small gain keeps control-line ripple and modulator
-noise out of the spectrum. The band code and the pump trim of each band are
-stored, so a change of frequency needs no search.
+noise out of the spectrum. Each band's centre count and its Kv counts at three
+points of the window are stored, so a change of frequency needs no search,
+and the pump trim follows the ring's gain at each channel's lock point.
 
 ## 2 Block diagram
 
@@ -78,14 +79,14 @@ take their currents from the bias block.
 | pfd_static_offset | at most 10 ps | 7.83 ps | tt, ss, ff | schematic, taps 0, 4 and 8 | pfdbias-pfd4-tt, -ss, -ff |
 | pfd_reset | 0 errors | 0 | tt, ss, ff | schematic | pfdbias-pfd4-tt, -ss, -ff |
 | modulator_cosim | 0 wrong moduli | 0 | tt, ss, ff | logic in ngspice | j9-mash-tt, with junction areas in the modulator's drivers |
-| bandwidth_min | at least 3 MHz | 3.15 MHz | tt, ss, ff | model | j4-model-tt, j9-model-ss, j9-model-ff |
-| bandwidth_max | at most 5 MHz | 4.70 MHz | tt, ss, ff | model | j4-model-tt, j9-model-ss, j9-model-ff |
-| phase_margin | at least 50 degrees | 57.9 degrees | tt, ss, ff | model | j4-model-tt, j9-model-ss, j9-model-ff |
-| relock | at most 1.5 us | 1.17 us | tt, ss, ff | model | j4-model-tt, j9-model-ss, j9-model-ff |
-| relock_stretch (stretch) | at most 0.8 us | 1.17 us, unmet | tt, ss, ff | model | j4-model-tt, j9-model-ss, j9-model-ff |
-| cold_lock | at most 6 us | 5.09 us | tt, ss, ff | model | j4-model-tt, j9-model-ss, j9-model-ff |
-| rj_integer | at most 4 ps | 1.38 ps, an estimate | tt, ss, ff | model, from the ring's impulse sensitivity and .noise | j4-model-tt, j9-model-ss, j9-model-ff |
-| jitter_fractional | at most 20 ps | 2.07 ps, an estimate | tt, ss, ff | model, as above with the modulator | j4-model-tt, j9-model-ss, j9-model-ff |
+| bandwidth_min | at least 3 MHz | 3.47 MHz | tt, ss, ff | model, every channel with every band that the logic can choose | k1-model-tt, -ss, -ff |
+| bandwidth_max | at most 5 MHz | 4.18 MHz | tt, ss, ff | model, as above | k1-model-tt, -ss, -ff |
+| phase_margin | at least 50 degrees | 58.4 degrees | tt, ss, ff | model, as above | k1-model-tt, -ss, -ff |
+| relock | at most 1.5 us | 1.17 us, lock flag 1.15 us | tt, ss, ff | model, from the register write with the logic's own cycles, from either end of the window | k1-model-tt, -ss, -ff |
+| relock_stretch (stretch) | at most 0.8 us | 1.17 us, unmet | tt, ss, ff | model, as above | k1-model-tt, -ss, -ff |
+| cold_lock | at most 6 us | 5.14 us, lock flag 5.14 us | tt, ss, ff | model, from the register write with the logic's own cycles | k1-model-tt, -ss, -ff |
+| rj_integer | at most 4 ps | 1.47 ps, an estimate | tt, ss, ff | model, from the ring's impulse sensitivity and .noise | k1-model-tt, -ss, -ff |
+| jitter_fractional | at most 20 ps | 1.92 ps, an estimate | tt, ss, ff | model, as above with the modulator | k1-model-tt, -ss, -ff |
 | lock_typical | at most 10 ppm | 0.033 ppm | tt | settling run: stand-in ring and divider, transistor PFD, pump, filter and bias | j7-loop-tt |
 | lock_corners | at most 10 ppm | 0.804 ppm | tt, ss, ff | as above | j7-loop-tt, j5-loop-ss, j6-loop-ff |
 | lock_fractional | at most 100 ppm | 2.413 ppm | tt | settling run as above, with the modulator in the loop; beside it ten periods of every block as transistors each counted its modulus | j9-frac-tt |
@@ -99,8 +100,8 @@ take their currents from the bias block.
 | model_agreement | at most 20% | 17.74% | tt, ss, ff | model against the transistor run after the step (share of its correction) and the settling run (share of its step), the worse | j7-loop-tt, j5-loop-ss, j6-loop-ff |
 | standin_spread | at most 0.1 ps | 0.018 ps | tt, ss, ff | stand-in | j7-loop-tt, j5-loop-ss, j6-loop-ff |
 | standin_offset | at most 1 ppm | 0.046 ppm | tt, ss, ff | stand-in | j7-loop-tt, j5-loop-ss, j6-loop-ff |
-| logic_bench | 0 failed checks | 0 | RTL, no corner | logic around the model's parameter sets | fin-logic |
-| logic_reset | 0 unknown outputs | 0 | RTL, no corner | Icarus | fin-logic |
+| logic_bench | 0 failed checks | 0 of 25 cases | RTL, no corner | logic around the model's parameter sets, limits of 1500 and 375 cycles from the write | k2-logic |
+| logic_reset | 0 unknown outputs | 0 | RTL, no corner | Icarus | k2-logic |
 
 The mismatch rows and the rows of the logic's flow are not built yet, and are
 listed in `signoff/pending` with the reason, together with the open findings
@@ -113,7 +114,7 @@ all-transistor run at the same corner, ten cycles in lock and ten after the
 reference step, in `doc/plots/transistor_lock.png` (both from run
 j7-loop-tt). The tuning curves are in `doc/plots/tuning.png` (runs
 j1-ring-tt, -ss and -ff), and the estimated phase noise by source at the
-slow corner in `doc/plots/phase_noise.png` (run j9-model-ss).
+slow corner in `doc/plots/phase_noise.png` (run k1-model-ss).
 
 ## 4 Use
 
