@@ -689,3 +689,11 @@ inside the aim of 3.3 to 4.6 MHz, against 3.15 to 4.70 MHz before. At ff
 the trim sits at 0 or 1, so the fast corner's bandwidth there is set by the
 bottom of the trim range and not by the trim. The attempts are recorded in
 the failure note on the parabola of three Kv counts.
+
+The loop testbench ran again at the three corners with the trim of the three
+Kv counts (runs k1-loop-tt, -ss and -ff) and the fractional testbench at tt
+(run k1-frac-tt). Every loop row holds. The model now corrects the reference
+step faster than the transistors by 15.9%, 8.8% and 18.6% of their
+correction at tt, ss and ff, so model_agreement keeps 7% of its limit at ff,
+and the ring's edges read 3.11 dB more spur than the vctrl ripple at ff, which
+stays in the pending list.

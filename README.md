@@ -87,19 +87,19 @@ take their currents from the bias block.
 | cold_lock | at most 6 us | 5.14 us, lock flag 5.14 us | tt, ss, ff | model, from the register write with the logic's own cycles | k1-model-tt, -ss, -ff |
 | rj_integer | at most 4 ps | 1.47 ps, an estimate | tt, ss, ff | model, from the ring's impulse sensitivity and .noise | k1-model-tt, -ss, -ff |
 | jitter_fractional | at most 20 ps | 1.92 ps, an estimate | tt, ss, ff | model, as above with the modulator | k1-model-tt, -ss, -ff |
-| lock_typical | at most 10 ppm | 0.033 ppm | tt | settling run: stand-in ring and divider, transistor PFD, pump, filter and bias | j7-loop-tt |
-| lock_corners | at most 10 ppm | 0.804 ppm | tt, ss, ff | as above | j7-loop-tt, j5-loop-ss, j6-loop-ff |
-| lock_fractional | at most 100 ppm | 2.413 ppm | tt | settling run as above, with the modulator in the loop; beside it ten periods of every block as transistors each counted its modulus | j9-frac-tt |
-| lock_count | 0 wrong periods | 0 of 20 | tt, ss, ff | schematic, every block, ten cycles in lock and ten after a 20 ps reference step | j7-loop-tt, j5-loop-ss, j6-loop-ff |
-| lock_placement | at most 30 ps | 0.20 ps | tt, ss, ff | schematic, every block, first compared phase error | j7-loop-tt, j5-loop-ss, j6-loop-ff |
-| lock_phase_bound | at most 30 ps | 7.97 ps | tt, ss, ff | schematic, every block, ten cycles in lock | j7-loop-tt, j5-loop-ss, j6-loop-ff |
-| ref_spur | at most -35 dBc | -84.01 dBc | ss | schematic, every block, vctrl ripple over ten cycles in lock | j5-loop-ss |
-| ref_spur_edges | at most -35 dBc | -84.03 dBc | ss | schematic, every block, ring edges over ten cycles in lock | j5-loop-ss |
-| spur_cross_check | at most 3 dB | 3.09 dB at ff, unmet and pending | tt, ss, ff | schematic, every block, ring edges against vctrl ripple | j7-loop-tt, j5-loop-ss, j6-loop-ff |
-| power | at most 20 mW | 8.393 mW | tt | schematic, every block, 7.5 GHz, ten cycles in lock | j7-loop-tt |
-| model_agreement | at most 20% | 17.74% | tt, ss, ff | model against the transistor run after the step (share of its correction) and the settling run (share of its step), the worse | j7-loop-tt, j5-loop-ss, j6-loop-ff |
-| standin_spread | at most 0.1 ps | 0.018 ps | tt, ss, ff | stand-in | j7-loop-tt, j5-loop-ss, j6-loop-ff |
-| standin_offset | at most 1 ppm | 0.046 ppm | tt, ss, ff | stand-in | j7-loop-tt, j5-loop-ss, j6-loop-ff |
+| lock_typical | at most 10 ppm | 0.194 ppm | tt | settling run: stand-in ring and divider, transistor PFD, pump, filter and bias | k1-loop-tt |
+| lock_corners | at most 10 ppm | 0.723 ppm | tt, ss, ff | as above | k1-loop-tt, -ss, -ff |
+| lock_fractional | at most 100 ppm | 1.819 ppm | tt | settling run as above, with the modulator in the loop; beside it ten periods of every block as transistors each counted its modulus | k1-frac-tt |
+| lock_count | 0 wrong periods | 0 of 20 | tt, ss, ff | schematic, every block, ten cycles in lock and ten after a 20 ps reference step | k1-loop-tt, -ss, -ff |
+| lock_placement | at most 30 ps | 0.20 ps | tt, ss, ff | schematic, every block, first compared phase error | k1-loop-tt, -ss, -ff |
+| lock_phase_bound | at most 30 ps | 7.93 ps | tt, ss, ff | schematic, every block, ten cycles in lock | k1-loop-tt, -ss, -ff |
+| ref_spur | at most -35 dBc | -83.61 dBc | ss | schematic, every block, vctrl ripple over ten cycles in lock | k1-loop-ss |
+| ref_spur_edges | at most -35 dBc | -83.34 dBc | ss | schematic, every block, ring edges over ten cycles in lock | k1-loop-ss |
+| spur_cross_check | at most 3 dB | 3.11 dB at ff, unmet and pending | tt, ss, ff | schematic, every block, ring edges against vctrl ripple | k1-loop-tt, -ss, -ff |
+| power | at most 20 mW | 8.391 mW | tt | schematic, every block, 7.5 GHz, ten cycles in lock | k1-loop-tt |
+| model_agreement | at most 20% | 18.57% | tt, ss, ff | model against the transistor run after the step (share of its correction) and the settling run (share of its step), the worse | k1-loop-tt, -ss, -ff |
+| standin_spread | at most 0.1 ps | 0.017 ps | tt, ss, ff | stand-in | k1-loop-tt, -ss, -ff |
+| standin_offset | at most 1 ppm | 0.043 ppm | tt, ss, ff | stand-in | k1-loop-tt, -ss, -ff |
 | logic_bench | 0 failed checks | 0 of 25 cases | RTL, no corner | logic around the model's parameter sets, limits of 1500 and 375 cycles from the write | k2-logic |
 | logic_reset | 0 unknown outputs | 0 | RTL, no corner | Icarus | k2-logic |
 
@@ -112,7 +112,7 @@ The lock transient of the settling run at the typical corner (stand-in ring
 and divider) is shown in `doc/plots/lock_transient.png`, and the
 all-transistor run at the same corner, ten cycles in lock and ten after the
 reference step, in `doc/plots/transistor_lock.png` (both from run
-j7-loop-tt). The tuning curves are in `doc/plots/tuning.png` (runs
+k1-loop-tt). The tuning curves are in `doc/plots/tuning.png` (runs
 j1-ring-tt, -ss and -ff), and the estimated phase noise by source at the
 slow corner in `doc/plots/phase_noise.png` (run k1-model-ss).
 

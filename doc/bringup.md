@@ -186,30 +186,30 @@ cycles make only about a third of the correction, and a share of the
 correction does not (test `tests/test_lock.py`).
 
 The results of the two runs at the three corners are listed in the following
-table (runs j7-loop-tt, j5-loop-ss and j6-loop-ff, schematic with junction
-areas).
+table (runs k1-loop-tt, k1-loop-ss and k1-loop-ff, schematic with junction
+areas, with the trim of the three Kv counts).
 
 | figure | tt | ss | ff |
 | --- | --- | --- | --- |
-| lock error, settling run (ppm) | 0.033 | 0.804 | 0.165 |
-| settling spur (dBc) | -102.23 | -101.04 | -101.37 |
+| lock error, settling run (ppm) | 0.194 | 0.723 | 0.100 |
+| settling spur (dBc) | -102.41 | -100.81 | -101.50 |
 | counts of 30, transistor run | 20 of 20 | 20 of 20 | 20 of 20 |
 | first compared phase error (ps) | -0.16 | -0.20 | -0.14 |
-| largest phase error in lock (ps) | 7.66 | 7.71 | 7.97 |
-| spur from vctrl ripple, in lock (dBc) | -93.04 | -84.01 | -87.32 |
-| spur from ring edges, in lock (dBc) | -94.33 | -84.03 | -84.22 |
-| power in lock (mW) | 8.393 | 5.514 | 13.308 |
-| correction after the step (ps) | 8.51 | 9.30 | 9.51 |
-| vctrl after the step (mV) | +0.300 | +0.282 | +0.331 |
-| loop's lock voltage less v0 (mV) | -0.207 | -0.216 | -0.194 |
-| model against the transistor run (% of correction) | 15.28 | 8.66 | 17.74 |
-| model against the settling run (% of step) | 3.90 | 2.56 | 2.28 |
+| largest phase error in lock (ps) | 7.58 | 7.81 | 7.93 |
+| spur from vctrl ripple, in lock (dBc) | -93.88 | -83.61 | -87.37 |
+| spur from ring edges, in lock (dBc) | -93.89 | -83.34 | -84.26 |
+| power in lock (mW) | 8.391 | 5.515 | 13.307 |
+| correction after the step (ps) | 8.17 | 9.60 | 9.10 |
+| vctrl after the step (mV) | +0.283 | +0.295 | +0.312 |
+| loop's lock voltage less v0 (mV) | -0.200 | -0.224 | -0.187 |
+| model against the transistor run (% of correction) | 15.91 | 8.75 | 18.57 |
+| model against the settling run (% of step) | 3.92 | 2.55 | 2.37 |
 
 In lock the phase error falls by about 7.5 ps over the ten cycles, because
 vctrl lies above v0 at the release, from the start of the pump and bias from
 zero, and relaxes toward C1. The spur in lock lies 8 to 17 dB above the
 settling run's, which has settled for hundreds of cycles, because the loop
-is still correcting that start. At ff the ring's edges read 3.09 dB more
+is still correcting that start. At ff the ring's edges read 3.11 dB more
 spur than the vctrl ripple and the local gain, so a second path modulates
 the ring by about as much as vctrl there. That path has not been measured,
 and the row spur_cross_check stands in the pending list.
@@ -413,11 +413,11 @@ Each period's modulus is taken from the modulator's pins, the held word for
 the first two periods and then the word that each divider edge clocked out,
 read 2 ns after that edge. The testbench fails unless every period counts its
 modulus, the moduli are the MASH sequence from reset, and the modulator saw
-exactly the planned clock edges before the release. In run j9-frac-tt, with
+exactly the planned clock edges before the release. In run k1-frac-tt, with
 junction areas, the ten periods counted 26, 26, 27, 26, 26, 27, 26, 27, 26,
-26, each its modulus, with phase errors of -65.8 to 74.5 ps that follow the
+26, each its modulus, with phase errors of -66.4 to 73.9 ps that follow the
 sum of the moduli less N. The settling run of the same testbench read
-2.413 ppm, with a largest step of 20 ps (failure note, The fractional
+1.819 ppm, with a largest step of 20 ps (failure note, The fractional
 settling run stopped at an edge of div). lock_fractional stays the settling run's figure, and the count
 errors of the transistor run are printed beside it as
 transistor_count_errors.
