@@ -116,7 +116,7 @@ them is set. The bits are listed in the following table.
 | 10 | modulus_error | at release the modulus registers did not hold the channel's word |
 | 11 | divider_stall | the divider gave too few edges after the modulator release |
 | 12 | fallback | a relock from the table failed and the search ran |
-| 13 | lock_lost | a slip was seen while locked; the loop relocks |
+| 13 | lock_lost | a slip was seen while locked, and the loop relocks |
 | 14 | lock_timeout | no lock within 1024 cycles after a fresh search |
 
 A calibration failure, an unreachable band, a divider stall and a lock timeout
