@@ -223,3 +223,12 @@ testbench started 911 s in and ended at 2573 s (2623 s of CPU), last of the
 rows. The run is over the 30 minutes that CI aims at. How much of the
 growth comes from the junction capacitance and how much from the crowded
 host has not been measured on an idle host.
+
+The clean-clone CI of the stored-code work (commit 2aa00e6) took 49.5
+minutes of wall time and 285 minutes of CPU on 8 cores, with the rows in
+1957 s and the planted faults in 982 s. The model testbench now takes 250 to
+290 s of CPU a corner (runs k1-model-tt, -ss and -ff), against 130 to 170 s
+before, because its relock covers every channel with every band that the
+logic can choose, from both ends of the window with the release phase both
+ways, about 3,600 settling runs a corner. The run is still over the 30
+minutes that CI aims at.
