@@ -10,9 +10,8 @@ from pathlib import Path
 import numpy as np
 
 from . import logic_rules
-from .blocks import Pump, Ring
-from .figures import channel_list
-from .linear import loop_at
+from .blocks import Ring
+from .figures import channel_list, small_signal
 from .params import load
 from .timing import cycle_counts
 
@@ -77,17 +76,9 @@ def fit_weights(points, counts):
 # ----------------------------------------------------------------------------
 
 def bandwidths(params, counts, register):
-    ring = Ring(params)
-    pump = Pump(params)
-    f_ref = params["f_ref"]
-    result = []
-    for n in channel_list():
-        for band in logic_rules.choosable_bands(ring, n, counts, f_ref):
-            cal = logic_rules.calibrate_band(ring, band, n, counts, f_ref, register)
-            voltage = ring.lock_voltage(band, n * f_ref)
-            loop = loop_at(params, pump.current(cal["trim"], voltage), ring.gain(band, voltage), n)
-            result.append(loop.bandwidth() / 1e6)
-    return min(result), max(result)
+    """Least and greatest bandwidth (MHz) of every state with the target register."""
+    rows = small_signal(params, dict(counts, TRIM_TARGET_DEFAULT=register))
+    return min(r["bw_mhz"] for r in rows), max(r["bw_mhz"] for r in rows)
 
 
 def choose_target(sets, counts, step=25):
