@@ -158,6 +158,23 @@ Cp1    p1     0  {cwire}
 Cp0    p0     0  {cwire}
 
 * ----------------------------------------------------------------------------
+* Estimated layout loads
+* ----------------------------------------------------------------------------
+* These add to {cwire} and stay zero unless the wire-load sweep sets them.
+* The ring nodes exist only in the runs on the ring.
+.param wire_ring = 0
+.param wire_out  = 0
+.param wire_cml  = 0
+cwire_in    in         0  {wire_out}
+cwire_f1    xmmd.f1    0  {wire_cml}
+cwire_f1b   xmmd.f1b   0  {wire_cml}
+.if (pick > 0.5)
+cwire_ring1 xvco.ring1 0  {wire_ring}
+cwire_ring2 xvco.ring2 0  {wire_ring}
+cwire_ring3 xvco.ring3 0  {wire_ring}
+.endif
+
+* ----------------------------------------------------------------------------
 * Modulus word and reset
 * ----------------------------------------------------------------------------
 * Two digital sources are ORed onto the pins. The sequencer steps on each
@@ -677,8 +694,12 @@ foreach run $runs
   * ------------------------------------------------------------------------
   * Transient
   * ------------------------------------------------------------------------
-  * The ring runs first for 1.2 ns with the divider held, to size the main
-  * run. Its steps are held to 2 ps, and the pulse runs take 50 steps an
+  * The ring run halts at 1.2 ns, with the divider held, and the ring's
+  * frequency there sizes the rest of the run, which then resumes to its
+  * stop. Its nominal stop is the one of a 1 GHz ring, the slowest that the
+  * check accepts. A separate 1.2 ns run for the size cost a reload of the
+  * circuit and 1.2 ns of the ring again.
+  * Steps on the ring are held to 2 ps, and the pulse runs take 50 steps an
   * input period. Larger steps stopped the pulse runs at ff.
   *
   * The ring runs set xtrtol to ngspice's usual trtol of 7. The XSPICE
@@ -702,10 +723,15 @@ foreach run $runs
     alterparam ic_p0 = $&b0
     alterparam fin = $s_freq
     alterparam pick = $ring_s
+    let cpu_ns = `cut -d' ' -f1 /proc/$$/schedstat`
+    set cpu_tran = "$&cpu_ns"
     if $ring_s gt 0.5
       set xtrtol = 7
+      let tbound = $s_hold + $s_cycles/1e9*1.03 + 0.3e-9
+      set s_bound = "$&tbound"
       reset
-      tran 2p 1.2n 0 2p uic
+      stop when time > 1.2e-9
+      tran 2p $s_bound 0 2p uic
       let npre = length(time)
       let inv = v(in)
       let inup = (inv[0,npre-2] lt $half)*(inv[1,npre-1] ge $half)
@@ -729,18 +755,27 @@ foreach run $runs
       end
       let tstop_run = $s_hold + $s_cycles/fpre*1.03 + 0.3e-9
       set s_tstop = "$&tstop_run"
-      let dt = 2e-12
+
+      * The breakpoint list also holds the .save lines, which the next reset
+      * reads again.
+      delete all
+      stop when time > $s_tstop
+      resume
+      delete all
     else
       if kind gt 3.5
         let tstop_run = $s_hold + $s_cycles/$s_freq + 0.3e-9
         set s_tstop = "$&tstop_run"
       end
       let dt = 1/$s_freq/50
+      set s_dt = "$&dt"
+      reset
+      tran $s_dt $s_tstop 0 $s_dt uic
     end
-    set s_dt = "$&dt"
-    reset
-    tran $s_dt $s_tstop 0 $s_dt uic
     unset xtrtol
+    let cpu_ns = `cut -d' ' -f1 /proc/$$/schedstat`
+    let cpu_tran = (cpu_ns - $cpu_tran)*1e-9
+    set s_cpu_tran = "$&cpu_tran"
   end
 
   * ------------------------------------------------------------------------
@@ -1268,7 +1303,11 @@ foreach run $runs
 
   let cpu_ns = `cut -d' ' -f1 /proc/$$/schedstat`
   let cpu_run = (cpu_ns - $cpu_start)*1e-9
-  echo "run $run cpu $&cpu_run s"
+  if kind gt 2.5
+    echo "run $run cpu $&cpu_run s, transient $s_cpu_tran s"
+  else
+    echo "run $run cpu $&cpu_run s"
+  end
   destroy all
 end
 

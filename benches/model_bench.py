@@ -5,6 +5,7 @@
 
 import json
 import math
+import os
 import re
 import sys
 import time
@@ -464,10 +465,30 @@ def loaded_ring(vctrl_source):
             f"cload clk 0 {{{deck.TILE_LOAD:.3g}*cfactor}}     $ tile clock load"]
 
 
+def wire_load(name):
+    """Estimated layout load in F that the wire-load sweep sets, zero by default."""
+    text = os.environ.get(f"SIGNOFF_{name.upper()}", "0")
+    try:
+        return float(text)
+    except ValueError:
+        raise BenchError(f"{name} is {text!r}, not a capacitance") from None
+
+
+def layout_loads():
+    """Capacitors of the wire-load sweep, none when it sets no load."""
+    nets = [("ring1", "xvco.ring1", "wire_ring"), ("ring2", "xvco.ring2", "wire_ring"),
+            ("ring3", "xvco.ring3", "wire_ring"), ("out", "ring", "wire_out"),
+            ("f1", "f1", "wire_cml"), ("f1b", "f1b", "wire_cml")]
+    lines = [f"cwire_{name} {net} 0 {wire_load(parameter):.6g}     $ estimated layout load"
+             for name, net, parameter in nets if wire_load(parameter) > 0]
+    return lines + [""] if lines else []
+
+
 def ring_deck(setting, title, start, vctrl_source, band_lines, stop, halt=(), saved=("v(ring)",)):
     lines = header(setting, title) + [""]
     lines += deck.supplies() + bias_lines(MIDDLE) + bias_start(start) + [""]
     lines += loaded_ring(vctrl_source) + [""] + band_lines + [""]
+    lines += layout_loads()
     lines += run_control(stop, deck.MAX_STEP, list(saved), "ring_waves.txt", halt)
     return "\n".join(lines) + "\n"
 
@@ -880,6 +901,7 @@ def block_set(setting, counts, say=print):
     start.update(zip(("icp_ref", "ncml", "vset"),
                      needed(values, ["bias_icp_ref", "bias_ncml", "bias_vset"], "bias")))
     r1, c1, c2, icp_ref = needed(values, ["r1", "c1", "c2", "icp_ref_a"], "bias")
+    c2 += wire_load("wire_vctrl")
     points = {case: dict(zip(("vset", "vctrl", "plate"),
                              needed(values, [f"{case}_{node}" for node in ("vset", "vctrl", "plate")],
                                     "bias")))
@@ -948,6 +970,8 @@ def main():
     print(f"header: {setting['header']}")
     loop.print_netlists(loop.netlist_files(setting, set()))
     print("transistor blocks: " + " ".join(deck.BLOCKS))
+    print("layout loads: " + ", ".join(f"{name} {wire_load(name) * 1e15:.2f} fF" for name in
+                                       ("wire_ring", "wire_out", "wire_cml", "wire_vctrl")))
 
     counts = timing.cycle_counts()
     params = block_set(setting, counts)

@@ -109,25 +109,21 @@ alterparam release = $&release
 * ----------------------------------------------------------------------------
 * Offsets at each tap
 * ----------------------------------------------------------------------------
-* Each tap runs -10, 0 and +10 ps, and the middle tap also -50 and +50 ps. The
-* static offset estimated from these sets six more offsets at 0.5, 1 and 2 ps
-* either side of it.
+* Each tap runs -10, 0 and +10 ps. The static offset estimated from these
+* sets six more offsets at 0.5, 1 and 2 ps either side of it.
 compose shares values 0.36 0.5 0.64
 compose tap3_bits values 0 0 1
 compose tap2_bits values 0 1 0
 compose coarse values (-10) 0 10
-compose wide values (-50) 50
 compose steps values (-2) (-1) (-0.5) 0.5 1 2
 
 let coarse_q = vector(9)
 let fine_x = vector(18)
 let fine_q = vector(18)
-let wide_q = vector(2)
 let first_coarse = vector(9)
 let first_fine = vector(18)
-let first_wide = vector(2)
 let pulses = vector(3)
-let run_faults = vector(29)
+let run_faults = vector(27)
 let run_count = 0
 let cp_power = 0
 let pfd_power = 0
@@ -163,9 +159,6 @@ while tap_index < 3
 
   let point = 0
   let points = 9
-  if tap_index = 1
-    let points = 11
-  end
   while point < points
     if point < 3
       let offset_ps = coarse[point]
@@ -174,11 +167,8 @@ while tap_index < 3
       let k = 3*tap_index
       let estimate = -20*coarse_q[k + 1]/(coarse_q[k + 2] - coarse_q[k])
     end
-    if point >= 3 and point < 9
+    if point >= 3
       let offset_ps = estimate + steps[point - 3]
-    end
-    if point >= 9
-      let offset_ps = wide[point - 9]
     end
     let shift = offset_ps*1e-12
     alterparam offset = $&shift
@@ -241,15 +231,11 @@ while tap_index < 3
       let coarse_q[k] = charge*1e15
       let first_coarse[k] = charge_first*1e15
     end
-    if point >= 3 and point < 9
+    if point >= 3
       let k = 6*tap_index + point - 3
       let fine_x[k] = offset_ps
       let fine_q[k] = charge*1e15
       let first_fine[k] = charge_first*1e15
-    end
-    if point >= 9
-      let wide_q[point - 9] = charge*1e15
-      let first_wide[point - 9] = charge_first*1e15
     end
 
     if point = 1
@@ -294,23 +280,17 @@ setplot const
 compose made_coarse values (-0.186) 0.014 0.214 (-0.141) 0 0.141 (-0.1455) 0.0045 0.1545 0.15 0 (-0.15)
 compose made_fine_x values (-2.7) (-1.7) (-1.2) (-0.2) 0.3 1.3 (-2) (-1) (-0.5) 0.5 1 2 (-2.3) (-1.3) (-0.8) 0.2 0.7 1.7 (-2) (-1) (-0.5) 0.5 1 2
 compose made_fine_q values (-0.04) (-0.02) (-0.01) 0.01 0.02 0.04 (-0.021) (-0.006) 0 0 0.006 0.021 0.005 (-0.015) (-0.0075) 0.0075 0.015 0.03 0.03 0.015 0.0075 (-0.0075) (-0.015) (-0.03)
-compose made_wide values (-0.986) 1.014 (-0.741) 0.741 (-0.7455) 0.7545 0.75 (-0.75)
 compose static_expected values (-0.7) 0 (-1) 0
 compose zone_expected values 0.5 2 1.7 100
-compose sign_expected values 1 1 1 (-1)
-compose gain_expected values 20 14.82 15 (-15)
 
 let statics = vector(3)
 let zones = vector(3)
-let signs = vector(3)
-let gain = 0
 let sign_faults = 0
 let set_index = 0
 while set_index < 7
   let c = vector(3)
   let fx = vector(6)
   let fq = vector(6)
-  let w = vector(2)
   let k = 0
   while k < 6
     if set_index < 4
@@ -325,12 +305,6 @@ while set_index < 7
     end
     if k < 3 and set_index >= 4
       let c[k] = coarse_q[3*(set_index - 4) + k]
-    end
-    if k < 2 and set_index < 4
-      let w[k] = made_wide[2*set_index + k]
-    end
-    if k < 2 and set_index = 5
-      let w[k] = wide_q[k]
     end
     let k = k + 1
   end
@@ -384,24 +358,12 @@ while set_index < 7
     let k = k + 1
   end
 
-  let sign = 0
-  if slope > 0 and c[2] > 0 and c[0] < 0
-    let sign = 1
-  end
-  if slope < 0 and c[2] < 0 and c[0] > 0
-    let sign = -1
-  end
-  let set_gain = (w[1] - w[0])/100*1e3
-
   if set_index < 4
     let bad = 0
-    if abs(zone - zone_expected[set_index]) > 1e-6 or sign ne sign_expected[set_index]
+    if abs(zone - zone_expected[set_index]) > 1e-6
       let bad = 1
     end
     if abs(static - static_expected[set_index]) > 1e-6
-      let bad = 1
-    end
-    if abs(set_gain/gain_expected[set_index] - 1) > 1e-6
       let bad = 1
     end
     if bad = 1
@@ -412,29 +374,17 @@ while set_index < 7
     let tap_index = set_index - 4
     let statics[tap_index] = static
     let zones[set_index - 4] = zone
-    let signs[set_index - 4] = sign
-    if set_index = 5
-      let gain = set_gain
-    end
 
     * first comparison after the release, 2 ps or more from the static offset
-    let last = 9
-    if set_index = 5
-      let last = 11
-    end
     let k = 0
-    while k < last
+    while k < 9
       if k < 3
         let x = coarse[k]
         let first_q = first_coarse[3*tap_index + k]
       end
-      if k >= 3 and k < 9
+      if k >= 3
         let x = fine_x[6*tap_index + k - 3]
         let first_q = first_fine[6*tap_index + k - 3]
-      end
-      if k >= 9
-        let x = wide[k - 9]
-        let first_q = first_wide[k - 9]
       end
       let r = x - static
       if abs(r) >= 2 and first_q*r <= 0
@@ -454,19 +404,12 @@ let deadzone = vecmax(zones)
 let static_offset = vecmax(abs(statics))
 let reset_pulse = vecmin(pulses)
 let reset_errors = mean(run_faults)*length(run_faults) + sign_faults
-let pump_sign = 0
-if vecmin(signs) = 1 and wide_q[1] > 0 and wide_q[0] < 0
-  let pump_sign = 1
-end
-if vecmax(signs) = -1 and wide_q[1] < 0 and wide_q[0] > 0
-  let pump_sign = -1
-end
 
 * ----------------------------------------------------------------------------
 * Checks on the measurement
 * ----------------------------------------------------------------------------
-if run_count ne 29
-  echo "Error: $&run_count runs, 29 expected"
+if run_count ne 27
+  echo "Error: $&run_count runs, 27 expected"
   set ok = 0
 end
 if deadzone > 50
@@ -489,16 +432,12 @@ let cpu_ns = `cut -d' ' -f1 /proc/$$/schedstat`
 let cpu_s = cpu_ns*1e-9
 
 if $ok = 1
-  let q = wide_q[0]
-  echo "qnet_m50ps_fc = $&q"
   let q = coarse_q[3]
   echo "qnet_m10ps_fc = $&q"
   let q = coarse_q[4]
   echo "qnet_0ps_fc = $&q"
   let q = coarse_q[5]
   echo "qnet_p10ps_fc = $&q"
-  let q = wide_q[1]
-  echo "qnet_p50ps_fc = $&q"
   let value = statics[0]
   echo "static_offset_tap0_ps = $&value"
   let value = statics[1]
@@ -514,8 +453,6 @@ if $ok = 1
   echo "deadzone_ps = $&deadzone"
   echo "static_offset_ps = $&static_offset"
   echo "reset_pulse_ps = $&reset_pulse"
-  echo "pfd_gain_ua = $&gain"
-  echo "pump_sign = $&pump_sign"
   echo "cp_power_uw = $&cp_power"
   echo "pfd_power_uw = $&pfd_power"
   echo "reset_errors = $&reset_errors"

@@ -66,6 +66,20 @@ ctap1 tap1 0     {cwire}
 ctap0 tap0 0     {cwire}
 
 * ----------------------------------------------------------------------------
+* Estimated layout loads
+* ----------------------------------------------------------------------------
+* These add to {cwire} and stay zero unless the wire-load sweep sets them.
+.param wire_ring = 0
+.param wire_out  = 0
+.param wire_cml  = 0
+cwire_ring1 xvco.ring1 0 {wire_ring}
+cwire_ring2 xvco.ring2 0 {wire_ring}
+cwire_ring3 xvco.ring3 0 {wire_ring}
+cwire_out   out        0 {wire_out}
+cwire_divp  divp       0 {wire_cml}
+cwire_divn  divn       0 {wire_cml}
+
+* ----------------------------------------------------------------------------
 * Band sequence
 * ----------------------------------------------------------------------------
 * A ripple counter of ring periods steps the band code every four rising

@@ -697,3 +697,66 @@ step faster than the transistors by 15.9%, 8.8% and 18.6% of their
 correction at tt, ss and ff, so model_agreement keeps 7% of its limit at ff,
 and the ring's edges read 3.11 dB more spur than the vctrl ripple at ff, which
 stays in the pending list.
+
+6 Review of the layout stand-in
+-------------------------------
+
+The doubled wire loads moved the ring's rows by under 0.05%, so they told a
+layout engineer nothing. An estimate of each block's area and of the routed
+and local load of the nets that matter, a sweep of those loads, a loop run
+with every local net doubled, a mismatch testbench and runs at the
+crossings of the specification's ranges found the cases below. Runs named
+``w8*``, ``wire-*``, ``mm-*``, ``cross-*`` and ``ci-*`` are runs of
+``signoff sim`` on the schematic, and the model figures come from the model
+testbench on those runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - The ring's top at ss falls under 7.5 GHz at 0.20 of the estimated
+       layout load of its nodes, 56 fF a node, most of it the gates' fringe
+       to the contacts that the transistor models leave out. The routed wire
+       alone, 0.09 of the estimate, leaves 7.96 GHz.
+     - high
+     - None yet. A bank of fewer and longer devices would give the same
+       step with less fringe, and an extraction of one stage and its bank
+       should set the estimate first.
+     - Runs wire-ring-ss-0.1 to -1 (``make wire-sweep``), and the pending
+       item ring_range_layout_load.
+   * - W2
+     - With every local net at 0.30 fF the loop at tt misses model_agreement
+       (23.64%) and spur_cross_check (5.33 dB), while the detector's reset
+       pulse grows from 57 to 73 ps and the divider delay from 87 to 98 ps.
+     - medium
+     - None yet. The rows are judged at 0.15 fF, where both are met at tt.
+     - Run w8-loop-tt-wire2x, and the pending items
+       loop_wire2x_model_agreement and loop_wire2x_spur_cross_check.
+   * - W3
+     - The first divider cell's top input frequency had no row, so a cell
+       that divides at 7.5 GHz but not at the ring's top, where the gain
+       counts run, would pass.
+     - medium
+     - The testbench ``div_top`` finds the highest frequency at which the
+       cell divides by 2 and by 3 and compares it with the ring's top at
+       band 0 and tap 8 at the same corner.
+     - Row divider_top_wire2x, 53.7% at ff and 159% and 171% at tt and ss
+       with doubled wire loads (runs w8c-divtop-ff-w2, -tt-w2 and -ss-w2),
+       and the planted fault cml_master_tail, which miscounts at ff and
+       7.5 GHz (scratch run fault-divtop-ff on a patched copy).
+   * - W4
+     - The planted fault on the detector's reset reran the whole detector
+       testbench at every corner and took most of the faults' 982 s in CI.
+     - low
+     - The reset test and the pump sign run in a testbench of their own,
+       ``pfd_reset``, and the sweep keeps its reset checks under the row
+       pfd_reset_sweep.
+     - Rows pfd_reset and pump_polarity (runs ci-pfdreset-tt, -ss and -ff),
+       22 reset errors with the fault at every corner (runs
+       ci-pfdreset-fault-tt, -ss and -ff).

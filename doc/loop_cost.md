@@ -232,3 +232,126 @@ before, because its relock covers every channel with every band that the
 logic can choose, from both ends of the window with the release phase both
 ways, about 3,600 settling runs a corner. The run is still over the 30
 minutes that CI aims at.
+
+## 8 Benches cut
+
+### Detector testbench split
+
+A planted fault reruns the testbench of its row at every corner. The fault on
+the detector's reset reran the whole detector testbench, 29 runs of 16 ns at
+three taps, and made up most of the 982 s that the faults took in the CI of
+commit 2aa00e6. The reset test and the pump sign now run in a testbench of
+their own, `pfd_reset`, and the fault reruns only that one. The following
+table lists the two testbenches.
+
+| testbench | runs | figures | rows |
+| --- | --- | --- | --- |
+| `pfd` | 27, at -10, 0 and +10 ps and at six offsets 0.5 to 2 ps either side of the static offset, taps 0, 4 and 8 | deadzone_ps, static_offset_ps and those of each tap, reset_errors, reset_pulse_ps, cp_power_uw, pfd_power_uw, the charges at -10, 0 and +10 ps | pfd_dead_zone, pfd_static_offset, pfd_reset_sweep |
+| `pfd_reset` | 11, at -10, 0 and +10 ps on taps 0, 4 and 8 and at -50 and +50 ps on tap 4 | reset_errors, pump_sign, pfd_gain_ua, the charges at -50 and +50 ps | pfd_reset, pump_polarity |
+
+Both testbenches apply the same reset checks to each of their runs, so no
+case of the former reset test is lost. The short testbench takes its static
+offset from the three points of each tap, as the long one does to place its
+six fine points. The two runs at -50 and +50 ps served only the pump sign
+and the gain, so they moved to the short testbench, and the long one runs 27
+points in place of 29. Its figures are those of the whole testbench before,
+to the last printed digit, at tt, ss and ff, and the short testbench gives
+the former pump_sign, pfd_gain_ua and charges at -50 and +50 ps to the last
+digit as well.
+
+With the planted fault the short testbench counts 22 reset errors at every
+corner, a pump switch on while rst is high and again at the release in each
+of its 11 runs. On the design it counts none and reads a pump sign of 1.
+The following table gives these runs (schematic).
+
+| corner | reset_errors, design | pump_sign, design | reset_errors, planted fault | runs |
+| --- | --- | --- | --- | --- |
+| tt | 0 | 1 | 22 | `ci-pfdreset-tt`, `ci-pfdreset-fault-tt` |
+| ss | 0 | 1 | 22 | `ci-pfdreset-ss`, `ci-pfdreset-fault-ss` |
+| ff | 0 | 1 | 22 | `ci-pfdreset-ff`, `ci-pfdreset-fault-ff` |
+
+No remaining run of the long testbench can go, because each of its 27
+points enters the static offset or the dead zone. A 20 ps step ceiling in
+place of 10 ps took 7.6% off its CPU time at tt, but moved the static
+offset by 0.005 ps, the dead zone by 0.013 ps and the charge at -10 ps by
+0.6 aC (runs `ci-pfd-step20-tt` and `ci-pfd-after2-tt`, side by side), so
+the testbench keeps 10 ps. A run of 16 ns takes about 5,300 time points. Of
+these about 2,500 lie in the 0.5 ns after the four reference edges, where
+the reset pulse sets the step, and a fifth lie in the quiet parts of the
+periods, held to the ceiling (scratch transient of the testbench at tt, tap
+4, -1.5 ps).
+
+### Divider testbench
+
+The divider testbench now prints the CPU time of each run's transient beside
+the run's own. The following table gives them at tt (run `ci-divprof-tt`,
+the testbench of commit e8ef808 with the transient's time printed).
+
+| run | time points | CPU (s) |
+| --- | --- | --- |
+| written waveforms, runs 1 to 8 | none | 0.9 in all |
+| release run at 7.5 GHz, run 9 | 41,054 | 333.1, of which the transient 332.8 |
+| switching run on the ring, run 10 | 619 to size it, then 19,444 | 202.0, of which 6.0 to size it |
+
+The checks on the waveforms take under half a second a run. The release
+run's step stays at its ceiling of 50 steps an input period, with one
+rejected time point in 41,055 and 3.6 Newton iterations a point, and the
+evaluation of the devices takes 326 s of its 356 s of analysis (run
+`ci-divprof2-tt`, the same with ngspice's counts printed). Its length
+follows from the checks, a release and one checked period at each of the 14
+moduli, and step ceilings above 2.7 ps stopped the pulse runs (failure
+notes, Divider runs stopped at steps above 2.7 ps, and Release run stopped
+at ff with 40 steps an input period). The only work done twice was the
+sizing of the ring run, which ran 1.2 ns on its own and then again as the
+start of the run. The ring run now halts at 1.2 ns, takes its size there
+and resumes. The following table compares the testbench before and after,
+run side by side at each corner with both wire loads, as CI runs it
+(schematic). Each run folder holds both wire loads.
+
+| corner | cwire (fF) | ring run before (s) | ring run after (s) | testbench before (s) | testbench after (s) | runs |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt | 0.15 | 213.6 | 211.2 | 584.9 | 584.8 | `ci-div-before-tt`, `ci-div-after-tt` |
+| tt | 0.30 | 210.9 | 204.0 | 575.5 | 571.2 | as above |
+| ss | 0.15 | 257.1 | 249.0 | 625.2 | 612.3 | `ci-div-before-ss`, `ci-div-after-ss` |
+| ss | 0.30 | 250.3 | 241.6 | 603.2 | 585.0 | as above |
+| ff | 0.15 | 218.9 | 208.6 | 621.0 | 611.1 | `ci-div-before-ff`, `ci-div-after-ff` |
+| ff | 0.30 | 214.6 | 200.6 | 605.5 | 590.5 | as above |
+
+Every figure is unchanged in all six runs. With 0.15 fF the testbench reads
+errors 0, ftop_ghz 11.0607, 8.48688 and 13.8038, release_err_periods
+0.64805, 0.55945 and 0.7993, and release_spread_periods 0.9177, 0.920975
+and 0.92905 at tt, ss and ff. The cut is 60 s over the six runs, under 2%
+of the testbench and near the spread of the host.
+
+### Cost a corner and the CI
+
+The following table gives the CPU time of each changed testbench, before and
+after, from runs made side by side on the same host (schematic). The short
+testbench has no run before, and its runs with the planted fault stand
+beside those of the design.
+
+| testbench | corner | before (s) | after (s) | runs |
+| --- | --- | --- | --- | --- |
+| `pfd` | tt | 467.3 | 432.8 | `ci-pfd-before-tt`, `ci-pfd-after-tt` |
+| `pfd` | ss | 389.3 | 356.1 | `ci-pfd-before-ss`, `ci-pfd-after-ss` |
+| `pfd` | ff | 549.2 | 505.5 | `ci-pfd-before-ff`, `ci-pfd-after-ff` |
+| `pfd_reset` | tt | | 186.1, 202.3 with the fault | `ci-pfdreset-tt`, `ci-pfdreset-fault-tt` |
+| `pfd_reset` | ss | | 150.7, 157.5 with the fault | `ci-pfdreset-ss`, `ci-pfdreset-fault-ss` |
+| `pfd_reset` | ff | | 214.1, 225.2 with the fault | `ci-pfdreset-ff`, `ci-pfdreset-fault-ff` |
+| `div`, 0.15 fF | tt, ss, ff | 584.9, 625.2, 621.0 | 584.8, 612.3, 611.1 | `ci-div-before-*`, `ci-div-after-*` |
+| `div`, 0.30 fF | tt, ss, ff | 575.5, 603.2, 605.5 | 571.2, 585.0, 590.5 | as above |
+
+The planted fault on the reset now costs about 0.4 of its former CPU time at
+each corner, 585 s against 1405 s over the three. In the clean-clone CI of
+commit 2aa00e6 it ran from 01:03:08 to 01:19:30, and the fault on the pump
+trim, which reruns the model testbench, ended at 01:09:28. The faults should
+then take about 390 s in place of 982 s, with the two faults ending close
+together. The rows gain the short testbench's three runs, about 550 s of
+CPU, and lose about 110 s in the long testbench and 60 s in the divider
+runs. Over the whole CI that is about 440 s less CPU time and about 10
+minutes less wall time in the faults. In that CI the detector, pump and
+modulator runs ended the rows, a minute after the fractional run, so the
+short testbench's runs may lengthen the rows by a few minutes, depending on
+where they fall in the order. A CI run of about 40 to 45 minutes is
+expected, still over the 30 minutes that CI aims at. The landing CI run
+gives the figure itself.
