@@ -50,7 +50,12 @@ class CrossingError(Exception):
 # ----------------------------------------------------------------------------
 
 def config_rows(path=CONFIG):
-    """Row name and figure for each row's description, over the included files."""
+    """Row name and figure for each row's description, over the included files.
+
+    The runs' tables name a row by its description alone, and a row's figure
+    can move to another bench between a run and this page, so only the name
+    is taken from here.
+    """
     rows = {}
     todo = [Path(path)]
     while todo:
@@ -58,7 +63,7 @@ def config_rows(path=CONFIG):
         with open(current, "rb") as handle:
             data = tomllib.load(handle)
         if "include" in data:
-            todo.append(ROOT / data["include"])
+            todo.append(current.parent.parent / data["include"])
         for row in data.get("spec", []):
             about = row.get("about", row["name"])
             if about in rows:
@@ -164,15 +169,13 @@ def crossing_results(folder, bench, crossing, rows):
             raise CrossingError(f"{spec / 'table.md'}: no row of the configuration reads "
                                 f"{row['Row']!r}")
         name, figure = rows[row["Row"]]
-        if not figure.startswith(bench + "."):
-            raise CrossingError(f"{spec / 'table.md'}: row {name} reads {figure}, not {bench}")
         status = row["Status"]
         run = run_folder(row["Where"]) if row["Where"] else None
         if run is not None and run not in cpu:
             raise CrossingError(f"{spec / 'table.md'}: row {name} names run {run}, "
                                 f"which is not in {spec / bench}")
         value = f"{row['Worst']} {row['Unit']}".strip() if row["Worst"] else "none"
-        results.append({"row": name, "figure": figure, "value": value,
+        results.append({"row": name, "value": value,
                         "limit": f"{row['Limit']} {row['Unit']}".strip(),
                         "status": status, "run": f"{folder.name}/{run}" if run else folder.name,
                         "cpu": cpu.get(run)})
@@ -183,7 +186,7 @@ def crossing_results(folder, bench, crossing, rows):
             for name, value in figures[run.name].items():
                 if name == "cpu_s":
                     continue
-                results.append({"row": "no row", "figure": f"{bench}.{name}", "value": f"{value:g}",
+                results.append({"row": "no row", "value": f"{bench}.{name} = {value:g}",
                                 "limit": "none", "status": "no row",
                                 "run": f"{folder.name}/{run.name}", "cpu": cpu[run.name]})
         if not results:
@@ -209,12 +212,14 @@ def crossing_table():
 
 
 def block_table(results):
-    lines = ["| crossing | row | figure | value | limit | status | run | CPU (s) |",
-             "| --- | --- | --- | --- | --- | --- | --- | --- |"]
+    lines = ["| crossing | row | value | limit | status | run | CPU (s) |",
+             "| --- | --- | --- | --- | --- | --- | --- |"]
     for title, result in results:
-        cpu = f"{result['cpu']:.1f}" if result["cpu"] is not None else "not printed"
-        lines.append(f"| {title} | {result['row']} | {result['figure']} | {result['value']} | "
-                     f"{result['limit']} | {result['status']} | {result['run']} | {cpu} |")
+        cpu = "not printed" if result["cpu"] is None else f"{result['cpu']:.1f}"
+        if result["status"].startswith("not"):
+            cpu = "none"
+        lines.append(f"| {title} | {result['row']} | {result['value']} | {result['limit']} | "
+                     f"{result['status']} | {result['run']} | {cpu} |")
     return lines
 
 
@@ -249,12 +254,13 @@ def page(prefix, rows):
             folder = Path(f"{prefix}{bench}-{crossing[0]}")
             if not folder.is_dir():
                 open_items.append(f"{block} at {crossing[1]}: not run ({folder.name})")
-                results.append((crossing[1], {"row": "not run", "figure": bench, "value": "none",
+                results.append((crossing[1], {"row": "not run", "value": "none",
                                               "limit": "none", "status": "not run",
                                               "run": folder.name, "cpu": None}))
                 continue
             found = crossing_results(folder, bench, crossing, rows)
-            silent = sorted({result["run"] for result in found if result["cpu"] is None})
+            silent = sorted({result["run"] for result in found
+                             if result["cpu"] is None and not result["status"].startswith("not")})
             open_items += [f"{block} at {crossing[1]}: {run} printed no CPU time" for run in silent]
             if any(result["status"] == "no row" for result in found):
                 open_items.append(f"{block} at {crossing[1]}: no row reads the {bench} testbench, "
@@ -270,7 +276,9 @@ def page(prefix, rows):
 
     text += ["## 3 Rows not met", ""]
     if open_items:
-        text += ["The following rows were not met, or their runs are missing or incomplete.", ""]
+        text += ["The following rows were not met, or their runs are missing or incomplete.",
+                 "The failure notes of these blocks at their crossings give the causes and",
+                 "the mends studied.", ""]
         text += [f"- {item}" for item in open_items]
     else:
         text += ["Every row was met at every crossing."]
@@ -281,10 +289,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="results page of the corner crossing runs")
     parser.add_argument("--prefix", default="build/cross-",
                         help="start of each run folder's path, before BENCH-CROSSING")
+    parser.add_argument("--config", default=str(CONFIG),
+                        help="sign-off configuration that the runs were made with")
     parser.add_argument("--out", default="doc/corner_crossings.md")
     args = parser.parse_args(argv)
     try:
-        text, open_items = page(args.prefix, config_rows())
+        text, open_items = page(args.prefix, config_rows(args.config))
     except (CrossingError, OSError, ValueError, KeyError) as error:
         print(f"crossings: {error}", file=sys.stderr)
         return 1

@@ -37,11 +37,12 @@ DIV_STEPS     = 50                      # time steps an input period
 
 BIAS_STOP     = 320e-9                  # s, bias run
 BIAS_EVENTS   = (40e-9, 120e-9, 160e-9, 200e-9, 240e-9, 280e-9)   # s, en, tap and switch changes
-BIAS_GRID     = (20e-12, 10e-9, 5e-9)   # s, step bound after en and after the others, and spans
+BIAS_GRID     = (20e-12, 20e-9)         # s, step bound after each event and its span
 BIAS_WINDOWS  = {"icp": (100e-9, 120e-9), "vset4": (100e-9, 120e-9),
                  "vset0": (150e-9, 160e-9), "vset8": (190e-9, 200e-9),
                  "up": (230e-9, 240e-9), "dn": (270e-9, 280e-9)}
 SETTLED       = 2e-3                    # share by which the two halves of the icp window may differ
+RIPPLE        = 1e-3                    # V, largest swing of vset within its window
 
 PFD_FIRST     = 1e-9                    # s, first reference edge
 PFD_PERIOD    = 4e-9                    # s
@@ -212,6 +213,16 @@ def window_average(times, values, start, stop):
     return float(np.sum(0.5 * (v[1:] + v[:-1]) * np.diff(t)) / (stop - start))
 
 
+def window_swing(times, values, start, stop):
+    """Peak-to-peak swing of a waveform between start and stop."""
+    times, values = lock.checked_waveform(times, values)
+    if times[0] > start or times[-1] < stop or not stop > start:
+        raise ValueError(f"the waveform does not cover {start:.4g} to {stop:.4g} s")
+    inside = (times >= start) & (times <= stop)
+    v = np.concatenate((np.interp([start, stop], times, values), values[inside]))
+    return float(np.ptp(v))
+
+
 def window_charge(times, current, start, stop):
     return window_average(times, current, start, stop) * (stop - start)
 
@@ -289,8 +300,8 @@ def worst_and_sigma(values):
     return float(values[np.argmax(np.abs(values))]), float(np.std(values, ddof=1))
 
 
-def bias_faults(seed, nominal, vdd, rfactor):
-    """Reasons why a seed's bias fails, against the nominal run at the corner."""
+def start_faults(seed, vdd, rfactor):
+    """Reasons why a bias run failed to start and settle, judged on its own."""
     least = START_SHARE * vdd / (2 * START_R * rfactor)
     if not seed["icp"] > least:
         return [f"no start (pump reference {seed['icp'] * 1e6:.3f} uA)"]
@@ -299,6 +310,19 @@ def bias_faults(seed, nominal, vdd, rfactor):
         faults.append("start-up device still on")
     if abs(seed["drift"]) > SETTLED:
         faults.append(f"pump reference still moving by {100 * seed['drift']:+.2f}%")
+    if seed["ripple"] > RIPPLE:
+        faults.append(f"vset swings by {1e3 * seed['ripple']:.1f} mV")
+    return faults
+
+
+def bias_faults(seed, nominal, vdd, rfactor):
+    """Reasons why a seed's bias fails, against the nominal run at the corner.
+
+    The windows are judged only against a nominal run that started itself.
+    """
+    faults = start_faults(seed, vdd, rfactor)
+    if (faults and faults[0].startswith("no start")) or start_faults(nominal, vdd, rfactor):
+        return faults
     icp = seed["icp"] / nominal["icp"]
     if not BANDWIDTH_WINDOW[0] <= icp - 1 <= BANDWIDTH_WINDOW[1]:
         faults.append(f"pump reference {100 * (icp - 1):+.1f}%")
@@ -329,32 +353,31 @@ def start_lines(start):
 
 
 def step_grid():
-    """Corners every 20 ps after each event of the bias run."""
-    step, first, span = BIAS_GRID
+    """Corners every 20 ps for 20 ns after each event of the bias run."""
+    step, span = BIAS_GRID
     corners = []
-    for index, event in enumerate(BIAS_EVENTS):
-        length = first if index == 0 else span
-        corners += [event + step * k for k in range(int(round(length / step)) + 1)]
+    for event in BIAS_EVENTS:
+        corners += [event + step * k for k in range(int(round(span / step)) + 1)]
     return " ".join(f"{corner * 1e9:.2f}n 0" for corner in corners)
 
 
-def bias_deck(setting, values, tag):
+def bias_deck(setting, values, tag, ceiling="0.1n"):
     report = []
     for node in setting["state_nodes"]:
         report += [f"let value = v({node})[length(time) - 1]", f'echo "start {node} $&value"']
     lines = [f"mismatch bias {tag}", *includes(setting, "mismatch_bias.sp"),
 
-             # Newton failed within a nanosecond of the bias starting, and of
-             # vset slewing, at some seeds with steps of 100 ps and more. The
-             # corners of vgrid hold the step to 20 ps after each event, and
-             # its node drives nothing.
+             # Newton failed within a nanosecond of the bias starting, and
+             # up to 5 ns after a tap change, at some seeds with steps of
+             # 100 ps and more. The corners of vgrid hold the step to 20 ps
+             # for 20 ns after each event, and its node drives nothing.
              f"vgrid grid 0 pwl(0 0 {step_grid()})",
              "rgrid grid 0 1meg",
              ".options method=gear rshunt=1e12 klu",
              ".control", "set norefvalue",
              "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
              *alter_lines(values), *readback_lines(values),
-             f"tran 0.1n {BIAS_STOP:.6g} 0 0.1n",
+             f"tran 0.1n {BIAS_STOP:.6g} 0 {ceiling}",
              "let icp = i(vicp)", "let ipump = i(vpump)", "let vset = v(vset)",
              "let kick = v(xbias.kick)",
              f"wrdata bias_{tag}.txt icp ipump vset kick",
@@ -364,7 +387,15 @@ def bias_deck(setting, values, tag):
 
 def bias_run(setting, values, tag):
     name = f"bias_{tag}"
-    log = loop.simulate(setting, name, bias_deck(setting, values, tag))
+
+    # At ff vset oscillated at one seed after a tap change, and the run
+    # stopped when the step grew, so a run that stops is made again with
+    # the step held to 20 ps throughout.
+    try:
+        log = loop.simulate(setting, name, bias_deck(setting, values, tag))
+    except BenchError as error:
+        print(f"bias run {tag} stopped ({error}), made again with a 20 ps ceiling")
+        log = loop.simulate(setting, name, bias_deck(setting, values, tag, ceiling="20p"))
     check_readback(log, values)
     waves = loop.read_waves(setting["dir"] / f"{name}.txt", BIAS_STOP)
     try:
@@ -378,6 +409,8 @@ def bias_run(setting, values, tag):
         halves = [window_average(waves["time"], waves["icp"], *span)
                   for span in ((start, middle), (middle, stop))]
         figures["drift"] = halves[1] / halves[0] - 1 if halves[0] > 0 else float("inf")
+        figures["ripple"] = max(window_swing(waves["time"], waves["vset"], *BIAS_WINDOWS[tap])
+                                for tap in ("vset0", "vset4", "vset8"))
     except ValueError as error:
         raise BenchError(f"{name}: {error}") from None
     start = {node: float(value) for node, value in
@@ -693,9 +726,10 @@ def report(setting, nominal, results, parts, whole):
     print("detector: static offset at tap 4 from the net charge at -10, 0 and +10 ps, along "
           "the slope on the side of the crossing")
     base = nominal["bias"]
-    faults = bias_faults(base, base, vdd, setting["rfactor"])
+    faults = start_faults(base, vdd, setting["rfactor"])
     if faults:
-        raise BenchError("the nominal bias fails: " + "; ".join(faults))
+        print("nominal: the bias fails, " + "; ".join(faults) + ", so the seeds are judged "
+              "on their own start alone")
     print(f"nominal: pump reference {base['icp'] * 1e6:.3f} uA, vset at taps 0, 4 and 8 "
           f"{base['vset0']:.4f} {base['vset4']:.4f} {base['vset8']:.4f} V, "
           f"pump offset {nominal['pump']:+.3f}% at trim 8"

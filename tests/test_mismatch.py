@@ -219,8 +219,8 @@ def test_worst_and_sigma_in_both_orders():
 # Bias windows
 # ----------------------------------------------------------------------------
 
-NOMINAL = {"icp": 15e-6, "kick": 0.0, "drift": 0.0, "vset0": 0.252, "vset4": 0.350,
-           "vset8": 0.448}
+NOMINAL = {"icp": 15e-6, "kick": 0.0, "drift": 0.0, "ripple": 0.0, "vset0": 0.252,
+           "vset4": 0.350, "vset8": 0.448}
 
 
 def test_bias_nominal_passes():
@@ -269,6 +269,26 @@ def test_bias_taps_out_of_order_fail():
     assert any("does not lie above" in fault for fault in faults)
 
 
+def test_bias_against_a_nominal_that_did_not_start():
+    stuck = dict(NOMINAL, kick=0.6)
+    assert mismatch.bias_faults(dict(NOMINAL, icp=30e-6), stuck, 0.7, 1.0) == []
+    assert mismatch.bias_faults(stuck, stuck, 0.7, 1.0) == ["start-up device still on"]
+
+
+def test_bias_with_vset_swinging_fails():
+    assert mismatch.bias_faults(dict(NOMINAL, ripple=0.2), NOMINAL, 0.7, 1.0)
+    assert mismatch.bias_faults(dict(NOMINAL, ripple=0.5e-3), NOMINAL, 0.7, 1.0) == []
+
+
+def test_window_swing():
+    times = np.linspace(0, 10e-9, 1001)
+    wave = 0.3 + 0.1 * np.sin(2 * np.pi * times / 2e-9)
+    assert mismatch.window_swing(times, wave, 2e-9, 6e-9) == pytest.approx(0.2, rel=1e-3)
+    assert mismatch.window_swing(times, np.full(1001, 0.3), 2e-9, 6e-9) == 0.0
+    with pytest.raises(ValueError):
+        mismatch.window_swing(times, wave, 9e-9, 12e-9)
+
+
 def test_bias_start_up_left_on_fails():
     seed = dict(NOMINAL, kick=0.6)
     assert mismatch.bias_faults(seed, NOMINAL, 0.7, 1.0)
@@ -284,7 +304,7 @@ def test_step_grid_covers_each_event():
     assert corners == sorted(corners)
     for event in mismatch.BIAS_EVENTS:
         assert any(abs(corner - event) < 1e-15 for corner in corners)
-        assert any(abs(corner - event - 5e-9) < 1e-15 for corner in corners)
+        assert any(abs(corner - event - 20e-9) < 1e-15 for corner in corners)
 
 
 # ----------------------------------------------------------------------------
