@@ -760,3 +760,93 @@ testbench on those runs.
      - Rows pfd_reset and pump_polarity (runs ci-pfdreset-tt, -ss and -ff),
        22 reset errors with the fault at every corner (runs
        ci-pfdreset-fault-tt, -ss and -ff).
+   * - W5
+     - At ff, 0.735 V and -40 C with resistors and capacitors 20% high the
+       divider gives no output edge after any release, and the ring
+       testbench finds the first divider cell no longer dividing by 2 at
+       band 0. The CML tail copies the beta multiplier, whose current falls
+       faster than the load resistors rise, so the swing falls to 0.71 of
+       that at tt.
+     - high
+     - None applied. A tail taken from the pump reference holds the swing
+       within about 7% and divides there and at tt, ss and ff, and it also
+       closes the early release at ss and -40 C. It broke the loop
+       testbench's band sweep at tt, because ncml then recovers from the
+       sweep's start through the reference amplifier's 2.2 uA tail, so the
+       schematic keeps the beta multiplier's tail.
+     - Runs cross-div-ff-rc-high and cross-ring-ff-rc-high, the trial runs
+       mend-div-ff_rc_high and tail-loop-tt, and the pending item
+       divider_crossing_rc_high.
+   * - W6
+     - At ss, 0.665 V and 125 C with resistors and capacitors 20% low the
+       first divider cell's latches stop regenerating, and the divider
+       gives no output edge at 7.5 GHz. The hold pairs' gain falls with the
+       load resistors and the slow, hot devices' transconductance.
+     - high
+     - None found. The tail current is not the cause, since 10 to 20 fins
+       in the tail source and the pump reference's tail gave no edge
+       either. A latch with more hold gain is the candidate, and it has to
+       keep the first cell's speed at 13.8 GHz.
+     - Runs cross-div-ss-rc-low, probe-div-ss_rc_low and
+       mend-div-ss_rc_low, and the pending item divider_crossing_rc_low.
+   * - W7
+     - At ff, 125 C and 0.665 V the pump's up current exceeds its down
+       current by 2.15% at trim 0 and the bottom of the control window,
+       over the 2% of pump_mismatch. The spread of 3.6 points over the
+       window and the corners was centred 0.4 points high.
+     - medium
+     - The upper device of the PMOS reference, Npref_cas, has 272 fins in
+       place of 256, which lowers the up current by about 0.37% at every
+       condition and centres the spread.
+     - Row pump_mismatch at tt, ss and ff (runs pm-pump-tt, -ss and -ff)
+       and the pump's crossing runs cross-pump-*.
+   * - W8
+     - Under threshold offsets of 15 mV sigma the divider at 7.5 GHz gives
+       no output at 5 of 20 seeds at tt and miscounts at 2 more. The seeds
+       without output have the lowest ncml, because the 2-fin tail diode
+       and its 12-fin mirrors carry their own offsets and starve every CML
+       tail.
+     - high
+     - None in the schematic. On a trial copy a replica swing loop, which
+       holds the drop across a replica of the CML load at 0.47 VDD and
+       sets the tail source's gate, divided right at the five seeds
+       screened, the two that stopped among them, and kept the divider
+       rows at tt and ss. Its 20-seed run has not been made.
+     - Runs mm-mismatch-tt, dm-mm-tt, dm-a1-s01, dm-a1-s10, dm-a1-s3,
+       dm-div-tt and dm-div-ss, and the pending row divider_mismatch.
+   * - W9
+     - Under threshold offsets of 15 mV sigma the pump reference ranges
+       from 0.39 to 2.75 times nominal over 20 seeds at tt, and 17 seeds
+       fail the bias row. Nsense_src and Nicp_src carry 15 uA in 36 fins
+       below strong inversion, so a 15 mV offset moves the current by
+       about a third.
+     - high
+     - None in the schematic. On a trial copy, mirrors of 32 one-fin units
+       at 800 nm (gm/I of 8.9 per volt against 20.1) held the reference
+       within -4.8% to +6.4%. The rows that use the bias have not been run
+       on the trial copy.
+     - Runs mm-mismatch-tt and bm-a1-tt, and the pending row
+       bias_mismatch.
+   * - W10
+     - At seeds 5, 12, 14, 15 and 17 the vset buffer swings by 70 to
+       160 mV. Its two halves close separate loops on vset with different
+       offsets, so both output devices can be cut off at once, with no
+       loop holding vset.
+     - high
+     - None in the schematic. On a trial copy a single loop, with ngate
+       following pgate through a follower, gave no swing at any seed run,
+       and with unit arrays left only seed 4 outside the tap window
+       (+15.8 mV against 12.3 mV). The preset settling into C1 has not
+       been run with it.
+     - Runs mm-mismatch-tt, bm-a3-tt and bm-a3-tt-s1517, and the pending
+       row bias_mismatch.
+   * - W11
+     - At seed 12 the bias starts but the start-up device is never
+       released, because three offsets in the beta-multiplier core lower
+       vn and the 2-fin sense device no longer outruns the 1 um pull-up.
+     - medium
+     - None in the schematic. On a trial copy the core built of one-fin
+       units, a 2 um pull-up and a 4-fin sense device held kick under
+       5 mV at every seed.
+     - Runs mm-mismatch-tt and bm-a1-tt, and the pending row
+       bias_mismatch.

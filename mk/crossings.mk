@@ -23,9 +23,14 @@ CROSS_RUNS := $(foreach b,$(CROSS_BENCHES),$(foreach c,$(CROSSINGS),$(CROSS_PREF
 # detector and bias decks leave cfactor to their cells, so --at could not
 # set the passives there. If the bias testbench joins the sign-off
 # configuration, its entry here must go.
+#
+# The crossing runs share the host with other work, and the pump and
+# detector testbenches ran past the 30-minute time-out at every crossing on
+# a host loaded to about 14 runs on 8 cores, so each time-out is tripled.
 
 define CROSS_TOML
-include = "signoff/pll.toml"
+include  = "signoff/pll.toml"
+patience = 3
 
 [[corner]]
 name    = "ss_cold"

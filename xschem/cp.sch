@@ -370,13 +370,13 @@ C {lab_pin.sym} 2240 90 0 1 {name=l191 lab=pref_mid}
 N 2240 60 2360 60 {}
 C {lab_pin.sym} 2360 60 0 1 {name=l192 lab=vdd}
 T {low density, headroom at 0.665 V} 2160 106 0 0 0.2 0.2 {}
-C {pfet.sym} 2220 250 2 1 {name=Npref_cas model=pmos_lvt l=20n nfin=256}
+C {pfet.sym} 2220 250 2 1 {name=Npref_cas model=pmos_lvt l=20n nfin=272}
 C {lab_pin.sym} 2200 250 0 0 {name=l193 lab=pgate}
 C {lab_pin.sym} 2240 220 0 1 {name=l194 lab=pref_mid}
 C {lab_pin.sym} 2240 280 0 1 {name=l195 lab=pgate}
 N 2240 250 2360 250 {}
 C {lab_pin.sym} 2360 250 0 1 {name=l196 lab=vdd}
-T {self-cascode, twice the lower W/L} 2160 296 0 0 0.2 0.2 {}
+T {self-cascode at twice the lower W/L plus 16 fins, centres up on down} 2160 296 0 0 0.2 0.2 {}
 C {pfet.sym} 2220 440 2 1 {name=Nsrc_low model=pmos_lvt l=160n nfin=128}
 C {lab_pin.sym} 2200 440 0 0 {name=l197 lab=pgate}
 C {lab_pin.sym} 2240 410 0 1 {name=l198 lab=vdd}

@@ -82,13 +82,22 @@ the item corner_crossings stands in the pending list.
 The mismatch testbench gives every transistor of the bias block, detector,
 pump and divider its own threshold offset from a seeded Gaussian of 15 mV
 sigma, over 20 fixed seeds (`make mismatch`). At tt the divider at 7.5 GHz
-divided wrongly at 7 of the 20 seeds, 183 wrong periods in all, and the
-bias block held its pump reference inside the window that the bandwidth
-rows leave at only 3 of them (run mm-mismatch-tt, schematic). Both rows,
-divider_mismatch and bias_mismatch, are unmet and stand in the pending
-list. The failure notes "Divider stopped or miscounted under threshold
-offsets" and "Pump reference and vset spread under threshold offsets" give
-the causes and the candidate fixes.
+divided wrongly at 7 of the 20 seeds, 183 wrong periods in all, and 17
+seeds failed the bias row (run mm-mismatch-tt, schematic). The bias block
+held its pump reference inside the window that the bandwidth rows leave at
+only 3 seeds, and its vset buffer swung at 5. Both rows, divider_mismatch
+and bias_mismatch, are unmet and stand in the pending list.
+
+Three attempts on the bias block were made on a trial copy of its
+schematic. Mirrors built of one-fin units at a higher overdrive, a
+beta-multiplier core of one-fin units and a single-loop vset buffer left
+one failing seed in 20. Of these, 17 seeds ran through the testbench and 3
+were screened at their operating points (runs bm-a1-tt, bm-a3-tt and
+bm-a3-tt-s1517, schematic). The trial copy is not in the
+design, because the rows that use the bias have not been run on it. The
+failure notes "Divider stopped or miscounted under threshold offsets",
+"Pump reference and vset spread under threshold offsets" and "vset buffer
+swung with its output devices both off" give the causes and the attempts.
 
 ## 5 Estimated area
 

@@ -71,3 +71,43 @@ tail's settling after en belongs in the bias testbench's start check. The
 CML current rises by about 15% at tt, which adds about 0.1 mW. The mend
 does not cover the stall of the first cell at ss and 125 C with passives
 20% low (see the note on that crossing).
+
+## Mend tried
+
+The mend was then put into a trial copy of the bias schematic, with the testbench starts
+of the divider and first-cell testbenches refitted (see the note on the
+divider testbench start with the CML tail on the pump reference). The bias
+testbench now also requires the tail copy to restart within 1% of its level
+after the ramp, as the pump reference does, and prints ncml. At tt it
+started, gave ncml at 482.1 mV and 28.51 uA, and drew 0.161 mW (run
+tail-bias-tt, schematic). A copy of the testbench that prints the bias
+nodes gave ncml at 486.2 mV at ss, 476.2 mV at ff and 480.7 mV at ss and
+−40 C, and the tail within 0.1 mV of its level 5 ns after en rose again at
+each (runs tail-probe/run-ss, -ff and -ss_cold, schematic).
+
+The divider testbench ran with the first refitted start, which left ncml up
+to 17 mV low at the first release. Its release runs at 7.5 GHz gave the
+following figures. Each entry gives the wrong divisions and the worst
+release error at 0.15 and 0.30 fF of wire load (schematic).
+
+| corner | release run | run |
+| --- | --- | --- |
+| tt | 0, 0.648 and 0.641 | tail-div-tt |
+| ss | 0, 0.562 and 1.507 | tail-div-ss |
+| ff | 0, 0.799 and 0.794 | tail-div-ff |
+
+The 1.507 is the first release at ss with doubled wire loads, which the
+start caused. The switching runs on the ring did not finish within the
+sign-off command's 30 minutes on the shared host, so the rows divider,
+divider_wire2x and divider_release read not measured in these runs. The
+first-cell testbench met divider_top_wire2x at tt with the final start,
+171.3% with the cell passing at 30 GHz, the top of its scan (run
+tail2-div_top-tt).
+
+The loop testbench failed at tt, and every one of its rows read not
+measured (run tail-loop-tt). The model chain's band sweep found the ring
+not settled in its first measured band, because ncml now recovers from the
+sweep's start through the reference amplifier (see the note on the band
+sweep with the CML tail on the pump reference). The runs were stopped
+there. The schematic keeps the tail on the beta multiplier, and the
+crossing stays listed.
