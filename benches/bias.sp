@@ -186,5 +186,11 @@ if tail_copy = -999
 else
   echo "ncml_ua = $&ncml_ua"
 end
+
+* ngspice keeps no CPU time in a vector, so it is read from the kernel's count
+* for this process.
+let cpu_ns = `cut -d' ' -f1 /proc/$$/schedstat`
+let cpu_s  = cpu_ns * 1e-9
+echo "cpu_s = $&cpu_s"
 .endc
 .end

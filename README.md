@@ -74,8 +74,8 @@ take their currents from the bias block.
 | divider_top_wire2x | at least 20% over the ring's top | 53.7% (21.2 against 13.8 GHz at ff) | tt, ss, ff, doubled wire loads | schematic, the first divider cell dividing by 2 and by 3 | w8c-divtop-tt-w2, -ss-w2, -ff-w2 |
 | output_duty | at most 5% | 4.07% | tt, ss, ff | schematic, the ring through the buffer | dutyring-buf-tt, -ss, -ff |
 | buffer_duty | at most 5% | 0.73% | tt, ss, ff | schematic, the buffer alone | dutyring-buf-tt, -ss, -ff |
-| pump_mismatch | at most 2% | 1.87% | tt, ss, ff | schematic | pfdbias-pump1-tt, -ss, -ff |
-| pump_compliance | at most 2% | 0.87% | tt, ss, ff | schematic | pfdbias-pump1-tt, -ss, -ff |
+| pump_mismatch | at most 2% | 1.61% | tt, ss, ff | schematic | pm-pump-tt, -ss, -ff |
+| pump_compliance | at most 2% | 0.87% | tt, ss, ff | schematic | pm-pump-tt, -ss, -ff |
 | pfd_dead_zone | at most 1 ps | 0.50 ps | tt, ss, ff | schematic, taps 0, 4 and 8 | pfdbias-pfd4-tt, -ss, -ff |
 | pfd_static_offset | at most 10 ps | 7.83 ps | tt, ss, ff | schematic, taps 0, 4 and 8 | pfdbias-pfd4-tt, -ss, -ff |
 | pfd_reset | 0 errors | 0 | tt, ss, ff | schematic, its own testbench of 11 runs | ci-pfdreset-tt, -ss, -ff |

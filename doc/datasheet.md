@@ -71,11 +71,52 @@ stands recorded here and in the pending list.
 ## 3 Corner crossings
 
 Each block's shortest testbench ran once at the four crossings that the
-specification's ranges allow. These are slow process at -40 C, fast process
-at 125 C and 0.665 V, passives at +20% against fast transistors and at -20%
-against slow ones (runs cross-*, schematic, `make crossings`). The record
-of these runs and its table are not written into this datasheet yet, and
-the item corner_crossings stands in the pending list.
+specification's ranges allow. These are slow process at -40 C and 0.665 V,
+fast process at 125 C and 0.665 V, fast process at -40 C and 0.735 V with
+resistors and capacitors 20% high, and slow process at 125 C and 0.665 V
+with them 20% low (`make crossings`, schematic). The document "Corner
+crossings", which `benches/crossings.py` writes from the runs, gives every
+figure with its run and CPU time.
+
+The result of each testbench at each crossing is listed in the following
+table. An entry gives the worst figure against its row, and each run is
+named cross-BENCH-CROSSING.
+
+| testbench | ss, -40 C | ff, 125 C, 0.665 V | ff, -40 C, passives +20% | ss, 125 C, passives -20% |
+| --- | --- | --- | --- | --- |
+| ring, range and overlap | met, 3.56 to 10.25 GHz, 89.5% | met, 2.90 to 10.19 GHz, 40.5% | missed, the first divider cell does not divide by 2 at band 0 | met, 2.82 to 8.49 GHz, 62.6% |
+| divider, moduli 19 to 32 | met, 0 errors, release 0.64 | met, 0 errors, release 0.79 | missed, no output edge | missed, no output edge |
+| output buffer, duty from the ring | met, 4.37% | met, 3.31% | met, 4.24% | met, 3.37% |
+| pump, up against down | met, 1.78% | met, 1.77% | met, 1.46% | met, 1.10% |
+| detector, dead zone and static offset | met, 0.49 and 3.53 ps | met, 0.50 and 5.17 ps | met, 0.41 and 2.23 ps | met, 0.50 and 6.96 ps |
+| modulator in ngspice | met, 0 wrong moduli | met | met | met |
+
+The bias testbench has no row of its own. Its start and currents at each
+crossing are figures of the same document.
+
+The divider is the block that the crossings find short. At fast and cold
+with passives 20% high its CML tail, a copy of the beta multiplier, falls
+while the load resistors rise, so the swing drops to 0.71 of that at tt
+and the cells stop. At slow and hot with passives 20% low the first cell's
+latches lose their regeneration. At slow and cold its rows are met, but
+with doubled wire loads the release at modulus 32 reads 1.63 input periods
+against the limit of 1 (same run). A tail taken from the pump reference
+mends the first and third cases, and it was tried and then kept out of the
+design, because the loop testbench's band sweep failed with it at tt. The
+three cases stand in the pending list. The failure notes "Divider stops
+at fast and cold with resistors 20% high", "First divider cell stops
+latching at slow and hot with resistors 20% low" and "Band sweep unsettled
+with the CML tail on the pump reference" give the runs.
+
+At fast, hot and low supply the pump's up current exceeded its down
+current by 2.15%. The upper device of the PMOS reference now has 272 fins
+in place of 256, which centres the spread. The pump then reads 1.77% there
+and 1.61% at worst over tt, ss and ff (runs cross-pump-ff-hot-low and
+pm-pump-tt, -ss and -ff).
+
+The pump and detector runs first ran past the sign-off command's 30-minute
+time-out on a host loaded to about 14 runs on 8 cores, so the crossing
+configuration now triples every time-out.
 
 ## 4 Mismatch
 
