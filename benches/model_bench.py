@@ -389,9 +389,11 @@ def pump_deck(setting, taps):
     # voltage has its own operating point, since DC sweeps across the codes,
     # and across vctrl with down held at ff, lost their way.
     # The pump reference starts from its own DC voltage, since operating
-    # points from far off it failed at ff with the centred current.
+    # points from far off it failed at ff with the centred current. KLU
+    # solves every point here, where Sparse lost up at trim 6 at ff after
+    # the reference cascode grew to 272 fins; both agree within 1e-5.
     control = [f".nodeset v(icp_ref)={deck.ICP_REF_NODESET:.4f}",
-               ".options rshunt=1e12", ".control", "set norefvalue"]
+               ".options rshunt=1e12 klu", ".control", "set norefvalue"]
     for trim in range(deck.TRIMS):
         for state, name in ((0, "up"), (1, "dn")):
             control += [f"alter vtrim_code dc={trim}", f"alter vstate dc={state}", "op",

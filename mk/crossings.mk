@@ -26,11 +26,12 @@ CROSS_RUNS := $(foreach b,$(CROSS_BENCHES),$(foreach c,$(CROSSINGS),$(CROSS_PREF
 #
 # The crossing runs share the host with other work, and the pump and
 # detector testbenches ran past the 30-minute time-out at every crossing on
-# a host loaded to about 14 runs on 8 cores, so each time-out is tripled.
+# a host loaded to about 14 runs on 8 cores. They were then run with every
+# time-out tripled. The sign-off configuration now doubles every time-out,
+# and an including file can't set it again, so run them on a quiet host.
 
 define CROSS_TOML
 include  = "signoff/pll.toml"
-patience = 3
 
 [[corner]]
 name    = "ss_cold"

@@ -355,3 +355,31 @@ short testbench's runs may lengthen the rows by a few minutes, depending on
 where they fall in the order. A CI run of about 40 to 45 minutes is
 expected, still over the 30 minutes that CI aims at. The landing CI run
 gives the figure itself.
+
+The landing CI of commit b63c0aa, with the top-frequency testbench, the
+detector's reset testbench and the centred pump reference cascode, took
+6547 s and ended with SIGNOFF FAIL, because the model testbench at tt
+timed out after 15 minutes (failure note, Model testbench timed out in a
+loaded sign-off run). An interrupted clean-clone run of the same commit on
+this host printed the CPU time of the runs that had ended, which the
+following table gives. Loaded, a testbench took 1.3 to 3.6 times its CPU
+time on an idle host.
+
+| testbench | runs ended | CPU a run, loaded (s) | CPU a run, idle (s) |
+| --- | --- | --- | --- |
+| `div` | 4 of 6 | 1379 to 1506 | 571 to 612 (`ci-div-after-*`) |
+| `ring` | 6 | 469 to 582 | not run alone |
+| `pump` | 3 | 911 to 983 | not run alone |
+| `pfd` | 1 of 3 | 1284 at ss | 356 to 506 (`ci-pfd-after-*`) |
+| `pfd_reset` | 3 | 521 to 753 | 151 to 214 (`ci-pfdreset-*`) |
+| `div_top` | 2 of 3 | 427 to 535 | not run alone |
+| `mash_cosim` | 2 of 3 | 484 to 531 | not run alone |
+| `buf` | 3 | 344 to 462 | not run alone |
+| `model` | 2 of 3 | 784 to 894 | 250 to 290 (`k1-model-*`) |
+| `logic` | 1 | 161 | 97 to 127 (clean-clone runs of commits b1ae73a and 32450a0) |
+
+The loop and fractional runs had not ended when that run was interrupted,
+and the table holds only the runs that had. The sign-off configuration now
+doubles every time-out, so that the model run keeps its figures, and the
+whole run stays over the 30 minutes that CI aims at, as listed in the open
+items.
