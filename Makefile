@@ -55,7 +55,7 @@ loop: netlist rtl
 
 PLOT_CORNERS := tt ss ff
 
-plots: doc/plots/tuning.png doc/plots/phase_noise.png
+plots: doc/plots/tuning.png doc/plots/phase_noise.png doc/plots/relock_transient.png
 
 define ring_run
 $(BUILD)/plots/ring-$(1)/spec/ring/$(1)/ring_tuning.txt: $(NETLISTS) benches/ring.sp spice/vco.sp
@@ -72,6 +72,12 @@ doc/plots/phase_noise.png: $(NETLISTS) benches/model_bench.py benches/model_nois
 	rm -rf $(BUILD)/plots/model-ss
 	$(SIGNOFF) sim signoff/pll.toml model --corner ss --out $(BUILD)/plots/model-ss
 	cp $(BUILD)/plots/model-ss/spec/model/ss/model_phase_noise.png $@
+
+# The relock transient comes from the loop model alone, on the typical
+# corner's parameter set of the logic bench, so it needs no simulator. The
+# search for the worst state takes about six minutes of CPU.
+doc/plots/relock_transient.png: doc/plots/plot_relock.py tests/cases/logic_tt.json rtl/pll_pkg.sv $(wildcard model/*.py)
+	$(PYTHON) doc/plots/plot_relock.py
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

@@ -811,9 +811,11 @@ testbench on those runs.
        holds the drop across a replica of the CML load at 0.47 VDD and
        sets the tail source's gate, divided right at the five seeds
        screened, the two that stopped among them, and kept the divider
-       rows at tt and ss. Its 20-seed run has not been made.
+       rows at tt and ss. Over all 20 seeds at tt it left 8 wrong
+       divisions, all at seed 9, whose first cell never divides by three.
      - Runs mm-mismatch-tt, dm-mm-tt, dm-a1-s01, dm-a1-s10, dm-a1-s3,
-       dm-div-tt and dm-div-ss, and the pending row divider_mismatch.
+       dm-a1-tt20, dm-div-tt and dm-div-ss, and the pending row
+       divider_mismatch.
    * - W9
      - Under threshold offsets of 15 mV sigma the pump reference ranges
        from 0.39 to 2.75 times nominal over 20 seeds at tt, and 17 seeds
@@ -850,3 +852,78 @@ testbench on those runs.
        5 mV at every seed.
      - Runs mm-mismatch-tt and bm-a1-tt, and the pending row
        bias_mismatch.
+
+7 Review of the logic's flow and the sign-off run
+-------------------------------------------------
+
+The landing CI of the crossing work, a whole sign-off run on this host
+(run ``full1``) and the first runs of the logic through the stock flow found
+the cases below. Runs ``f1`` and ``flow-trial`` are runs of the flow
+testbench and its synthesis on the logic's RTL.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The model testbench at tt ran past its 15-minute time-out in a
+       loaded sign-off run, so every model row at tt had no value and the
+       planted fault on the pump trim could catch nothing.
+     - high
+     - Every time-out of the sign-off configuration is doubled, and the
+       model testbench's own is 20 minutes. The whole run stays over the
+       30 minutes that CI aims at.
+     - The landing CI of commit b63c0aa, and the open item ci_time.
+   * - F2
+     - With the pump's reference cascode at 272 fins, the model
+       testbench's pump operating point with up held at trim 6 failed at
+       ff under the default sparse solver, and every model row at ff had
+       no value.
+     - high
+     - The pump deck uses KLU, which solves all 50 points at every corner
+       and agrees with the sparse solver within 1e-5 where that converged.
+     - Run ``full1`` (model at ff), the deck rerun in a scratch folder,
+       and run ``v2-model-ff``.
+   * - F3
+     - The divider and cnt8 clocks taken from the fast ring's top and
+       timed with the slow Liberty missed by 54 ps in the 12-bit counter,
+       a pairing that cannot occur on one die.
+     - medium
+     - Each Liberty corner is timed at the ring's top of its own corner,
+       and the flow repairs at the slow ring's clocks.
+     - Run ``flow-trial``.
+   * - F4
+     - The first constraints matched pfd_rst, preset and pump_en with the
+       modulus outputs, and bounded the Gray synchroniser from registers
+       that synthesis merges, leaving a one-cycle path between unrelated
+       clocks.
+     - medium
+     - The modulus outputs are named exactly, and the Gray bound starts
+       from the divider clock.
+     - Run ``flow-trial``.
+   * - F5
+     - The flow testbench's first run stopped at its 30-minute limit in
+       detailed routing, with 29,451 cells at synthesis, most of them the
+       code table's registers.
+     - high
+     - None yet. The testbench stays outside the sign-off run, and its
+       rows are open. Placement modes and a smaller hold margin are the
+       candidates to shorten the run.
+     - Run ``f1``, and the open rows flow_routed, flow_slack_slow and
+       flow_slack_fast.
+   * - F6
+     - The analog top has one rst, which holds the detector and the
+       divider, and one en, which turns on the bias and the pump, where the
+       logic drives pfd_rst and div_rst, and bias_en and pump_en, apart.
+       During the band search and the Kv counts the divider must run while
+       the detector is held, so neither joining gives the logic's sequence.
+     - high
+     - None yet. Separate detector and divider resets and separate bias
+       and pump enables on the top are the fix studied.
+     - The open item top_reset_enable_split. No testbench joins the logic
+       to the transistor top.

@@ -78,15 +78,15 @@ def small_signal(params, counts):
 # Relock and acquisition
 # ----------------------------------------------------------------------------
 
-def settle(params, counts, n, band, trim, v_start, vset, phase=1.0):
-    """Reference periods from the release until the ring stays within 100 ppm.
+def settling_periods(params, counts, n, band, trim, v_start, vset, phase=1.0):
+    """Ring cycles of each reference period of a relock, from the final preset on.
 
-    The final preset runs first from v_start. The release falls EDGE_MARGIN
-    ring cycles after a ring edge (phase +1) or before one (phase -1). The
-    error in each reference period is the ring's cycle count in that period
-    less that of a locked run on the same channel with the same modulus
-    sequence, over N. Settling ends at the end of the first period from which
-    every error stays within SETTLE_PPM.
+    Yields (released, cycles, reference, vctrl) a period. The final preset
+    runs first from v_start, and its periods take N as their reference. The
+    release falls EDGE_MARGIN ring cycles after a ring edge (phase +1) or
+    before one (phase -1). From then on the reference is the cycle count of a
+    locked run on the same channel with the same modulus sequence. The
+    generator stops after MAX_PERIODS periods from the release.
     """
     preset_cycles = counts["PRESET_CYCLES"]
     reset_cycles = counts["RESET_CYCLES"]
@@ -96,8 +96,9 @@ def settle(params, counts, n, band, trim, v_start, vset, phase=1.0):
     loop.v1 = loop.v2 = v_start
     for k in range(preset_cycles):
         held = k >= preset_cycles - reset_cycles
-        loop.period(band, trim, vset, preset=True, pump_en=False,
-                    pfd_rst=held, div_rst=held, modulus=n_int)
+        result = loop.period(band, trim, vset, preset=True, pump_en=False,
+                             pfd_rst=held, div_rst=held, modulus=n_int)
+        yield False, result.cycles, n, loop.v2
     loop.modulator = mash11(n_int, fraction) if fraction else None
 
     # release phase against the ring's edges
@@ -107,16 +108,34 @@ def settle(params, counts, n, band, trim, v_start, vset, phase=1.0):
     locked = Loop(params)
     locked.start_locked(band, n)
 
-    tolerance = SETTLE_PPM * 1e-6
-    last_bad = -1
-    for k in range(MAX_PERIODS):
+    for _ in range(MAX_PERIODS):
         cycles = loop.period(band, trim, vset, modulus=n_int).cycles
         reference = locked.period(band, trim, vset, modulus=n_int).cycles
+        yield True, cycles, reference, loop.v2
+
+
+def settle(params, counts, n, band, trim, v_start, vset, phase=1.0):
+    """Reference periods from the release until the ring stays within 100 ppm.
+
+    The error in each period after the release is the ring's cycle count less
+    that of a locked run on the same channel with the same modulus sequence,
+    over N (settling_periods). Settling ends at the end of the first period
+    from which every error stays within SETTLE_PPM.
+    """
+    tolerance = SETTLE_PPM * 1e-6
+    last_bad = -1
+    k = -1
+    vctrl = v_start
+    for released, cycles, reference, vctrl in settling_periods(params, counts, n, band, trim,
+                                                               v_start, vset, phase):
+        if not released:
+            continue
+        k += 1
         if abs(cycles - reference) > tolerance * n:
             last_bad = k
         if k >= MIN_PERIODS and k - last_bad >= SETTLED_PERIODS:
-            return last_bad + 1, loop.v2
-    return math.inf, loop.v2
+            return last_bad + 1, vctrl
+    return math.inf, vctrl
 
 
 def ladder_step(params, taps):

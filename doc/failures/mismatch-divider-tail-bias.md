@@ -113,8 +113,8 @@ With the loop, seeds 10 and 12 also counted every period right, with ncml
 at 0.487 and 0.457 V (run dm-a1-s10), and so did seed 3, which halved its
 moduli before the mend, at 0.474 V (run dm-a1-s3). Seeds 0, 1, 3, 10 and
 12, which include the two that stopped and the two extremes of ncml with
-the mend alone, so read 0 errors (screened at tt, schematic). The whole run of 20 seeds, and the run at ss,
-have not been made, so the row keeps no figure from attempt 1. The divider
+the mend alone, so read 0 errors (screened at tt, schematic). Section 3.1
+gives the run over all 20 seeds. The divider
 testbench's rows hold with the loop, as the following table gives
 (schematic). Each entry gives the wrong divisions and release_err_periods,
 with the mend alone from that note's runs in parentheses.
@@ -129,3 +129,24 @@ The schematic keeps the tail on the beta multiplier, since the mend
 broke the loop testbench's band sweep (see the note on the band sweep with
 the CML tail on the pump reference), and the row stays pending with 183
 wrong divisions at tt as its figure.
+
+### 3.1 20 seeds
+
+Attempt 1 was run over all 20 seeds at tt on a trial copy, not on the
+design, with the trial patch applied alone and the release at 10 ns (run
+dm-a1-tt20, schematic). div_errors read 8, all at seed 9, and the other 19
+seeds counted every period right. Seed 9 counted every odd modulus one
+short (18 for 19, 30 for 31, 28 for 29) and every even modulus right, so
+its first cell never divided by three, as seed 2 did before the mend. Its
+ncml read 0.451 V against 0.482 V without offsets, inside the 0.425 to
+0.547 V that the seeds spanned, and seed 14 at 0.425 V divided right, so
+the shared tail bias alone does not explain seed 9. Two tails of the first
+cell carry large offsets at this seed (Nintail −46.0 mV and Nfm_tail
+−29.9 mV, both raising the threshold), but the stage that failed has not
+been isolated. Seed 9 gave no output edge before the mend (run
+mm-mismatch-tt) and was not reached with the mend alone.
+
+The run took 6882 s of wall time with two seeds at once and 13430 s of
+CPU, of which the 20 divider runs took 10514 s (453 to 618 s each). The
+run at ss and the divider testbench at ff were not made, because tt
+already misses the row.
