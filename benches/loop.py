@@ -113,9 +113,14 @@ def simulate(setting, name, text):
     log_path = folder / f"{name}.log"
     deck_path.write_text(text)
 
+    # ngspice buffers stdout but not stderr, so one shared file can take a
+    # note from stderr in the middle of a printed value. The two streams are
+    # caught apart and the log holds stderr after stdout.
     with open(log_path, "w") as log:
-        done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder,
-                              stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, stdout=log,
+                              stderr=subprocess.PIPE, stdin=subprocess.DEVNULL)
+    with open(log_path, "a") as log:
+        log.write(done.stderr.decode(errors="replace"))
     log_text = log_path.read_text(errors="replace")
 
     # ASAP7 can abort with exit code 0, so the log is read as well
