@@ -888,7 +888,7 @@ testbench and its synthesis on the logic's RTL.
      - The pump deck uses KLU, which solves all 50 points at every corner
        and agrees with the sparse solver within 1e-5 where that converged.
      - Run ``full1`` (model at ff), the deck rerun in a scratch folder,
-       and run ``v2-model-ff``.
+       and runs ``v2-model-ff`` and ``v3-model-tt``.
    * - F3
      - The divider and cnt8 clocks taken from the fast ring's top and
        timed with the slow Liberty missed by 54 ps in the 12-bit counter,
@@ -927,3 +927,12 @@ testbench and its synthesis on the logic's RTL.
        and pump enables on the top are the fix studied.
      - The open item top_reset_enable_split. No testbench joins the logic
        to the transistor top.
+   * - F7
+     - The testbenches joined ngspice's stderr to its stdout in one file,
+       and a note from gmin stepping split a printed pump current at tt
+       once the pump deck used KLU, so the model testbench stopped.
+     - high
+     - The simulation call catches stderr apart and appends it to the log
+       after stdout, and scans both for errors.
+     - The clean-clone CI of commit 651047b (model at tt), and run
+       ``v3-model-tt``.
