@@ -15,3 +15,8 @@ every current equals Sparse's within 1e-5 where Sparse converged (decks
 pump of run full1, rerun with KLU in scratch folder pt). A larger shunt
 conductance also converged but moved the currents by 0.3%, so it was not
 used. A larger gmin and more gmin and source steps did not converge.
+
+Run v2-model-ff, the model testbench at ff with KLU, then met every model
+row at ff. At tt the notes of KLU's gmin stepping split a printed current
+in the next clean-clone CI (failure note "Printed value split by a note on
+stderr").
