@@ -696,7 +696,9 @@ Kv counts (runs k1-loop-tt, -ss and -ff) and the fractional testbench at tt
 step faster than the transistors by 15.9%, 8.8% and 18.6% of their
 correction at tt, ss and ff, so model_agreement keeps 7% of its limit at ff,
 and the ring's edges read 3.11 dB more spur than the vctrl ripple at ff, which
-stays in the pending list.
+stood in the pending list. After the pump's reference cascode grew to 272
+fins the difference at ff is 2.73 dB, inside the row (clean-clone CI of
+commit 651047b), and the second path stays an open item.
 
 6 Review of the layout stand-in
 -------------------------------

@@ -97,7 +97,7 @@ take their currents from the bias block.
 | lock_phase_bound | at most 30 ps | 7.93 ps | tt, ss, ff | schematic, every block, ten cycles in lock | k1-loop-tt, -ss, -ff |
 | ref_spur | at most -35 dBc | -83.61 dBc | ss | schematic, every block, vctrl ripple over ten cycles in lock | k1-loop-ss |
 | ref_spur_edges | at most -35 dBc | -83.34 dBc | ss | schematic, every block, ring edges over ten cycles in lock | k1-loop-ss |
-| spur_cross_check | at most 3 dB | 3.11 dB at ff, unmet and pending | tt, ss, ff | schematic, every block, ring edges against vctrl ripple | k1-loop-tt, -ss, -ff |
+| spur_cross_check | at most 3 dB | 2.73 dB at ff | tt, ss, ff | schematic, every block, ring edges against vctrl ripple | full1 (tt, ss), clean-clone CI of commit 651047b (ff) |
 | power | at most 20 mW | 8.391 mW | tt | schematic, every block, 7.5 GHz, ten cycles in lock | k1-loop-tt |
 | model_agreement | at most 20% | 18.57% | tt, ss, ff | model against the transistor run after the step (share of its correction) and the settling run (share of its step), the worse | k1-loop-tt, -ss, -ff |
 | standin_spread | at most 0.1 ps | 0.017 ps | tt, ss, ff | stand-in | k1-loop-tt, -ss, -ff |

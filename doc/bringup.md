@@ -211,8 +211,10 @@ zero, and relaxes toward C1. The spur in lock lies 8 to 17 dB above the
 settling run's, which has settled for hundreds of cycles, because the loop
 is still correcting that start. At ff the ring's edges read 3.11 dB more
 spur than the vctrl ripple and the local gain, so a second path modulates
-the ring by about as much as vctrl there. That path has not been measured,
-and the row spur_cross_check stands in the pending list.
+the ring by about as much as vctrl there. That path has not been measured.
+After the pump's reference cascode grew to 272 fins the difference at ff is
+2.73 dB (clean-clone CI of commit 651047b), so the row spur_cross_check is
+met, and the second path stays an open item (spur_second_path_ff).
 
 The model corrects the step faster than the transistors, by 15% and 18% of
 their correction at tt and ff. Before the junction areas the same runs gave

@@ -288,7 +288,8 @@ the modulator co-simulation and the first divider cell's top-frequency
 testbench had ended, and its model testbench failed at ff. Those cells carry
 the figure of the earlier run that the README or another document gives,
 named in the run column, or read "no value" where no document gives the
-corner's own figure.
+corner's own figure. The loop's figures at ff come from the clean-clone CI run of commit
+651047b (run ci-651047b), whose schematic is that of full1.
 
 ### 4.1 Oscillator
 
@@ -361,13 +362,13 @@ the following table.
 
 | figure | limit | tt | ss | ff | unit | source | run |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| lock error over the last 40 cycles, settling run | at most 10 | 0.069 | 0.611 | 0.100 | ppm | stand-in ring and divider, other blocks schematic | full1, loop (ff k1-loop-ff) |
+| lock error over the last 40 cycles, settling run | at most 10 | 0.069 | 0.611 | 0.006 | ppm | stand-in ring and divider, other blocks schematic | full1, loop (ff ci-651047b) |
 | lock error, fractional channel 26 + 23130/65536, 300 cycles after the release | at most 100 (tt) | 1.819 | no row | no row | ppm | as above, with the modulator in the loop | k1-frac-tt |
-| divider periods of 20 not counting 30 ring periods, all-transistor run | 0 | 0 | 0 | 0 | | schematic | full1, loop (ff k1-loop-ff) |
-| first compared phase error | at most 30 | 0.16 | 0.20 | 0.14 | ps | schematic | full1, loop (ff k1-loop-ff) |
-| largest phase error in lock | at most 30 | 7.49 | 7.68 | 7.93 | ps | schematic | full1, loop (ff k1-loop-ff) |
-| correction after the 20 ps step, ten cycles | none | 8.05 | 9.39 | 9.10 | ps | schematic | full1, loop (ff k1-loop-ff) |
-| model against the loop, worse of the two comparisons | at most 20 | 16.12 | 8.64 | 18.57 | % | model against schematic and stand-in | full1, loop (ff k1-loop-ff) |
+| divider periods of 20 not counting 30 ring periods, all-transistor run | 0 | 0 | 0 | 0 | | schematic | full1, loop (ff ci-651047b) |
+| first compared phase error | at most 30 | 0.16 | 0.20 | 0.15 | ps | schematic | full1, loop (ff ci-651047b) |
+| largest phase error in lock | at most 30 | 7.49 | 7.68 | 7.84 | ps | schematic | full1, loop (ff ci-651047b) |
+| correction after the 20 ps step, ten cycles | none | 8.05 | 9.39 | 9.01 | ps | schematic | full1, loop (ff ci-651047b) |
+| model against the loop, worse of the two comparisons | at most 20 | 16.12 | 8.64 | 18.64 | % | model against schematic and stand-in | full1, loop (ff ci-651047b) |
 | stand-in period spread at a held vctrl | at most 0.1 | 0.0152 | 0.0141 | 0.0174 | ps | stand-in | full1, loop |
 | stand-in offset read back | at most 1 | 0.0068 | 0.0432 | 0.0297 | ppm | stand-in | full1, loop |
 
@@ -412,12 +413,12 @@ in the following table. The specification judges the spur at ss.
 
 | figure | limit | tt | ss | ff | unit | source | run |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| spur from the vctrl ripple, in lock | at most -35 (ss) | -95.54 | -84.26 | -87.37 | dBc | schematic | full1, loop (ff k1-loop-ff) |
-| spur from the ring's edges, in lock | at most -35 (ss) | -95.09 | -84.43 | -84.26 | dBc | schematic | full1, loop (ff k1-loop-ff) |
-| difference of the two readings | at most 3 | 0.45 | 0.17 | 3.11 | dB | schematic | full1, loop (ff k1-loop-ff) |
-| spur of the settling run | none | -102.50 | -101.01 | -101.50 | dBc | stand-in ring and divider | full1, loop (ff k1-loop-ff) |
-| resolution floor from the vctrl ripple | none | -129.83 | -140.89 | no value | dBc | schematic | full1, loop |
-| resolution floor from the ring's edges | none | -110.88 | -124.85 | no value | dBc | schematic | full1, loop |
+| spur from the vctrl ripple, in lock | at most -35 (ss) | -95.54 | -84.26 | -86.78 | dBc | schematic | full1, loop (ff ci-651047b) |
+| spur from the ring's edges, in lock | at most -35 (ss) | -95.09 | -84.43 | -84.05 | dBc | schematic | full1, loop (ff ci-651047b) |
+| difference of the two readings | at most 3 | 0.45 | 0.17 | 2.73 | dB | schematic | full1, loop (ff ci-651047b) |
+| spur of the settling run | none | -102.50 | -101.01 | -101.54 | dBc | stand-in ring and divider | full1, loop (ff ci-651047b) |
+| resolution floor from the vctrl ripple | none | -129.83 | -140.89 | -127.40 | dBc | schematic | full1, loop (ff ci-651047b) |
+| resolution floor from the ring's edges | none | -110.88 | -124.85 | -108.66 | dBc | schematic | full1, loop (ff ci-651047b) |
 
 ### 4.6 Power
 
@@ -427,7 +428,7 @@ have no power figure of their own at these corners. The filter is passive.
 
 | block | limit | tt | ss | ff | unit | condition | source | run |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| whole loop | at most 20 (tt) | 8.391 | 5.515 | 13.307 | mW | 7.5 GHz, ten cycles in lock, clk_out into 50 fF | schematic | full1, loop (ff k1-loop-ff) |
+| whole loop | at most 20 (tt) | 8.391 | 5.515 | 13.306 | mW | 7.5 GHz, ten cycles in lock, clk_out into 50 fF | schematic | full1, loop (ff ci-651047b) |
 | ring | none | 7.774 | 4.785 | 12.962 | mW | band and window end nearest 7.5 GHz | schematic | full1, ring |
 | output buffer | none | 0.269 | 0.271 | 0.267 | mW | 7.5 GHz into the tile clock load | schematic | full1, buf |
 | charge pump | none | 68.6 | 52.7 | no value | uW | tap 4, trim 8, zero phase offset | schematic | full1, pfd (tt, ss) |
