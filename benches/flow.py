@@ -6,13 +6,15 @@
 import math
 import os
 import re
-import resource
-import subprocess
 import sys
 import time
 from pathlib import Path
 
-ROOT    = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(1, str(ROOT / "benches"))
+
+from simulation import BenchError, report_cpu, run_command   # noqa: E402
+
 DESIGN  = "asap7/pll_ctrl/base"
 CORNERS = {"slow": "SLOW_LIB_FILES", "fast": "FAST_LIB_FILES"}
 
@@ -28,24 +30,6 @@ POWER_TOTAL      = re.compile(r"^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+100\.0%
 LOGIC_TYPES = ["Buffer", "Clock buffer", "Timing Repair Buffer", "Inverter", "Clock inverter",
                "Timing Repair inverter", "Sequential cell", "Multi-Input combinational cell",
                "Tie cell", "Antenna cell"]
-
-
-class BenchError(Exception):
-    pass
-
-
-def child_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
-def run(command, log, env=None):
-    with open(log, "w") as out:
-        status = subprocess.run(command, cwd=ROOT, stdout=out, stderr=subprocess.STDOUT,
-                                env=env).returncode
-    if status != 0:
-        raise BenchError(f"{' '.join(map(str, command))} failed, see {log}")
-    return Path(log).read_text()
 
 
 # ----------------------------------------------------------------------------
@@ -123,20 +107,22 @@ def power_w(text, corner):
 # Flow and timing runs
 # ----------------------------------------------------------------------------
 
-def flow_variable(work, name):
-    text = run([ROOT / "flow/run.sh", work, f"print-{name}"], work / f"print-{name}.log")
+def flow_variable(setting, work, name):
+    text = run_command(setting, f"print-{name}", [ROOT / "flow/run.sh", work, f"print-{name}"],
+                       work / f"print-{name}.log")
     found = re.search(rf"^{name}[:=] (.*)$", text, re.M)
     if not found or not found.group(1).split():
         raise BenchError(f"the flow gave no {name}")
     return found.group(1).split()
 
 
-def corner_slack(work, results, corner):
+def corner_slack(setting, work, results, corner):
     environment = dict(os.environ, FLOW_RESULTS=str(results), FLOW_RING_CORNER=corner,
-                       FLOW_LIBS=" ".join(flow_variable(work, CORNERS[corner])),
+                       FLOW_LIBS=" ".join(flow_variable(setting, work, CORNERS[corner])),
                        FLOW_REPORT=str(work / f"timing_{corner}.rpt"))
-    text = run(["openroad", "-no_init", "-no_splash", "-threads", "2", "-exit",
-                ROOT / "flow/timing.tcl"], work / f"timing_{corner}.log", env=environment)
+    text = run_command(setting, f"timing_{corner}",
+                       ["openroad", "-no_init", "-no_splash", "-threads", "2", "-exit",
+                        ROOT / "flow/timing.tcl"], work / f"timing_{corner}.log", env=environment)
     return slack_ps(text)
 
 
@@ -147,10 +133,10 @@ def corner_slack(work, results, corner):
 def main():
     work = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "flow")).resolve() / "orfs"
     work.mkdir(parents=True, exist_ok=True)
-    started, wall = time.process_time(), time.monotonic()
+    setting, wall = {"dir": work, "cpu": {}}, time.monotonic()
 
     try:
-        run([ROOT / "flow/run.sh", work], work / "flow.log")
+        run_command(setting, "flow", [ROOT / "flow/run.sh", work], work / "flow.log")
         results, logs, reports = (work / kind / DESIGN for kind in ("results", "logs", "reports"))
         route, antennas = violations((logs / "5_2_route.log").read_text())
         final = (logs / "6_report.log").read_text()
@@ -158,7 +144,7 @@ def main():
         cells = cell_count(final)
         finish = (reports / "6_finish.rpt").read_text()
         power = {corner: power_w(finish, corner) for corner in CORNERS}
-        slack = {corner: corner_slack(work, results, corner) for corner in CORNERS}
+        slack = {corner: corner_slack(setting, work, results, corner) for corner in CORNERS}
     except (BenchError, OSError, ValueError) as error:
         print(f"flow bench: {error}", file=sys.stderr)
         return 1
@@ -180,7 +166,7 @@ def main():
     for corner, watts in power.items():
         print(f"power_{corner}_mw = {watts * 1e3:.3f}")
     print(f"wall_s = {time.monotonic() - wall:.0f}")
-    print(f"cpu_s = {child_cpu() + time.process_time() - started:.1f}")
+    report_cpu(setting)
     return 0
 
 

@@ -18,8 +18,9 @@ sys.path.insert(1, str(ROOT / "benches"))
 
 import loop                             # noqa: E402
 import loop_deck as deck                # noqa: E402
-from loop import BenchError             # noqa: E402
 from model import lock                  # noqa: E402
+from simulation import (BenchError, corner_setting, print_netlists, read_waves,   # noqa: E402
+                        report_cpu, simulate)
 
 N_INT          = 26
 FRACTION       = 0x5A5A     # 23130, presents every modulus from 25 to 28 within 200 cycles
@@ -192,9 +193,9 @@ def standin_check(setting, law):
     waves_path.unlink(missing_ok=True)
     text = deck.standin_deck(ROOT, setting["header"], [law, moved], law["v0"],
                              law["fit_band"], waves_path.name, modulus=N_INT)
-    loop.simulate(setting, "standin", text)
+    simulate(setting, "standin", text)
     stop = deck.CHECK_FREE + (deck.CHECK_TIMED + 1.5) / deck.F_REF
-    waves = loop.read_waves(waves_path, stop)
+    waves = read_waves(waves_path, stop)
 
     errors, spread = [], None
     for index, stand_in in enumerate((law, moved)):
@@ -294,9 +295,8 @@ def settling_run(setting, codes, law, cycles, netlist):
                  "fraction": FRACTION, "release": deck.release_time(MODULATOR_REF)}
     waves_path = setting["dir"] / "settling_waves.txt"
     waves_path.unlink(missing_ok=True)
-    loop.simulate(setting, "settling", settling_deck(setting, codes, law, stop, release,
-                                                     modulator))
-    return loop.read_waves(waves_path, stop), release
+    simulate(setting, "settling", settling_deck(setting, codes, law, stop, release, modulator))
+    return read_waves(waves_path, stop), release
 
 
 def modulator_timing(waves, vdd, release):
@@ -485,10 +485,10 @@ def main():
     if args.cycles < 1:
         raise BenchError("--cycles takes a positive count")
 
-    setting = loop.corner_setting()
+    setting = corner_setting()
     print(f"corner: {setting['corner']}, {setting['vdd']:.3f} V, {setting['temp']} C")
     print(f"header: {setting['header']}")
-    loop.print_netlists(loop.netlist_files(setting, set(), (deck.PHASE_MODEL, MODULATOR)))
+    print_netlists(loop.netlist_files(setting, set(), (deck.PHASE_MODEL, MODULATOR)))
     target = channel_n() * deck.F_REF
     print(f"channel: N = {N_INT} + {FRACTION}/{FRACTION_STEPS} = {channel_n():.6f}, "
           f"{target / 1e9:.6f} GHz")
@@ -505,12 +505,11 @@ def main():
             json.dumps({"codes": codes, "law": law}, indent=1))
     print(f"preset: band {codes['band']}, tap {codes['tap']}, trim {codes['trim']}")
 
-    # settling run and transistor run, side by side
+    # settling run, then transistor run
     loop.reference_voltage(setting)
     netlist = modulator_netlist(setting)
-    (waves, release), locked = loop.side_by_side(
-        (settling_run, setting, codes, law, args.cycles, netlist),
-        (transistor_run, setting, codes, law, netlist))
+    waves, release = settling_run(setting, codes, law, args.cycles, netlist)
+    locked = transistor_run(setting, codes, law, netlist)
     vdd = setting["vdd"]
     timing = modulator_timing(waves, vdd, release)
     lag, _ = loop.release_lag(waves, vdd, release)
@@ -553,7 +552,7 @@ def main():
     print("transistor run: from the counts " + " ".join(f"{v * 1e12:.1f}" for v in
                                                         locked["quantised"]) + " ps")
     print(f"whole_cpu_per_ref_s = {setting['cpu']['transistor'] / locked['cycles']:.3f}")
-    loop.report_cpu(setting)
+    report_cpu(setting)
     errors = found["outside"] + found["mismatches"]
     print(f"modulus_errors = {errors}")
     print(f"transistor_count_errors = {wrong}")

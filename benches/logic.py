@@ -6,13 +6,13 @@
 import json
 import os
 import re
-import resource
-import subprocess
 import sys
-import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(1, str(ROOT / "benches"))
+
+from simulation import BenchError, children_cpu, report_cpu, run_command   # noqa: E402
 
 SOURCES = ["rtl/pll_pkg.sv", "rtl/mash11.sv", "rtl/freq_counter.sv", "rtl/lock_detect.sv",
            "rtl/band_search.sv", "rtl/kv_cal.sv", "rtl/code_table.sv", "rtl/pll_seq.sv",
@@ -22,33 +22,16 @@ BENCH_MODULE = "logic_bench"
 UNKNOWN      = re.compile(r"^reset_unknown = (\d+)\s*$", re.M)
 
 
-class BenchError(Exception):
-    pass
-
-
-def run(command, log, env=None):
-    with open(log, "w") as out:
-        status = subprocess.run(command, cwd=ROOT, stdout=out, stderr=subprocess.STDOUT,
-                                env=env).returncode
-    if status != 0:
-        raise BenchError(f"{' '.join(map(str, command))} failed, see {log}")
-    return Path(log).read_text()
-
-
-def child_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 # ----------------------------------------------------------------------------
 # Reset test
 # ----------------------------------------------------------------------------
 
-def reset_test(work):
+def reset_test(setting, work):
     image = work / "reset_tb.vvp"
-    run(["iverilog", "-g2012", "-Wall", "-s", "reset_tb", "-o", image, *SOURCES, RESET_TEST],
-        work / "reset_build.log")
-    text = run(["vvp", "-n", image], work / "reset_tb.log")
+    run_command(setting, "reset_build",
+                ["iverilog", "-g2012", "-Wall", "-s", "reset_tb", "-o", image, *SOURCES, RESET_TEST],
+                work / "reset_build.log")
+    text = run_command(setting, "reset_test", ["vvp", "-n", image], work / "reset_tb.log")
     found = UNKNOWN.findall(text)
     if len(found) != 1:
         raise BenchError(f"reset test printed no single reset_unknown, see {work / 'reset_tb.log'}")
@@ -96,17 +79,19 @@ def logic_bench(work):
 def main():
     work = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic")).resolve()
     work.mkdir(parents=True, exist_ok=True)
-    started = time.process_time()
+    setting = {"dir": work, "cpu": {}}
 
+    # The runner starts the compiler and the simulator itself, so the bench's
+    # run is counted as the CPU of the children waited for during it.
     try:
-        unknown = reset_test(work)
-        reset_cpu = child_cpu()
+        unknown = reset_test(setting, work)
+        before = children_cpu()
         results = logic_bench(work)
+        setting["cpu"]["logic_bench"] = children_cpu() - before
     except (BenchError, OSError, ValueError, RuntimeError) as error:
         print(f"logic bench: {error}", file=sys.stderr)
         return 1
 
-    bench_cpu = child_cpu() - reset_cpu + time.process_time() - started
     failed = [result for result in results if not result["passed"]]
 
     for result in results:
@@ -115,11 +100,9 @@ def main():
     for result in failed:
         print(f"failed case {result['case']}: {result['reason'].strip()}")
 
-    print(f"cpu: reset test {reset_cpu:.1f} s")
-    print(f"cpu: logic bench {bench_cpu:.1f} s")
+    report_cpu(setting)
     print(f"reset_unknown = {unknown}")
     print(f"failures = {len(failed)}")
-    print(f"cpu_s = {reset_cpu + bench_cpu:.1f}")
     return 0
 
 

@@ -6,11 +6,8 @@
 import argparse
 import json
 import math
-import os
 import re
-import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -21,6 +18,8 @@ sys.path.insert(1, str(ROOT / "benches"))
 
 import loop_deck as deck                # noqa: E402
 from model import lock, logic_rules, params, sampled, spur   # noqa: E402
+from simulation import (BenchError, corner_setting, print_netlists, read_waves,   # noqa: E402
+                        report_cpu, simulate, values_of)
 
 LOCK_CYCLES    = 40
 LOCKED_REFS    = 10          # comparisons of the transistor run in lock
@@ -42,40 +41,11 @@ SPREAD_LIMIT   = 0.1e-12     # s, stand-in period spread
 OFFSET_LIMIT   = 1.0         # ppm, stand-in offset read back
 RESPONSE_SHOW  = (0, 1, 2, 5, 10, 20, 50, 100)   # cycles printed of the phase-step comparison
 PLATE          = "v(xpll.xlpf.plate)"
-OSDI           = "/opt/pdk/asap7/models/osdi/bsimcmg.osdi"
-
-LOG_ERROR = re.compile(
-    r"^\s*(error|fatal)\b(?!\s*=)|error:|simulation\(s\) aborted|interrupted due to error"
-    r"|timestep too small|no such command|is not a valid .* line|undefined parameter"
-    r"|unable to open|too (few|many) parameters|unknown subckt|could not find"
-    r"|no such vector|cannot open|failed!", re.I | re.M)
-VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?\d[\d.]*(?:[eE][-+]?\d+)?)\s*$", re.M)
-CPU   = re.compile(r"^\s*Total analysis time \(seconds\)\s*=\s*([\d.eE+-]+)", re.M)
-
-
-class BenchError(Exception):
-    pass
 
 
 # ----------------------------------------------------------------------------
-# Corner and simulator
+# Netlists and edges
 # ----------------------------------------------------------------------------
-
-def corner_setting():
-    names = ("CORNER", "VDD", "TEMP", "DIR", "HEADER", "NETLIST")
-    missing = [f"SIGNOFF_{name}" for name in names if not os.environ.get(f"SIGNOFF_{name}")]
-    if missing:
-        raise BenchError(f"{', '.join(missing)} not set")
-    setting = {name.lower(): os.environ[f"SIGNOFF_{name}"] for name in names}
-    for name in ("header", "netlist"):
-        if not Path(setting[name]).is_file():
-            raise BenchError(f"{setting[name]} does not exist")
-    setting["vdd"] = float(setting["vdd"])
-    setting["dir"] = Path(setting["dir"]).resolve()
-    setting["dir"].mkdir(parents=True, exist_ok=True)
-    setting["cpu"] = {}
-    return setting
-
 
 def netlist_files(setting, behavioural, extra=()):
     """Every file that the decks include."""
@@ -92,69 +62,6 @@ def netlist_files(setting, behavioural, extra=()):
         if not path.is_file():
             raise BenchError(f"netlist {path} does not exist")
     return files
-
-
-def print_netlists(files):
-    for path in files:
-        cells = re.findall(r"(?im)^\s*\.subckt\s+(\S+)", path.read_text())
-        print(f"netlist: {path} ({' '.join(cells) or 'no subcircuit'})")
-
-
-def simulate(setting, name, text):
-    """Run one deck in batch mode and return its log, or raise."""
-    folder = setting["dir"]
-
-    # Two runs may start at once in one folder, so the shared start-up file
-    # is written only when it is missing or differs.
-    init, wanted = folder / ".spiceinit", f"set num_threads=1\nosdi {OSDI}\n"
-    if not init.is_file() or init.read_text() != wanted:
-        init.write_text(wanted)
-    deck_path = folder / f"{name}.sp"
-    log_path = folder / f"{name}.log"
-    deck_path.write_text(text)
-
-    # ngspice buffers stdout but not stderr, so one shared file can take a
-    # note from stderr in the middle of a printed value. The two streams are
-    # caught apart and the log holds stderr after stdout.
-    with open(log_path, "w") as log:
-        done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, stdout=log,
-                              stderr=subprocess.PIPE, stdin=subprocess.DEVNULL)
-    with open(log_path, "a") as log:
-        log.write(done.stderr.decode(errors="replace"))
-    log_text = log_path.read_text(errors="replace")
-
-    # ASAP7 can abort with exit code 0, so the log is read as well
-    if done.returncode != 0:
-        raise BenchError(f"ngspice exited with {done.returncode} on {deck_path}")
-    faults = [line.strip() for line in log_text.splitlines() if LOG_ERROR.search(line)]
-    if faults:
-        raise BenchError(f"{log_path}: {faults[0]}")
-
-    times = CPU.findall(log_text)
-    if not times:
-        raise BenchError(f"{log_path} has no CPU time")
-    setting["cpu"][name] = float(times[-1])
-    return log_text
-
-
-def side_by_side(*calls):
-    """Run each (function, arguments...) at once and return their results in order."""
-    with ThreadPoolExecutor(max_workers=len(calls)) as pool:
-        futures = [pool.submit(*call) for call in calls]
-        return [future.result() for future in futures]
-
-
-def read_waves(path, stop):
-    if not path.is_file():
-        raise BenchError(f"{path} was not written")
-    with open(path) as handle:
-        names = handle.readline().split()
-    data = np.loadtxt(path, skiprows=1)
-    if data.ndim != 2 or data.shape[1] != len(names) or data.shape[0] < 100:
-        raise BenchError(f"{path} holds no usable waveforms")
-    if data[-1, 0] < stop * (1 - 1e-6):
-        raise BenchError(f"{path} stops at {data[-1, 0]:.4g} s of {stop:.4g} s")
-    return {name: data[:, index] for index, name in enumerate(names)}
 
 
 def rising(waves, name, vdd):
@@ -178,7 +85,7 @@ def falling(waves, name, vdd):
 def reference_voltage(setting, say=print):
     """Pump reference voltage from a DC run, for the loop decks' nodeset."""
     text = deck.reference_deck(ROOT, setting["header"], setting["netlist"])
-    values = {key: float(value) for key, value in VALUE.findall(simulate(setting, "reference", text))}
+    values = values_of(simulate(setting, "reference", text))
     if "icp_ref_v" not in values or not 0.05 < values["icp_ref_v"] < setting["vdd"]:
         raise BenchError("the bias block's DC run gave no pump reference voltage")
     deck.ICP_REF_NODESET = values["icp_ref_v"]
@@ -192,7 +99,7 @@ def ring_frequencies(setting, behavioural, points, name, slowest, edges=deck.SCA
     text = deck.scan_deck(ROOT, setting["header"], setting["netlist"], behavioural,
                           voltages, setting["vdd"], slowest, edges)
     log_text = simulate(setting, name, text)
-    values = {key: float(value) for key, value in VALUE.findall(log_text)}
+    values = values_of(log_text)
     try:
         return deck.scan_frequencies(values, points, edges)
     except ValueError as error:
@@ -294,14 +201,13 @@ def divider_run(setting, behavioural, band, voltage, modulus=deck.TARGET_N):
 
 
 def law_and_divider(setting, behavioural, band, voltage, target, modulus=deck.TARGET_N):
-    """Law run and divider run side by side, and the whole divider's load on the ring.
+    """Law run, then divider run, and the whole divider's load on the ring.
 
     The divider run's ring sits at the law run's middle voltage, so the ratio
     of its frequency to the middle point's is the load of the whole divider.
     """
-    (voltages, frequencies), divider = side_by_side(
-        (law_run, setting, behavioural, band, voltage, target),
-        (divider_run, setting, behavioural, band, voltage, modulus))
+    voltages, frequencies = law_run(setting, behavioural, band, voltage, target)
+    divider = divider_run(setting, behavioural, band, voltage, modulus)
     divider["load"] = divider["frequency"] / frequencies[1]
     return voltages, frequencies, divider
 
@@ -662,7 +568,7 @@ def floor_run(setting, behavioural, codes, law):
     waves_path.unlink(missing_ok=True)
     text = deck.spur_floor_deck(ROOT, setting["header"], setting["netlist"], behavioural,
                                 codes["band"], law["v0"], amplitude, waves_path.name)
-    values = {key: float(value) for key, value in VALUE.findall(simulate(setting, "floor", text))}
+    values = values_of(simulate(setting, "floor", text))
     waves = read_waves(waves_path, deck.floor_stop())
     if "ripple_r" not in values or "ripple_c" not in values:
         raise BenchError("the spur floor run printed no source resistance or shunt")
@@ -844,12 +750,6 @@ def arguments():
     return parser.parse_args()
 
 
-def report_cpu(setting):
-    for name, seconds in setting["cpu"].items():
-        print(f"cpu: {name} run {seconds:.1f} s")
-    print(f"cpu_s = {sum(setting['cpu'].values()):.1f}")
-
-
 def whole_run(setting, behavioural, codes, cycles):
     """One settling run of the loop with the blocks as chosen."""
     release = deck.release_time(deck.PRESET_REFS)
@@ -943,15 +843,12 @@ def main():
         raise BenchError("the phase-domain stand-in fails its own check, so the settling "
                          "run would not stand")
 
-    # settling run, transistor run, spur floor and model blocks, side by side
-    # The four share nothing but the codes and the law, so they run at once,
-    # and the testbench takes the time of the longest.
+    # settling run, transistor run, spur floor and model blocks
     reference_voltage(setting)
-    settled, locked, floor, (model, model_lines) = side_by_side(
-        (settling_run, setting, behavioural, codes, law, args.cycles),
-        (transistor_run, setting, behavioural, codes, law),
-        (floor_run, setting, behavioural, codes, law),
-        (model_blocks, setting))
+    settled = settling_run(setting, behavioural, codes, law, args.cycles)
+    locked = transistor_run(setting, behavioural, codes, law)
+    floor = floor_run(setting, behavioural, codes, law)
+    model, model_lines = model_blocks(setting)
     for line in model_lines:
         print("model bench: " + line)
 

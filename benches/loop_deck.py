@@ -262,7 +262,6 @@ def reference_deck(root, header, netlist):
         "op",
         "let reference = v(icp_ref)",
         'echo "icp_ref_v = $&reference"',
-        "rusage time",
         ".endc",
         ".end", ""])
 
@@ -367,8 +366,7 @@ def transient(stop, saved, waves=None, uic=False, step=MAX_STEP):
              ".control",
              "set norefvalue",
              *["save " + " ".join(saved[index:index + 8]) for index in range(0, len(saved), 8)],
-             f"tran {step:.3g} {stop:.6g} 0 {step:.3g}" + " uic" * uic,
-             "rusage time"]
+             f"tran {step:.3g} {stop:.6g} 0 {step:.3g}" + " uic" * uic]
     if waves:
         lines += ["set wr_singlescale", "set wr_vecnames", "set numdgt=12",
                   f"wrdata {waves} " + " ".join(saved)]

@@ -8,7 +8,6 @@ import math
 import os
 import re
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -19,10 +18,11 @@ sys.path.insert(1, str(ROOT / "benches"))
 
 import loop                             # noqa: E402
 import loop_deck as deck                # noqa: E402
-from loop import BenchError             # noqa: E402
 from model import figures, lock, logic_rules, timing   # noqa: E402
 from model.blocks import Pump, Ring     # noqa: E402
 from model.noise import plot_phase_noise   # noqa: E402
+from simulation import (BenchError, corner_setting, needed, print_netlists,   # noqa: E402
+                        read_waves, report_cpu, simulate, values_of)
 
 F_MIN          = 20.0 * deck.F_REF      # Hz, lowest channel
 F_MAX          = 30.0 * deck.F_REF      # Hz, highest channel
@@ -60,8 +60,6 @@ PFD_OFFSETS    = (0.0, 60e-12, -60e-12)  # s, divider edge after the reference e
 PFD_PERIOD     = 1e-9                   # s, far longer than any pulse
 PFD_FIRST      = 1e-9
 PFD_TOLERANCE  = 15e-12                 # s, pulse width difference against the offset
-
-LABEL = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?\d[\d.]*(?:[eE][-+]?\d+)?)\s*$", re.M)
 
 
 # ----------------------------------------------------------------------------
@@ -287,7 +285,6 @@ def run_control(stop, step, saved, waves, halt=(), uic=True):
     if halt:
         lines.append("stop " + " ".join(f"when {rule}" for rule in halt))
     lines += [f"tran {step:.3g} {stop:.6g} 0 {step:.3g}" + " uic" * uic,
-              "rusage time",
               "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
               f"wrdata {waves} " + " ".join(saved),
               ".endc", ".end"]
@@ -358,7 +355,7 @@ def bias_deck(setting, nodes):
     # vset at every tap
     for tap in range(deck.TAPS):
         control += [*tap_code(tap), "op", *report([(f"tap_{tap}", "v(vset)")])]
-    control += ["rusage time", ".endc", ".end"]
+    control += [".endc", ".end"]
     return "\n".join(lines + control) + "\n"
 
 
@@ -404,7 +401,7 @@ def pump_deck(setting, taps):
             control += [f"alter vstate dc={state}", f"alter vpump dc={voltage:.6f}", "op",
                         *report([(f"{name}_volt_{index}", f"{'-' if state else ''}i(vpump)")])]
     control.append(f"alter vpump dc={taps[MIDDLE]:.6f}")
-    control += ["rusage time", ".endc", ".end"]
+    control += [".endc", ".end"]
     return "\n".join(lines + control) + "\n"
 
 
@@ -498,8 +495,8 @@ def ring_deck(setting, title, start, vctrl_source, band_lines, stop, halt=(), sa
 def ring_edges(setting, name, text):
     path = setting["dir"] / "ring_waves.txt"
     path.unlink(missing_ok=True)
-    loop.simulate(setting, name, text)
-    waves = loop.read_waves(path, 0.0)
+    simulate(setting, name, text)
+    waves = read_waves(path, 0.0)
     try:
         edges = lock.rising_edges(waves["time"], waves["v(ring)"], 0.5 * setting["vdd"])
     except ValueError as error:
@@ -711,17 +708,6 @@ def pfd_deck(setting, start, taps):
 # Parameter set
 # ----------------------------------------------------------------------------
 
-def values_of(log_text):
-    return {name: float(value) for name, value in LABEL.findall(log_text)}
-
-
-def needed(values, names, run):
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise BenchError(f"the {run} run printed no {', '.join(missing[:4])}")
-    return [values[name] for name in names]
-
-
 def pump_set(values, taps):
     """Pump part of the parameter set from the DC run."""
     up = needed(values, [f"up_trim_{trim}" for trim in range(deck.TRIMS)], "pump")
@@ -786,7 +772,7 @@ def noise_lock_point(params, counts):
 
 def pump_stage(setting, taps):
     """Pump current against trim and vctrl, with its printed lines."""
-    values = values_of(loop.simulate(setting, "pump", pump_deck(setting, taps)))
+    values = values_of(simulate(setting, "pump", pump_deck(setting, taps)))
     pump = pump_set(values, taps)
     lines = ["pump: icp by trim " + " ".join(f"{i * 1e6:.2f}" for i in pump["icp"]) + " uA",
              "pump: factor over the window " + " ".join(f"{f:.4f}" for f in pump["factor"])]
@@ -860,8 +846,8 @@ def edge_stage(setting, start, taps):
     """Divider delay from a clock source and the detector's reset pulse."""
     vdd = setting["vdd"]
     text, stop = divider_deck(setting, start)
-    loop.simulate(setting, "divider", text)
-    waves = loop.read_waves(setting["dir"] / "divider_waves.txt", stop)
+    simulate(setting, "divider", text)
+    waves = read_waves(setting["dir"] / "divider_waves.txt", stop)
     try:
         inputs = lock.rising_edges(waves["time"], waves["v(in)"], 0.5 * vdd)
         outputs = lock.rising_edges(waves["time"], waves["v(div)"], 0.5 * vdd)
@@ -872,8 +858,8 @@ def edge_stage(setting, start, taps):
              f"counts {divided}, delay {delay * 1e12:.2f} ps"]
 
     text, stop = pfd_deck(setting, start, taps)
-    loop.simulate(setting, "pfd", text)
-    waves = loop.read_waves(setting["dir"] / "pfd_waves.txt", stop)
+    simulate(setting, "pfd", text)
+    waves = read_waves(setting["dir"] / "pfd_waves.txt", stop)
     try:
         level = 0.5 * vdd
         reset, widths = reset_pulse(lock.rising_edges(waves["time"], waves["v(ref)"], level),
@@ -894,7 +880,7 @@ def block_set(setting, counts, say=print):
 
     # bias taps, filter and preset switches
     nodes = bias_nodes(setting["netlist"])
-    values = values_of(loop.simulate(setting, "bias", bias_deck(setting, nodes)))
+    values = values_of(simulate(setting, "bias", bias_deck(setting, nodes)))
     taps = needed(values, [f"tap_{tap}" for tap in range(deck.TAPS)], "bias")
     if any(b <= a for a, b in zip(taps, taps[1:])):
         raise BenchError(f"vset does not rise with the tap code: {taps}")
@@ -919,14 +905,11 @@ def block_set(setting, counts, say=print):
     say(f"preset: vset buffer {switches['r_buffer']:.1f} ohm, switch to vctrl "
         f"{switches['r_vctrl']:.1f} ohm, switch to C1's plate {switches['r_plate']:.1f} ohm")
 
-    # pump, ring and edge runs, side by side
-    # The three stages share only the bias results, so they run at once and
-    # the bench takes the time of the ring stage alone.
+    # pump, ring and edge runs
     loop.reference_voltage(setting, say)
-    (pump, pump_lines), (ring, ring_lines), (delays, edge_lines) = loop.side_by_side(
-        (pump_stage, setting, taps),
-        (ring_stage, setting, start, taps, counts),
-        (edge_stage, setting, start, taps))
+    pump, pump_lines = pump_stage(setting, taps)
+    ring, ring_lines = ring_stage(setting, start, taps, counts)
+    delays, edge_lines = edge_stage(setting, start, taps)
     for line in pump_lines + ring_lines + edge_lines:
         say(line)
     middle, laws = ring["middle"], ring["laws"]
@@ -967,10 +950,10 @@ def block_set(setting, counts, say=print):
 
 
 def main():
-    setting = loop.corner_setting()
+    setting = corner_setting()
     print(f"corner: {setting['corner']}, {setting['vdd']:.3f} V, {setting['temp']} C")
     print(f"header: {setting['header']}")
-    loop.print_netlists(loop.netlist_files(setting, set()))
+    print_netlists(loop.netlist_files(setting, set()))
     print("transistor blocks: " + " ".join(deck.BLOCKS))
     print("layout loads: " + ", ".join(f"{name} {wire_load(name) * 1e15:.2f} fF" for name in
                                        ("wire_ring", "wire_out", "wire_cml", "wire_vctrl")))
@@ -989,7 +972,7 @@ def main():
     except Exception as error:
         params["noise"]["note"] = f"noise runs failed: {error}"
         path.write_text(json.dumps(params, indent=1) + "\n")
-        report_cpu(setting, time.process_time())
+        report_cpu(setting)
         raise BenchError(f"noise sources: {error}") from None
     params["noise"]["sources"] = sources
     params["noise"]["note"] = " ".join(source.get("note", "") for source in sources).strip() \
@@ -1018,18 +1001,11 @@ def main():
                      details["noise_by_source"], carrier,
                      f"{setting['corner']}, N = {details['rj_channel']}, estimate from ISF and .noise")
 
-    report_cpu(setting, time.process_time())
+    report_cpu(setting)
     for name in ("bw_min_mhz", "bw_max_mhz", "pm_min_deg", "relock_us", "cold_lock_us",
                  "rj_int_ps", "jitter_frac_ps"):
         print(f"{name} = {result[name]:.4f}")
     return 0
-
-
-def report_cpu(setting, python_cpu):
-    for name, seconds in setting["cpu"].items():
-        print(f"cpu: {name} run {seconds:.1f} s")
-    print(f"cpu: python {python_cpu:.1f} s (bench and model)")
-    print(f"cpu_s = {sum(setting['cpu'].values()) + python_cpu:.1f}")
 
 
 if __name__ == "__main__":

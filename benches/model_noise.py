@@ -15,9 +15,9 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(1, str(ROOT))
 sys.path.insert(1, str(ROOT / "benches"))
 
-import loop                             # noqa: E402
 import loop_deck as deck                # noqa: E402
-from loop import BenchError             # noqa: E402
+from simulation import (BenchError, corner_setting, print_netlists, read_waves,   # noqa: E402
+                        report_cpu, simulate)
 
 GRID          = np.logspace(3, 9, 31)   # Hz, grid of every source, 5 points a decade
 NOISE_SWEEP   = "dec 5 1k 10G"          # .noise sweep, past the ring frequency
@@ -385,7 +385,7 @@ def noise_control(group, runs):
         lines += [f"noise v(sense_{name}) {source} {NOISE_SWEEP} 1",
                   f"setplot noise{2 * number + 1}",
                   f"write noise_{name}.raw"]
-    return lines + ["rusage time", ".endc", ".end"]
+    return lines + [".endc", ".end"]
 
 
 def deck_head(setting, title):
@@ -428,7 +428,7 @@ def ring_noise_deck(setting, lock_point, bias):
                   f"noise v(sense_ring) vhold_ring {NOISE_SWEEP} 1",
                   f"setplot noise{2 * index + 1}",
                   f"write noise_ring{index}.raw"]
-    lines += ["rusage time", ".endc", ".end"]
+    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n", [f"ring{index}" for index in range(len(bias))]
 
 
@@ -639,7 +639,7 @@ def measure_noise(setting, lock_point):
         raise BenchError(f"lock point {lock_point} is out of range")
     vdd, folder = setting["vdd"], setting["dir"]
 
-    # ring impulse sensitivity, with the pump and edge runs beside it
+    # ring impulse sensitivity, then the pump and edge runs
     period = 1 / lock_point["frequency"]
     text, plan, stop = isf_deck(setting, lock_point, period)
     (folder / "isf_waves.txt").unlink(missing_ok=True)
@@ -647,10 +647,10 @@ def measure_noise(setting, lock_point):
         stale.unlink()
     pump_text, _ = pump_noise_deck(setting, lock_point)
     edge_text, _ = edge_noise_deck(setting, lock_point)
-    loop.side_by_side((loop.simulate, setting, "noise_isf", text),
-                      (loop.simulate, setting, "noise_pump", pump_text),
-                      (loop.simulate, setting, "noise_edges", edge_text))
-    waves = loop.read_waves(folder / "isf_waves.txt", stop)
+    simulate(setting, "noise_isf", text)
+    simulate(setting, "noise_pump", pump_text)
+    simulate(setting, "noise_edges", edge_text)
+    waves = read_waves(folder / "isf_waves.txt", stop)
     nodes = [waves[f"v(xvco_isf.ring{index})"] for index in (1, 2, 3)]
     try:
         isf = isf_samples(waves["time"], nodes, vdd / 2, plan)
@@ -664,7 +664,7 @@ def measure_noise(setting, lock_point):
     # device noise at the bias points
     phases, points = bias_points(waves, vdd, plan, isf["period"])
     text, _ = ring_noise_deck(setting, lock_point, points)
-    loop.simulate(setting, "noise_ring", text)
+    simulate(setting, "noise_ring", text)
 
     ring = ring_source(lock_point, isf, phases, points, folder)
     ratio = (deck.TRIM_BASE + lock_point["trim"]) / deck.TRIM_SCALE
@@ -743,10 +743,10 @@ def arguments():
 
 def main():
     args = arguments()
-    setting = loop.corner_setting()
+    setting = corner_setting()
     print(f"corner: {setting['corner']}, {setting['vdd']:.3f} V, {setting['temp']} C")
     print(f"header: {setting['header']}")
-    loop.print_netlists([Path(setting["netlist"]), ROOT / "spice/vco.sp", ROOT / "spice/mmd.sp"])
+    print_netlists([Path(setting["netlist"]), ROOT / "spice/vco.sp", ROOT / "spice/mmd.sp"])
     lock_point = {"band": args.band, "vctrl": args.vctrl, "frequency": args.frequency,
                   "trim": args.trim, "icp": args.icp}
     sources = measure_noise(setting, lock_point)
@@ -754,7 +754,7 @@ def main():
     for source in sources:
         print(f"source: {source['name']}, {source['kind']}, {source['psd'][0]:.3g} at 1 kHz, "
               f"{source['psd'][GRID.size // 2]:.3g} at 1 MHz, {source['psd'][-1]:.3g} at 1 GHz")
-    loop.report_cpu(setting)
+    report_cpu(setting)
     return 0
 
 

@@ -2,7 +2,7 @@
 # test_standin.py           phase-domain ring and divider stand-in in ngspice
 # ============================================================================
 
-import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -10,6 +10,10 @@ import pytest
 
 from benches import loop_deck as deck
 from model.lock import lock_error_ppm, period_spread_s, rising_edges
+
+sys.path.insert(1, str(Path(__file__).resolve().parent.parent / "benches"))
+
+from simulation import read_waves, simulate     # noqa: E402
 
 ROOT     = Path(__file__).resolve().parent.parent
 VDD      = 0.7          # V
@@ -25,25 +29,15 @@ def run(folder, laws, control=LAW["v0"], changes=(), periods=deck.CHECK_TIMED, r
     """Divided edges of each stand-in after release, from one ngspice run."""
     header = folder / "header.sp"
     header.write_text(f".param vdd={VDD} rfactor=1.0 cfactor=1.0 cwire=0.15f\n")
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
     stop = RELEASE + (periods + 1.5) / deck.F_REF
     text = deck.standin_deck(ROOT, header, laws, control, BAND, "waves.txt",
                              changes=changes, release=RELEASE, stop=stop, reset=reset)
-    (folder / "standin.sp").write_text(text)
+    simulate({"dir": folder, "cpu": {}}, "standin", text)
 
-    done = subprocess.run(["ngspice", "-b", "standin.sp"], cwd=folder, capture_output=True,
-                          text=True, stdin=subprocess.DEVNULL)
-    log = done.stdout + done.stderr
-    assert done.returncode == 0, log
-    assert "error" not in log.lower(), log
-
-    with open(folder / "waves.txt") as handle:
-        names = handle.readline().split()
-    data = np.loadtxt(folder / "waves.txt", skiprows=1)
-    assert data[-1, 0] >= stop * (1 - 1e-6)
+    waves = read_waves(folder / "waves.txt", stop)
     edges = []
     for index in range(len(laws)):
-        found = rising_edges(data[:, 0], data[:, names.index(f"v(div{index})")], VDD / 2)
+        found = rising_edges(waves["time"], waves[f"v(div{index})"], VDD / 2)
         edges.append(found[found > RELEASE])
     return edges
 
