@@ -114,6 +114,8 @@ echo "corner vdd $&vsup V"
 * Each current is averaged over one reference period, long after the
 * detector has latched, so the reference edges cancel in the average. The
 * period before it must agree, to show that the gate lines have settled.
+* The step ceiling is held at 10 ps, because at 15 and 20 ps the clock
+* inverters ring after the supply ramp and runs at ff stop.
 let t_index = 0
 while t_index < 3
   let code = trims[t_index]
@@ -134,7 +136,7 @@ while t_index < 3
     alterparam bit0 = $&bit0
     alterparam share = $&share
     reset
-    tran 2p 14.5n uic
+    tran 2p 14.5n 0 10p uic
     let i_up = -1
     let i_dn = 1
     let i_up_early = -1
@@ -170,7 +172,7 @@ alterparam tapbit3 = 0
 alterparam tapbit2 = 1
 alterparam enable = 0
 reset
-tran 2p 14.5n uic
+tran 2p 14.5n 0 10p uic
 let off_up = 1
 let off_dn = 1
 meas tran off_up avg i(vctrl_a) from=10.5n to=14.5n
