@@ -110,21 +110,30 @@ alterparam release = $&release
 * Offsets at each tap
 * ----------------------------------------------------------------------------
 * Each tap runs -10, 0 and +10 ps. The static offset estimated from these
-* sets six more offsets at 0.5, 1 and 2 ps either side of it.
+* sets six more offsets at 0.5, 1 and 2 ps either side of it. The middle tap
+* also runs -50 and +50 ps for the pump sign and the gain. The reset test
+* takes the coarse and wide runs, and the sweep the coarse and fine runs.
 compose shares values 0.36 0.5 0.64
 compose tap3_bits values 0 0 1
 compose tap2_bits values 0 1 0
 compose coarse values (-10) 0 10
 compose steps values (-2) (-1) (-0.5) 0.5 1 2
+compose wide values (-50) 50
 
 let coarse_q = vector(9)
 let fine_x = vector(18)
 let fine_q = vector(18)
+let wide_q = vector(2)
 let first_coarse = vector(9)
 let first_fine = vector(18)
+let first_wide = vector(2)
 let pulses = vector(3)
-let run_faults = vector(27)
+let run_faults = vector(29)
 let run_count = 0
+let sweep_runs = 0
+let sweep_faults = 0
+let test_runs = 0
+let test_faults = 0
 let cp_power = 0
 let pfd_power = 0
 
@@ -159,6 +168,9 @@ while tap_index < 3
 
   let point = 0
   let points = 9
+  if tap_index = 1
+    let points = 11
+  end
   while point < points
     if point < 3
       let offset_ps = coarse[point]
@@ -167,8 +179,11 @@ while tap_index < 3
       let k = 3*tap_index
       let estimate = -20*coarse_q[k + 1]/(coarse_q[k + 2] - coarse_q[k])
     end
-    if point >= 3
+    if point >= 3 and point < 9
       let offset_ps = estimate + steps[point - 3]
+    end
+    if point >= 9
+      let offset_ps = wide[point - 9]
     end
     let shift = offset_ps*1e-12
     alterparam offset = $&shift
@@ -225,17 +240,29 @@ while tap_index < 3
     end
     let run_faults[run_count] = count
     let run_count = run_count + 1
+    if point < 9
+      let sweep_runs = sweep_runs + 1
+      let sweep_faults = sweep_faults + count
+    end
+    if point < 3 or point >= 9
+      let test_runs = test_runs + 1
+      let test_faults = test_faults + count
+    end
 
     if point < 3
       let k = 3*tap_index + point
       let coarse_q[k] = charge*1e15
       let first_coarse[k] = charge_first*1e15
     end
-    if point >= 3
+    if point >= 3 and point < 9
       let k = 6*tap_index + point - 3
       let fine_x[k] = offset_ps
       let fine_q[k] = charge*1e15
       let first_fine[k] = charge_first*1e15
+    end
+    if point >= 9
+      let wide_q[point - 9] = charge*1e15
+      let first_wide[point - 9] = charge_first*1e15
     end
 
     if point = 1
@@ -267,30 +294,40 @@ end
 setplot const
 
 * ----------------------------------------------------------------------------
-* Static offset and dead zone of each tap
+* Static offset, dead zone and pump sign of each tap
 * ----------------------------------------------------------------------------
 * The static offset is the zero of the least-squares line through the six
 * points around the estimate. A point follows the offset when its charge has
 * the sign of its distance from the static offset and at least half the
 * charge that the slope between -10 and +10 ps gives there. The dead zone is
-* the least distance from which every point follows. The same code first runs
-* on four made-up sets with known figures: linear with a -0.7 ps offset, a
-* 0.6 ps dead zone either side, a wrong sign 1.3 ps early only, and a
-* reversed sign.
+* the least distance from which every point follows. The pump sign needs the
+* slope between -10 and +10 ps and the charges at both ends to agree, and the
+* gain is the slope between -50 and +50 ps. The same code first runs on four
+* made-up sets with known figures: linear with a -0.7 ps offset, a 0.6 ps
+* dead zone either side, a wrong sign 1.3 ps early only, and a reversed sign.
 compose made_coarse values (-0.186) 0.014 0.214 (-0.141) 0 0.141 (-0.1455) 0.0045 0.1545 0.15 0 (-0.15)
 compose made_fine_x values (-2.7) (-1.7) (-1.2) (-0.2) 0.3 1.3 (-2) (-1) (-0.5) 0.5 1 2 (-2.3) (-1.3) (-0.8) 0.2 0.7 1.7 (-2) (-1) (-0.5) 0.5 1 2
 compose made_fine_q values (-0.04) (-0.02) (-0.01) 0.01 0.02 0.04 (-0.021) (-0.006) 0 0 0.006 0.021 0.005 (-0.015) (-0.0075) 0.0075 0.015 0.03 0.03 0.015 0.0075 (-0.0075) (-0.015) (-0.03)
-compose static_expected values (-0.7) 0 (-1) 0
-compose zone_expected values 0.5 2 1.7 100
+compose made_wide values (-0.986) 1.014 (-0.741) 0.741 (-0.7455) 0.7545 0.75 (-0.75)
+compose static_expected   values (-0.7) 0 (-1) 0
+compose zone_expected     values 0.5 2 1.7 100
+compose estimate_expected values (-0.7) 0 (-0.3) 0
+compose sign_expected     values 1 1 1 (-1)
+compose gain_expected     values 20 14.82 15 (-15)
 
 let statics = vector(3)
 let zones = vector(3)
+let estimates = vector(3)
+let signs = vector(3)
+let gain = 0
 let sign_faults = 0
+let test_sign_faults = 0
 let set_index = 0
 while set_index < 7
   let c = vector(3)
   let fx = vector(6)
   let fq = vector(6)
+  let w = vector(2)
   let k = 0
   while k < 6
     if set_index < 4
@@ -305,6 +342,12 @@ while set_index < 7
     end
     if k < 3 and set_index >= 4
       let c[k] = coarse_q[3*(set_index - 4) + k]
+    end
+    if k < 2 and set_index < 4
+      let w[k] = made_wide[2*set_index + k]
+    end
+    if k < 2 and set_index = 5
+      let w[k] = wide_q[k]
     end
     let k = k + 1
   end
@@ -358,12 +401,31 @@ while set_index < 7
     let k = k + 1
   end
 
+  * pump sign and gain
+  let sign = 0
+  if slope > 0 and c[2] > 0 and c[0] < 0
+    let sign = 1
+  end
+  if slope < 0 and c[2] < 0 and c[0] > 0
+    let sign = -1
+  end
+  let set_gain = (w[1] - w[0])/100*1e3
+
   if set_index < 4
     let bad = 0
     if abs(zone - zone_expected[set_index]) > 1e-6
       let bad = 1
     end
     if abs(static - static_expected[set_index]) > 1e-6
+      let bad = 1
+    end
+    if abs(estimate - estimate_expected[set_index]) > 1e-6
+      let bad = 1
+    end
+    if sign ne sign_expected[set_index]
+      let bad = 1
+    end
+    if abs(set_gain/gain_expected[set_index] - 1) > 1e-6
       let bad = 1
     end
     if bad = 1
@@ -373,7 +435,12 @@ while set_index < 7
   else
     let tap_index = set_index - 4
     let statics[tap_index] = static
-    let zones[set_index - 4] = zone
+    let zones[tap_index] = zone
+    let estimates[tap_index] = estimate
+    let signs[tap_index] = sign
+    if set_index = 5
+      let gain = set_gain
+    end
 
     * first comparison after the release, 2 ps or more from the static offset
     let k = 0
@@ -393,6 +460,28 @@ while set_index < 7
       end
       let k = k + 1
     end
+
+    * the same for the reset test, 2 ps or more from the estimate
+    let last = 3
+    if set_index = 5
+      let last = 5
+    end
+    let k = 0
+    while k < last
+      if k < 3
+        let x = coarse[k]
+        let first_q = first_coarse[3*tap_index + k]
+      else
+        let x = wide[k - 3]
+        let first_q = first_wide[k - 3]
+      end
+      let r = x - estimate
+      if abs(r) >= 2 and first_q*r <= 0
+        echo "reset fault: first comparison of the wrong sign"
+        let test_sign_faults = test_sign_faults + 1
+      end
+      let k = k + 1
+    end
   end
   let set_index = set_index + 1
 end
@@ -400,16 +489,30 @@ end
 * ----------------------------------------------------------------------------
 * Figures over the window
 * ----------------------------------------------------------------------------
+* reset_errors holds the 27 runs of the sweep, and reset_test_errors the 11
+* runs at -10, 0 and +10 ps on every tap and -50 and +50 ps on tap 4.
 let deadzone = vecmax(zones)
 let static_offset = vecmax(abs(statics))
 let reset_pulse = vecmin(pulses)
-let reset_errors = mean(run_faults)*length(run_faults) + sign_faults
+let reset_errors = sweep_faults + sign_faults
+let reset_test_errors = test_faults + test_sign_faults
+let pump_sign = 0
+if vecmin(signs) = 1 and wide_q[1] > 0 and wide_q[0] < 0
+  let pump_sign = 1
+end
+if vecmax(signs) = -1 and wide_q[1] < 0 and wide_q[0] > 0
+  let pump_sign = -1
+end
 
 * ----------------------------------------------------------------------------
 * Checks on the measurement
 * ----------------------------------------------------------------------------
-if run_count ne 27
-  echo "Error: $&run_count runs, 27 expected"
+if run_count ne 29
+  echo "Error: $&run_count runs, 29 expected"
+  set ok = 0
+end
+if sweep_runs ne 27 or test_runs ne 11
+  echo "Error: $&sweep_runs runs in the sweep and $&test_runs in the reset test, 27 and 11 expected"
   set ok = 0
 end
 if deadzone > 50
@@ -421,9 +524,13 @@ echo "net charge per cycle in fC at -10, 0 and +10 ps, taps 0, 4 and 8"
 print coarse_q
 echo "offsets in ps around the static offset and their charge in fC, taps 0, 4 and 8"
 print fine_x fine_q
+echo "net charge per cycle in fC at -50 and +50 ps, tap 4"
+print wide_q
 echo "static offset and dead zone in ps, reset pulse in ps, taps 0, 4 and 8"
 print statics zones pulses
-echo "reset faults of each run"
+echo "estimated static offset in ps and pump sign, taps 0, 4 and 8"
+print estimates signs
+echo "reset faults of each run, taps 0, 4 and 8, tap 4 ending at -50 and +50 ps"
 print run_faults
 
 * ngspice keeps no CPU time in a vector, so it is read from the kernel's count
@@ -438,6 +545,10 @@ if $ok = 1
   echo "qnet_0ps_fc = $&q"
   let q = coarse_q[5]
   echo "qnet_p10ps_fc = $&q"
+  let q = wide_q[0]
+  echo "qnet_m50ps_fc = $&q"
+  let q = wide_q[1]
+  echo "qnet_p50ps_fc = $&q"
   let value = statics[0]
   echo "static_offset_tap0_ps = $&value"
   let value = statics[1]
@@ -455,7 +566,10 @@ if $ok = 1
   echo "reset_pulse_ps = $&reset_pulse"
   echo "cp_power_uw = $&cp_power"
   echo "pfd_power_uw = $&pfd_power"
+  echo "pfd_gain_ua = $&gain"
+  echo "pump_sign = $&pump_sign"
   echo "reset_errors = $&reset_errors"
+  echo "reset_test_errors = $&reset_test_errors"
   echo "cpu_s = $&cpu_s"
 else
   echo "Error: pfd bench failed, no figures"

@@ -448,7 +448,10 @@ runs differ in more than the divider.
 The figures of the pump and of the detector are listed in the following
 table. The pump testbench sweeps the output over the control window at trims
 0, 8 and 15. The detector testbench sweeps the phase offset at taps 0, 4 and
-8 with the pump at trim 8, and its own reset testbench checks the hold.
+8 with the pump at trim 8, and 11 further runs of the same testbench check
+the hold and the pump's sign. Run full1 had these 11 runs in a testbench of
+their own, `pfd_reset`, whose figures the merged testbench repeats to the
+last digit at tt (runs c2-pfd-tt and c2-pfdreset-before-tt, schematic).
 
 | figure | limit | tt | ss | ff | unit | source | run |
 | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -461,10 +464,10 @@ table. The pump testbench sweeps the output over the control window at trims
 | dead zone | at most 1 | 0.50 | 0.48 | no value | ps | schematic | full1, pfd (tt, ss) |
 | static phase offset, worst tap | at most 10 | 3.76 | 7.38 | no value | ps | schematic | full1, pfd (tt, ss) |
 | reset pulse width | none | 54.4 | 76.6 | no value | ps | schematic | full1, pfd (tt, ss) |
-| detector and pump gain | none | 14.76 | 11.90 | 19.19 | uA | schematic | full1, pfd_reset |
-| reset errors, own testbench of 11 runs | 0 | 0 | 0 | 0 | | schematic | full1, pfd_reset |
+| detector and pump gain | none | 14.76 | 11.90 | 19.19 | uA | schematic | full1, pfd_reset (own testbench then) |
+| reset errors, reset test of 11 runs | 0 | 0 | 0 | 0 | | schematic | full1, pfd_reset (own testbench then) |
 | reset errors, the 27 runs of the offset sweep | 0 | 0 | 0 | no value | | schematic | full1, pfd (tt, ss) |
-| pump polarity, a reference edge ahead raises vctrl | 1 | 1 | 1 | 1 | | schematic | full1, pfd_reset |
+| pump polarity, a reference edge ahead raises vctrl | 1 | 1 | 1 | 1 | | schematic | full1, pfd_reset (own testbench then) |
 
 Over tt, ss and ff the earlier runs read at worst 1.61% of up against down
 current and 0.87% of change over the window (runs pm-pump-tt, -ss and -ff),
@@ -493,6 +496,13 @@ wire loads against the ring's top at band 0 and tap 8.
 The first cell's top frequency comes from the runs of section 5.1, and the
 modulator's co-simulation from the README, because full1 was stopped before
 either ended.
+
+The divider testbench now also runs every modulus 19 to 32 as one unbroken
+sequence, a new modulus after every output edge, at 7.5 GHz after the last
+release and on the ring's top. At tt and ss, with both wire loads, it
+counts no wrong period, reads 14 moduli unbroken at each frequency and
+gives every figure of the table to the last digit (runs c3-div-tt and
+c3-div-ss, schematic).
 
 ### 4.9 Output
 
@@ -623,12 +633,31 @@ configuration now triples every time-out.
 
 The mismatch testbench gives every transistor of the bias block, detector,
 pump and divider its own threshold offset from a seeded Gaussian of 15 mV
-sigma, over 20 fixed seeds (`make mismatch`). At tt the divider at 7.5 GHz
-divided wrongly at 7 of the 20 seeds, 183 wrong periods in all, and 17
-seeds failed the bias row (run mm-mismatch-tt, schematic). The bias block
-held its pump reference inside the window that the bandwidth rows leave at
-only 3 seeds, and its vset buffer swung at 5. Both rows, divider_mismatch
-and bias_mismatch, are unmet and stand in the pending list.
+sigma, over 20 fixed seeds. It runs in the sign-off run at tt, ss and ff.
+Each seed runs the bias block, the pump and the detector on their own, and
+the divider's first CML cell with its converter and first TSPC cell at the
+corner's top input frequency and at 7.5 GHz, started from a settled state
+(document "Mismatch testbench"). The following table gives its figures
+(runs c4-mm-tt, -ss and -ff, schematic).
+
+| figure | limit | tt | ss | ff |
+| --- | --- | --- | --- | --- |
+| wrong divisions of the first cells | 0 | 89 | 83 | 118 |
+| seeds with wrong divisions | 0 | 7 | 8 | 8 |
+| seeds outside a bias window | 0 | 18 | 16 | 18 |
+| CPU time of the testbench (s) | | 388.9 | 369.9 | 399.6 |
+
+At tt the short testbench finds wrong divisions at exactly the seeds where
+the whole divider over every modulus found them, seeds 2, 3, 7, 8, 9, 12
+and 14 (run mm-mismatch-tt, 183 wrong periods, and run c4-whole-tt, 168 by
+today's count). The whole-divider sweep is the make target
+`mismatch-whole`. A bias seed fails when it leaves any of four windows:
+its start from zero, the loop gain that the pump reference and the counted
+span set together, each tap against the line through the counted taps, and
+the pump's compliance over the shifted window. The loop gain decides 17 of
+the 18 failures at tt (failure note, Bias windows missed under threshold
+offsets). Both rows, divider_mismatch and bias_mismatch, are unmet and
+stand in the pending list.
 
 Three attempts on the bias block were made on a trial copy of its
 schematic. Mirrors built of one-fin units at a higher overdrive, a

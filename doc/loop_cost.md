@@ -235,6 +235,11 @@ minutes that CI aims at.
 
 ## 8 Benches cut
 
+The cuts below were made before the plan gave each testbench a share of CPU
+time. The detector's two testbenches have since been joined again, so that
+no run is made twice, as the document "Sign-off run CPU" describes in
+section 2.
+
 ### Detector testbench split
 
 A planted fault reruns the testbench of its row at every corner. The fault on

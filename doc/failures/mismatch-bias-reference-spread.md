@@ -108,7 +108,7 @@ needs the middle tap's error near 4 mV sigma, about twice the units again
 in the input pairs and followers, or a trim of the buffer's offset. Neither
 has been tried. Attempts 1 and 3 have not been run at ss through the
 testbench (screen bm-dc/a1c-ss for the reference only). The rows that use
-the bias (pump, pfd_reset, div) and the preset settling with C1 loaded have
+the bias (pump, the detector's reset test, div) and the preset settling with C1 loaded have
 not been run on them, so the single-loop buffer's stability into C1 is not
 yet shown. The schematic keeps the bias block as it was, and the trial
 copy waits for those runs.
