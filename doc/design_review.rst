@@ -938,3 +938,82 @@ testbench and its synthesis on the logic's RTL.
        after stdout, and scans both for errors.
      - The clean-clone CI of commit 651047b (model at tt), and run
        ``v3-model-tt``.
+
+8 Review of the sign-off run's CPU
+----------------------------------
+
+A review of the run's cost measured the cases below on the landed benches.
+Runs with a name beginning ``c1-`` to ``c4-`` are runs of the changed
+testbenches on this host, and the document "Sign-off run CPU" gives every
+testbench's CPU time in the clean-clone CI against the plan's share.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - The command testbenches printed ngspice's analysis time, which is
+       wall time under OpenMP, as CPU time, and ran up to four decks at
+       once inside a run that already fills the cores. The loop testbench
+       printed 3815 s at tt where its processes used about 2200 s.
+     - high
+     - Every testbench takes its CPU time from the operating system's
+       account of its waited children, through one simulation module that
+       the command testbenches import, and runs one simulation at a time.
+       Each testbench has the plan's share of CPU time.
+     - The table of the document "Sign-off run CPU", from the clean-clone
+       CI of commit 9eb5755, and run ``c1-loop-tt`` (1906.6 s at tt, every row met).
+   * - E1a
+     - Runs repeated others. The pump testbench ran at a 2 ps step ceiling,
+       the reset testbench of the detector repeated 9 of the detector
+       testbench's runs, and the planted faults reran their rows at all
+       three corners where one shows the slip.
+     - medium
+     - The pump runs at a 10 ps ceiling, the largest that runs at ff
+       (failure note, Pump runs stopped at ff with a 20 ps step ceiling).
+       The reset test and the pump sign are 11 runs of the detector
+       testbench, which shares 9 of them with its sweep. Each circuit fault
+       is aimed at a project row of one corner (pfd_reset_ss,
+       bandwidth_max_ff and divider_top_wire2x_ff), with the locked rows
+       unchanged.
+     - Runs ``c2-pump-2ps-tt`` and ``c2-pump-10ps-tt`` (415.0 and 100.3 s,
+       the same row figures), runs ``c2-pfd-tt`` against
+       ``c2-pfd-before-tt`` and ``c2-pfdreset-before-tt`` (every figure the
+       same), the planted faults caught in the clean-clone CI of commit 9eb5755, and
+       runs ``fault-pump-ff`` and ``fault-cml-ff`` on patched copies.
+   * - E1b
+     - The mismatch testbench spent 10,514 of its 13,430 s at tt in
+       whole-divider runs over every modulus, while its failures sit in the
+       first CML cell.
+     - medium
+     - Each seed runs on the shortest decks that show a failure, from a
+       settled state. The whole divider over every modulus is the make
+       target ``mismatch-whole``.
+     - The document "Mismatch testbench", section 4, with the short testbench
+       beside the full sweep of run ``mm-mismatch-tt``.
+   * - C11
+     - The first shares could not hold what the testbenches must run, such
+       as the divider's 714 input cycles at about 1.2 s a cycle.
+     - high
+     - The shares follow from the cost of a cycle and the cycles that the
+       rows need. The divider runs the moduli 19 to 32 as one unbroken
+       sequence at each frequency.
+     - The table of the document "Sign-off run CPU", and run
+       ``c3-div-tt``.
+   * - C16
+     - The modulus bit p[4] is never set between 19 and 32, so a
+       sequence over those moduli cannot toggle every modulus bit. The
+       plan's relock budget also still named an older cycle count.
+     - low
+     - The mismatch decks drive the first cells' swallow directly, and the
+       whole-divider make target covers p[3:0] and ext. The relock row
+       counts the logic's own cycles from the register write, and the
+       lookup's cycles join it with the logic's table change, which is not
+       built yet.
+     - The mismatch testbench at tt, ss and ff in the clean-clone CI of
+       commit 9eb5755, and row relock (model).

@@ -44,5 +44,11 @@ folders were not kept, read 805 and 854 s at tt with 0.15 and 0.30 fF and
 No cut was found that keeps every check. The release run already carries
 the sequence, so it adds no second power-up or bias wait, and 50 steps an
 input period is the largest step ceiling that ran at ff (failure note,
-Release run stopped at ff with 40 steps an input period). The share must
-grow to about 1,000 s, or the cost of an input cycle must fall.
+Release run stopped at ff with 40 steps an input period). On a host as
+loaded as that CI, the testbench would need about 1,000 s, so the share
+holds only while the host is not loaded past its cores.
+
+In the clean-clone CI of commit 9eb5755, on 8 cores with no other work on
+the host, the testbench took 729.2 to 760.5 s with 0.15 fF and 654.8 to
+700.4 s with 0.30 fF over tt, ss and ff, inside the share at every corner
+and wire load (document "Sign-off run CPU", section 3).
