@@ -488,7 +488,7 @@ def main():
     setting = corner_setting()
     print(f"corner: {setting['corner']}, {setting['vdd']:.3f} V, {setting['temp']} C")
     print(f"header: {setting['header']}")
-    print_netlists(loop.netlist_files(setting, set(), (deck.PHASE_MODEL, MODULATOR)))
+    print_netlists(deck.netlist_files(setting, set(), (deck.PHASE_MODEL, MODULATOR)))
     target = channel_n() * deck.F_REF
     print(f"channel: N = {N_INT} + {FRACTION}/{FRACTION_STEPS} = {channel_n():.6f}, "
           f"{target / 1e9:.6f} GHz")
@@ -506,7 +506,7 @@ def main():
     print(f"preset: band {codes['band']}, tap {codes['tap']}, trim {codes['trim']}")
 
     # settling run, then transistor run
-    loop.reference_voltage(setting)
+    deck.reference_voltage(setting)
     netlist = modulator_netlist(setting)
     waves, release = settling_run(setting, codes, law, args.cycles, netlist)
     locked = transistor_run(setting, codes, law, netlist)

@@ -6,7 +6,6 @@
 import argparse
 import json
 import math
-import re
 import sys
 from pathlib import Path
 
@@ -17,6 +16,7 @@ sys.path.insert(1, str(ROOT))
 sys.path.insert(1, str(ROOT / "benches"))
 
 import loop_deck as deck                # noqa: E402
+import model_bench                      # noqa: E402
 from model import lock, logic_rules, params, sampled, spur   # noqa: E402
 from simulation import (BenchError, corner_setting, print_netlists, read_waves,   # noqa: E402
                         report_cpu, simulate, values_of)
@@ -47,23 +47,6 @@ PLATE          = "v(xpll.xlpf.plate)"
 # Netlists and edges
 # ----------------------------------------------------------------------------
 
-def netlist_files(setting, behavioural, extra=()):
-    """Every file that the decks include."""
-    files = [Path(setting["netlist"])]
-    text = files[0].read_text()
-    for name in re.findall(r'(?im)^\s*\.include\s+"?([^"\s]+)"?', text):
-        path = Path(name) if Path(name).is_absolute() else files[0].parent / name
-        files.append(path)
-    files += [ROOT / parent for block, parent in deck.PARENTS.items() if block not in behavioural]
-    files += [ROOT / "spice/behavioural" / f"{block}_behav.sp" for block in sorted(behavioural)]
-    files += [ROOT / path for path in extra]
-    files.append(ROOT / "spice/pll.sp")
-    for path in files:
-        if not path.is_file():
-            raise BenchError(f"netlist {path} does not exist")
-    return files
-
-
 def rising(waves, name, vdd):
     try:
         return lock.rising_edges(waves["time"], waves[name], 0.5 * vdd)
@@ -81,16 +64,6 @@ def falling(waves, name, vdd):
 # ----------------------------------------------------------------------------
 # Preset band, tap and trim
 # ----------------------------------------------------------------------------
-
-def reference_voltage(setting, say=print):
-    """Pump reference voltage from a DC run, for the loop decks' nodeset."""
-    text = deck.reference_deck(ROOT, setting["header"], setting["netlist"])
-    values = values_of(simulate(setting, "reference", text))
-    if "icp_ref_v" not in values or not 0.05 < values["icp_ref_v"] < setting["vdd"]:
-        raise BenchError("the bias block's DC run gave no pump reference voltage")
-    deck.ICP_REF_NODESET = values["icp_ref_v"]
-    say(f"pump reference: {values['icp_ref_v']:.4f} V at DC, the loop decks' nodeset")
-
 
 def ring_frequencies(setting, behavioural, points, name, slowest, edges=deck.SCAN_EDGES):
     """Ring frequency at each (band, tap) or (band, vctrl) point."""
@@ -591,8 +564,6 @@ def floor_run(setting, behavioural, codes, law):
 
 def model_blocks(setting):
     """The model bench's block runs at this corner, in a folder of their own, without noise."""
-    import model_bench
-
     own = dict(setting, dir=setting["dir"] / "model", cpu={})
     own["dir"].mkdir(exist_ok=True)
     lines = []
@@ -791,7 +762,7 @@ def main():
 
     print(f"corner: {setting['corner']}, {setting['vdd']:.3f} V, {setting['temp']} C")
     print(f"header: {setting['header']}")
-    files = netlist_files(setting, behavioural, () if args.whole else (deck.PHASE_MODEL,))
+    files = deck.netlist_files(setting, behavioural, () if args.whole else (deck.PHASE_MODEL,))
     print_netlists(files)
     print("transistor blocks: " + (" ".join(b for b in deck.BLOCKS if b not in behavioural) or "none"))
     print("behavioural blocks: " + (" ".join(b for b in deck.BLOCKS if b in behavioural) or "none"))
@@ -812,7 +783,7 @@ def main():
         print(f"pump trim: {args.trim} as given")
 
     if args.whole:
-        reference_voltage(setting)
+        deck.reference_voltage(setting)
         return whole_run(setting, behavioural, codes, args.cycles)
 
     # ring law about the lock voltage, and the divider there
@@ -844,7 +815,7 @@ def main():
                          "run would not stand")
 
     # settling run, transistor run, spur floor and model blocks
-    reference_voltage(setting)
+    deck.reference_voltage(setting)
     settled = settling_run(setting, behavioural, codes, law, args.cycles)
     locked = transistor_run(setting, behavioural, codes, law)
     floor = floor_run(setting, behavioural, codes, law)

@@ -8,6 +8,9 @@ from pathlib import Path
 
 from model import logic_rules
 from model.timing import cycle_counts
+from simulation import BenchError, simulate, values_of
+
+ROOT        = Path(__file__).resolve().parent.parent
 
 LOGIC       = cycle_counts()    # counts and trim constants of the logic package
 BLOCKS      = ("bias", "lpf", "pfd", "cp", "vco", "mmd", "buf")
@@ -237,7 +240,7 @@ def pfd_start(instance, behavioural):
         # The loop's operating point fails from a nodeset some tens of
         # millivolts off the pump reference's own voltage, which moves with the
         # corner and the reference current, so the value comes from a DC run
-        # of the bias block (reference_voltage in loop.py).
+        # of the bias block (reference_voltage below).
         lines.append(f".nodeset v({instance}.icp_ref)={ICP_REF_NODESET:.4f}")
     return lines
 
@@ -697,3 +700,35 @@ def loop_deck(root, header, netlist, behavioural, pll, band, tap, stop, waves, r
     lines += transient(stop, saved, waves, step=step, uic=uic)
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+# ----------------------------------------------------------------------------
+# Netlists and the bias block's DC run
+# ----------------------------------------------------------------------------
+
+def netlist_files(setting, behavioural, extra=()):
+    """Every file that the decks include."""
+    files = [Path(setting["netlist"])]
+    text = files[0].read_text()
+    for name in re.findall(r'(?im)^\s*\.include\s+"?([^"\s]+)"?', text):
+        path = Path(name) if Path(name).is_absolute() else files[0].parent / name
+        files.append(path)
+    files += [ROOT / parent for block, parent in PARENTS.items() if block not in behavioural]
+    files += [ROOT / "spice/behavioural" / f"{block}_behav.sp" for block in sorted(behavioural)]
+    files += [ROOT / path for path in extra]
+    files.append(ROOT / "spice/pll.sp")
+    for path in files:
+        if not path.is_file():
+            raise BenchError(f"netlist {path} does not exist")
+    return files
+
+
+def reference_voltage(setting, say=print):
+    """Pump reference voltage from a DC run, for the loop decks' nodeset."""
+    text = reference_deck(ROOT, setting["header"], setting["netlist"])
+    values = values_of(simulate(setting, "reference", text))
+    if "icp_ref_v" not in values or not 0.05 < values["icp_ref_v"] < setting["vdd"]:
+        raise BenchError("the bias block's DC run gave no pump reference voltage")
+    global ICP_REF_NODESET
+    ICP_REF_NODESET = values["icp_ref_v"]
+    say(f"pump reference: {values['icp_ref_v']:.4f} V at DC, the loop decks' nodeset")

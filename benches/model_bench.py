@@ -16,7 +16,6 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(1, str(ROOT))
 sys.path.insert(1, str(ROOT / "benches"))
 
-import loop                             # noqa: E402
 import loop_deck as deck                # noqa: E402
 from model import figures, lock, logic_rules, timing   # noqa: E402
 from model.blocks import Pump, Ring     # noqa: E402
@@ -906,7 +905,7 @@ def block_set(setting, counts, say=print):
         f"{switches['r_vctrl']:.1f} ohm, switch to C1's plate {switches['r_plate']:.1f} ohm")
 
     # pump, ring and edge runs
-    loop.reference_voltage(setting, say)
+    deck.reference_voltage(setting, say)
     pump, pump_lines = pump_stage(setting, taps)
     ring, ring_lines = ring_stage(setting, start, taps, counts)
     delays, edge_lines = edge_stage(setting, start, taps)
@@ -953,7 +952,7 @@ def main():
     setting = corner_setting()
     print(f"corner: {setting['corner']}, {setting['vdd']:.3f} V, {setting['temp']} C")
     print(f"header: {setting['header']}")
-    print_netlists(loop.netlist_files(setting, set()))
+    print_netlists(deck.netlist_files(setting, set()))
     print("transistor blocks: " + " ".join(deck.BLOCKS))
     print("layout loads: " + ", ".join(f"{name} {wire_load(name) * 1e15:.2f} fF" for name in
                                        ("wire_ring", "wire_out", "wire_cml", "wire_vctrl")))
