@@ -114,7 +114,7 @@ Nclk3n   clk3load clk3     0        0        nmos_lvt l=20n nfin=12  $ second TS
 * ----------------------------------------------------------------------------
 
 Cin      in       0        {cwire}
-Cncml    ncml     0        {2f*cfactor}
+Cncml    ncml     0        {2f*cfactor}                  $ tail bias line, as in the divider testbench
 Cen      en       0        {cwire}
 Ctap3    tap3     0        {cwire}
 Ctap2    tap2     0        {cwire}

@@ -76,7 +76,7 @@ Cin      in       0        {cwire}
 Csrc     src      0        {cwire}
 Ctap     tap      0        {cwire}
 Cbuf     bufin    0        {cwire}
-Cncml    ncml     0        {2f*cfactor}
+Cncml    ncml     0        {2f*cfactor}                  $ tail bias line, as in the divider testbench
 Cen      en       0        {cwire}
 Ctap3    tap3     0        {cwire}
 Ctap2    tap2     0        {cwire}

@@ -78,7 +78,7 @@ take their currents from the bias block.
 | pump_compliance | at most 2% | 0.87% | tt, ss, ff | schematic | pm-pump-tt, -ss, -ff |
 | pfd_dead_zone | at most 1 ps | 0.50 ps | tt, ss, ff | schematic, taps 0, 4 and 8 | pfdbias-pfd4-tt, -ss, -ff |
 | pfd_static_offset | at most 10 ps | 7.83 ps | tt, ss, ff | schematic, taps 0, 4 and 8 | pfdbias-pfd4-tt, -ss, -ff |
-| pfd_reset | 0 errors | 0 | tt, ss, ff | schematic, the reset test of 11 runs in the detector testbench | ci-pfdreset-tt, -ss, -ff (own testbench then), c2-pfd-tt and -ff |
+| pfd_reset | 0 errors | 0 | tt, ss, ff | schematic, the reset test of 11 runs in the detector testbench | clean-clone CI of commit 9eb5755 |
 | pfd_reset_sweep | 0 errors | 0 | tt, ss, ff | schematic, the 27 runs of the dead-zone sweep | ci-pfd-after-tt, -ss, -ff |
 | modulator_cosim | 0 wrong moduli | 0 | tt, ss, ff | logic in ngspice | j9-mash-tt, with junction areas in the modulator's drivers |
 | bandwidth_min | at least 3 MHz | 3.47 MHz | tt, ss, ff | model, every channel with every band that the logic can choose | k1-model-tt, -ss, -ff |
