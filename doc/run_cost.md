@@ -113,3 +113,13 @@ The run is still over the 30 minutes that CI aims at. The loop testbench
 at one corner, about 1,400 s, and the fractional testbench, about 1,250 s,
 set the longest paths, and the flow, which is not yet in the run, has a
 share of 2,000 s.
+
+The clean-clone CI of commit d23eff0, the last of this work, was run with
+the reference documents beside the clone, as the landing CI has them, so
+that the lock check ran and passed. It took 2457 s (40.9 minutes) of wall
+time and ended with SIGNOFF OPEN. Its rows took 2057 s of wall time and
+15,490 s of CPU, and the planted faults 373 s of wall time and 616 s of
+CPU, so the sign-off run used 16,107 s of CPU. Every testbench stayed
+inside its share at every corner, the largest being the loop at 1471.2 s,
+the fractional run at 1298.2 s, the divider at 634.3 s, the detector at
+592.2 s and the mismatch testbench at 477.2 s.
