@@ -677,6 +677,12 @@ RTL.
      - Logic testbench cases end_band_zero and end_band_top, on two sets
        whose ring is scaled so that the end bands hold channels (run
        k2-logic), and the model's tests of the rules.
+   * - G6
+     - The documents said unconditionally that a stored change needs no
+       search, yet cooling to -40 C at 0.735 V loses channel 30's lock.
+     - low
+     - The claim is narrowed to the fill's conditions.
+     - Datasheet, sections 1, 3.3 and 4.2.
 
 The bandwidth spread was the other part of this work. The trim now follows
 the ring's gain at each channel's predicted lock tap, from three Kv counts

@@ -13,8 +13,9 @@ from a 5-bit switched MOS-capacitor bank, and the control voltage only trims
 within a band, so the gain seen by the loop stays low (Kv/f of 0.48 to 0.59 per
 volt over the corners). A small gain keeps control-line ripple and modulator
 noise out of the spectrum. Each band's centre count and its Kv counts at three
-points of the window are stored, so a change of frequency needs no search,
-and the pump trim follows the ring's gain at each channel's lock point.
+points of the window are stored, so a change of frequency at the temperature
+and supply at which the table was filled needs no search, and the pump trim
+follows the ring's gain at each channel's lock point.
 
 ## 2 Block diagram
 

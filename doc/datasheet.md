@@ -12,10 +12,11 @@ The oscillator is a three-stage current-starved inverter ring. Its range
 comes from a 5-bit switched MOS-capacitor bank, and the control voltage only
 trims within a band, so the gain seen by the loop stays low. The logic
 measures each band's centre count and its Kv counts at three points of the
-control window and stores them, so a change of channel needs no search, and
-the pump trim follows the ring's gain at each channel's lock point. The
-divider is a 16 to 63 multi-modulus chain of one CML and four TSPC 2/3 cells,
-and a MASH 1-1 modulator in the logic sets its modulus.
+control window and stores them, so a change of channel at the temperature and
+supply at which the table was filled needs no search, and the pump trim
+follows the ring's gain at each channel's lock point. The divider is a 16 to
+63 multi-modulus chain of one CML and four TSPC 2/3 cells, and a MASH 1-1
+modulator in the logic sets its modulus.
 
 No analog block has been drawn. Every figure in this datasheet comes from the
 schematic, from the loop model whose parameters the model testbench measures
@@ -269,6 +270,15 @@ the relock and cold-lock rows judge, is given in section 4.2. A
 relock from the table that is not locked 1024 cycles (4.096 us) after its
 release invalidates the entry, sets fallback and runs the search.
 
+The stored counts hold at the temperature and supply at which they were
+taken, and the band is not changed while the loop is locked. A drift of
+either can carry a locked channel out of its band's control window. The loop
+then loses lock, the relock from the stale entry fails, and the search runs.
+A table filled at tt, 25 C and 0.70 V loses lock on channel 30 when the
+conditions move to -40 C and 0.735 V (loop model around the logic, with the
+ring and ladder of the schematic). A fill after a change of temperature or
+supply renews the table.
+
 ## 4 Electrical characteristics
 
 Every figure of this section at tt, ss and ff comes from the sign-off run
@@ -317,14 +327,15 @@ section 4.6.
 
 The loop's small-signal figures and its settling times are listed in the
 following table. Each comes from the loop model at every channel from 20 to
-30 (every half and 240 fractions between) with every band that the search
-or the lookup can choose for it, with the trim and preset tap of the logic's
-own rules. Relock is timed from the register write of a stored change, with
-the logic's 27 cycles, and cold lock from the first write, with its 1026
-cycles. Both settle from either end of the window, with the preset half a
-tap either side of the lock voltage and at the logic's own tap, with the
-release phase both ways. Each ends when every later reference period holds
-the ring cycles of a locked run within 100 ppm of N.
+30 (every half and 240 fractions between) with every band that the search or
+the lookup can choose for it, with the trim and preset tap of the logic's own
+rules. Relock is timed at the temperature and supply of the table fill, from
+the register write of a stored change, with the logic's 27 cycles, and cold
+lock from the first write, with its 1026 cycles. Both settle from either end
+of the window, with the preset half a tap either side of the lock voltage and
+at the logic's own tap, with the release phase both ways. Each ends when
+every later reference period holds the ring cycles of a locked run within 100
+ppm of N.
 
 | figure | limit | tt | ss | ff | unit | source | run |
 | --- | --- | --- | --- | --- | --- | --- | --- |

@@ -39,6 +39,15 @@ count that they take is stored. A relock that does not reach lock within
 1024 reference cycles invalidates the entry, sets fallback, and runs the
 search.
 
+The stored counts hold at the temperature and supply at which they were taken,
+and the band is not changed while the loop is locked. A drift of either can
+carry a locked channel out of its band's control window. The loop then loses
+lock, the relock from the stale entry fails, and the search runs. A table
+filled at tt, 25 C and 0.70 V loses lock on channel 30 when the conditions
+move to -40 C and 0.735 V (loop model around the logic, with the ring and
+ladder of the schematic). A fill after a change of temperature or supply
+renews the table.
+
 The table fill (CONTROL bit 1) measures all 32 bands at the search tap and at
 taps 0, 4 and 8, and stores their centre counts and Kv counts. It takes about
 70 us. A channel change asked for during the fill is held until the fill ends.
